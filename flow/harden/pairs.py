@@ -89,9 +89,10 @@ class Study:
         return {c: self.corners[c].sensitive() for c in self.corners}
 
 
-def study(cell, corners=None, rundir=None, netlist=None):
+def study(cell, corners=None, rundir=None, netlist=None, aliases=None):
     """Simulate `cell` (its schematic unless `netlist`) as the module text
-    says; returns a Study."""
+    says; returns a Study. aliases: {storage node: its name in the netlist}
+    (strike.target), for an extracted netlist."""
     s = spec()
     sp = S.strike_spec(s)
     nodes = S.storage_nodes(cell, s)
@@ -101,7 +102,7 @@ def study(cell, corners=None, rundir=None, netlist=None):
         raise GateError(f"{cell}: nothing simulated: no corner")
     rundir = Path(rundir) if rundir else run_dir("strike", cell)
     net = Path(netlist) if netlist else S.schematic(cell, rundir / "netlist")
-    t = S.target(cell, net)
+    t = S.target(cell, net, aliases=aliases)
     cap = float(sp["cap_fc"])
     values = (0, 1)
     out = {c.name: CornerStudy(cell, c.name) for c in cs}

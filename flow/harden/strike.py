@@ -4,8 +4,11 @@ that upsets it.
 The cell is a subcircuit in a netlist file: the schematic converted from
 cdl/apron.cdl (schematic(), devices become X instances of the kit's
 sg13_hv_nmos / sg13_hv_pmos subcircuits, as in flow/char/prelayout.py), or a
-Magic-extracted tb_<cell> whose storage nodes keep their names. Its ports
-are connected by name: the latch's pins of spec [library.latches] (data,
+Magic-extracted tb_<cell> whose storage nodes keep their names (there as
+<cell>_<n>.<node>, Magic's instance name then the label: target()'s
+`aliases` maps each node name of the specification to its name in the
+netlist; strikes, held levels and reports use the specification's name).
+Its ports are connected by name: the latch's pins of spec [library.latches] (data,
 enable, output) and VDD, VSS; any other port cannot be driven and fails.
 
 The bench (bench()), at one corner (ngspice.Corner) and one stored value v:
@@ -73,6 +76,10 @@ WRITE_NS = 2.0
 EDGE_NS = 0.1
 D_FLIP_NS = 1.0
 PRE_NS = 0.05
+# The transient runs this far past the sample of Q after the settle window,
+# so that the sample lies inside the simulated interval (a .meas FIND AT the
+# last time point fails as "out of interval" for some end times).
+TAIL_NS = 0.1
 # Transient: time step of the .tran card (also ngspice's largest step);
 # through the pulse the bench forces time points every tau_rise / GRID_RISE
 # up to 5 tau_rise, then every tau_fall / GRID_FALL up to 5 tau_fall (PWL
@@ -163,11 +170,13 @@ def amplitude_a(charge_fc, sp):
     return charge_fc * 1e-15 / ((sp["tau_fall_ps"] - sp["tau_rise_ps"]) * 1e-12)
 
 
-def source_lines(strikes, t_s_ns, sp):
+def source_lines(strikes, t_s_ns, sp, name=None):
     """SPICE lines of the strikes, for inside the subcircuit copy: per strike
     a current source from the node to ground in series with a 0 V source
     (its ammeter). N: positive I0 (current leaves the node); P: negative
-    (current enters it)."""
+    (current enters it). name: the node's name in the netlist, from the
+    strike's node name (default: the same)."""
+    name = name or (lambda n: n)
     out = []
     for k, s in enumerate(strikes):
         if s.kind not in KINDS:
@@ -175,7 +184,7 @@ def source_lines(strikes, t_s_ns, sp):
         if s.charge_fc < 0:
             raise GateError(f"strike charge {s.charge_fc} fC at {s.junction} is negative")
         i0 = amplitude_a(s.charge_fc, sp) * (1 if s.kind == "N" else -1)
-        out.append(f"{_ISRC.format(k)} {s.node} {_MNODE.format(k)} EXP(0 {i0:.9g} {t_s_ns:.6g}n "
+        out.append(f"{_ISRC.format(k)} {name(s.node)} {_MNODE.format(k)} EXP(0 {i0:.9g} {t_s_ns:.6g}n "
                    f"{sp['tau_rise_ps']:g}p {t_s_ns:.6g}n {sp['tau_fall_ps']:g}p)")
         out.append(f"{_VSRC.format(k)} {_MNODE.format(k)} 0 0")
     return out
@@ -277,7 +286,8 @@ def subckt_nodes(body):
 
 @dataclass(frozen=True)
 class Target:
-    """A cell to strike: its netlist, subcircuit, ports and latch pins."""
+    """A cell to strike: its netlist, subcircuit, ports and latch pins;
+    aliases: {node name (lower case): its name in the netlist}."""
     cell: str
     netlist: Path
     subckt: str
@@ -285,12 +295,19 @@ class Target:
     pins: dict = field(hash=False, compare=False)
     nodes: frozenset = field(hash=False, compare=False)
     body: tuple = field(hash=False, compare=False)
+    aliases: dict = field(default_factory=dict, hash=False, compare=False)
+
+    def name(self, node):
+        """The netlist's name of a node (its alias, else the node itself)."""
+        return self.aliases.get(node.lower(), node)
 
 
-def target(cell, netlist, subckt=None, ports=None, pins=None):
+def target(cell, netlist, subckt=None, ports=None, pins=None, aliases=None):
     """A Target for `cell` in `netlist` (subcircuit `subckt`, default the cell
     name, else tb_<cell>). ports: the port list expected (default: read from
-    the netlist); pins: the latch pins (default: spec [library.latches])."""
+    the netlist); pins: the latch pins (default: spec [library.latches]);
+    aliases: {node: its name in the netlist} (e.g. {"X0":
+    "apron_dice_latq_1_0.X0"}); each name must be a node of the subcircuit."""
     require_tool("ngspice")
     netlist = Path(netlist).resolve()
     require_file(netlist, "netlist")
@@ -317,7 +334,12 @@ def target(cell, netlist, subckt=None, ports=None, pins=None):
     clash = [n for n in nodes | names if n.startswith("apron_strike") or n[1:].startswith("apron_strike")]
     if clash:
         raise GateError(f"{cell}: the netlist already uses the harness's names {clash}")
-    return Target(cell, netlist, subckt, tuple(got), pins, frozenset(nodes), tuple(body))
+    al = {}
+    for n, m in (aliases or {}).items():
+        if m.lower() not in nodes:
+            raise GateError(f"{cell}: node {n} is named {m} in no device of subcircuit {subckt} of {netlist}")
+        al[n.lower()] = m
+    return Target(cell, netlist, subckt, tuple(got), pins, frozenset(nodes), tuple(body), al)
 
 
 # ---- the bench -------------------------------------------------------------------------
@@ -332,8 +354,8 @@ def times(sp):
 
 def _net(t, node):
     """The bench's vector name of a node of the cell: a port's top-level
-    net, else the node inside the instance xdut."""
-    low = node.lower()
+    net, else the node (by its netlist name) inside the instance xdut."""
+    low = t.name(node).lower()
     ports = [p.lower() for p in t.ports]
     if low in ports:
         return _port_net(t, low)
@@ -356,19 +378,19 @@ def bench(t, c, value, strikes, sp, read=()):
     dv, dn = v * value, v * (1 - value)
     ports = [p.lower() for p in t.ports]
     for s in strikes:
-        if s.node.lower() not in t.nodes:
+        if t.name(s.node).lower() not in t.nodes:
             raise GateError(f"{t.cell}: node {s.node} is not in subcircuit {t.subckt} of {t.netlist}")
-        if s.node.lower() in ("vdd", "vss", "0"):
+        if t.name(s.node).lower() in ("vdd", "vss", "0"):
             raise GateError(f"{t.cell}: a strike on the supply {s.node} is not a junction strike")
     for n in read:
-        if n.lower() not in t.nodes:
+        if t.name(n).lower() not in t.nodes:
             raise GateError(f"{t.cell}: node {n} is not in subcircuit {t.subckt} of {t.netlist}")
     lines = [ng.header(c, f"APRON strike bench {t.cell} value {value} "
                           + (" ".join(f"{s.junction}={s.charge_fc:g}fC" for s in strikes) or "no strike")),
              f".include {t.netlist}",
              f".subckt {t.subckt}{STRIKE_SUFFIX} {' '.join(t.ports)}"]
     lines += list(t.body)
-    lines += source_lines(strikes, t_s, sp)
+    lines += source_lines(strikes, t_s, sp, t.name)
     lines += [".ends",
               f"Vdd vdd 0 DC {v:g}",
               f"Vg g 0 PWL(0 {v:g} {WRITE_NS:g}n {v:g} {t_hold:g}n 0 "
@@ -377,7 +399,7 @@ def bench(t, c, value, strikes, sp, read=()):
               f"Vd d 0 PWL(0 {dv:g} {t_flip:g}n {dv:g} {t_flip + EDGE_NS:g}n {dn:g} {t_s:.6g}n {dn:g} "
               f"{t_end:.6g}n {dn:g})",
               f"Xdut {' '.join(_port_net(t, p) for p in ports)} {t.subckt}{STRIKE_SUFFIX}",
-              f".tran {TSTEP_PS:g}p {t_end:.6g}n"]
+              f".tran {TSTEP_PS:g}p {t_end + TAIL_NS:.6g}n"]
     q = _port_net(t, t.pins["output"].lower())
     lines.append(f".meas tran q_pre FIND v({q}) AT={t_pre:.6g}n")
     lines.append(f".meas tran q_end FIND v({q}) AT={t_end:.6g}n")
