@@ -11,7 +11,7 @@ Bench: write the value (G = 1, D = value), G falls, D goes to the other
 value 1 ns later; 5 ns after G is at 0 each junction gets a double-exponential
 current pulse (tau_rise 10 ps, tau_fall 100 ps; an N drain draws
 current out of its node, a P drain drives it in), and Q is read
-10 ns later. Upset: Q at the rail opposite to the stored value
+50 ns later. Upset: Q at the rail opposite to the stored value
 (within spec [tolerance] output_level_margin_v). The held level of every
 storage node is read from a run with no strike; the relevant junctions
 of a stored value are each node's N drain if it holds 1, its P drain if 0.
