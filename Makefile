@@ -7,7 +7,7 @@ PY ?= $(PYTHON_EXE)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views build gen drc lvs pex sim lib libcheck resim verilog notkit lefcheck block harden sensitive signoff picture test clean
+.PHONY: all views build gen drc lvs pex sim lib libcheck resim verilog notkit lefcheck block harden sensitive venv qcrit signoff picture test clean
 
 all: signoff
 
@@ -72,14 +72,28 @@ harden: gen
 sensitive:
 	$(PY) flow/harden/pairs.py --write
 
-signoff: build drc lvs sim libcheck resim verilog notkit lefcheck block harden sensitive
+# j. Critical charge of every storage node on the extracted netlists, the
+# DICE latch's sensitive pairs on its extracted netlist, and the link-cut
+# copy (tests/damage/dice_link_cut.patch); reports/qcrit.md must equal the
+# remade report (QCRIT_ARGS=--write writes it and reports/qcrit.png).
+# The bar chart needs matplotlib (flow/requirements.txt) in run/venv.
+VENV_PY := run/venv/bin/python
+venv: $(VENV_PY)
+$(VENV_PY): flow/requirements.txt
+	$(PY) -m venv --system-site-packages run/venv
+	$(VENV_PY) -m pip install -q -r flow/requirements.txt
+	touch $(VENV_PY)
+qcrit: pex venv
+	$(PY) flow/harden/qcrit.py $(QCRIT_ARGS)
+
+signoff: build drc lvs sim libcheck resim verilog notkit lefcheck block harden sensitive qcrit
 
 # The template picture in docs/ (committed; remade only by running `make picture`).
 picture: gen
 	klayout -zz -r flow/picture.py -rd gds=build/gds/template_view.gds -rd out=docs/template.png \
 	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-test:
+test: venv
 	@$(PY) tests/run.py
 
 clean:

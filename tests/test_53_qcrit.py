@@ -1,0 +1,464 @@
+"""The critical-charge gate (flow/harden/qcrit.py) on the Magic-extracted
+netlists of the storage cells: every storage node struck alone at typical
+and slow for both stored values, the DICE latch's junction pairs, and the
+link-cut copy (tests/damage/dice_link_cut.patch).
+
+The gate's simulation (collect()) runs once per test run and is shared by
+the tests below. The judgement is tested on planted result records (NodeQ)
+made here: just past each limit on each side, one item failing while the
+rest pass, least over nodes on unequal inputs in both orders. Damaged
+inputs are copies in run/tests/qcrit/."""
+import contextlib
+import io
+import os
+
+import common
+import pex
+from helpers import ROOT, env_var, expect_gate_error, expect_judged_fail, main_build, sh, test_dir
+from run import known_miss
+
+import sys
+sys.path.insert(0, str(ROOT / "flow" / "harden"))
+import ngspice as ng  # noqa: E402
+import pairs  # noqa: E402
+import qcrit  # noqa: E402
+import strike as S  # noqa: E402
+
+STAGE = 2
+
+DICE = "apron_dice_latq_1"
+LATQ = "apron_latq_1"
+CORNERS = ("typical", "slow")
+_res = {}
+
+
+def _results():
+    """The gate's simulation on the extracted netlists of this build (once)."""
+    if "r" not in _res:
+        main_build()
+        for cell in (LATQ, DICE):
+            pex.extract(f"tb_{cell}")
+        _res["r"] = qcrit.collect(rundir=test_dir("qcrit", "runs"))
+    return _res["r"]
+
+
+def _cap():
+    return float(S.strike_spec()["cap_fc"])
+
+
+def _step():
+    sp = S.strike_spec()
+    return sp["cap_fc"] / 2 ** sp["bisection_steps"]
+
+
+# ---- planted result records -------------------------------------------------------------------
+
+def _crit(fc):
+    """A bisection result: fc = the least charge seen to upset (None: "> cap")."""
+    cap = _cap()
+    if fc is None:
+        return S.Critical(cap, None, cap, 12)
+    return S.Critical(fc - _step(), fc, cap, 12)
+
+
+def _level(cell, node, value):
+    # X0 (and X2) hold the stored value, X1 (and X3) its complement, in both latches
+    return value if node in ("X0", "X2") else 1 - value
+
+
+def _recs(copy, cell, fcs):
+    """NodeQ records of every node, value and corner of cell; fcs maps
+    (corner, node, value) to a charge, default "> cap"."""
+    out = []
+    for c in CORNERS:
+        for n in S.storage_nodes(cell):
+            for v in (0, 1):
+                out.append(qcrit.NodeQ(copy, cell, c, n, v, _level(cell, n, v), _crit(fcs.get((c, n, v)))))
+    return out
+
+
+BASE = {(c, n, v): 120.0 for c in CORNERS for n in ("X0", "X1") for v in (0, 1)}
+BASE.update({(c, "X0", 1): 80.0 for c in CORNERS})      # the baseline: 80 fC at both corners
+
+
+def _planted(base=None, dice=None, cut=None):
+    """Planted records that pass: baseline 80 fC, DICE "> cap" everywhere,
+    the link-cut copy's X3 value 1 at 100 fC (1.25 times the baseline)."""
+    cut = cut if cut is not None else {(c, "X3", 1): 100.0 for c in CORNERS}
+    return (_recs(qcrit.PRODUCT, LATQ, base if base is not None else BASE)
+            + _recs(qcrit.PRODUCT, DICE, dice or {})
+            + _recs(qcrit.LINK_CUT, DICE, cut))
+
+
+def _band():
+    return qcrit.qcrit_spec()["band"]
+
+
+def _judge_cut(records):
+    return qcrit.judge_link_cut(records, DICE, LATQ, _band(), list(CORNERS))
+
+
+# ---- the specification ------------------------------------------------------------------------
+
+def test_spec_values_of_the_issue():
+    """The cap is at least 1 pC, the bisection a count of runs, the band no
+    wider than 0.5 to 1.5 times the baseline; the roles name the two latches."""
+    sp = S.strike_spec()
+    assert sp["cap_fc"] >= 1000.0 and isinstance(sp["bisection_steps"], int)
+    q = qcrit.qcrit_spec()
+    assert q["baseline"] == LATQ and q["hardened"] == [DICE] and q["link_cut_cell"] == DICE
+    lo, hi = q["band"]
+    assert 0.5 <= lo < 1 < hi <= 1.5, q["band"]
+
+
+def test_spec_garbled_band_cannot_run():
+    s = common.spec()
+    for bad in ([1.5, 0.5], [0.5], "0.5-1.5", [0.5, True]):
+        m = expect_gate_error(qcrit.qcrit_spec, {**s, "strike": {**s["strike"], "link_cut_band": bad}})
+        assert "link_cut_band" in m, m
+    st = {k: v for k, v in s["strike"].items() if k != "baseline"}
+    m = expect_gate_error(qcrit.qcrit_spec, {**s, "strike": st})
+    assert "baseline" in m, m
+
+
+# ---- the judgement on planted records ----------------------------------------------------------
+
+def test_planted_passing_twin_passes():
+    r = _planted()
+    assert qcrit.judge_hardened(r, DICE) == []
+    assert _judge_cut(r) == []
+
+
+def test_dice_node_1fc_under_cap_fails_one_node_of_one_corner():
+    """One DICE node of one corner upsets 1 fC under the cap while every other
+    node and corner holds: judged FAIL naming cell, corner, node and value;
+    the node "> cap" (the other side of the limit) passes."""
+    cap = _cap()
+    for c in CORNERS:
+        for n, v in (("X2", 1), ("X1", 0)):
+            r = _planted(dice={(c, n, v): cap - 1.0})
+            f = qcrit.judge_hardened(r, DICE)
+            assert len(f) == 1, f
+            for w in (DICE, f"corner {c}", f"node {n}", f"value {v}", f"{cap - 1.0:.2f}"):
+                assert w in f[0], f
+            other = [x for x in CORNERS if x != c][0]
+            assert f"corner {other}" not in f[0], f
+
+
+def _cut_at(corner, fc):
+    cut = {(c, "X3", 1): 100.0 for c in CORNERS}
+    cut[(corner, "X3", 1)] = fc
+    return _planted(cut=cut)
+
+
+def test_link_cut_just_outside_band_each_side_one_corner():
+    """The link-cut copy's least critical charge just above the band and
+    just below it, at one corner while the other lies inside: judged FAIL
+    naming the corner, node and value; just inside each edge passes."""
+    lo, hi = _band()
+    base = 80.0
+    for c in CORNERS:
+        other = [x for x in CORNERS if x != c][0]
+        for fc, side in ((base * hi * 1.001, "above"), (base * lo * 0.999, "below")):
+            f = _judge_cut(_cut_at(c, fc))
+            assert len(f) == 1, f
+            for w in (DICE, "link-cut copy", f"corner {c}", "node X3", "value 1", side, f"{fc:.2f}"):
+                assert w in f[0], (w, f)
+            assert f"corner {other}" not in f[0], f
+        for fc in (base * hi * 0.999, base * lo * 1.001):
+            assert _judge_cut(_cut_at(c, fc)) == [], fc
+
+
+def test_link_cut_above_cap_fails():
+    """A copy that holds at the cap on every node at one corner fails (the cut
+    is not seen); never read as a pass."""
+    for c in CORNERS:
+        r = _planted(cut={(x, "X3", 1): 100.0 for x in CORNERS if x != c})
+        f = _judge_cut(r)
+        assert len(f) == 1 and f"corner {c}" in f[0] and "> cap" in f[0], f
+
+
+def test_least_over_nodes_unequal_inputs_both_orders():
+    a = qcrit.NodeQ(qcrit.PRODUCT, LATQ, "typical", "X0", 1, 1, _crit(41.0))
+    b = qcrit.NodeQ(qcrit.PRODUCT, LATQ, "typical", "X1", 0, 1, _crit(57.5))
+    c = qcrit.NodeQ(qcrit.PRODUCT, LATQ, "typical", "X1", 1, 0, _crit(None))
+    for items in ([a, b], [b, a], [a, c], [c, a], [a, b, c], [c, b, a]):
+        assert qcrit.least_node(items) is a, items
+    assert qcrit.least_node([c, b]) is b and qcrit.least_node([b, c]) is b
+
+
+def test_band_judged_on_least_not_greatest_both_orders():
+    """The baseline is the least over the unhardened latch's nodes, and the
+    copy's figure the least over its nodes: baseline nodes at 80 and 400 fC
+    and copy nodes at 100 and 700 fC pass (100 / 80 = 1.25); the greatest of
+    either (400 or 700) would fail. Records in both orders."""
+    base = dict(BASE)
+    base.update({(c, "X1", 0): 400.0 for c in CORNERS})
+    cut = {}
+    for c in CORNERS:
+        cut[(c, "X3", 1)] = 100.0
+        cut[(c, "X2", 1)] = 700.0
+    r = _planted(base=base, cut=cut)
+    for order in (r, list(reversed(r))):
+        assert _judge_cut(order) == []
+        for c in CORNERS:
+            assert qcrit.baseline(order, LATQ, c).hi_fc == 80.0
+            assert qcrit.least_node(qcrit.select(order, qcrit.LINK_CUT, DICE, c)).node == "X3"
+
+
+def test_missing_record_cannot_run():
+    r = [x for x in _planted() if not (x.copy == qcrit.PRODUCT and x.cell == DICE and x.corner == "slow"
+                                        and x.node == "X2" and x.value == 0)]
+    m = expect_gate_error(qcrit.check_coverage, r, qcrit.PRODUCT, DICE, S.storage_nodes(DICE), list(CORNERS))
+    assert "slow" in m and "X2" in m and "value 0" in m, m
+
+
+def test_baseline_above_cap_cannot_run():
+    r = _planted(base={})
+    m = expect_gate_error(qcrit.baseline, r, LATQ, "typical")
+    assert LATQ in m and "typical" in m, m
+
+
+def test_ratio_above_cap_is_a_lower_bound():
+    b = qcrit.NodeQ(qcrit.PRODUCT, LATQ, "typical", "X0", 1, 1, _crit(80.0))
+    d = qcrit.NodeQ(qcrit.PRODUCT, DICE, "typical", "X0", 1, 1, _crit(None))
+    assert qcrit.ratio_text(d, b) == "> 12.5 (> 1000 / 80.00: a lower bound)"
+    d2 = qcrit.NodeQ(qcrit.PRODUCT, DICE, "typical", "X0", 1, 1, _crit(200.0))
+    assert qcrit.ratio_text(d2, b) == "2.50"
+
+
+# ---- damaged inputs: cannot run -----------------------------------------------------------------
+
+def test_missing_netlist_cannot_run():
+    d = test_dir("qcrit", "nopex")
+    m = expect_gate_error(qcrit.netlist, DICE, d)
+    assert f"tb_{DICE}_pex.spice" in m, m
+    p = sh([common.python_exe(), str(ROOT / "flow" / "harden" / "qcrit.py"), "--pex-dir", str(d)],
+           cwd=ROOT, check=False)
+    assert p.returncode == 2 and "GATE qcrit: FAIL - cannot run:" in p.stdout and "_pex.spice" in p.stdout, \
+        p.stdout + p.stderr
+
+
+def _extracted(cell):
+    main_build()
+    return pex.extract(f"tb_{cell}", outdir=test_dir("qcrit", "pex", cell))
+
+
+def test_missing_storage_node_name_cannot_run():
+    net = _extracted(DICE)
+    d = test_dir("qcrit", "noname")
+    text = net.read_text()
+    name = f"{DICE}_0.X2"
+    assert name in text
+    p = d / "tb_apron_dice_latq_1_pex.spice"
+    p.write_text(text.replace(name, "a_9999_9999#"))
+    m = expect_gate_error(qcrit.aliases, DICE, p, S.storage_nodes(DICE))
+    assert "X2" in m and "not named" in m, m
+    m = expect_gate_error(qcrit.node_study, DICE, p, [ng.corner("typical")], d / "run")
+    assert "X2" in m, m
+
+
+def test_ngspice_crash_cannot_run():
+    """An ngspice on PATH that exits 139 (a script in a run folder), and a
+    netlist whose model name is garbled: the node study cannot run."""
+    net = _extracted(LATQ)
+    d = test_dir("qcrit", "crash")
+    fake = d / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'nokit ngspice stand-in: crashed' >&2\nexit 139\n")
+    fake.chmod(0o755)
+    with env_var("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}"):
+        m = expect_gate_error(qcrit.node_study, LATQ, net, [ng.corner("typical")], d / "run1")
+    assert "ngspice exit 139" in m, m
+    bad = d / "garbled.spice"
+    text = net.read_text()
+    assert text.count("sg13_hv_nmos") >= 1
+    bad.write_text(text.replace("sg13_hv_nmos", "nokit_nmos", 1))
+    m = expect_gate_error(qcrit.node_study, LATQ, bad, [ng.corner("typical")], d / "run2")
+    assert "ngspice" in m, m
+
+
+def test_chart_without_matplotlib_cannot_run():
+    d = test_dir("qcrit", "bare")
+    sh([common.python_exe(), "-m", "venv", "--without-pip", str(d / "venv")])
+    data = qcrit.chart_data(_planted())
+    m = expect_gate_error(qcrit.chart, data, d / "c.png", python=d / "venv" / "bin" / "python")
+    assert "matplotlib" in m or "No module" in m, m
+    m = expect_gate_error(qcrit.chart, data, d / "c.png", python=d / "none" / "python")
+    assert "make venv" in m, m
+
+
+def test_link_cut_patch_that_does_not_apply_cannot_run():
+    d = test_dir("qcrit", "badpatch")
+    text = qcrit.PATCH.read_text()
+    p = d / "bad.patch"
+    p.write_text(text.replace('SC::D("VSS"), SC::G("X1"), SC::D("X0")', 'SC::D("VSS"), SC::G("Y1"), SC::D("X0")', 1))
+    m = expect_gate_error(qcrit.build_copy, d / "copy", p, d / "target")
+    assert "does not apply" in m, m
+    p2 = d / "unsaid.patch"
+    p2.write_text("\n".join(text.splitlines()[1:]) + "\n")
+    m = expect_gate_error(qcrit.build_copy, d / "copy2", p2, d / "target")
+    assert "DELIBERATE TEST BUG" in m, m
+
+
+def test_patch_says_what_it_is():
+    lines = qcrit.PATCH.read_text().splitlines()
+    assert lines[0].startswith("DELIBERATE TEST BUG"), lines[0]
+    head = " ".join(lines[:8])
+    assert "MN0" in head and "from X1" in head and "to X3" in head, head
+
+
+# ---- the gate on this build --------------------------------------------------------------------
+
+def test_dice_holds_every_node_at_cap_typical_and_slow():
+    r = _results()
+    rs = qcrit.select(r.records, qcrit.PRODUCT, DICE)
+    assert sorted({x.corner for x in rs}) == sorted(CORNERS)
+    assert len(rs) == 16, len(rs)
+    assert qcrit.judge_hardened(r.records, DICE) == []
+    assert all(x.crit.above_cap for x in rs)
+
+
+def test_held_levels_read_from_the_runs():
+    """The levels come from the runs: X0, X2 hold the stored value and X1,
+    X3 its complement, in the product and in the link-cut copy (the copy
+    still stores and writes)."""
+    r = _results()
+    for x in r.records:
+        assert x.level == _level(x.cell, x.node, x.value), x
+        assert x.junction.endswith(":N" if x.level == 1 else ":P"), x
+
+
+def test_unhardened_latch_upsets_on_every_node_below_cap():
+    r = _results()
+    rs = qcrit.select(r.records, qcrit.PRODUCT, LATQ)
+    assert len(rs) == 8 and all(x.hi_fc is not None and 0 < x.hi_fc < _cap() for x in rs), rs
+    for c in CORNERS:
+        b = qcrit.baseline(r.records, LATQ, c)
+        assert all(b.hi_fc <= x.hi_fc for x in rs if x.corner == c)
+
+
+def test_brackets_confirmed_by_direct_runs():
+    """The baseline's and the link-cut copy's least critical charge at each
+    corner, struck again in runs of their own: the reported charge upsets,
+    the charge one step below holds, and half and twice the charge hold and
+    upset."""
+    r = _results()
+    nets = {qcrit.PRODUCT: qcrit.netlist(LATQ), qcrit.LINK_CUT: ROOT / "run" / "qcrit" / "link_cut" / "pex"
+            / f"tb_{DICE}_pex.spice"}
+    d = test_dir("qcrit", "direct")
+    for c in CORNERS:
+        for copy, cell in ((qcrit.PRODUCT, LATQ), (qcrit.LINK_CUT, DICE)):
+            m = qcrit.least_node(qcrit.select(r.records, copy, cell, c))
+            t = S.target(cell, nets[copy], aliases=qcrit.aliases(cell, nets[copy], S.storage_nodes(cell)))
+            kind = "N" if m.level == 1 else "P"
+            for q, up in ((m.hi_fc, True), (m.crit.lo_fc, False), (m.hi_fc / 2, False), (m.hi_fc * 2, True)):
+                o = S.strike(t, ng.corner(c), m.value, [S.Strike(m.node, kind, q)],
+                             d / f"{copy}_{c}_{q:.3f}")
+                assert o.upset == up, (copy, c, q, o.text())
+
+
+def test_settle_window_reads_a_late_flip():
+    """The reasoning of spec [strike] settle_ns: on the link-cut copy at slow,
+    node X2 with value 1 struck at its reported critical charge reads as
+    held when Q is sampled 10 ns after the strike, and as upset at the
+    specification's settle window (50 ns)."""
+    r = _results()
+    m = next(x for x in qcrit.select(r.records, qcrit.LINK_CUT, DICE, "slow") if x.node == "X2" and x.value == 1)
+    assert m.hi_fc is not None and m.level == 1
+    net = ROOT / "run" / "qcrit" / "link_cut" / "pex" / f"tb_{DICE}_pex.spice"
+    t = S.target(DICE, net, aliases=qcrit.aliases(DICE, net, S.storage_nodes(DICE)))
+    sp = S.strike_spec()
+    assert sp["settle_ns"] == 50.0
+    d = test_dir("qcrit", "settle")
+    st = [S.Strike("X2", "N", m.hi_fc)]
+    o50 = S.strike(t, ng.corner("slow"), 1, st, d / "s50", sp)
+    o10 = S.strike(t, ng.corner("slow"), 1, st, d / "s10", {**sp, "settle_ns": 10.0})
+    assert o50.upset and not o10.upset, (o50.text(), o10.text())
+
+
+def test_extracted_pairs_equal_spec_list_typical_and_slow():
+    r = _results()
+    st = r.studies[DICE]
+    assert sorted(st.corners) == sorted(CORNERS) and st.hardened
+    want = pairs.spec_pairs(DICE)
+    for c, found in st.sensitive().items():
+        assert found == want, f"{c}: extracted {sorted(found)}, spec {sorted(want)}"
+    ok, detail = pairs.check_spec(st)
+    assert ok, detail
+
+
+def test_link_cut_copy_moves_one_gate_x1_to_x3():
+    r = _results()
+    assert r.diff == ("product sg13_hv_nmos d=X0 g=X1 s=VSS b=VSS; copy sg13_hv_nmos d=X0 g=X3 s=VSS b=VSS"), r.diff
+
+
+def test_link_cut_copy_upsets_below_cap_at_each_corner():
+    """The cut is seen: at each corner a node of the copy upsets below the cap."""
+    r = _results()
+    for c in CORNERS:
+        m = qcrit.least_node(qcrit.select(r.records, qcrit.LINK_CUT, DICE, c))
+        assert m.hi_fc is not None and m.hi_fc < _cap(), (c, m)
+
+
+@known_miss("U16: the link-cut copy's least critical charge lies above the specification's band (1.66 times "
+            "the baseline at typical, 1.70 at slow)")
+def test_link_cut_least_within_band_known_miss():
+    r = _results()
+    f = _judge_cut(r.records)
+    assert f == [], f
+
+
+@known_miss("U16: the qcrit gate fails on the link-cut copy's band (test_link_cut_least_within_band_known_miss)")
+def test_gate_qcrit_passes_known_miss():
+    r = _results()
+    ok, detail = qcrit.judge(r.records, r.studies)
+    assert ok, detail
+
+
+def test_gate_fault_names_only_the_link_cut():
+    """On this build the gate's judged faults are the link-cut copy's band at
+    each corner and nothing else (every DICE node holds, the pairs equal the
+    spec's list)."""
+    r = _results()
+    ok, detail = qcrit.judge(r.records, r.studies)
+    faults = [] if ok else detail.split("; ")
+    assert all("link-cut copy" in f for f in faults), faults
+
+
+def test_committed_report_equals_a_fresh_one_and_chart_written():
+    r = _results()
+    fresh = qcrit.render(r.records, r.studies, r.diff)
+    committed = qcrit.REPORT.read_text()
+    assert fresh == committed, f"reports/qcrit.md is stale: run {qcrit.COMMAND}"
+    out = qcrit.chart(qcrit.chart_data(r.records), qcrit.CHECK_CHART)
+    data = out.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n" and len(data) > 10000, len(data)
+
+
+def test_gate_judged_fail_and_cannot_run_apart():
+    """A planted DICE node upset is a judged FAIL (exit 1) naming the node; a
+    planted record set missing a corner's records cannot run (exit 2)."""
+    r = _results()
+    bad = _planted(dice={("slow", "X3", 0): _cap() - 1.0})
+
+    def gate(fn):
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            try:
+                common.main_wrapper("qcrit", fn)
+            except SystemExit as e:
+                return e.code, out.getvalue()
+        return None, out.getvalue()
+
+    code, text = gate(lambda: qcrit.judge(bad, r.studies))
+    assert code == 1 and "GATE qcrit: FAIL - " in text and "cannot run" not in text, text
+    assert "corner slow node X3 value 0" in text, text
+    short = [x for x in _planted() if not (x.cell == LATQ and x.corner == "slow")]
+    code, text = gate(lambda: qcrit.judge(short, r.studies))
+    assert code == 2 and "cannot run" in text and LATQ in text, text
+    good = _planted()
+    ok, detail = qcrit.judge(good, r.studies)
+    assert ok, detail
+    expect_judged_fail(qcrit.judge, _planted(cut={(c, "X3", 1): 200.0 for c in CORNERS}), r.studies,
+                       names=("link-cut copy", "typical", "slow", "above"))

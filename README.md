@@ -172,6 +172,19 @@ decided by time (the router's passes, for example, are a count).
   junctions at once on the schematic at typical and slow
   (`flow/harden/pairs.py`, `reports/sensitive.md`); the specification's list
   must equal the simulated set.
+- **Critical charge** (`make qcrit`, `flow/harden/qcrit.py`): strikes on
+  the Magic-extracted netlists of both latches at typical and slow, one
+  storage node at a time for each stored value, with the critical charge
+  bisected up to the specification's cap; every DICE node must hold at the
+  cap, and the unhardened latch's least critical charge is the baseline. On
+  the DICE latch's extracted netlist every pair of junctions is struck too,
+  and the specification's sensitive list must equal the pairs that upset.
+  A copy of the crate with one DICE feedback link cut
+  (`tests/damage/dice_link_cut.patch`) is built, extracted and struck: its
+  least critical charge must lie in the specification's band around the
+  baseline (it lies above it: unmet list). Report `reports/qcrit.md` (remade
+  and compared on every CI run) and the bar chart `reports/qcrit.png`; the
+  chart needs matplotlib, installed into `run/venv` by `make venv`.
 - **Cell report** (`reports/cells.md`, remade and compared on every CI run):
   area, delay, input capacitance and leakage beside the kit's own cells, and
   the DICE latch's area as a ratio to the unhardened latch's.
@@ -224,7 +237,10 @@ At 0.2 ns input transition and 0.01 pF load (Liberty index_1[1] × index_2[1]):
 
 The hardening figures (each ring's width and contacts, each sensitive
 pair's measured spacing): `reports/hardening.md`; the sensitive pairs and
-their two-junction critical charges on the schematic: `reports/sensitive.md`.
+their two-junction critical charges on the schematic: `reports/sensitive.md`;
+the critical charge of every storage node and of every sensitive pair on the
+extracted netlists, and of the link-cut copy: `reports/qcrit.md` (made by
+`make qcrit QCRIT_ARGS=--write`, remade by `tests/test_53_qcrit.py`).
 The routed block's figures: `reports/block.md`. Test-suite wall times:
 `reports/benchmark.md`.
 

@@ -14,9 +14,8 @@ fails only if the file cannot be read. No release is cut while it holds a row.
 | U08 | cell: DPL-style input mux by the same chapter's rules (B. DPL) | not built | later issue |
 | U09 | cell: SRPL cross-coupled restore stage | not built | later issue |
 | U10 | drives (toward 12-20 cells in all) | ten cells: inv_1, buf_1, tiehi, tielo, latq_1, dice_latq_1, tap, fill_1/2/4; one drive each | later issues |
-| U14 | critical charge per storage node (double-exponential pulses, typical and slow, extracted netlists) | not simulated on the extracted latches; the strike harness (flow/harden/strike.py) has run on the schematics only (reports/sensitive.md) | next issue (storage cells, part 2) |
 | U15 | critical charge compared with the project's own unhardened flip-flop on the same template | not done | needs both flip-flops |
-| U16 | fault: a patch cutting one DICE feedback link must drop that node's critical charge to the baseline's | not built | needs the critical-charge gate (U14), next issue |
+| U16 | fault: a patch cutting one DICE feedback link must bring the cell's least critical charge into the specification's band around the unhardened latch's (spec [strike] link_cut_band, 0.5 to 1.5 times) | the link-cut copy (tests/damage/dice_link_cut.patch, MN0's gate moved from X1 to X3) loses the hardening (X3 upsets at 133.06 fC at typical and 104.98 fC at slow, reports/qcrit.md) but lands at 1.66 and 1.70 times the baseline (80.08 and 61.77 fC), above the band: the qcrit gate fails there; the listed misses test_link_cut_least_within_band_known_miss and test_gate_qcrit_passes_known_miss run on every CI run and show it | the copy's struck node X3 is held at 0 by one NMOS (MN3), the unhardened latch's X0 at 1 by a stack of two PMOS through the enable (MPF1, MPF2), and the copy's X3 carries more extracted wiring capacitance than the latch's X0; the band may not be widened past 1.5 (issue 7 §3) |
 | U19 | sequential Liberty arcs (clock-to-Q, setup, hold, recovery, removal, minimum pulse width) | not characterised; the latches' Verilog models carry no delays | next issue (latch arcs), then the flip-flops |
 | U20 | fast corner (mos_ff, 3.6 V, -40 C) | named in spec/apron.toml, not characterised | typical and slow only in this release |
 | U21 | CI order: more cells (stage 3) | stage 3 holds no tests (stage 2 holds the storage cells' hardening deck and its deliberate test bugs) | no further cells yet |
@@ -24,4 +23,3 @@ fails only if the file cannot be read. No release is cut while it holds a row.
 | U23 | block LVS in deep (hierarchical) mode | the block is compared flat (every device and net; labels inside the cells removed from a copy of the merged GDS, top-level labels kept) | the logic cells carry no ties, so in deep mode their bulks become extra pins that the CDL (bulks on VDD/VSS) cannot match; flat mode merges the cells' pin labels into the block's net names, which the kit's strict port check rejects |
 | U24 | Liberty of the latch cells apron_latq_1, apron_dice_latq_1 | not in lib/*.lib (no cell, latch group, sequential arcs or leakage); libcheck's OpenSTA cell list and parsed cell set are the specification's cells less latch_cells; reports/cells.md writes "next issue" for their delay, input capacitance and leakage | next issue: the latch groups and their arcs (U19) |
 | U25 | routed block: the latch cells | flow/block/apron_chain.v uses no latch cell; the block's "every row cell used" check (placement, routed DEF, merged GDS) excludes spec latch_cells and its message says so | the block's STA reads the Liberty files, which hold no latch cell yet (U24) |
-| U26 | sensitive junction pairs on the extracted DICE netlist | the set is simulated on the schematic only (flow/harden/pairs.py, reports/sensitive.md); the spec's list equals it at typical and slow | next issue: the same strikes on the Magic-extracted netlist |
