@@ -55,6 +55,7 @@ extract, no matplotlib, nothing simulated.
 """
 import argparse
 import json
+import os
 import shutil
 import sys
 from dataclasses import dataclass
@@ -219,7 +220,6 @@ def build_copy(base, patch=None, target=None):
     if r.returncode != 0:
         raise GateError(f"{p.name} does not apply to the crate: {r.stdout.strip()} {r.stderr.strip()}")
     target = Path(target) if target else run_dir("qcrit", "target", clean=False)
-    import os
     env = dict(os.environ, CARGO_TARGET_DIR=str(target))
     r = run(["cargo", "build", "--release", "--locked", "-j", str(jobs())], cwd=src, env=env,
             log=base / "cargo.log")
