@@ -25,8 +25,12 @@ import common  # noqa: E402
 STAGE = 1
 BCASES = CASES / "block"
 SP = common.spec()
-# {output port: None (timed) | 0 | 1 (held by a tie cell)} of the block netlist
-OUTPUTS = block.output_levels(ROOT / "flow" / "block" / f"{SP['block']['name']}.v", SP)
+VERILOG = ROOT / "flow" / "block" / f"{SP['block']['name']}.v"
+# {endpoint: None (timed) | 0 | 1 (held by a tie cell)} of the block netlist:
+# the output ports and the latches' data pins
+OUTPUTS = block.endpoint_levels(VERILOG, SP)
+# the latches' enable pins, each with a minimum pulse width check
+PULSE = block.latch_enable_pins(VERILOG, SP)
 
 _RUN = {}
 
@@ -92,8 +96,19 @@ def plant_netcap(text, net, value):
                   f"APRON limit max_capacitance {lim} slack {lim - max(vals):.9f} violations {nviol}", text, flags=re.M)
 
 
+def plant_pulse(text, pin, slack, sense="high"):
+    """Set the min pulse width slack of one pin's row (actual width =
+    required + slack, verdict MET or VIOLATED as the sign gives)."""
+    m = re.search(rf"^{re.escape(pin)} \({sense}\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$", text, re.M)
+    assert m, f"no pulse row for {pin} ({sense})"
+    req = float(m.group(1))
+    row = (f"{pin} ({sense})".ljust(38) + f"{req:10.4f}{req + slack:10.4f}{slack:10.4f} "
+           + ("(MET)" if slack >= 0 else "(VIOLATED)"))
+    return text[:m.start()] + row + text[m.end():]
+
+
 def verdict(reports):
-    return block.sta_verdict(reports, SP, OUTPUTS)
+    return block.sta_verdict(reports, SP, OUTPUTS, PULSE)
 
 
 # ---------------------------------------------------------------- the real run
@@ -104,10 +119,9 @@ def test_block_flow_passes():
     lib = SP["library"]
     assert res["logic_cells"] >= SP["block"]["min_logic_cells"], res["logic_cells"]
     for c in lib["cells"]:
-        if c in lib["latch_cells"]:
-            assert res["usage"].get(c, 0) == 0, f"{c} used before its Liberty exists"
-            continue
         assert res["usage"].get(c, 0) >= 1, f"{c} not used"
+    for c in lib["latch_cells"]:
+        assert res["usage"][c] >= 1, c
     for c in lib["tie_cells"]:
         assert res["usage"][c] >= 1, c
     assert res["constant_outputs"] == {"const_hi": 1, "const_lo": 0}, res["constant_outputs"]
@@ -118,6 +132,10 @@ def test_block_flow_passes():
     for c, v in res["sta"].items():
         assert v["ok"] and v["setup"] >= 0 and v["hold"] >= 0, (c, v)
         assert v["constants"] == {"const_hi": "1", "const_lo": "0"}, (c, v["constants"])
+        # both latches timed: finite setup and hold slack at D, a pulse width check at G
+        assert set(v["latch_slack"]) == {"l2/D", "l3/D"}, (c, v["latch_slack"])
+        assert all(math.isfinite(x) for sh in v["latch_slack"].values() for x in sh), (c, v["latch_slack"])
+        assert v["pulse"] is not None and v["pulse"][1] >= 0, (c, v["pulse"])
     # the slow corner is the slower one: less setup slack
     assert res["sta"]["slow"]["setup"] < res["sta"]["typical"]["setup"], res["sta"]
     report = (res["rundir"] / "block_report.txt").read_text()
@@ -152,13 +170,15 @@ def _cdl_devices():
 def test_block_lvs_compared_every_device():
     """The flat LVS saw every transistor of the block: per placed cell, the
     devices of its schematic (2 per inverter, 4 per buffer, 2 per tie cell,
-    none in taps and fills)."""
+    none in taps and fills; 12 in apron_latq_1 and 16 in apron_dice_latq_1)."""
     _, res = real_run()
     u = res["usage"]
     n = _cdl_devices()
     assert (n["apron_inv_1"], n["apron_buf_1"], n["apron_tiehi"], n["apron_tielo"]) == (2, 4, 2, 2), n
+    assert (n["apron_latq_1"], n["apron_dice_latq_1"]) == (12, 16), n
     want = sum(n[c] * k for c, k in u.items())
-    assert want == 2 * u["apron_inv_1"] + 4 * u["apron_buf_1"] + 2 * u["apron_tiehi"] + 2 * u["apron_tielo"]
+    assert want == (2 * u["apron_inv_1"] + 4 * u["apron_buf_1"] + 2 * u["apron_tiehi"] + 2 * u["apron_tielo"]
+                    + 12 * u["apron_latq_1"] + 16 * u["apron_dice_latq_1"])
     assert res["lvs_devices"] == want, f"{res['lvs_devices']} devices extracted, {want} expected"
 
 
@@ -186,9 +206,13 @@ def test_committed_sdc_equals_spec():
         m = re.findall(pattern, code, re.M)
         assert len(m) == 1, f"{pattern!r} found {len(m)} times in the SDC"
         return m[0]
-    name, period = one(r"^create_clock\s+-name\s+(\S+)\s+-period\s+(\S+)\s*$")
-    assert name == s["clock_name"] and float(period) == s["clock_period_ns"]
-    v, clk = one(r"^set_input_delay\s+(\S+)\s+-clock\s+(\S+)\s+\[all_inputs\]\s*$")
+    name, period, port = one(r"^create_clock\s+-name\s+(\S+)\s+-period\s+(\S+)\s+\[get_ports\s+(\w+)\]\s*$")
+    assert name == s["clock_name"] and float(period) == s["clock_period_ns"] and port == s["clock_port"]
+    prop = re.findall(r"^set_propagated_clock\s+\[all_clocks\]\s*$", code, re.M)
+    assert len(prop) == (1 if s["clock_propagated"] else 0), prop
+    # the clock port is an input port of the block netlist
+    assert port in block.netlist(VERILOG)[0], port
+    v, clk = one(r"^set_input_delay\s+(\S+)\s+-clock\s+(\S+)\s+\[all_inputs -no_clocks\]\s*$")
     assert float(v) == s["input_delay_ns"] and clk == s["clock_name"]
     v, clk = one(r"^set_output_delay\s+(\S+)\s+-clock\s+(\S+)\s+\[all_outputs\]\s*$")
     assert float(v) == s["output_delay_ns"] and clk == s["clock_name"]
@@ -216,10 +240,18 @@ def test_sdc_value_off_by_a_little_is_caught():
             assert bad != text, pat
             mism = block.sdc_mismatches(block.parse_sdc(bad), SP)
             assert any(m.startswith(key) for m in mism), f"{key} {step:+} not caught: {mism}"
-    for pat, rep, key in ((r"-name vclk", "-name vclk2", "clock_name"),
+    for pat, rep, key in ((r"-name clk ", "-name clk2 ", "clock_name"),
+                          (r"[get_ports clk]", "[get_ports in0]", "clock_port"),
+                          ("\nset_propagated_clock [all_clocks]\n", "\n", "clock_propagated"),
                           (r"-lib_cell apron_buf_1", "-lib_cell apron_inv_1", "driving_cell")):
+        assert pat in text, pat
         mism = block.sdc_mismatches(block.parse_sdc(text.replace(pat, rep)), SP)
         assert any(m.startswith(key) for m in mism), (key, mism)
+    # a clock on no port, input delays on the clock port too, a propagated
+    # clock on something else than [all_clocks]: cannot be read
+    expect_gate_error(block.parse_sdc, text.replace("[get_ports clk]", ""))
+    expect_gate_error(block.parse_sdc, text.replace("[all_inputs -no_clocks]", "[all_inputs]"))
+    expect_gate_error(block.parse_sdc, text.replace("set_propagated_clock [all_clocks]", "set_propagated_clock clk"))
     # a missing, repeated or unknown command cannot be read
     mism = block.sdc_mismatches(block.parse_sdc(re.sub(r"^set_load.*$", "", text, flags=re.M)), SP)
     assert any(m.startswith("output_load_pf") for m in mism), mism
@@ -278,7 +310,9 @@ def test_derates_are_applied():
     """Against an STA of the same routed block with the derate lines taken
     out of a copy of the SDC, the late chain delay grows by the late derate
     and the early one shrinks by the early derate (input and output delays
-    are not derated)."""
+    are not derated). Judged on the chains from port to port without a
+    latch (out0, out1; apron_chain.v), whose delay is the budget less the
+    endpoint's slack."""
     _, res = real_run()
     d = test_dir("block", "derate")
     sdc = d / "no_derate.sdc"
@@ -288,15 +322,17 @@ def test_derates_are_applied():
     env = block.flow_env(SP, paths)
     corners = block.parse_corners_tcl(paths["corners"].read_text())
     spefs = {c[0]: res["rundir"] / f"{SP['block']['name']}_{c[0]}.spef" for c in corners}
-    plain = block.sta_verdict(block.run_sta(d, dict(env, APRON_SDC=str(sdc)), corners, spefs), SP, OUTPUTS)[1]
+    plain = block.sta_verdict(block.run_sta(d, dict(env, APRON_SDC=str(sdc)), corners, spefs), SP, OUTPUTS, PULSE)[1]
     s = SP["block"]["sdc"]
     budget = s["clock_period_ns"] - s["input_delay_ns"] - s["output_delay_ns"]
     floor = s["input_delay_ns"] + s["output_delay_ns"]
     for c, v in res["sta"].items():
-        late, nominal = budget - v["setup"], budget - plain[c]["setup"]
-        early, nominal_e = v["hold"] - floor, plain[c]["hold"] - floor
-        assert abs(late / nominal - SP["block"]["derate"]["late"]) < 2e-3, (c, late, nominal)
-        assert abs(early / nominal_e - SP["block"]["derate"]["early"]) < 2e-3, (c, early, nominal_e)
+        for port in ("out0", "out1"):
+            (su, ho), (su0, ho0) = v["slacks"][port], plain[c]["slacks"][port]
+            late, nominal = budget - su, budget - su0
+            early, nominal_e = ho - floor, ho0 - floor
+            assert abs(late / nominal - SP["block"]["derate"]["late"]) < 2e-3, (c, port, late, nominal)
+            assert abs(early / nominal_e - SP["block"]["derate"]["early"]) < 2e-3, (c, port, early, nominal_e)
 
 
 def test_real_sta_with_an_unconstrained_output_fails():
@@ -318,6 +354,34 @@ def test_real_sta_with_an_unconstrained_output_fails():
         assert not v["ok"], c
         assert any("check_setup" in f for f in v["failures"]), v["failures"]
         assert any("unconstrained endpoints: out0" in f for f in v["failures"]), v["failures"]
+
+
+def test_real_sta_with_no_clock_on_the_latches_fails():
+    """OpenSTA on the routed block with a copy of the SDC whose clock is a
+    virtual one (on no port): no clock reaches the latches' G pins. Both
+    corners fail on check_setup, name both latch data pins as unconstrained
+    endpoints and both enable pins as lacking a pulse width check."""
+    _, res = real_run()
+    d = test_dir("block", "no_clock")
+    text = (ROOT / "flow" / "block" / "apron_chain.sdc").read_text()
+    port = SP["block"]["sdc"]["clock_port"]
+    assert text.count(f" [get_ports {port}]\n") == 1
+    sdc = d / "virtual_clock.sdc"
+    sdc.write_text(text.replace(f" [get_ports {port}]\n", "\n"))
+    paths = block.inputs(SP)
+    env = block.flow_env(SP, paths)
+    corners = block.parse_corners_tcl(paths["corners"].read_text())
+    spefs = {c[0]: res["rundir"] / f"{SP['block']['name']}_{c[0]}.spef" for c in corners}
+    ok, per = verdict(block.run_sta(d, dict(env, APRON_SDC=str(sdc)), corners, spefs))
+    assert not ok
+    for c, v in per.items():
+        f = v["failures"]
+        assert not v["ok"], c
+        assert "check_setup reports issues (unconstrained endpoint, missing delay or clock)" in f, (c, f)
+        un = [x for x in f if x.startswith("unconstrained endpoints: ")]
+        assert len(un) == 1 and {"l2/D", "l3/D"} <= set(un[0].split(": ", 1)[1].split()), (c, f)
+        for pin in PULSE:
+            assert any(x.startswith(f"min pulse width: no check on {pin} ") for x in f), (c, pin, f)
 
 
 def test_real_sta_with_a_tie_function_lost_fails():
@@ -373,7 +437,10 @@ def test_output_levels_of_a_netlist():
   apron_inv_1 i2 (.A(n2), .Y(y2));
   apron_buf_1 b3 (.A(l), .Y(y3));"""
     assert levels(good) == {"y0": 0, "y1": 1, "y2": None, "y3": 0}
-    assert OUTPUTS == {"out0": None, "out1": None, "out2": None, "out3": None, "const_hi": 1, "const_lo": 0}, OUTPUTS
+    assert OUTPUTS == {"out0": None, "out1": None, "out2": None, "out3": None, "const_hi": 1, "const_lo": 0,
+                       "l2/D": None, "l3/D": None}, OUTPUTS
+    assert block.output_levels(VERILOG, SP) == {p: v for p, v in OUTPUTS.items() if "/" not in p}
+    assert PULSE == ["l2/G", "l3/G"], PULSE
     for name, body, word in (
             ("two", good + "\n  apron_buf_1 b9 (.A(a), .Y(y3));", "net y3 has two drivers"),
             ("none", good.replace("  apron_buf_1 b3 (.A(l), .Y(y3));", ""), "net y3 has no driver"),
@@ -381,6 +448,36 @@ def test_output_levels_of_a_netlist():
             ("pin", good.replace(".A(h), .Y(y0)", ".B(h), .Y(y0)"), "connects B"),
             ("garbled", good.replace("apron_buf_1 b3 (.A(l), .Y(y3));", "apron_buf_1 b3 .A(l);"), "cannot read")):
         msg = expect_gate_error(levels, body)
+        assert word in msg, (name, msg)
+
+
+def test_endpoint_levels_with_latches():
+    """A latch's output is never constant (it holds its state), even with a
+    tie cell on its D; its D pin is an endpoint with the level of its net,
+    and its G pin is a pulse width pin. A latch without its D or G connected
+    cannot be judged."""
+    d = test_dir("block", "latch_levels")
+    lat = SP["library"]["latches"]
+    assert lat["apron_latq_1"] == lat["apron_dice_latq_1"] == {"data": "D", "enable": "G", "output": "Q"}, lat
+
+    def run(body):
+        (d / "n.v").write_text("module m (a, c, y0, y1, y2);\n  input a;\n  input c;\n  output y0;\n  output y1;\n"
+                               f"  output y2;\n  wire l, q0, q1;\n{body}\nendmodule\n")
+        return block.endpoint_levels(d / "n.v", SP), block.latch_enable_pins(d / "n.v", SP)
+
+    good = """  apron_tielo t1 (.LO(l));
+  apron_latq_1 k0 (.D(a), .G(c), .Q(q0));
+  apron_dice_latq_1 k1 (.D(l), .G(c), .Q(q1));
+  apron_inv_1 i0 (.A(q0), .Y(y0));
+  apron_buf_1 b1 (.A(q1), .Y(y1));
+  apron_buf_1 b2 (.A(l), .Y(y2));"""
+    levels, pulses = run(good)
+    assert levels == {"y0": None, "y1": None, "y2": 0, "k0/D": None, "k1/D": 0}, levels
+    assert pulses == ["k0/G", "k1/G"], pulses
+    for name, body, word in (
+            ("no_d", good.replace(".D(l), ", ""), "latch k1 (apron_dice_latq_1): data pin D not connected"),
+            ("no_g", good.replace(".G(c), .Q(q0)", ".Q(q0)"), "latch k0 (apron_latq_1): enable pin G not connected")):
+        msg = expect_gate_error(run, body)
         assert word in msg, (name, msg)
 
 
@@ -409,6 +506,7 @@ def test_sta_constant_outputs_judged():
             "lo_hold": (plant_endpoint(t, "const_lo", hold="3.000000"),
                         "constant output const_lo: a timed path reaches it (setup inf, hold 3)"),
             "out1_held": (plant_logic(t, "out1", "0"), "output out1: OpenSTA holds it at the constant 0"),
+            "l3_held": (plant_logic(t, "l3/D", "1"), "latch data pin l3/D: OpenSTA holds it at the constant 1"),
         }
         for name, (text, want) in cases.items():
             ok, per = verdict(dict(base, **{corner: text}))
@@ -497,35 +595,83 @@ def test_def_missing_or_garbled_fails():
         expect_gate_error(block.parse_def, d / f"{name}.def")
 
 
+def _other_cell():
+    """{row cell: another row cell of the same kind} (latch for latch, logic
+    for logic, tie for tie, fill for fill, a fill for the tap)."""
+    lib = SP["library"]
+    other = {lib["tap_cell"]: lib["fill_cells"][0]}
+    for kind in ("logic_cells", "tie_cells", "latch_cells", "fill_cells"):
+        cs = lib[kind]
+        assert len(cs) >= 2, kind
+        for i, c in enumerate(cs):
+            other[c] = cs[(i + 1) % len(cs)]
+    assert set(other) == set(lib["cells"]), sorted(set(lib["cells"]) - set(other))
+    return other
+
+
 def test_each_row_cell_missing_fails():
-    """For every row cell the block must use (every cell but the latch
-    cells) in turn, its instances renamed to another row cell of the same
-    kind: the placement check fails, names that cell alone, and says that
-    the latch cells are not required and why."""
+    """For every row cell of the specification (the latch cells included)
+    in turn, its instances renamed to another row cell of the same kind:
+    the placement check and the routed DEF check fail and name that cell
+    alone."""
     _, res = real_run()
     placed = block.parse_def(res["rundir"] / "place.def")
+    routed = block.parse_def(res["rundir"] / "routed.def")
     sizes = block.lef_sizes(ROOT / "build" / "lef" / "apron.lef")
     _, fails = block.placement_checks(placed, SP, sizes)
     assert fails == [], fails
+    assert block.routed_cell_failures(routed, SP, res["usage"]) == []
     lib = SP["library"]
-    assert block.required_cells(SP) == [c for c in lib["cells"] if c not in lib["latch_cells"]]
-    other = {lib["logic_cells"][0]: lib["logic_cells"][1], lib["logic_cells"][1]: lib["logic_cells"][0],
-             lib["tie_cells"][0]: lib["tie_cells"][1], lib["tie_cells"][1]: lib["tie_cells"][0],
-             lib["tap_cell"]: lib["fill_cells"][0]}
-    for i, f in enumerate(lib["fill_cells"]):
-        other[f] = lib["fill_cells"][(i + 1) % len(lib["fill_cells"])]
-    note = (f" (the latch cells {' '.join(lib['latch_cells'])} are not required: the block cannot use them "
-            "until their Liberty exists, UNMET.md)")
-    for cell in block.required_cells(SP):
+    assert block.required_cells(SP) == lib["cells"]
+    assert set(lib["latch_cells"]) <= set(block.required_cells(SP))
+    other = _other_cell()
+    for cell in lib["cells"]:
         d = dict(placed, comps=[(n, other[cell] if m == cell else m, x, y, o) for n, m, x, y, o in placed["comps"]])
         _, fails = block.placement_checks(d, SP, sizes)
         named = [f for f in fails if f.startswith("row cells not used")]
-        assert named == [f"row cells not used after placement: {cell}{note}"], (cell, fails)
-    # the latch cells are not placed, and their absence alone is no failure
-    assert not any(m in lib["latch_cells"] for _, m, _, _, _ in placed["comps"])
-    # a specification without latch cells requires every cell and adds no note
-    sp2 = dict(SP, library=dict(lib, cells=block.required_cells(SP), latch_cells=[]))
-    assert block.required_cells(sp2) == block.required_cells(SP) and block.not_required_note(sp2) == ""
+        assert named == [f"row cells not used after placement: {cell}"], (cell, fails)
+        r = dict(routed, comps=[(n, other[cell] if m == cell else m, x, y, o) for n, m, x, y, o in routed["comps"]])
+        fails = block.routed_cell_failures(r, SP, res["usage"])
+        assert fails == [f"row cells missing from the routed DEF: {cell}",
+                         "routed DEF instances differ from the placed ones"], (cell, fails)
+
+
+def test_netlist_without_a_latch_cell_fails_placement():
+    """place.tcl on a copy of the block netlist whose DICE latch l3 is an
+    apron_latq_1: the placed block lacks apron_dice_latq_1, and the
+    placement check names it alone."""
+    d = test_dir("block", "no_dice")
+    text = VERILOG.read_text()
+    assert text.count("  apron_dice_latq_1 l3 (") == 1
+    v = d / VERILOG.name
+    v.write_text(text.replace("  apron_dice_latq_1 l3 (", "  apron_latq_1 l3 ("))
+    main_build()
+    paths = block.inputs(SP)
+    env = dict(block.flow_env(SP, paths), APRON_VERILOG=str(v))
+    block.openroad(ROOT / "flow" / "block" / "place.tcl", d, d / "place.log", env)
+    placed = block.parse_def(d / "place.def")
+    _, fails = block.placement_checks(placed, SP, block.lef_sizes(paths["cell_lef"]))
+    assert fails == ["row cells not used after placement: apron_dice_latq_1"], fails
+
+
+def test_merged_gds_without_a_latch_cell_fails():
+    """A copy of the merged GDS with every instance of one latch cell taken
+    out of the top cell: the layout check names that cell."""
+    import klayout.db as kdb
+    _, res = real_run()
+    d = test_dir("block", "gds_no_latch")
+    top = SP["block"]["name"]
+    ports = block.cdl_top_ports((res["rundir"] / f"{top}.cdl").read_text(), top)
+    block.layout_checks(res["gds"], top, ports, block.required_cells(SP))
+    for cell in SP["library"]["latch_cells"]:
+        ly = kdb.Layout()
+        ly.read(str(res["gds"]))
+        t = ly.cell(top)
+        assert any(ly.cell(i.cell_index).name == cell for i in t.each_inst()), cell
+        ly.prune_cell(ly.cell(cell).cell_index(), -1)  # the cell, its instances and its unshared subcells
+        ly.write(str(d / f"no_{cell}.gds"))
+        msg = expect_gate_error(block.layout_checks, d / f"no_{cell}.gds", top, ports, block.required_cells(SP))
+        assert f"no instance of ['{cell}']" in msg, msg
 
 
 def test_followpin_rails_at_the_cells_rail_width():
@@ -598,7 +744,10 @@ def test_tap_spacing_picker_order():
 def test_sta_case_reports_pass():
     ok, per = verdict(base_reports())
     assert ok, per
-    assert math.isclose(per["slow"]["setup"], 13.277523) and math.isclose(per["slow"]["hold"], 6.414938), per["slow"]
+    # the case reports' own figures (tests/cases/block/sta_slow.rpt, read as text)
+    assert math.isclose(per["slow"]["setup"], 6.139553) and math.isclose(per["slow"]["hold"], 2.897531), per["slow"]
+    assert per["slow"]["latch_slack"] == {"l2/D": (6.864822, 2.898419), "l3/D": (6.85574, 2.897531)}, per["slow"]
+    assert per["slow"]["pulse"] == ("l2/G (high)", 9.4762) and per["slow"]["borrow"] == 0.0, per["slow"]
     for c in ("typical", "slow"):
         assert per[c]["constants"] == {"const_hi": "1", "const_lo": "0"}, per[c]
 
@@ -613,7 +762,13 @@ def test_sta_report_missing_truncated_or_garbled_fails():
         "no_end": t.replace("APRON-STA-END", ""),
         "no_section": t.replace("APRON-SECTION limits\n", ""),
         "garbled_endpoint": t.replace("APRON endpoint out1 setup", "APRON endpoint out1 setp"),
-        "garbled_number": t.replace("APRON endpoint out2 setup 13.303295", "APRON endpoint out2 setup 13.30x"),
+        "garbled_number": re.sub(r"^(APRON endpoint out2 setup \d+\.)\d+", r"\g<1>30x", t, count=1, flags=re.M),
+        "no_pulse_section": t.replace("APRON-SECTION pulse\n", ""),
+        "garbled_pulse": re.sub(r"^(l2/G \(high\)\s+\S+\s+\S+\s+)(\S+)", r"\g<1>9.4x", t, count=1, flags=re.M),
+        "pulse_sense": re.sub(r"^l2/G \(high\)", "l2/G (hi)", t, count=1, flags=re.M),
+        "pulse_verdict": re.sub(r"^(l2/G \(high\).*)\(MET\)$", r"\g<1>(VIOLATED)", t, count=1, flags=re.M),
+        "pulse_other": t.replace("APRON-SECTION limits", "something else\nAPRON-SECTION limits"),
+        "borrow": re.sub(r"^actual time borrow\s+\S+", "actual time borrow  none", t, count=1, flags=re.M),
         "no_worst": re.sub(r"^worst slack max .*\n", "", t, flags=re.M),
         "no_units": re.sub(r"^ time 1ns\n", "", t, flags=re.M),
         "no_limit": re.sub(r"^APRON limit max_slew .*\n", "", t, flags=re.M),
@@ -641,7 +796,8 @@ def test_sta_tool_and_picker_disagreeing_fails():
     """If the endpoint slacks and the tool's worst slack disagree (as with a
     picker that takes the greatest slack), the gate cannot decide."""
     base = base_reports()
-    t = re.sub(r"^worst slack max \S+$", "worst slack max 13.3122", base["slow"], flags=re.M)  # the best, not worst
+    best = max(float(s) for s in re.findall(r"^APRON endpoint \S+ setup ([\d.]+) ", base["slow"], re.M))
+    t = re.sub(r"^worst slack max \S+$", f"worst slack max {best:.4f}", base["slow"], flags=re.M)  # the best, not worst
     expect_gate_error(verdict, dict(base, slow=t))
     t = re.sub(r"^(APRON limit max_slew \S+ slack )\S+", r"\g<1>1.5", base["slow"], flags=re.M)
     expect_gate_error(verdict, dict(base, slow=t))
@@ -668,21 +824,25 @@ def test_sta_real_spef_missing_or_truncated_fails():
 
 def test_sta_slack_just_past_zero_one_corner_and_term_at_a_time():
     """Setup, then hold, of one endpoint of one corner at -0.001 ns fails
-    that corner alone; +0.001 ns passes. The endpoint is not the corner's
-    worst one, so the worst must be picked over all endpoints."""
+    that corner alone; +0.001 ns passes; for an output port (out2) and for
+    a latch's data pin (l2/D). Neither endpoint is the corner's worst one
+    (checked), so the worst must be picked over all endpoints."""
     base = base_reports()
     for corner in ("typical", "slow"):
         other = "slow" if corner == "typical" else "typical"
-        for term in ("setup", "hold"):
-            for value, passes in (("-0.001000", False), ("0.001000", True), ("0.000000", True)):
-                text = plant_endpoint(base[corner], "out2", **{term: value})
-                ok, per = verdict(dict(base, **{corner: text}))
-                assert ok == passes, (corner, term, value, per[corner]["failures"])
-                assert per[other]["ok"], (corner, term, per[other])
-                assert math.isclose(per[corner][term], float(value)), (per[corner][term], value)
-                if not passes:
-                    assert any(f.startswith(f"{term} slack") and f.endswith("at out2") for f in per[corner]["failures"]), \
-                        per[corner]["failures"]
+        _, per0 = verdict(base)
+        for ep in ("out2", "l2/D"):
+            for k, term in enumerate(("setup", "hold")):
+                assert per0[corner]["slacks"][ep][k] > per0[corner][term], (corner, ep, term)
+                for value, passes in (("-0.001000", False), ("0.001000", True), ("0.000000", True)):
+                    text = plant_endpoint(base[corner], ep, **{term: value})
+                    ok, per = verdict(dict(base, **{corner: text}))
+                    assert ok == passes, (corner, ep, term, value, per[corner]["failures"])
+                    assert per[other]["ok"], (corner, ep, term, per[other])
+                    assert math.isclose(per[corner][term], float(value)), (per[corner][term], value)
+                    if not passes:
+                        assert any(f.startswith(f"{term} slack") and f.endswith(f"at {ep}")
+                                   for f in per[corner]["failures"]), per[corner]["failures"]
 
 
 def test_sta_no_corner_in_the_spec_cannot_run():
@@ -699,18 +859,76 @@ def test_sta_unconstrained_endpoint_fails():
     base = base_reports()
     for corner in ("typical", "slow"):
         t = base[corner]
+        missing = "endpoints of the netlist (output ports and latch data pins) missing from the report: "
         cases = {
-            "check_setup": t.replace("APRON check_setup clean", "APRON check_setup issues"),
-            "inf_setup": plant_endpoint(t, "out2", setup="INF"),
-            "inf_hold": plant_endpoint(t, "out2", hold="INF"),
-            "absent": re.sub(r"^APRON endpoint out3 .*\n", "", t, flags=re.M),
+            "check_setup": (t.replace("APRON check_setup clean", "APRON check_setup issues"), "check_setup reports"),
+            "inf_setup": (plant_endpoint(t, "out2", setup="INF"), "unconstrained endpoints: out2"),
+            "inf_hold": (plant_endpoint(t, "out2", hold="INF"), "unconstrained endpoints: out2"),
+            "absent": (re.sub(r"^APRON endpoint out3 .*\n", "", t, flags=re.M), missing + "out3"),
+            "latch_inf_setup": (plant_endpoint(t, "l2/D", setup="INF"), "unconstrained endpoints: l2/D"),
+            "latch_inf_hold": (plant_endpoint(t, "l3/D", hold="INF"), "unconstrained endpoints: l3/D"),
+            "latch_absent": (re.sub(r"^APRON endpoint l3/D .*\n", "", t, flags=re.M), missing + "l3/D"),
+            "extra": (t.replace("APRON-SECTION worst", "APRON endpoint l9/D setup 50.000000 hold 50.000000 logic X\n"
+                                "APRON-SECTION worst"), "endpoints in the report that the netlist does not have: l9/D"),
         }
-        for name, text in cases.items():
-            if name == "absent":
+        for name, (text, want) in cases.items():
+            if name.endswith("absent"):
                 text = _retool_worst(text)
             ok, per = verdict(dict(base, **{corner: text}))
             assert not ok and not per[corner]["ok"], (corner, name)
+            assert want in per[corner]["failures"] or any(f.startswith(want) for f in per[corner]["failures"]), \
+                (corner, name, per[corner]["failures"])
             assert all(v["ok"] for c, v in per.items() if c != corner), (corner, name)
+
+
+def test_sta_min_pulse_width_just_past_zero():
+    """One latch enable pin's minimum pulse width slack at -0.001 ns fails
+    that corner alone and names the pin; 0 and +0.001 ns pass. A latch
+    enable pin without a pulse width check fails naming it."""
+    base = base_reports()
+    for corner in ("typical", "slow"):
+        other = "slow" if corner == "typical" else "typical"
+        for pin in PULSE:
+            for value, passes in ((-0.001, False), (0.0, True), (0.001, True)):
+                ok, per = verdict(dict(base, **{corner: plant_pulse(base[corner], pin, value)}))
+                assert ok == passes, (corner, pin, value, per[corner]["failures"])
+                assert per[other]["ok"], (corner, pin, per[other])
+                assert per[corner]["pulse"] == (f"{pin} (high)", value), per[corner]["pulse"]
+                if not passes:
+                    assert per[corner]["failures"] == [f"min pulse width slack -0.0010 ns < 0 at {pin} (high)"], \
+                        per[corner]["failures"]
+            text = re.sub(rf"^{re.escape(pin)} \(high\).*\n", "", base[corner], flags=re.M)
+            assert text != base[corner], pin
+            ok, per = verdict(dict(base, **{corner: text}))
+            assert not ok and per[other]["ok"], (corner, pin)
+            assert per[corner]["failures"] == [f"min pulse width: no check on {pin} (no clock reaches it, or the "
+                                               "Liberty gives it no minimum pulse width)"], per[corner]["failures"]
+
+
+def test_min_pulse_width_and_borrow_picker_order():
+    """The worst (least) pulse width slack and the greatest time borrowed
+    are picked whatever the order of the report's rows."""
+    base = base_reports()
+    a, b = PULSE
+    for first, second in ((a, b), (b, a)):
+        t = plant_pulse(plant_pulse(base["slow"], first, 3.0), second, 5.0)
+        _, per = verdict(dict(base, slow=t))
+        assert per["slow"]["pulse"] == (f"{first} (high)", 3.0), per["slow"]["pulse"]
+    for vals in ([0.0, 1.5, 0.25], [0.25, 1.5, 0.0]):
+        assert block.greatest_borrow(vals) == 1.5
+    assert block.greatest_borrow([]) is None
+    rows = re.findall(r"^actual time borrow\s+\S+$", base["slow"], re.M)
+    assert len(rows) >= 2, rows
+    for x, y in ((0.5, 1.25), (1.25, 0.5)):
+        # the report's first borrow row x, its second y, the rest 0
+        lines, n = [], 0
+        for l in base["slow"].splitlines():
+            if l.startswith("actual time borrow"):
+                l = f"actual time borrow  {(x, y)[n] if n < 2 else 0.0:.4f}"
+                n += 1
+            lines.append(l)
+        _, per = verdict(dict(base, slow="\n".join(lines) + "\n"))
+        assert per["slow"]["borrow"] == 1.25, per["slow"]["borrow"]
 
 
 def test_sta_max_transition_just_past_limit():

@@ -3,12 +3,15 @@
 # [block.derate] (tests/test_60_block.py and flow/block/block.py compare
 # them). Units are the Liberty's: ns and pF.
 
-# A virtual clock: the block has no clock pin; the chains are timed from
-# input ports to output ports against it.
-create_clock -name vclk -period 20.0
+# The clock on the port clk: it reaches the latches' enable pins G through
+# an apron_inv_1 (see apron_chain.v). Propagated: the clock's arrival at G
+# includes the driving cell's transition, the inverter and the wires.
+create_clock -name clk -period 20.0 [get_ports clk]
+set_propagated_clock [all_clocks]
 
-set_input_delay 2.0 -clock vclk [all_inputs]
-set_output_delay 2.0 -clock vclk [all_outputs]
+# The data ports are timed against the same clock.
+set_input_delay 2.0 -clock clk [all_inputs -no_clocks]
+set_output_delay 2.0 -clock clk [all_outputs]
 
 set_driving_cell -lib_cell apron_buf_1 -pin Y [all_inputs]
 set_load 0.01 [all_outputs]

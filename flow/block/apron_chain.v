@@ -1,14 +1,22 @@
-// apron_chain: the routed block of APRON (issue section 4h).
-// Four chains of 16 logic cells between input and output ports, so the
-// block has four constrained paths. Chain k places apron_buf_1 where
-// (j + k) is even and apron_inv_1 where it is odd: 8 of each a chain,
-// an even number of inversions. 64 logic cells in all.
+// apron_chain: the routed block of APRON (issue section 4h, issue 7 §6).
+// Four chains of 16 logic cells between input and output ports. Chain k
+// places apron_buf_1 where (j + k) is even and apron_inv_1 where it is odd:
+// 8 of each a chain, an even number of inversions.
+// The latches: chain 2 passes through an apron_latq_1 (l2) and chain 3
+// through an apron_dice_latq_1 (l3) between its stages 07 and 08, so each
+// latch's D is fed by 8 logic cells from an input port and its Q feeds 8
+// logic cells to an output port. Both enables G hang from the clock port
+// clk through one apron_inv_1 (ck_i): data launched at the clock's rising
+// edge reach D while G is low (latch closed); G opens at the clock's
+// falling edge and closes at its next rising edge.
 // Two constant outputs: apron_tiehi feeds an apron_buf_1 that drives
 // const_hi (1), and apron_tielo an apron_buf_1 that drives const_lo (0).
 // A tie output has no timing arc, so no timed path reaches these two
 // ports; flow/block/block.py requires OpenSTA to hold each at its constant.
+// 67 logic cells (64 in the chains, ck_i, two buffers after the ties).
 // Taps and fills are inserted by the flow (flow/block/place.tcl).
-module apron_chain (in0, in1, in2, in3, out0, out1, out2, out3, const_hi, const_lo);
+module apron_chain (clk, in0, in1, in2, in3, out0, out1, out2, out3, const_hi, const_lo);
+  input clk;
   input in0;
   input in1;
   input in2;
@@ -20,6 +28,8 @@ module apron_chain (in0, in1, in2, in3, out0, out1, out2, out3, const_hi, const_
   output const_hi;
   output const_lo;
   wire t_hi, t_lo;
+  wire ck_g, q2, q3;
+  apron_inv_1 ck_i (.A(clk), .Y(ck_g));
   apron_tiehi k_hi (.HI(t_hi));
   apron_tielo k_lo (.LO(t_lo));
   apron_buf_1 k_hi_b (.A(t_hi), .Y(const_hi));
@@ -68,7 +78,8 @@ module apron_chain (in0, in1, in2, in3, out0, out1, out2, out3, const_hi, const_
   apron_inv_1 c2_05 (.A(n2_5), .Y(n2_6));
   apron_buf_1 c2_06 (.A(n2_6), .Y(n2_7));
   apron_inv_1 c2_07 (.A(n2_7), .Y(n2_8));
-  apron_buf_1 c2_08 (.A(n2_8), .Y(n2_9));
+  apron_latq_1 l2 (.D(n2_8), .G(ck_g), .Q(q2));
+  apron_buf_1 c2_08 (.A(q2), .Y(n2_9));
   apron_inv_1 c2_09 (.A(n2_9), .Y(n2_10));
   apron_buf_1 c2_10 (.A(n2_10), .Y(n2_11));
   apron_inv_1 c2_11 (.A(n2_11), .Y(n2_12));
@@ -84,7 +95,8 @@ module apron_chain (in0, in1, in2, in3, out0, out1, out2, out3, const_hi, const_
   apron_buf_1 c3_05 (.A(n3_5), .Y(n3_6));
   apron_inv_1 c3_06 (.A(n3_6), .Y(n3_7));
   apron_buf_1 c3_07 (.A(n3_7), .Y(n3_8));
-  apron_inv_1 c3_08 (.A(n3_8), .Y(n3_9));
+  apron_dice_latq_1 l3 (.D(n3_8), .G(ck_g), .Q(q3));
+  apron_inv_1 c3_08 (.A(q3), .Y(n3_9));
   apron_buf_1 c3_09 (.A(n3_9), .Y(n3_10));
   apron_inv_1 c3_10 (.A(n3_10), .Y(n3_11));
   apron_buf_1 c3_11 (.A(n3_11), .Y(n3_12));

@@ -1,26 +1,29 @@
-"""Gate "block": the routed block apron_chain (issue section 4h).
+"""Gate "block": the routed block apron_chain (issue section 4h, issue 7 §6).
 
-A plain OpenROAD Tcl flow places and routes flow/block/apron_chain.v (64
-logic cells in four chains, and two constant outputs, each a tie cell
-feeding a buffer) on the APRON rows, then:
+A plain OpenROAD Tcl flow places and routes flow/block/apron_chain.v (67
+logic cells: four chains of 16 between input and output ports, the clock
+inverter, and the buffers of two constant outputs fed by the tie cells;
+one apron_latq_1 and one apron_dice_latq_1 in the middle of chains 2 and 3,
+their enables G on the clock port clk through the inverter) on the APRON
+rows, then:
   place    place.tcl: floorplan on SITE apron_core, tracks, tapcell, pdngen,
            pins, global/detailed placement, fillers, check_placement;
-           every row cell of spec library.cells must be placed except the
-           latch cells (latch_cells: the block cannot use them until their
-           Liberty exists; the message says so), and the tap pitch of every
-           row must stay within spec block.tap_pitch_um;
+           every row cell of spec library.cells must be placed, and the tap
+           pitch of every row must stay within spec block.tap_pitch_um;
   route    route.tcl: global and detailed routing; 0 violations, read from
            three places that must agree (the router's count, the log's last
            "Number of violations", the DRT report);
   rcx      rcx.tcl: OpenRCX parasitics (SPEF) per STA corner;
   sta      sta.tcl: OpenSTA per corner with flow/block/apron_chain.sdc;
-           worst setup and hold slack >= 0 at every corner, no unconstrained
-           endpoint, no max transition or capacitance violation. An output
-           that a tie cell holds (output_levels(): the netlist with the
-           specification's functions) has no timed path, since a tie output
-           has no timing arc: OpenSTA must hold it at the netlist's constant
-           and report no path to it; every other output must be a
-           constrained endpoint that OpenSTA does not hold constant;
+           worst setup and hold slack >= 0 at every corner over every
+           endpoint (the output ports and the latches' D pins), no
+           unconstrained endpoint, every latch's G pin with a minimum pulse
+           width check and none violated, no max transition or capacitance
+           violation. An output that a tie cell holds (output_levels(): the
+           netlist with the specification's functions) has no timed path,
+           since a tie output has no timing arc: OpenSTA must hold it at the
+           netlist's constant and report no path to it; every other
+           endpoint must be constrained and not held constant by OpenSTA;
   merge    DEF to GDS with the platform's def2stream.py under KLayout;
   drc      the kit's DRC (flow/drc.py) on the merged GDS: 0 markers;
   lvs      the kit's LVS (flow/lvs.py) of the merged GDS against the
@@ -88,11 +91,13 @@ def _num(tok):
 
 def parse_sdc(text):
     """The values of the block SDC, parsed from its commands (not generated):
-    dict with clock_name, clock_period_ns, input_delay_ns, input_delay_clock,
-    output_delay_ns, output_delay_clock, max_transition_ns, max_capacitance_pf,
-    output_load_pf, driving_cell, driving_pin, derate_early, derate_late.
-    Each command must appear exactly once; an unknown command fails."""
-    out, seen = {}, Counter()
+    dict with clock_name, clock_port, clock_period_ns, clock_propagated,
+    input_delay_ns, input_delay_clock, output_delay_ns, output_delay_clock,
+    max_transition_ns, max_capacitance_pf, output_load_pf, driving_cell,
+    driving_pin, derate_early, derate_late. Each command must appear exactly
+    once (set_propagated_clock at most once: clock_propagated is whether it
+    does); an unknown command fails."""
+    out, seen = {"clock_propagated": False}, Counter()
     for raw in text.splitlines():
         line = raw.split("#", 1)[0].strip()
         if not line:
@@ -108,11 +113,20 @@ def parse_sdc(text):
         if cmd == "create_clock":
             out["clock_name"] = opt("-name")
             out["clock_period_ns"] = _num(opt("-period"))
+            m = re.search(r"\[get_ports\s+(\w+)\]\s*$", line)
+            if not m:
+                raise GateError(f"SDC: create_clock on no [get_ports <port>]: {raw!r}")
+            out["clock_port"] = m.group(1)
+        elif cmd == "set_propagated_clock":
+            if t[1:] != ["[all_clocks]"]:
+                raise GateError(f"SDC: set_propagated_clock not on [all_clocks]: {raw!r}")
+            out["clock_propagated"] = True
         elif cmd == "set_input_delay":
             out["input_delay_ns"] = _num(t[1])
             out["input_delay_clock"] = opt("-clock")
-            if "[all_inputs]" not in line:
-                raise GateError(f"SDC: input delay not on [all_inputs]: {raw!r}")
+            # every input but the clock port (a clock port takes no input delay)
+            if "[all_inputs -no_clocks]" not in line:
+                raise GateError(f"SDC: input delay not on [all_inputs -no_clocks]: {raw!r}")
         elif cmd == "set_output_delay":
             out["output_delay_ns"] = _num(t[1])
             out["output_delay_clock"] = opt("-clock")
@@ -146,6 +160,7 @@ def sdc_mismatches(vals, sp):
     s, d = sp["block"]["sdc"], sp["block"]["derate"]
     want = {
         "clock_name": s["clock_name"], "clock_period_ns": s["clock_period_ns"],
+        "clock_port": s["clock_port"], "clock_propagated": s["clock_propagated"],
         "input_delay_ns": s["input_delay_ns"], "input_delay_clock": s["clock_name"],
         "output_delay_ns": s["output_delay_ns"], "output_delay_clock": s["clock_name"],
         "max_transition_ns": s["max_transition_ns"], "max_capacitance_pf": s["max_capacitance_pf"],
@@ -156,7 +171,7 @@ def sdc_mismatches(vals, sp):
     for k, v in want.items():
         if k not in vals:
             bad.append(f"{k} missing")
-        elif isinstance(v, str):
+        elif isinstance(v, (str, bool)):
             if vals[k] != v:
                 bad.append(f"{k} {vals[k]!r} != spec {v!r}")
         elif not math.isclose(float(vals[k]), float(v), rel_tol=0, abs_tol=1e-12):
@@ -296,21 +311,8 @@ def missing_cells(usage, cells):
 
 
 def required_cells(sp):
-    """The row cells the block must use: spec [library] cells less the
-    latch cells (latch_cells), which the block cannot use until their
-    Liberty exists (the block's STA reads it): UNMET.md."""
-    lib = sp["library"]
-    latches = set(lib.get("latch_cells", []))
-    return [c for c in lib["cells"] if c not in latches]
-
-
-def not_required_note(sp):
-    """The words every "row cells not used" message ends with."""
-    latches = sp["library"].get("latch_cells", [])
-    if not latches:
-        return ""
-    return (f" (the latch cells {' '.join(latches)} are not required: the block cannot use them until "
-            "their Liberty exists, UNMET.md)")
+    """The row cells the block must use: every cell of spec [library] cells."""
+    return list(sp["library"]["cells"])
 
 
 def tap_rows(d, tap, tap_w):
@@ -407,7 +409,12 @@ def drt_violations(log_text, report_path):
 
 # ---------------------------------------------------------------- STA
 
-STA_SECTIONS = ["units", "check_setup", "paths", "endpoints", "worst", "limits"]
+STA_SECTIONS = ["units", "check_setup", "paths", "endpoints", "worst", "pulse", "limits"]
+# A row of report_check_types -min_pulse_width -format end: pin, sense,
+# required width, actual width, slack, verdict.
+PULSE_ROW = re.compile(r"^(\S+) \((high|low)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)\s*$")
+PULSE_HEAD = (re.compile(r"^\s+Required\s+Actual\s*$"), re.compile(r"^Pin\s+Width\s+Width\s+Slack\s*$"),
+              re.compile(r"^-+\s*$"))
 LOGIC = ("0", "1", "X")   # OpenSTA's constant-propagation values of a port
 
 
@@ -460,7 +467,7 @@ def parse_sta_report(text, where="STA report"):
         raise GateError(f"{where}: sections {secs} != {STA_SECTIONS}")
     bad = [l for l in lines if re.match(r"^\s*(Warning|Error|\[ERROR|\[WARNING)", l)]
     r = dict(warnings=bad, endpoints={}, logic={}, slews=[], netcaps=[], limits={}, check_setup=None,
-             units={}, corner=None, tool_worst={})
+             units={}, corner=None, tool_worst={}, pulses=[], borrows=[])
     sec = None
     for l in lines:
         if l.startswith("APRON-SECTION "):
@@ -470,10 +477,32 @@ def parse_sta_report(text, where="STA report"):
             m = re.match(r"^\s*(time|capacitance)\s+(\S+)\s*$", l)
             if m:
                 r["units"][m.group(1)] = m.group(2)
+        if sec == "paths" and l.startswith("actual time borrow"):
+            # the "Time Borrowing Information" of a path that ends at a latch
+            m = re.match(r"^actual time borrow\s+(\S+)\s*$", l)
+            if not m:
+                raise GateError(f"{where}: unparsable line {l!r}")
+            r["borrows"].append(_num(m.group(1)))
         if sec == "worst":
             m = re.match(r"^worst slack (max|min) (\S+)\s*$", l)
             if m:
                 r["tool_worst"][m.group(1)] = _slack(m.group(2))
+        if sec == "pulse":
+            # every line of this section is the table's header or one of its
+            # rows (a Warning or Error line is counted above and fails)
+            if not l.strip() or any(h.match(l) for h in PULSE_HEAD) or l in bad:
+                continue
+            m = PULSE_ROW.match(l)
+            try:
+                if not m:
+                    raise ValueError
+                req, act, slack = (_num(m.group(k)) for k in (3, 4, 5))
+                if (m.group(6) == "MET") != (slack >= 0):
+                    raise ValueError
+            except (ValueError, GateError):
+                raise GateError(f"{where}: unparsable min pulse width line {l!r}")
+            r["pulses"].append(dict(pin=m.group(1), sense=m.group(2), required=req, actual=act, slack=slack))
+            continue
         if not l.startswith("APRON "):
             continue
         t = l.split()
@@ -519,16 +548,19 @@ def parse_sta_report(text, where="STA report"):
     return r
 
 
-def sta_corner_verdict(r, sp, outputs):
+def sta_corner_verdict(r, sp, outputs, pulse_pins=()):
     """(ok, worst setup, worst hold, failures) of one corner's parsed report.
-    `outputs`: {port: level} of the block's output ports (output_levels()):
-    level None for a port that input ports drive, which must be a
-    constrained endpoint (finite setup and hold slack) that OpenSTA does not
-    hold constant (logic X); 0 or 1 for a port that a tie cell holds through
-    logic cells, which OpenSTA must hold at that value, with no timed path
+    `outputs`: {endpoint: level} of the block's endpoints (endpoint_levels():
+    the output ports and the latches' data pins): level None for an
+    endpoint that input ports or a latch drive, which must be a constrained
+    endpoint (finite setup and hold slack) that OpenSTA does not hold
+    constant (logic X); 0 or 1 for one that a tie cell holds through logic
+    cells, which OpenSTA must hold at that value, with no timed path
     reaching it (slack INF both ways: a tie output has no timing arc). The
     worst slacks are over every endpoint, as the tool takes them. A plain
     list of ports means that every one of them must be a timed endpoint.
+    `pulse_pins`: the latches' enable pins (latch_enable_pins()); each must
+    have a minimum pulse width check, and every check's slack must be >= 0.
     Cross-checks between the tool's own worst values and the pickers that
     disagree raise GateError."""
     if not isinstance(outputs, dict):
@@ -543,29 +575,32 @@ def sta_corner_verdict(r, sp, outputs):
     if r["check_setup"] != "clean":
         fails.append("check_setup reports issues (unconstrained endpoint, missing delay or clock)")
     eps = set(r["endpoints"])
-    if eps != set(outputs):
-        fails.append(f"endpoints {sorted(eps)} != outputs {sorted(outputs)}")
+    if set(outputs) - eps:
+        fails.append(f"endpoints of the netlist (output ports and latch data pins) missing from the report: "
+                     f"{' '.join(sorted(set(outputs) - eps))}")
+    if eps - set(outputs):
+        fails.append(f"endpoints in the report that the netlist does not have: {' '.join(sorted(eps - set(outputs)))}")
     timed = {p: v for p, v in r["endpoints"].items() if outputs.get(p, None) is None}
     unconstrained = [p for p, (su, ho) in timed.items() if math.isinf(su) or math.isinf(ho)]
     if unconstrained:
         fails.append(f"unconstrained endpoints: {' '.join(sorted(unconstrained))}")
     for p in sorted(timed):
         if r["logic"].get(p) != "X":
-            fails.append(f"output {p}: OpenSTA holds it at the constant {r['logic'].get(p)}, "
-                         "the netlist drives it from input ports")
+            fails.append(f"{_what(p)} {p}: OpenSTA holds it at the constant {r['logic'].get(p)}, "
+                         "the netlist drives it from input ports or a latch")
     for p, lv in sorted((p, lv) for p, lv in outputs.items() if lv is not None):
         if p not in r["endpoints"]:
             continue  # named above (endpoints != outputs)
         got = r["logic"].get(p)
         if got != str(lv):
-            fails.append(f"constant output {p}: OpenSTA gives {got}, the netlist's tie cell and the "
+            fails.append(f"constant {_what(p)} {p}: OpenSTA gives {got}, the netlist's tie cell and the "
                          f"specification's functions give {lv}")
         su, ho = r["endpoints"][p]
         if not (math.isinf(su) and su > 0 and math.isinf(ho) and ho > 0):
-            fails.append(f"constant output {p}: a timed path reaches it (setup {su:g}, hold {ho:g}), "
+            fails.append(f"constant {_what(p)} {p}: a timed path reaches it (setup {su:g}, hold {ho:g}), "
                          "the netlist holds it from a tie cell")
     if not timed:
-        raise GateError("nothing judged: no output port is driven from an input port (no timed endpoint)")
+        raise GateError("nothing judged: no endpoint is driven from an input port or a latch (no timed endpoint)")
     # the worst over every endpoint, as the tool takes it (a constant output
     # has slack INF unless a timed path reaches it, which fails above)
     ws = worst_slack(v[0] for v in r["endpoints"].values())
@@ -597,13 +632,40 @@ def sta_corner_verdict(r, sp, outputs):
                      if slew > s["max_transition_ns"] + EPS else f"max transition: {ls['violations']} violations")
     if lc["violations"] or cap > s["max_capacitance_pf"] + EPS:
         fails.append(f"max capacitance: {lc['violations']} violations, worst {cap:.4f} pF at {net}")
+    # Minimum pulse width: every latch enable pin checked, no check violated.
+    pulse = None
+    checked = {q["pin"] for q in r["pulses"]}
+    for p in sorted(set(pulse_pins) - checked):
+        fails.append(f"min pulse width: no check on {p} (no clock reaches it, or the Liberty gives it no "
+                     "minimum pulse width)")
+    if r["pulses"]:
+        pw = worst_slack(q["slack"] for q in r["pulses"])
+        at = sorted(f"{q['pin']} ({q['sense']})" for q in r["pulses"] if q["slack"] == pw)
+        pulse = (at[0], pw)
+        if pw < 0:
+            fails.append(f"min pulse width slack {pw:.4f} ns < 0 at {' '.join(at)}")
     consts = {p: r["logic"].get(p) for p, lv in outputs.items() if lv is not None}
     return dict(ok=not fails, setup=ws, hold=wh, max_slew=(pin, slew), max_cap=(net, cap), failures=fails,
-                constants=consts)
+                constants=consts, pulse=pulse, slacks=dict(r["endpoints"]), latch_slack={p: v for p, v in sorted(r["endpoints"].items()) if "/" in p},
+                borrow=greatest_borrow(r["borrows"]))
 
 
-def sta_verdict(reports, sp, outputs):
-    """reports: {corner: text}. Every spec STA corner must be present."""
+def greatest_borrow(values):
+    """The greatest time borrowed over the latch paths of a report (None when
+    the report has no latch path)."""
+    vals = list(values)
+    return max(vals) if vals else None
+
+
+def _what(endpoint):
+    """How a message names an endpoint: an output port, or a latch data pin
+    ("<instance>/<pin>")."""
+    return "latch data pin" if "/" in endpoint else "output"
+
+
+def sta_verdict(reports, sp, outputs, pulse_pins=()):
+    """reports: {corner: text}. Every spec STA corner must be present.
+    outputs, pulse_pins: as sta_corner_verdict."""
     out = {}
     if not sp.get("sta"):
         raise GateError("nothing judged: the specification names no STA corner")
@@ -614,7 +676,7 @@ def sta_verdict(reports, sp, outputs):
         r = parse_sta_report(reports[c], f"STA report {c}")
         if r["corner"] != c:
             raise GateError(f"STA report for {c} names corner {r['corner']}")
-        out[c] = sta_corner_verdict(r, sp, outputs)
+        out[c] = sta_corner_verdict(r, sp, outputs, pulse_pins)
     return all(v["ok"] for v in out.values()), out
 
 
@@ -652,20 +714,16 @@ def netlist(path):
     return ins, outs, insts
 
 
-def output_levels(path, sp=None):
-    """{output port: None | 0 | 1} of the block's netlist: the constant level
-    that tie cells put on a port through logic cells, from the cells'
-    functions in the specification ([library.functions]) and their pin
-    directions in the CDL (*.PININFO), or None for a port whose level
-    depends on input ports (a net is constant when every value of its
-    non-constant inputs gives the same level). A net with no driver or two,
-    a cell without a function, or a loop fails (GateError)."""
+def _levels(path, sp):
+    """(outputs, latch instances, level) of the block's netlist: level(net)
+    is None | 0 | 1 (see output_levels); latch instances are [(cell, name,
+    conns)] of the cells of spec [library.latches]."""
     from itertools import product
     sys.path.insert(0, str(FLOW / "char"))
     import cellinfo
     import liberty as lb
-    sp = sp or spec()
     fns = sp["library"].get("functions", {})
+    latches = sp["library"].get("latches", {})
     ins, outs, insts = netlist(path)
     driver = {}
     dirs = {}
@@ -679,6 +737,13 @@ def output_levels(path, sp=None):
                 if net in driver or net in ins:
                     raise GateError(f"{path}: net {net} has two drivers")
                 driver[net] = (cell, name, pin, conns)
+    lat = []
+    for cell, name, conns in insts:
+        if cell in latches:
+            for role in ("data", "enable"):
+                if latches[cell][role] not in conns:
+                    raise GateError(f"{path}: latch {name} ({cell}): {role} pin {latches[cell][role]} not connected")
+            lat.append((cell, name, conns))
     memo = {}
 
     def level(net, stack=()):
@@ -691,6 +756,10 @@ def output_levels(path, sp=None):
         if net not in driver:
             raise GateError(f"{path}: net {net} has no driver")
         cell, name, pin, conns = driver[net]
+        if cell in latches and pin == latches[cell]["output"]:
+            # a latch output holds its stored state: no constant
+            memo[net] = None
+            return None
         expr = fns.get(cell, {}).get(pin)
         if expr is None:
             raise GateError(f"{path}: instance {name} ({cell}): no function for {pin} in spec [library.functions]")
@@ -705,7 +774,43 @@ def output_levels(path, sp=None):
         memo[net] = vals.pop() if len(vals) == 1 else None
         return memo[net]
 
+    return outs, lat, level
+
+
+def output_levels(path, sp=None):
+    """{output port: None | 0 | 1} of the block's netlist: the constant level
+    that tie cells put on a port through logic cells, from the cells'
+    functions in the specification ([library.functions]) and their pin
+    directions in the CDL (*.PININFO), or None for a port whose level
+    depends on input ports or on a latch's state (a latch output of spec
+    [library.latches] is never constant; a net is constant when every value
+    of its non-constant inputs gives the same level). A net with no driver
+    or two, a cell without a function, or a loop fails (GateError)."""
+    sp = sp or spec()
+    outs, _, level = _levels(path, sp)
     return {o: level(o) for o in outs}
+
+
+def endpoint_levels(path, sp=None):
+    """The timing endpoints of the block's netlist with their levels: every
+    output port (output_levels) and the data pin of every latch instance
+    (spec [library.latches]), named "<instance>/<pin>" as OpenSTA names it,
+    with the level of the net on it."""
+    sp = sp or spec()
+    outs, lat, level = _levels(path, sp)
+    out = {o: level(o) for o in outs}
+    for cell, name, conns in lat:
+        d = sp["library"]["latches"][cell]["data"]
+        out[f"{name}/{d}"] = level(conns[d])
+    return out
+
+
+def latch_enable_pins(path, sp=None):
+    """["<instance>/<enable pin>"] of every latch instance of the netlist:
+    the pins whose minimum pulse width OpenSTA must check."""
+    sp = sp or spec()
+    _, lat, _ = _levels(path, sp)
+    return sorted(f"{name}/{sp['library']['latches'][cell]['enable']}" for cell, name, conns in lat)
 
 
 def verilog_outputs(path):
@@ -880,7 +985,7 @@ def placement_checks(placed, sp, sizes):
     fig, fails = {"usage": dict(usage)}, []
     miss = missing_cells(usage, required_cells(sp))
     if miss:
-        fails.append(f"row cells not used after placement: {' '.join(miss)}{not_required_note(sp)}")
+        fails.append(f"row cells not used after placement: {' '.join(miss)}")
     nlogic = sum(usage.get(c, 0) for c in lib["logic_cells"])
     fig["logic_cells"] = nlogic
     if nlogic < sp["block"]["min_logic_cells"]:
@@ -892,6 +997,18 @@ def placement_checks(placed, sp, sizes):
     fig.update(area_figures(placed, sizes, set(lib["fill_cells"])))
     fig["die"] = placed["die"]
     return fig, fails
+
+
+def routed_cell_failures(routed, sp, placed_usage):
+    """The routed DEF must hold every row cell of the specification and the
+    same instances as the placement ({master: count})."""
+    fails = []
+    miss = missing_cells(cell_usage(routed), required_cells(sp))
+    if miss:
+        fails.append(f"row cells missing from the routed DEF: {' '.join(miss)}")
+    if dict(cell_usage(routed)) != placed_usage:
+        fails.append("routed DEF instances differ from the placed ones")
+    return fails
 
 
 def rail_failures(d, rail_w):
@@ -1003,8 +1120,9 @@ def run_block(rundir=None, log=print):
             raise GateError(f"corners.tcl differs from the spec: {'; '.join(bad)}")
         env = flow_env(sp, paths)
         sizes = lef_sizes(paths["cell_lef"])
-        outputs = output_levels(paths["verilog"], sp)
-        res["constant_outputs"] = {p: v for p, v in outputs.items() if v is not None}
+        outputs = endpoint_levels(paths["verilog"], sp)
+        pulse_pins = latch_enable_pins(paths["verilog"], sp)
+        res["constant_outputs"] = {p: v for p, v in output_levels(paths["verilog"], sp).items() if v is not None}
 
     with stage("place"):
         for f in ("place.def", "place.odb"):
@@ -1033,11 +1151,7 @@ def run_block(rundir=None, log=print):
         if nv:
             fails.append(f"detailed routing: {nv} violations")
         routed = parse_def(rundir / "routed.def")
-        miss = missing_cells(cell_usage(routed), required_cells(sp))
-        if miss:
-            fails.append(f"row cells missing from the routed DEF: {' '.join(miss)}{not_required_note(sp)}")
-        if dict(cell_usage(routed)) != res["usage"]:
-            fails.append("routed DEF instances differ from the placed ones")
+        fails += routed_cell_failures(routed, sp, res["usage"])
         fails += rail_failures(routed, float(env["APRON_RAIL_W"]))
         import pinvias
         pv = pinvias.check(rundir / "routed.def", routed["comps"], paths["cell_lef"], paths["tech_lef"])
@@ -1053,7 +1167,7 @@ def run_block(rundir=None, log=print):
 
     with stage("sta"):
         reports = run_sta(rundir, env, corners, spefs)
-        _, per = sta_verdict(reports, sp, outputs)
+        _, per = sta_verdict(reports, sp, outputs, pulse_pins)
         res["sta"] = per
         for c, v in per.items():
             fails += [f"STA {c}: {x}" for x in v["failures"]]
@@ -1133,9 +1247,6 @@ def figures_text(res, sp):
         for t in res["taps"]:
             L.append(f"  {t['row']}: {t['taps']} taps, pitch {t['max_pitch']:.2f} um, row-end gaps {t['start_gap']:.2f} / {t['end_gap']:.2f} um")
         L.append(f"widest tap stretch: {res['tap_worst']:.2f} um (limit {sp['block']['tap_pitch_um']:g})")
-        latches = sp["library"].get("latch_cells", [])
-        if latches:
-            L.append(f"not required in the block: the latch cells {' '.join(latches)} (their Liberty does not exist yet)")
     if res.get("constant_outputs"):
         L.append("constant outputs (tie cell through logic cells): "
                  + ", ".join(f"{p} {v}" for p, v in sorted(res["constant_outputs"].items())))
@@ -1148,6 +1259,12 @@ def figures_text(res, sp):
     for c, v in res.get("sta", {}).items():
         L.append(f"STA {c}: worst setup {v['setup']:.4f} ns, worst hold {v['hold']:.4f} ns, max transition "
                  f"{v['max_slew'][1]:.4f} ns ({v['max_slew'][0]}), max net cap {v['max_cap'][1]:.4f} pF ({v['max_cap'][0]})")
+        for p, (su, ho) in v.get("latch_slack", {}).items():
+            L.append(f"STA {c}: latch data pin {p}: setup {su:.4f} ns, hold {ho:.4f} ns")
+        if v.get("borrow") is not None:
+            L.append(f"STA {c}: greatest time borrowed at a latch: {v['borrow']:.4f} ns")
+        if v.get("pulse"):
+            L.append(f"STA {c}: worst min pulse width slack {v['pulse'][1]:.4f} ns ({v['pulse'][0]})")
         if v.get("constants"):
             L.append(f"STA {c}: constant outputs as OpenSTA propagates them: "
                      + ", ".join(f"{p} {x}" for p, x in sorted(v["constants"].items())))

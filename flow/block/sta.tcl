@@ -44,10 +44,11 @@ report_checks -path_delay min_max -group_path_count 10000 -endpoint_path_count 1
   -unique_paths_to_endpoint -fields {slew cap input_pins} -digits 4
 
 puts "APRON-SECTION endpoints"
-# Every output port is an endpoint (the block has no registers). An
-# unconstrained endpoint shows slack INF. `logic` is the value OpenSTA's
-# constant propagation gives the port: 0 or 1 for a port that a tie cell
-# holds (through the Liberty functions), X for one that inputs drive.
+# The endpoints: every output port, then the data pin of every register
+# (the latches' D). An unconstrained endpoint shows slack INF. `logic` is
+# the value OpenSTA's constant propagation gives the endpoint: 0 or 1 for
+# one that a tie cell holds (through the Liberty functions), X for one that
+# inputs or a latch drive.
 set names {}
 foreach port [all_outputs] { lappend names [get_full_name $port] }
 foreach p [lsort $names] {
@@ -55,11 +56,23 @@ foreach p [lsort $names] {
   set logic [sta::pin_sim_logic_value [sta::get_port_pin $port]]
   puts "APRON endpoint $p setup [get_property $port slack_max] hold [get_property $port slack_min] logic $logic"
 }
+set names {}
+foreach pin [all_registers -data_pins] { lappend names [get_full_name $pin] }
+foreach p [lsort $names] {
+  set pin [get_pins $p]
+  set logic [sta::pin_sim_logic_value $pin]
+  puts "APRON endpoint $p setup [get_property $pin slack_max] hold [get_property $pin slack_min] logic $logic"
+}
 
 puts "APRON-SECTION worst"
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_tns -digits 4
+
+puts "APRON-SECTION pulse"
+# Minimum pulse width of every clock pin that has one (the latches' G, from
+# the Liberty's min_pulse_width): one row per pin and pulse sense.
+report_check_types -min_pulse_width -format end -digits 4 -max_count 100000
 
 puts "APRON-SECTION limits"
 report_check_types -max_slew -max_capacitance -max_fanout -digits 4 -verbose
