@@ -149,10 +149,13 @@ decided by time (the router's passes, for example, are a count).
   OpenROAD (after the kit's technology LEF) reads the LEF with no warning and
   lef21 reads it back.
 - **Block** (`make block`): a plain OpenROAD Tcl flow places and routes a
-  chain block that uses every row cell except the latches (on the unmet list):
-  four chains of inverters and buffers, two constant outputs from the tie
-  cells, taps and fills; OpenSTA times it at typical and slow with the specification's
-  SDC and OpenRCX parasitics (no unconstrained endpoint allowed), and the
+  chain block that uses every row cell: four chains of inverters and
+  buffers, two of them through a latch (apron_latq_1, apron_dice_latq_1)
+  whose G hangs from the clock port clk through an inverter, two constant
+  outputs from the tie cells, taps and fills; OpenSTA times it at typical and
+  slow with the specification's SDC (a propagated clock on clk) and OpenRCX
+  parasitics (no unconstrained endpoint allowed; the latches' D setup and
+  hold and G pulse width judged), and the
   merged GDS from `def2stream.py` passes the kit's DRC (zero markers) and LVS
   (`write_cdl -include_fillers` after `global_connect`). Every Via1 the router
   puts on a cell pin must lie wholly inside the pin (read from the routed

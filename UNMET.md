@@ -23,5 +23,4 @@ fails only if the file cannot be read. No release is cut while it holds a row.
 | U22 | re-simulation power to tell rise_capacitance from fall_capacitance, and buf_1's two leakage states apart | a swap of either pair passes flow/resim/resim.py; the listed misses test_resim_swap_rise_fall_capacitance_known_miss and test_resim_swap_buf_leakage_states_known_miss run on every CI run and show it | the two values of each pair are equal within 0.03 % by the physics of these cells, so no bench can separate them; rise/fall delays and transitions, sense and min/max are separated |
 | U23 | block LVS in deep (hierarchical) mode | the block is compared flat (every device and net; labels inside the cells removed from a copy of the merged GDS, top-level labels kept) | the logic cells carry no ties, so in deep mode their bulks become extra pins that the CDL (bulks on VDD/VSS) cannot match; flat mode merges the cells' pin labels into the block's net names, which the kit's strict port check rejects |
 | U24 | Liberty of the latch cells apron_latq_1, apron_dice_latq_1 | not in lib/*.lib (no cell, latch group, sequential arcs or leakage); libcheck's OpenSTA cell list and parsed cell set are the specification's cells less latch_cells; reports/cells.md writes "next issue" for their delay, input capacitance and leakage | next issue: the latch groups and their arcs (U19) |
-| U25 | routed block: the latch cells | flow/block/apron_chain.v uses no latch cell; the block's "every row cell used" check (placement, routed DEF, merged GDS) excludes spec latch_cells and its message says so | the block's STA reads the Liberty files, which hold no latch cell yet (U24) |
 | U26 | sensitive junction pairs on the extracted DICE netlist | the set is simulated on the schematic only (flow/harden/pairs.py, reports/sensitive.md); the spec's list equals it at typical and slow | next issue: the same strikes on the Magic-extracted netlist |
