@@ -767,6 +767,7 @@ def test_sta_report_missing_truncated_or_garbled_fails():
         "garbled_pulse": re.sub(r"^(l2/G \(high\)\s+\S+\s+\S+\s+)(\S+)", r"\g<1>9.4x", t, count=1, flags=re.M),
         "pulse_sense": re.sub(r"^l2/G \(high\)", "l2/G (hi)", t, count=1, flags=re.M),
         "pulse_verdict": re.sub(r"^(l2/G \(high\).*)\(MET\)$", r"\g<1>(VIOLATED)", t, count=1, flags=re.M),
+        "pulse_sum": re.sub(r"^(l2/G \(high\)\s+)(\S+)", r"\g<1>77.0000", t, count=1, flags=re.M),  # slack != actual - required
         "pulse_other": t.replace("APRON-SECTION limits", "something else\nAPRON-SECTION limits"),
         "borrow": re.sub(r"^actual time borrow\s+\S+", "actual time borrow  none", t, count=1, flags=re.M),
         "no_worst": re.sub(r"^worst slack max .*\n", "", t, flags=re.M),

@@ -497,7 +497,7 @@ def parse_sta_report(text, where="STA report"):
                 if not m:
                     raise ValueError
                 req, act, slack = (_num(m.group(k)) for k in (3, 4, 5))
-                if (m.group(6) == "MET") != (slack >= 0):
+                if (m.group(6) == "MET") != (slack >= 0) or abs(act - req - slack) > 2e-4:
                     raise ValueError
             except (ValueError, GateError):
                 raise GateError(f"{where}: unparsable min pulse width line {l!r}")
