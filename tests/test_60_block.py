@@ -745,9 +745,9 @@ def test_sta_case_reports_pass():
     ok, per = verdict(base_reports())
     assert ok, per
     # the case reports' own figures (tests/cases/block/sta_slow.rpt, read as text)
-    assert math.isclose(per["slow"]["setup"], 6.139553) and math.isclose(per["slow"]["hold"], 2.897531), per["slow"]
-    assert per["slow"]["latch_slack"] == {"l2/D": (6.864822, 2.898419), "l3/D": (6.85574, 2.897531)}, per["slow"]
-    assert per["slow"]["pulse"] == ("l2/G (high)", 9.4762) and per["slow"]["borrow"] == 0.0, per["slow"]
+    assert math.isclose(per["slow"]["setup"], 5.28074) and math.isclose(per["slow"]["hold"], 3.109281), per["slow"]
+    assert per["slow"]["latch_slack"] == {"l2/D": (6.835803, 3.109281), "l3/D": (6.27597, 3.800539)}, per["slow"]
+    assert per["slow"]["pulse"] == ("l3/G (high)", 9.1184) and per["slow"]["borrow"] == 0.0, per["slow"]
     for c in ("typical", "slow"):
         assert per[c]["constants"] == {"const_hi": "1", "const_lo": "0"}, per[c]
 
@@ -826,13 +826,13 @@ def test_sta_real_spef_missing_or_truncated_fails():
 def test_sta_slack_just_past_zero_one_corner_and_term_at_a_time():
     """Setup, then hold, of one endpoint of one corner at -0.001 ns fails
     that corner alone; +0.001 ns passes; for an output port (out2) and for
-    a latch's data pin (l2/D). Neither endpoint is the corner's worst one
+    a latch's data pin (l3/D). Neither endpoint is the corner's worst one
     (checked), so the worst must be picked over all endpoints."""
     base = base_reports()
     for corner in ("typical", "slow"):
         other = "slow" if corner == "typical" else "typical"
         _, per0 = verdict(base)
-        for ep in ("out2", "l2/D"):
+        for ep in ("out2", "l3/D"):
             for k, term in enumerate(("setup", "hold")):
                 assert per0[corner]["slacks"][ep][k] > per0[corner][term], (corner, ep, term)
                 for value, passes in (("-0.001000", False), ("0.001000", True), ("0.000000", True)):
