@@ -14,7 +14,7 @@ it writes everything to `run/block/` and a summary to
 | place.tcl | floorplan on SITE apron_core, tracks, tapcell, pdngen, pins, placement, fillers, check_placement |
 | route.tcl | global and detailed routing, DEF, write_cdl |
 | rcx.tcl | OpenRCX parasitics per STA corner (SPEF) |
-| sta.tcl | OpenSTA of one corner: every path, per-endpoint slack and constant value, check_setup, limits |
+| sta.tcl | OpenSTA of one corner: every path, per-endpoint slack and constant value (output ports and latch D pins), check_setup, minimum pulse widths, limits |
 | block.py | the gate: runs the steps and judges them |
 
 ## Floorplan
