@@ -7,7 +7,7 @@ PY ?= $(PYTHON_EXE)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views build gen drc lvs pex sim lib libcheck resim verilog notkit lefcheck block harden sensitive signoff picture test clean
+.PHONY: all views build gen drc lvs pex sim lib libcheck resim constraints verilog notkit lefcheck block harden sensitive signoff picture test clean
 
 all: signoff
 
@@ -47,6 +47,9 @@ libcheck: lib
 	$(PY) flow/libcheck.py
 resim: pex
 	$(PY) flow/resim/resim.py
+# The latches' setup, hold and pulse width: each value +/- the tolerance by a separate bench.
+constraints: pex
+	$(PY) flow/resim/constraints.py
 
 # f. Verilog models: specify delays come from the Liberty file.
 verilog:
@@ -72,7 +75,7 @@ harden: gen
 sensitive:
 	$(PY) flow/harden/pairs.py --write
 
-signoff: build drc lvs sim libcheck resim verilog notkit lefcheck block harden sensitive
+signoff: build drc lvs sim libcheck resim constraints verilog notkit lefcheck block harden sensitive
 
 # The template picture in docs/ (committed; remade only by running `make picture`).
 picture: gen

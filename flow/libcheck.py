@@ -17,8 +17,9 @@ usage: libcheck.py [--committed DIR] [--regen DIR] [--corners a,b]
     difference fails.
     Every numeric figure c (committed) is compared with its regenerated
     value r (spec [tolerance]):
-      * time figures (the values of cell_rise, cell_fall, rise_transition
-        and fall_transition tables, and max_transition /
+      * time figures (the values of cell_rise, cell_fall, rise_transition,
+        fall_transition, and the latches' rise_constraint and
+        fall_constraint tables (setup, hold, pulse width), and max_transition /
         default_max_transition, all in time_unit = 1 ns) pass when
         |c - r| <= liberty_regen_rel * |r|  OR  |c - r| <= liberty_regen_abs_ns;
       * every other figure (capacitance, internal energy, leakage, area,
@@ -28,10 +29,9 @@ usage: libcheck.py [--committed DIR] [--regen DIR] [--corners a,b]
 (2) OpenSTA (`sta`) reads each committed and each regenerated file with
     read_liberty and lists its cells: a non-zero exit, a crash, any line
     with "Warning" or "Error", a missing end marker, or a cell list that
-    differs from spec [library] cells less the latch cells (latch_cells,
-    whose Liberty is not written yet: UNMET.md) fails.
-(3) Each file, parsed: its cells are the specification's cells less the
-    latch cells, in the specification's order, each once; its limits
+    differs from spec [library] cells (the latch cells included) fails.
+(3) Each file, parsed: its cells are the specification's cells, in the
+    specification's order, each once; its limits
     (default_max_transition, default_max_capacitance, every input pin's
     max_transition and every output pin's max_capacitance, the tie cells'
     outputs included) equal the specification's (liberty.limit_problems).
@@ -54,7 +54,8 @@ import liberty as lb  # noqa: E402
 import ngspice as ng  # noqa: E402
 from common import ROOT, GateError, main_wrapper, require_file, require_tool, run, run_dir, spec  # noqa: E402
 
-TIME_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+TIME_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
+               "fall_constraint"}
 TIME_ATTRS = {"max_transition", "default_max_transition"}
 INDEX_NAMES = {"index_1", "index_2", "index_3"}
 _NUM = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
@@ -170,25 +171,24 @@ def sta_read(path, rundir):
     cells = sorted(l.split()[1] for l in text.splitlines() if l.startswith("APRON_CELL "))
     want = sorted(cellinfo.liberty_cells())
     if "APRON_STA_DONE" in text and cells != want:
-        probs.append(f"OpenSTA sees cells {cells}, the specification's cells less its latch cells are {want}")
+        probs.append(f"OpenSTA sees cells {cells}, the specification's cells are {want}")
     return probs
 
 
 def cell_set_problems(lib, path):
     """The cells of a parsed Liberty file against the specification: every
-    [library] cell except the latch cells, in the specification's order,
-    each once. Returns text naming the file and the cells (empty: none)."""
+    [library] cell (the latch cells included), in the specification's
+    order, each once. Returns text naming the file and the cells (empty:
+    none)."""
     want = cellinfo.liberty_cells()
     got = [g.args[0] if g.args else "" for g in lib.groups("cell")]
-    latches = spec()["library"].get("latch_cells", [])
     probs = []
     for c in want:
         if c not in got:
-            probs.append(f"{Path(path).name}: cell {c} missing (the specification's cells less its latch cells)")
+            probs.append(f"{Path(path).name}: cell {c} missing (the specification's cells)")
     for c in got:
         if c not in want:
-            probs.append(f"{Path(path).name}: cell {c} is not in the specification's cells less its latch cells"
-                         + (" (a latch cell: its Liberty is not written yet)" if c in latches else ""))
+            probs.append(f"{Path(path).name}: cell {c} is not in the specification's cells")
     for c in sorted({c for c in got if got.count(c) > 1}):
         probs.append(f"{Path(path).name}: cell {c} {got.count(c)} times")
     if not probs and got != want:
@@ -242,7 +242,7 @@ def check(committed_dir=None, regen_dir=None, corner_names=None, rundir=None):
         return False, " | ".join(problems)
     latches = spec()["library"].get("latch_cells", [])
     return True, (f"{', '.join(notes)}; limits equal the specification's; cells are the specification's"
-                  + (f" less its latch cells ({', '.join(latches)}: Liberty not written yet, UNMET.md)" if latches else "")
+                  + (f" (latch cells {', '.join(latches)} included)" if latches else "")
                   + f"; OpenSTA read {2 * len(cs)} files without a warning")
 
 

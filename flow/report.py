@@ -9,10 +9,15 @@ transition and load; the kit has no tap cell.
 
 Tie cells have no input and no timing arc: area and leakage only, beside
 the kit's sg13g2_tiehi and sg13g2_tielo. The latch cells (spec latch_cells)
-are not in the Liberty files yet: their area comes from the committed LEF
-(SIZE width x height), beside the kit's sg13g2_dlhq_1; their delay, input
-capacitance and leakage are written "next issue". Below the table, the
-DICE latch's area as a ratio to the unhardened latch's, from the LEF sizes.
+stand beside the kit's sg13g2_dlhq_1 (pins D, GATE, Q): in the main table
+their G->Q (rising_edge) and D->Q (transparent) delays and the input
+capacitance of D and G; in a second table setup and hold (setup_falling,
+hold_falling; rise_constraint / fall_constraint: D rising / falling) and the
+minimum pulse width of G high, at D and G transitions of
+LATCH_CONSTRAINT_NS: APRON at that exact point of its constraint tables,
+the kit interpolated bilinearly (linearly for the pulse width) in its own.
+Below the tables, the DICE latch's area as a ratio to the unhardened
+latch's, from the LEF sizes.
 
 usage: report.py [--out reports/cells.md]   (a test checks that the
 committed report equals this script's output)
@@ -33,7 +38,8 @@ PAIRS = {"apron_inv_1": "sg13g2_inv_1", "apron_buf_1": "sg13g2_buf_1",
          "apron_fill_1": "sg13g2_fill_1", "apron_fill_2": "sg13g2_fill_2", "apron_fill_4": "sg13g2_fill_4"}
 # The DICE latch and the unhardened latch whose area ratio the report gives.
 DICE, PLAIN = "apron_dice_latq_1", "apron_latq_1"
-NEXT = "next issue"
+LATCH_CONSTRAINT_NS = 0.5   # D and G transition of the setup, hold and pulse-width figures
+KIT_LATCH_PINS = ("D", "GATE", "Q")
 LEF = ROOT / "lef" / "apron.lef"
 
 
@@ -73,6 +79,72 @@ def figures(lib, cell, x, y, exact, timing=True):
             tab = L.table(t.group(k), templates)
             out[k] = tab.at_point(x, y) if exact else interp(tab, x, y)
         out["cin"] = float(ps[ins[0]].attrs()["capacitance"])
+    return out
+
+
+def _templates(lib):
+    out = {}
+    for g in lib.groups("lu_table_template"):
+        i1 = g.complexes("index_1")
+        i2 = g.complexes("index_2")
+        out[g.args[0]] = {"index_1": L.numbers(",".join(i1[0].args)) if i1 else None,
+                          "index_2": L.numbers(",".join(i2[0].args)) if i2 else None}
+    return out
+
+
+def _timing(cg, pin, related, ttype):
+    ts = [t for t in L.pins(cg)[pin].groups("timing") if t.attrs().get("related_pin") == related
+          and t.attrs().get("timing_type") == ttype]
+    if len(ts) != 1:
+        raise GateError(f"cell {cg.args[0]} pin {pin}: {len(ts)} {ttype} groups related to {related}")
+    return ts[0]
+
+
+def _interp1(idx, vals, x):
+    if not idx[0] <= x <= idx[-1]:
+        raise GateError(f"{x} outside the table {idx}")
+    k = max(i for i in range(len(idx) - 1) if idx[i] <= x) if x < idx[-1] else len(idx) - 2
+    f = (x - idx[k]) / (idx[k + 1] - idx[k])
+    return (1 - f) * vals[k] + f * vals[k + 1]
+
+
+def latch_figures(lib, cell, pins, x, y, xc, exact):
+    """{area, leak, gq_rise, gq_fall, dq_rise, dq_fall, cin_d, cin_g,
+    setup_rise, setup_fall, hold_rise, hold_fall, mpw} of a latch (pins: D,
+    G, Q names). Delays at (x, y), constraints at D = G = xc; exact: read at
+    the table point (APRON), else interpolate (the kit)."""
+    d, g, q = pins
+    cs = L.cells(lib)
+    if cell not in cs:
+        raise GateError(f"Liberty library {lib.args[0] if lib.args else ''}: no cell {cell}")
+    c = cs[cell]
+    a = c.attrs()
+    tp = _templates(lib)
+    out = {"area": float(a["area"]), "leak": float(a["cell_leakage_power"])}
+    for key, rel, ttype in (("gq", g, "rising_edge"), ("dq", d, "combinational")):
+        t = _timing(c, q, rel, ttype)
+        for k in ("cell_rise", "cell_fall"):
+            tab = L.table(t.group(k), tp)
+            out[f"{key}_{k[5:]}"] = tab.at_point(x, y) if exact else interp(tab, x, y)
+    ps = L.pins(c)
+    out["cin_d"] = float(ps[d].attrs()["capacitance"])
+    out["cin_g"] = float(ps[g].attrs()["capacitance"])
+    for key, ttype in (("setup", "setup_falling"), ("hold", "hold_falling")):
+        t = _timing(c, d, g, ttype)
+        for k, e in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            tab = L.table(t.group(k), tp)
+            out[f"{key}_{e}"] = tab.at_point(xc, xc) if exact else interp(tab, xc, xc)
+    t = _timing(c, g, g, "min_pulse_width")
+    grp = t.group("rise_constraint")
+    i1 = grp.complexes("index_1")
+    idx = L.numbers(",".join(i1[0].args)) if i1 else tp[grp.args[0]]["index_1"]
+    vals = L.numbers(grp.complexes("values")[0].args[0])
+    if exact:
+        if xc not in idx:
+            raise GateError(f"{cell}: {xc} is not a point of the pulse-width table {idx}")
+        out["mpw"] = vals[idx.index(xc)]
+    else:
+        out["mpw"] = _interp1(idx, vals, xc)
     return out
 
 
@@ -116,6 +188,8 @@ def render(lef=None):
             raise GateError(f"{name}: units are not 1ns / 1pW")
     f = lambda v, k=1.0, d=1: "–" if v is None else f"{v * k:.{d}f}"  # noqa: E731
     d = lambda a, b: f"{f(a, 1e3)} / {f(b, 1e3)}" if a is not None else "–"  # noqa: E731
+    xc = LATCH_CONSTRAINT_NS
+    lrows = []
     rows = ["| cell | area µm² | rise / fall ps, typical | rise / fall ps, slow | input cap fF | leakage pW, typical "
             "| kit cell (1.2 V) | kit area µm² | kit rise / fall ps | kit input cap fF | kit leakage pW |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -126,10 +200,21 @@ def render(lef=None):
         if cell in latches:
             if cell not in sizes:
                 raise GateError(f"the LEF has no macro {cell}")
+            e = lib["latches"][cell]
+            pins = (e["data"], e["enable"], e["output"])
+            t = latch_figures(typ, cell, pins, x, y, xc, True)
+            sl = latch_figures(slow, cell, pins, x, y, xc, True)
+            kf = latch_figures(kit, k, KIT_LATCH_PINS, x, y, xc, False)
             w, h = sizes[cell]
-            kf = figures(kit, k, x, y, False, timing=False)
-            rows.append(f"| {cell} | {w * h / 1e6:.4f} | {NEXT} | {NEXT} | {NEXT} | {NEXT} | {k} | "
-                        f"{f(kf['area'], 1, 4)} | {NEXT} | {NEXT} | {f(kf['leak'], 1, 3)} |")
+            if abs(w * h / 1e6 - t["area"]) > 1e-6:
+                raise GateError(f"{cell}: Liberty area {t['area']} differs from the LEF's {w * h / 1e6}")
+            lt = lambda z: (f"{pins[1]}→{pins[2]} {d(z['gq_rise'], z['gq_fall'])}; "  # noqa: E731
+                            f"{pins[0]}→{pins[2]} {d(z['dq_rise'], z['dq_fall'])}")
+            kl = (f"GATE→Q {d(kf['gq_rise'], kf['gq_fall'])}; D→Q {d(kf['dq_rise'], kf['dq_fall'])}")
+            rows.append(f"| {cell} | {t['area']:.4f} | {lt(t)} | {lt(sl)} | {pins[0]} {f(t['cin_d'], 1e3, 2)}, "
+                        f"{pins[1]} {f(t['cin_g'], 1e3, 2)} | {f(t['leak'], 1, 3)} | {k} | {f(kf['area'], 1, 4)} | "
+                        f"{kl} | D {f(kf['cin_d'], 1e3, 2)}, GATE {f(kf['cin_g'], 1e3, 2)} | {f(kf['leak'], 1, 3)} |")
+            lrows.append((cell, t, sl, k, kf))
             continue
         t, sl = figures(typ, cell, x, y, True), figures(slow, cell, x, y, True)
         kf = figures(kit, k, x, y, False) if k else {}
@@ -149,9 +234,9 @@ def render(lef=None):
     head = [
         "# APRON cells beside the kit's cells",
         "",
-        "Made by `$PYTHON_EXE flow/report.py` from the committed Liberty files and, for the",
-        "latch cells, the committed LEF; a test (tests/test_80_report.py) remakes it on every",
-        "CI run and requires it to be equal.",
+        "Made by `$PYTHON_EXE flow/report.py` from the committed Liberty files and the",
+        "committed LEF; a test (tests/test_80_report.py) remakes it on every CI run and",
+        "requires it to be equal.",
         f"Delays at input transition {x} ns (20-80 %) and load {y} pF: APRON at that exact",
         f"table point; the kit's cells ({KIT_LIB}: 1.2 V thin-oxide devices, 3.78 µm rows)",
         "interpolated bilinearly to it. APRON rows are 6.72 µm tall and run at 3.3 V",
@@ -167,10 +252,23 @@ def render(lef=None):
                  "and the characteriser writes a supply current below the specification's",
                  f"leakage_floor_a ({s['tolerance']['leakage_floor_a']:g} A) as 0.", ""]
     if latches:
-        tail += [f"Latch cells ({', '.join(latches)}): not in the Liberty files yet. Their area is the",
-                 "LEF SIZE (width x row height); their delay, input capacitance and leakage come with",
-                 "the next issue's Liberty (latch groups and sequential arcs), and so does the",
-                 "comparison of the kit latch's delay and input capacitance with them.", ""]
+        tail += [f"Latch cells: delays G→Q (rising_edge) and D→Q (transparent), rise / fall; input",
+                 "capacitance of D and G; leakage the mean of the (D, G, Q) states. Constraints at D and",
+                 f"G transitions of {xc} ns (ps; setup and hold rise / fall: D rising / falling; the",
+                 "criterion is the specification's [latch] capture criterion, stated in the Liberty",
+                 "header; the kit's figures are its own characteriser's, whose criterion its file does",
+                 "not state):", "",
+                 "| cell | setup rise / fall, typical | hold rise / fall, typical | min pulse G high, typical "
+                 "| setup rise / fall, slow | hold rise / fall, slow | min pulse G high, slow | kit cell "
+                 "| kit setup | kit hold | kit min pulse |",
+                 "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for cell, t, sl, k, kf in lrows:
+            tail.append(f"| {cell} | {d(t['setup_rise'], t['setup_fall'])} | {d(t['hold_rise'], t['hold_fall'])} | "
+                        f"{f(t['mpw'], 1e3)} | {d(sl['setup_rise'], sl['setup_fall'])} | "
+                        f"{d(sl['hold_rise'], sl['hold_fall'])} | {f(sl['mpw'], 1e3)} | {k} | "
+                        f"{d(kf['setup_rise'], kf['setup_fall'])} | {d(kf['hold_rise'], kf['hold_fall'])} | "
+                        f"{f(kf['mpw'], 1e3)} |")
+        tail.append("")
     if DICE in lib["cells"] and PLAIN in lib["cells"]:
         a_d, a_p, ratio = area_ratio(sizes, DICE, PLAIN)
         (wd, _), (wp, _) = sizes[DICE], sizes[PLAIN]

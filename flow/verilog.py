@@ -20,17 +20,24 @@ cdl/apron.cdl (output first, as in the kit); power is implicit.
   * Latch cells (latch_cells): a positive-enable D latch from spec
     [library.latches] (`always @* if (<enable>) <output> <= <data>;`: the
     output follows the data while the enable is 1 and holds while it is 0),
-    with NO specify block: the latches' Liberty, and so their delays, come in
-    the next issue; the Liberty files of this issue do not hold them.
+    and a specify block from the typical Liberty file: (D => Q) from the
+    combinational arc and (posedge G => (Q +: D)) from the rising_edge arc
+    at the same table point as the logic cells; $setup(posedge D, negedge
+    G, .) and $setup(negedge D, ...) from setup_falling rise_constraint and
+    fall_constraint, $hold(negedge G, posedge D, .) and $hold(negedge G,
+    negedge D, .) from hold_falling, $width(posedge G, .) from
+    min_pulse_width: each the greatest value of its table (the worst over
+    the characterised transitions, constraint_limit()), and 0 where that is
+    negative (a Verilog timing check's limit is not negative).
   * Tap and fill cells: empty modules without ports, as the kit writes its
     fill cells.
 
 --check gives a judged FAIL, naming the module and the port, path, vector
 or sample, when: a cell module is missing or extra; a module's port order or
 a port's direction differs from cdl/apron.cdl; a Liberty arc has no specify
-path, or a path has no Liberty arc (a latch, absent from the Liberty file,
-may have none); a specify delay is not the Liberty value printed with 3
-decimals; a tie cell's Liberty function is not the specification's
+path, or a path has no Liberty arc; a specify delay is not the Liberty
+value printed with 3 decimals; a latch's timing check is missing, extra or
+not its table's constraint_limit(); a tie cell's Liberty function is not the specification's
 constant; a latch module's statement is not the specification's latch; the
 file differs from the one this script makes (the first differing line is
 named); or the function testbench finds a mismatch in vvp. The testbench
@@ -42,8 +49,7 @@ model).
 It cannot run (GateError) when: the Liberty file or the model file is
 missing, empty or cannot be parsed (a statement or text outside a module
 that the reader does not understand, a specify without endspecify, a
-truncated file); a library cell other than a latch is not in the Liberty
-file, or a latch cell is (its arcs are not translated in this issue); the
+truncated file); a library cell is not in the Liberty file; the
 specification's function or latch entry of a cell is missing or does not
 fit the cell's CDL ports; iverilog or vvp is missing, cannot compile the
 file or fails; the testbench's output cannot be read; or there is nothing
@@ -184,6 +190,73 @@ def cell_kind(cell, s=None):
     raise GateError(f"{cell}: not in any cell list of spec [library]")
 
 
+def greatest(values):
+    """The greatest of the values, whatever their order; none fails."""
+    values = list(values)
+    if not values:
+        raise GateError("greatest of no values")
+    g = values[0]
+    for x in values[1:]:
+        if x > g:
+            g = x
+    return g
+
+
+def constraint_limit(group):
+    """A Verilog timing-check limit from a Liberty constraint table (1-D or
+    2-D): its greatest value, and 0 if that is negative."""
+    vals = group.complexes("values")
+    if len(vals) != 1:
+        raise GateError(f"{group.type}: expected one values()")
+    return max(0.0, greatest(x for r in vals[0].args for x in lb.numbers(r)))
+
+
+def latch_checks(cg, e):
+    """[(check, (args...), limit text)] of a latch from its Liberty cell
+    group: setup and hold of data to the enable's falling edge (both data
+    edges), and the enable's high pulse width."""
+    d, g = e["data"], e["enable"]
+    pins = lb.pins(cg)
+    out = []
+    for ttype, check in (("setup_falling", "setup"), ("hold_falling", "hold")):
+        ts = [t for t in pins[d].groups("timing") if t.attrs().get("timing_type") == ttype]
+        if len(ts) != 1:
+            raise GateError(f"{cg.args[0]}: pin {d} has {len(ts)} {ttype} groups")
+        for tname, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+            lim = fmt_delay(constraint_limit(ts[0].group(tname)))
+            if check == "setup":
+                out.append(("setup", (f"{edge} {d}", f"negedge {g}"), lim))
+            else:
+                out.append(("hold", (f"negedge {g}", f"{edge} {d}"), lim))
+    ts = [t for t in pins[g].groups("timing") if t.attrs().get("timing_type") == "min_pulse_width"]
+    if len(ts) != 1:
+        raise GateError(f"{cg.args[0]}: pin {g} has {len(ts)} min_pulse_width groups")
+    out.append(("width", (f"posedge {g}",), fmt_delay(constraint_limit(ts[0].group("rise_constraint")))))
+    return out
+
+
+def latch_specify(cg, e):
+    """(specify lines, point text) of a latch from its Liberty cell group."""
+    d, g, q = e["data"], e["enable"], e["output"]
+    pins = lb.pins(cg)
+    if q not in pins:
+        raise GateError(f"{cg.args[0]}: Liberty has no pin {q}")
+    lines, txt = [], None
+    i, j = POINT
+    for rel, ttype in ((d, "combinational"), (g, "rising_edge")):
+        ts = [t for t in pins[q].groups("timing") if t.attrs().get("related_pin") == rel]
+        if len(ts) != 1 or ts[0].attrs().get("timing_type") != ttype:
+            raise GateError(f"{cg.args[0]}: pin {q} needs one {ttype} timing group related to {rel}")
+        cr, cf = lb.table(ts[0].group("cell_rise")), lb.table(ts[0].group("cell_fall"))
+        txt = point_text(cr)
+        r_, f_ = fmt_delay(cr.at(i, j)), fmt_delay(cf.at(i, j))
+        lines.append(f"    ({rel} => {q}) = ({r_}, {f_});" if ttype == "combinational"
+                     else f"    (posedge {rel} => ({q} +: {d})) = ({r_}, {f_});")
+    for check, args, lim in latch_checks(cg, e):
+        lines.append(f"    ${check}({', '.join(args)}, {lim});")
+    return lines, txt
+
+
 def generate(lib_path=None):
     """Text of verilog/apron.v from a Liberty file and the specification."""
     lib_path = Path(lib_path) if lib_path else typical_liberty()
@@ -194,11 +267,7 @@ def generate(lib_path=None):
     body = []
     for cell in s["library"]["cells"]:
         kind = cell_kind(cell, s)
-        if kind == "latch":
-            if cell in cells:
-                raise GateError(f"{lib_path.name}: holds latch cell {cell}, whose Liberty arcs are not translated "
-                                "into specify paths in this issue")
-        elif cell not in cells:
+        if cell not in cells:
             raise GateError(f"{lib_path.name}: cell {cell} missing")
         sig = cellinfo.signal_ports(cell)
         body += ["", "`celldefine"]
@@ -218,11 +287,16 @@ def generate(lib_path=None):
         if kind == "latch":
             e = latch_entry(cell, s)
             body += [f"// {cell}: D latch, positive enable (spec [library.latches]): {e['output']} follows {e['data']}",
-                     f"// while {e['enable']} = 1 and holds while {e['enable']} = 0. No specify block: the latch's",
-                     "// Liberty, and so its delays, come in the next issue.",
+                     f"// while {e['enable']} = 1 and holds while {e['enable']} = 0.",
                      f"module {cell} ({', '.join(names)});"]
             body += [f"  {d} {p};" for p, d in sig]
-            body += [f"  reg {e['output']};", "", f"  {latch_statement(e)}", "", "endmodule", "`endcelldefine"]
+            body += [f"  reg {e['output']};", "", f"  {latch_statement(e)}", "", "  specify"]
+            lines, txt = latch_specify(cells[cell], e)
+            if head is None:
+                head = txt
+            elif head != txt:
+                raise GateError(f"{cell}: table indices differ between cells")
+            body += lines + ["  endspecify", "", "endmodule", "`endcelldefine"]
             continue
         cg = cells[cell]
         pins = lb.pins(cg)
@@ -267,9 +341,9 @@ def generate(lib_path=None):
            "// Specify delays (rise, fall) in ns: Liberty cell_rise and cell_fall of the",
            f"// typical corner at {head}.",
            "// Tie cells: constant outputs (spec [library.functions]); no timing arcs.",
-           "// Latch cells (spec [library.latches]): positive-enable D latches with NO",
-           "// specify block: their Liberty, and so their delays, come in the next issue;",
-           "// the Liberty files of this issue do not hold them.",
+           "// Latch cells (spec [library.latches]): positive-enable D latches; (D => Q) and",
+           "// (posedge G => (Q +: D)) delays at the same point; $setup, $hold and $width limits",
+           "// in ns: the greatest value of each Liberty constraint table, 0 if negative.",
            "`timescale 1ns/1ps"]
     return "\n".join(top + body) + "\n"
 
@@ -277,7 +351,9 @@ def generate(lib_path=None):
 # ---- reading a model file ------------------------------------------------------
 
 _MOD = re.compile(r"^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)^\s*endmodule\b", re.S | re.M)
-_PATH = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,()\s]+)\s*,\s*([^,()\s]+)\s*\)\s*;")
+_PATH = re.compile(r"\(\s*((?:posedge\s+|negedge\s+)?\w+)\s*=>\s*(?:\(\s*(\w+)\s*\+:\s*\w+\s*\)|(\w+))\s*\)"
+                   r"\s*=\s*\(\s*([^,()\s]+)\s*,\s*([^,()\s]+)\s*\)\s*;")
+_CHECK = re.compile(r"\$(setup|hold|width)\s*\(([^;]*)\)\s*;")
 
 
 _OUTSIDE = re.compile(r"^\s*(`timescale\s+\S+\s*/\s*\S+|`celldefine|`endcelldefine)?\s*$")
@@ -335,19 +411,26 @@ def read_models(path):
             (ins if d == "input" else outs).extend(x.strip() for x in lst.split(","))
         spec_blocks = re.findall(r"\bspecify\b(.*?)\bendspecify\b", body, re.S)
         paths = []
+        checks = []
         for sb in spec_blocks:
             for st in [x.strip() for x in sb.split(";") if x.strip()]:
                 pm = _PATH.fullmatch(st + ";")
-                if not pm:
+                cm = _CHECK.fullmatch(st + ";")
+                if pm:
+                    a, o1, o2, r, f = pm.groups()
+                    paths.append((" ".join(a.split()), o1 or o2, r, f))
+                elif cm:
+                    args = [" ".join(x.split()) for x in cm.group(2).split(",")]
+                    checks.append((cm.group(1), tuple(args[:-1]), args[-1]))
+                else:
                     raise GateError(f"{p.name}: module {name}: specify statement not understood: {st!r}")
-                paths.append(pm.groups())
         sts = _statements(body)
         regs = [x.strip() for st in sts if st.startswith("reg ") for x in st[4:].split(",")]
         assigns = [(m.group(1), m.group(2).strip()) for m in map(_ASSIGN.fullmatch, sts) if m]
         latches = [m.groups() for m in map(_LATCH.fullmatch, sts) if m]
         out[name] = {"ports": [x.strip() for x in ports.split(",") if x.strip()],
                      "inputs": ins, "outputs": outs, "regs": regs, "assigns": assigns, "latches": latches,
-                     "specify": len(spec_blocks), "paths": paths}
+                     "specify": len(spec_blocks), "paths": paths, "checks": checks}
     if not out:
         raise GateError(f"{p.name}: no module found")
     return out
@@ -474,11 +557,7 @@ def check(lib_path=None, vfile=None, rundir=None):
         raise GateError("nothing judged: the specification names no library cell or no logic cell")
     kinds = {cell: cell_kind(cell, s) for cell in want_cells}
     for cell in want_cells:
-        if kinds[cell] == "latch":
-            if cell in cells:
-                raise GateError(f"{lib_path.name}: holds latch cell {cell}; its Liberty arcs are not judged "
-                                "against specify paths in this issue")
-        elif cell not in cells:
+        if cell not in cells:
             raise GateError(f"{lib_path.name}: library cell {cell} missing, its model cannot be judged")
     for extra in sorted(set(mods) - set(want_cells)):
         probs.append(f"module {extra} is not a library cell")
@@ -518,9 +597,28 @@ def check(lib_path=None, vfile=None, rundir=None):
         if cell in cells:
             for pn, pg in lb.pins(cells[cell]).items():
                 for t in pg.groups("timing"):
+                    if not t.groups("cell_rise"):
+                        continue  # a constraint (setup, hold, pulse width): judged below
                     i, j = POINT
-                    want[(t.attr("related_pin"), pn)] = (fmt_delay(lb.table(t.group("cell_rise")).at(i, j)),
-                                                         fmt_delay(lb.table(t.group("cell_fall")).at(i, j)))
+                    rel = t.attr("related_pin")
+                    if t.attrs().get("timing_type") == "rising_edge":
+                        rel = f"posedge {rel}"
+                    want[(rel, pn)] = (fmt_delay(lb.table(t.group("cell_rise")).at(i, j)),
+                                       fmt_delay(lb.table(t.group("cell_fall")).at(i, j)))
+        if kinds[cell] == "latch" and cell in cells:
+            wc = latch_checks(cells[cell], latch_entry(cell, s))
+            gc = m.get("checks", [])
+            for x in wc:
+                if x not in gc:
+                    same = [y for y in gc if y[:2] == x[:2]]
+                    probs.append(f"{cell}: ${x[0]}({', '.join(x[1])}) "
+                                 + (f"limit {same[0][2]}, Liberty gives {x[2]}" if same else "missing")
+                                 + f" (Liberty {lib_path.name})")
+            for y in gc:
+                if not any(y[:2] == x[:2] for x in wc):
+                    probs.append(f"{cell}: ${y[0]}({', '.join(y[1])}) has no Liberty constraint")
+        elif m.get("checks"):
+            probs.append(f"{cell}: timing checks {m['checks']} in a cell without constraints")
         got = {}
         for a, b, r, f in m["paths"]:
             if (a, b) in got:
@@ -602,9 +700,9 @@ def check(lib_path=None, vfile=None, rundir=None):
     if probs:
         return False, f"{len(probs)} problems: " + "; ".join(probs[:6])
     n = sum(len(m["paths"]) for m in mods.values())
-    nl = sum(1 for c in want_cells if kinds[c] == "latch")
+    nc = sum(len(m.get("checks", [])) for m in mods.values())
     return True, (f"{len(mods)} modules, {n} specify paths equal to {lib_path.name} at index_1[{POINT[0]}] x "
-                  f"index_2[{POINT[1]}]; {nl} latch modules without specify (no latch Liberty in this issue); "
+                  f"index_2[{POINT[1]}]; {nc} latch timing checks equal to its constraint tables' limits; "
                   f"iverilog compiles, functions match ({judged} checks)")
 
 

@@ -169,7 +169,7 @@ def test_liberty_contents_follow_the_spec():
             assert float(a[k]) == want, k
         cells = lb.cells(lib)
         import cellinfo
-        want = [c for c in s["library"]["cells"] if c not in s["library"]["latch_cells"]]
+        want = list(s["library"]["cells"])
         assert list(cells) == want == cellinfo.liberty_cells(), list(cells)
         for name, cg in cells.items():
             w, h = sizes[name]
@@ -193,6 +193,13 @@ def test_liberty_contents_follow_the_spec():
                 (pin, fn), = s["library"]["functions"][name].items()
                 assert list(lb.pins(cg)) == [pin], (name, list(lb.pins(cg)))
                 assert cg.group("pin", pin).attr("function") == fn
+            elif name in s["library"]["latch_cells"]:
+                e = s["library"]["latches"][name]
+                assert sorted(lb.pins(cg)) == sorted(e.values()), name
+                lg = cg.group("latch")
+                assert lg.attrs() == {"enable": e["enable"], "data_in": e["data"]}, lg.attrs()
+                assert cg.group("pin", e["output"]).attr("function") == lg.args[0] == "IQ"
+                assert len(lb.leakage_by_state(cg)) == 6, name
             else:
                 assert not cg.groups("pin"), name
                 assert cg.attr("dont_use") == "true"
@@ -315,10 +322,32 @@ def test_liberty_limit_at_the_least_index_fails():
         assert not ok and "cell apron_tielo pin LO: max_capacitance" in detail, detail
 
 
+def _synthetic_latch(cell, cap, leak, mpw=(0.2, 0.3)):
+    """Made-up latch data for write_liberty (see _synthetic_data); mpw: the
+    pulse widths (ns) of writing 1 and writing 0 at every G transition."""
+    import cellinfo
+    import latch
+    s = _spec()
+    L = s["liberty"]
+    n1, n2 = len(L["slew_index_ns"]), len(L["load_index_pf"])
+    tabs = {k: [[1e-10] * n2 for _ in range(n1)] for k in
+            ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    tabs.update({k: [[1e-13] * n2 for _ in range(n1)] for k in ("rise_power", "fall_power")})
+    p = latch.params(s)
+    n = len(p["constraint_slew_index_ns"])
+    cons = {k: {(i, j): 0.1 for i in range(n) for j in range(n)} for k in latch.KINDS if k != "mpw"}
+    cons["mpw"] = {(i, v): mpw[1 - v] for i in range(n) for v in (1, 0)}
+    pins = latch.pins_of(cell, s)
+    return {"kind": "latch", "pins": cellinfo.signal_ports(cell), "latch_pins": pins, "dq": tabs, "gq": tabs,
+            "cap": {pins[0]: cap, pins[1]: cap}, "leakage": [(st, leak[0]) for st in latch.states()],
+            "constraints": cons}
+
+
 def _synthetic_data(cs, cap, leak):
     """Characterisation data for write_liberty with made-up figures: every
     table entry 0.1 ns or 0.1 pJ, pin A's (rise, fall) capacitance `cap` (F)
-    and the leakage of states A=0, A=1 `leak` (W)."""
+    and the leakage of states A=0, A=1 `leak` (W); the latches as
+    _synthetic_latch."""
     import cellinfo
     L = _spec()["liberty"]
     fns = cellinfo.functions()
@@ -337,6 +366,9 @@ def _synthetic_data(cs, cap, leak):
         for c in cs:
             data.setdefault(cell, {})[c.name] = {"pins": cellinfo.signal_ports(cell), "functions": fns[cell],
                                                  "leakage": [({}, leak[0])]}
+    for cell in _spec()["library"]["latch_cells"]:
+        for c in cs:
+            data.setdefault(cell, {})[c.name] = _synthetic_latch(cell, cap, leak)
     return data
 
 
@@ -483,16 +515,15 @@ def test_characterise_refuses_a_wrong_tie_function():
         assert cell in msg and f"{pin} at" in msg, msg
 
 
-def test_libcheck_cell_set_is_the_spec_less_latches():
-    """The committed files hold the specification's cells less its latch
-    cells, in its order. A copy with a latch cell added (apron_buf_1's group
-    copied under the latch's name), one without apron_tiehi, and one with
-    the two tie cells in the other order: cell_set_problems names the cell,
-    and libcheck fails naming it."""
+def test_libcheck_cell_set_is_the_spec():
+    """The committed files hold the specification's cells, the latch cells
+    included, in its order. A copy without apron_latq_1, one without
+    apron_tiehi, and one with the two tie cells in the other order:
+    cell_set_problems names the cell, and libcheck fails naming it."""
     import cellinfo
     want = cellinfo.liberty_cells()
     s = _spec()
-    assert want == [c for c in s["library"]["cells"] if c not in s["library"]["latch_cells"]]
+    assert want == list(s["library"]["cells"]) and set(s["library"]["latch_cells"]) <= set(want)
     for c in _corners():
         assert libcheck.cell_set_problems(lb.parse(ROOT / c.liberty), ROOT / c.liberty) == []
 
@@ -501,13 +532,11 @@ def test_libcheck_cell_set_is_the_spec_less_latches():
         b = text.index("\n  cell (", a + 1)
         return a, b
 
-    def add_latch(text):
-        a, b = group(text, "apron_buf_1")
-        return text[:b + 1] + text[a:b + 1].replace("cell (apron_buf_1)", "cell (apron_latq_1)", 1) + text[b + 1:]
-
-    def drop_tiehi(text):
-        a, b = group(text, "apron_tiehi")
-        return text[:a] + text[b + 1:]
+    def drop(cell):
+        def fn(text):
+            a, b = group(text, cell)
+            return text[:a] + text[b + 1:]
+        return fn
 
     def swap_ties(text):
         a, b = group(text, "apron_tiehi")
@@ -515,8 +544,8 @@ def test_libcheck_cell_set_is_the_spec_less_latches():
         assert b + 1 == a2
         return text[:a] + text[a2:b2 + 1] + text[a:b + 1] + text[b2 + 1:]
 
-    for name, fn, words in (("latch", add_latch, ("cell apron_latq_1 is not in", "a latch cell")),
-                            ("notie", drop_tiehi, ("cell apron_tiehi missing",)),
+    for name, fn, words in (("nolatch", drop("apron_latq_1"), ("cell apron_latq_1 missing",)),
+                            ("notie", drop("apron_tiehi"), ("cell apron_tiehi missing",)),
                             ("order", swap_ties, ("cells in the order",))):
         d = _copies(f"cellset_{name}")
         p = _lib_file(d, "typical")
@@ -1166,9 +1195,12 @@ def test_resim_expectations_come_from_the_spec():
     src = inspect.getsource(resim.measure) + inspect.getsource(resim.fill_bench)
     assert "lb." not in src and ".liberty" not in src and "parse" not in src and "lib_dir" not in src, src
     # and the measured results carry the specification's expectations
+    import latchbench
     for (cn, cell, pt), r in _measured().items():
-        want = resim.expected(cell)
+        want = latchbench.expected(cell) if r["kind"] == "latch" else resim.expected(cell)
         assert all(r[k] == want[k] for k in want), (cn, cell, pt)
+    src = inspect.getsource(latchbench.fill_bench) + inspect.getsource(latchbench.fill_leak)
+    assert "lb." not in src and "parse" not in src, src
 
 
 def test_resim_function_pins_and_leakage_states_against_the_spec():

@@ -18,6 +18,8 @@ from helpers import CASES, ROOT, env_var, expect_gate_error, expect_judged_fail,
 
 sys.path.insert(0, str(CASES / "sim"))
 sys.path.insert(0, str(ROOT / "tests" / "damage"))
+sys.path.insert(0, str(ROOT / "flow" / "char"))
+import liberty as lb  # noqa: E402
 import tie_liberty  # noqa: E402
 import verilog_damage  # noqa: E402
 
@@ -221,19 +223,22 @@ def _module(text, cell):
 
 def test_new_cells_pass_the_gate():
     """The committed models, the tie cells and latches included, pass the
-    gate against a Liberty file without latch cells (this issue's Liberty):
-    no Liberty arc is asked of the latches and everything else is checked."""
+    gate against the typical Liberty file, which holds the latches: their
+    two delay paths each and their five timing checks each are judged."""
     ok, detail = verilog.check(_lib(), V, rundir=test_dir("verilog", "newcells"))
     assert ok, detail
-    assert "2 latch modules without specify" in detail, detail
+    n = len(common.spec()["library"]["latch_cells"])
+    assert f"{5 * n} latch timing checks" in detail, detail
     for c in common.spec()["library"]["latch_cells"]:
-        assert f"cell ({c})" not in _lib().read_text(), c
+        assert f"cell ({c})" in _lib().read_text(), c
 
 
 def test_tie_and_latch_modules_as_specified():
     """Tie cells assign the specification's constant and have no arc;
     latches are positive-enable D latches from spec [library.latches], in
-    the CDL port order, with no specify block, and the header says why."""
+    the CDL port order, with the delay paths and timing checks of their
+    Liberty (values read from the Liberty file here, at the table point and
+    as each constraint table's greatest value, 0 if negative)."""
     text = V.read_text()
     s = common.spec()
     for c in s["library"]["tie_cells"]:
@@ -246,11 +251,27 @@ def test_tie_and_latch_modules_as_specified():
         body = _module(text, c)
         assert f"module {c} ({e['output']}, {e['data']}, {e['enable']});" in body, body
         assert f"always @* if ({e['enable']}) {e['output']} <= {e['data']};" in body, body
-        assert "specify" not in body, body
+        cg = lb.cells(lb.parse(_lib()))[c]
+        i, j = verilog.POINT
+        for rel, ttype, path in (("D", "combinational", "(D => Q)"), ("G", "rising_edge", "(posedge G => (Q +: D))")):
+            tg = [x for x in lb.pins(cg)["Q"].groups("timing") if x.attrs()["related_pin"] == rel][0]
+            assert tg.attrs()["timing_type"] == ttype
+            r = lb.table(tg.group("cell_rise")).at(i, j)
+            f = lb.table(tg.group("cell_fall")).at(i, j)
+            assert f"{path} = ({r:.3f}, {f:.3f});" in body, (path, body)
+        for pin, ttype, tname, check in (("D", "setup_falling", "rise_constraint", "$setup(posedge D, negedge G, "),
+                                         ("D", "setup_falling", "fall_constraint", "$setup(negedge D, negedge G, "),
+                                         ("D", "hold_falling", "rise_constraint", "$hold(negedge G, posedge D, "),
+                                         ("D", "hold_falling", "fall_constraint", "$hold(negedge G, negedge D, "),
+                                         ("G", "min_pulse_width", "rise_constraint", "$width(posedge G, ")):
+            tg = [x for x in lb.pins(cg)[pin].groups("timing") if x.attrs()["timing_type"] == ttype][0]
+            vals = [float(v) for row in tg.group(tname).complexes("values")[0].args for v in row.split(",")]
+            assert f"{check}{max(0.0, max(vals)):.3f});" in body, (check, body)
     head = text[:text.index("`timescale")]
-    assert "NO" in head and "specify block" in head and "next issue" in head, head
+    assert "$setup, $hold and $width" in head and "greatest value" in head, head
     m = verilog.read_models(V)
-    assert m["apron_latq_1"]["latches"] == [("G", "Q", "D")] and m["apron_latq_1"]["specify"] == 0
+    assert m["apron_latq_1"]["latches"] == [("G", "Q", "D")] and m["apron_latq_1"]["specify"] == 1
+    assert len(m["apron_latq_1"]["paths"]) == 2 and len(m["apron_latq_1"]["checks"]) == 5
     assert m["apron_tiehi"]["assigns"] == [("HI", "1'b1")] and m["apron_tielo"]["assigns"] == [("LO", "1'b0")]
 
 
@@ -277,21 +298,48 @@ def test_tie_liberty_function_differs_fails():
                        names=("apron_tiehi: Liberty function HI = '0'", "constant is 1"))
 
 
-def test_liberty_without_a_tie_cell_or_with_a_latch_cannot_run():
-    """The gate accepts exactly this issue's Liberty: every cell but the
-    latches. A Liberty copy without apron_tielo, or with a latch cell in it,
-    cannot be judged (the latch's arcs are not translated in this issue)."""
+def test_liberty_without_a_tie_cell_or_a_latch_cannot_run():
+    """A Liberty copy without apron_tielo, or without apron_latq_1, cannot
+    be judged (GateError naming the cell), by the gate and the generator."""
     d = test_dir("verilog", "libset")
     text = _lib().read_text()
-    (d / "notie.lib").write_text(text.replace("cell (apron_tielo)", "cell (apron_other)", 1))
-    msg = expect_gate_error(verilog.check, d / "notie.lib", V, d / "a")
-    assert "apron_tielo" in msg, msg
-    k = text.rstrip().rindex("}")
-    (d / "latch.lib").write_text(text[:k] + tie_liberty.tie_group("apron_latq_1", "Q", "D") + text[k:])
-    msg = expect_gate_error(verilog.check, d / "latch.lib", V, d / "b")
-    assert "latch cell apron_latq_1" in msg, msg
-    msg = expect_gate_error(verilog.generate, d / "latch.lib")
-    assert "latch cell apron_latq_1" in msg, msg
+    for k, cell in enumerate(("apron_tielo", "apron_latq_1")):
+        (d / f"no{k}.lib").write_text(text.replace(f"cell ({cell})", "cell (apron_other)", 1))
+        msg = expect_gate_error(verilog.check, d / f"no{k}.lib", V, d / f"a{k}")
+        assert cell in msg, msg
+        msg = expect_gate_error(verilog.generate, d / f"no{k}.lib")
+        assert cell in msg, msg
+
+
+def test_latch_timing_check_faults_fail():
+    """A latch model whose $setup limit differs from its Liberty table's
+    greatest value, or whose $width check is missing: judged, naming the
+    cell and the check."""
+    def lim(t, cell, old_head, fn):
+        body = _module(t, cell)
+        m = re.search(re.escape(old_head) + r"([0-9.]+)\);", body)
+        return t.replace(body, body.replace(m.group(0), fn(m)))
+    cases = [("setup_lim", lambda t: lim(t, "apron_latq_1", "$setup(posedge D, negedge G, ",
+                                        lambda m: m.group(0).replace(m.group(1), f"{float(m.group(1)) * 2 + 0.01:.3f}")),
+              ("apron_latq_1: $setup(posedge D, negedge G) limit",)),
+             ("width_gone", lambda t: lim(t, "apron_dice_latq_1", "$width(posedge G, ", lambda m: ""),
+              ("apron_dice_latq_1: $width(posedge G) missing",))]
+    for name, edit, names in cases:
+        d, p = _copy(name, edit)
+        detail = expect_judged_fail(verilog.check, _lib(), p, d / "run", names=names)
+        print(f"    {name}: {detail[:240]}")
+
+
+def test_greatest_and_constraint_limit_on_unequal_inputs_both_orders():
+    """The Verilog limit is the greatest value of a table, whatever its
+    order, and 0 when every value is negative."""
+    assert verilog.greatest([0.1, 0.3]) == 0.3 and verilog.greatest([0.3, 0.1]) == 0.3
+    assert verilog.greatest([-0.2, -0.1]) == -0.1 and verilog.greatest([-0.1, -0.2]) == -0.1
+    expect_gate_error(verilog.greatest, [])
+    for rows, want in ((['"0.1, 0.3"', '"0.2, -1"'], 0.3), (['"0.3, 0.1"', '"-1, 0.2"'], 0.3),
+                       (['"-0.3, -0.1"'], 0.0), (['"-0.1, -0.3"'], 0.0)):
+        g = lb.Group("rise_constraint", ["t"], [lb.Complex("values", [r.strip('"') for r in rows])])
+        assert verilog.constraint_limit(g) == want, (rows, want)
 
 
 def test_latch_model_faults_fail():

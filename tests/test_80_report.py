@@ -47,8 +47,9 @@ def _lef_sizes_plain():
 
 def test_new_cells_beside_the_kit():
     """The tie cells beside the kit's tie cells (area and leakage, no arc and
-    no input); the latch cells beside sg13g2_dlhq_1 with their LEF area and
-    "next issue" for delay, input capacitance and leakage; the DICE latch's
+    no input); the latch cells beside sg13g2_dlhq_1 with their LEF area, their
+    G->Q and D->Q delays (equal to the committed Liberty's at the table
+    point) and input capacitance, and a constraint table; the DICE latch's
     area as a ratio to the unhardened latch's, equal to the ratio of the
     committed LEF's sizes (read here with a plain line match)."""
     import common
@@ -61,11 +62,26 @@ def test_new_cells_beside_the_kit():
         assert r[6] == kit and r[2] == r[3] == "– (no arc)" and r[4] == "– (no input)", r
         assert float(r[5]) == 0.0 and float(r[7]) > 0 and float(r[10]) > 0, r   # zero bias: leakage 0
     sizes = _lef_sizes_plain()
+    import liberty as L
+    s = common.spec()
+    typ = L.cells(L.parse(ROOT / s["corners"]["typical"]["liberty"]))
     for cell in lib["latch_cells"]:
         r = rows[cell]
-        assert r[2:6] == ["next issue"] * 4 and r[6] == "sg13g2_dlhq_1" and r[8:10] == ["next issue"] * 2, r
+        assert r[6] == "sg13g2_dlhq_1" and "next issue" not in " ".join(r), r
         w, h = sizes[cell]
         assert r[1] == f"{w * h:.4f}", (r, w, h)
+        # G->Q and D->Q at index_1[1] x index_2[1], read here from the committed file
+        q = lb_timing = None
+        for t in L.pins(typ[cell])["Q"].groups("timing"):
+            rel = t.attrs()["related_pin"]
+            cr, cf = (L.table(t.group(k)).at(1, 1) * 1e3 for k in ("cell_rise", "cell_fall"))
+            assert f"{rel}→Q {cr:.1f} / {cf:.1f}" in r[2], (rel, cr, cf, r[2])
+            q = lb_timing = True
+        assert q and lb_timing
+        cd = float(typ[cell].group("pin", "D").attr("capacitance")) * 1e3
+        assert r[4].startswith(f"D {cd:.2f}, G "), r[4]
+        assert "GATE→Q" in r[8] and "D→Q" in r[8], r[8]
+    assert "| cell | setup rise / fall, typical |" in text and "sg13g2_dlhq_1 |" in text
     (wd, hd), (wp, hp) = sizes["apron_dice_latq_1"], sizes["apron_latq_1"]
     ratio = (wd * hd) / (wp * hp)
     assert f"ratio {ratio:.3f}." in text, text

@@ -4,9 +4,9 @@
 // Specify delays (rise, fall) in ns: Liberty cell_rise and cell_fall of the
 // typical corner at index_1[1] = 0.2 ns input transition x index_2[1] = 0.01 pF load.
 // Tie cells: constant outputs (spec [library.functions]); no timing arcs.
-// Latch cells (spec [library.latches]): positive-enable D latches with NO
-// specify block: their Liberty, and so their delays, come in the next issue;
-// the Liberty files of this issue do not hold them.
+// Latch cells (spec [library.latches]): positive-enable D latches; (D => Q) and
+// (posedge G => (Q +: D)) delays at the same point; $setup, $hold and $width limits
+// in ns: the greatest value of each Liberty constraint table, 0 if negative.
 `timescale 1ns/1ps
 
 `celldefine
@@ -65,8 +65,7 @@ endmodule
 
 `celldefine
 // apron_latq_1: D latch, positive enable (spec [library.latches]): Q follows D
-// while G = 1 and holds while G = 0. No specify block: the latch's
-// Liberty, and so its delays, come in the next issue.
+// while G = 1 and holds while G = 0.
 module apron_latq_1 (Q, D, G);
   output Q;
   input D;
@@ -75,13 +74,22 @@ module apron_latq_1 (Q, D, G);
 
   always @* if (G) Q <= D;
 
+  specify
+    (D => Q) = (0.264, 0.273);
+    (posedge G => (Q +: D)) = (0.338, 0.279);
+    $setup(posedge D, negedge G, 0.221);
+    $setup(negedge D, negedge G, 1.159);
+    $hold(negedge G, posedge D, 0.106);
+    $hold(negedge G, negedge D, 0.000);
+    $width(posedge G, 0.173);
+  endspecify
+
 endmodule
 `endcelldefine
 
 `celldefine
 // apron_dice_latq_1: D latch, positive enable (spec [library.latches]): Q follows D
-// while G = 1 and holds while G = 0. No specify block: the latch's
-// Liberty, and so its delays, come in the next issue.
+// while G = 1 and holds while G = 0.
 module apron_dice_latq_1 (Q, D, G);
   output Q;
   input D;
@@ -89,6 +97,16 @@ module apron_dice_latq_1 (Q, D, G);
   reg Q;
 
   always @* if (G) Q <= D;
+
+  specify
+    (D => Q) = (0.645, 0.405);
+    (posedge G => (Q +: D)) = (0.629, 0.365);
+    $setup(posedge D, negedge G, 2.812);
+    $setup(negedge D, negedge G, 2.287);
+    $hold(negedge G, posedge D, 0.000);
+    $hold(negedge G, negedge D, 0.000);
+    $width(posedge G, 2.970);
+  endspecify
 
 endmodule
 `endcelldefine

@@ -126,7 +126,6 @@ def roles(lib=None):
 
 def liberty_cells(lib=None):
     """The cells the Liberty files hold, in the specification's order: every
-    [library] cell except the latch cells (latch_cells), whose `latch`
-    groups and sequential arcs are not characterised yet (UNMET.md)."""
-    r = roles(lib)
-    return [c for c, role in r.items() if role != "latch"]
+    [library] cell (the latch cells with their latch groups and sequential
+    arcs)."""
+    return list(roles(lib))

@@ -1,7 +1,8 @@
-"""Characterise APRON's logic and tie cells on their Magic-extracted
+"""Characterise APRON's logic, tie and latch cells on their Magic-extracted
 netlists and write one Liberty file per characterised corner. The files
-hold every cell of spec [library] cells except the latch cells
-(latch_cells), whose latch groups and sequential arcs come later (UNMET.md).
+hold every cell of spec [library] cells; the latch cells (latch_cells) are
+characterised by flow/char/latch.py (its docstring: the benches, the
+constraint criterion of spec [latch] and the bisection).
 
 usage: characterise.py [--out DIR] [--jobs N] [--corners a,b] [--pex DIR]
   --out    folder of the Liberty files (default build/lib); file and library
@@ -96,6 +97,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 import cellinfo  # noqa: E402
+import latch  # noqa: E402
 import liberty as lb  # noqa: E402
 import measure as ms  # noqa: E402
 import ngspice as ng  # noqa: E402
@@ -172,14 +174,15 @@ def instance(cell, ports, j, nodes):
     return f"X{j} " + " ".join(nodes[p] for p in ports) + f" tb_{cell}"
 
 
-def window(slew_ns, L):
+def window(slew_ns, L, settle_ns=SETTLE_NS):
     tr = slew_ns / ((L["slew_upper_pct"] - L["slew_lower_pct"]) / 100.0)
-    return tr, tr + SETTLE_NS
+    return tr, tr + settle_ns
 
 
-def tran_deck(cell, c, netlist, ports, inputs, outputs, arc, slew_ns, loads_pf, L):
+def tran_deck(cell, c, netlist, ports, inputs, outputs, arc, slew_ns, loads_pf, L, settle_ns=SETTLE_NS,
+              tmax_ps=TMAX_PS):
     o, p, side, _ = arc
-    tr, w = window(slew_ns, L)
+    tr, w = window(slew_ns, L, settle_ns)
     t1, t2 = T0_NS, T0_NS + w + GAP_NS
     tstop = t2 + w + GAP_NS
     v = c.vdd
@@ -203,7 +206,7 @@ def tran_deck(cell, c, netlist, ports, inputs, outputs, arc, slew_ns, loads_pf, 
         lines.append(instance(cell, ports, j, nodes))
         saves += [f"v(in{j})", f"v(out{j})", f"i(Vdd{j})", f"i(Vin{j})"]
     lines += [f".option reltol={RELTOL:g} method=gear",
-              f".tran 10p {tstop:.6g}n 0 {TMAX_PS:g}p",
+              f".tran 10p {tstop:.6g}n 0 {tmax_ps:g}p",
               ".save " + " ".join(saves), ".end", ""]
     return "\n".join(lines), (t1 * 1e-9, t2 * 1e-9, w * 1e-9)
 
@@ -231,8 +234,12 @@ def leak_deck(cell, c, netlist, ports, inputs, outputs):
 # ---- jobs -----------------------------------------------------------------------
 
 def run_tran(job):
-    cell, c, netlist, ports, inputs, outputs, arc, si, slew, loads, L, margin, rdir = job
-    deck, (t1, t2, w) = tran_deck(cell, c, netlist, ports, inputs, outputs, arc, slew, loads, L)
+    """One transient of an arc at one input transition, every load. job:
+    (cell, corner, netlist, ports, inputs, outputs, arc, slew index, slew,
+    loads, L, margin, run folder[, {"settle_ns", "tmax_ps"}])."""
+    cell, c, netlist, ports, inputs, outputs, arc, si, slew, loads, L, margin, rdir = job[:13]
+    opts = job[13] if len(job) > 13 else {}
+    deck, (t1, t2, w) = tran_deck(cell, c, netlist, ports, inputs, outputs, arc, slew, loads, L, **opts)
     res = ng.simulate(deck, rdir, name="tran")
     raw = ng.read_raw(res.raw)
     t = ng.vec(raw, "time")
@@ -433,8 +440,7 @@ def write_liberty(path, c, s, data, sizes, ver):
           " * cell_leakage_power only). With the output unloaded their devices sit at zero",
           " * bias, and a supply current below the specification's leakage_floor_a is",
           " * written as 0.",
-          " * The specification's latch cells (latch_cells) are not in this file: their",
-          " * latch groups and sequential arcs are not characterised yet (UNMET.md).",
+          *latch.header_text(latch.params(s), s["tolerance"]["output_level_margin_v"]),
           " */",
           f"library ({name}) {{",
           "  delay_model : table_lookup;",
@@ -483,6 +489,8 @@ def write_liberty(path, c, s, data, sizes, ver):
           f'    index_1 ("{fmt_list(slews)}");',
           f'    index_2 ("{fmt_list(loads)}");',
           "  }"]
+    if lib.get("latch_cells"):
+        o += latch.templates_text(latch.params(s))
     dt, et = f"delay_{len(slews)}x{len(loads)}", f"energy_{len(slews)}x{len(loads)}"
     tscale = u["time"]
     escale = u["cap"] * 1.0  # energy unit: capacitive_load_unit * (1 V)^2
@@ -507,6 +515,10 @@ def write_liberty(path, c, s, data, sizes, ver):
         d = data[cell][c.name]
         if roles[cell] == "tie":
             o += tie_cell_text(cell, d, u, max_cap)
+            o.append("  }")
+            continue
+        if roles[cell] == "latch":
+            o += latch.cell_text(cell, d, u, L, latch.params(s), max_tran, max_cap)
             o.append("  }")
             continue
         leak = d["leakage"]
@@ -589,9 +601,21 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
     rroot = Path(rundir) if rundir else run_dir("char")
     rroot.mkdir(parents=True, exist_ok=True)
     ties = list(lib.get("tie_cells", []))
-    nets = netlists(list(lib["logic_cells"]) + ties, pex_dir, rroot)
+    latches = list(lib.get("latch_cells", []))
+    nets = netlists(list(lib["logic_cells"]) + ties + latches, pex_dir, rroot)
     import pex
     tjobs, ljobs, info = [], [], {}
+    long_jobs, short_jobs = [], []
+    for cell in latches:
+        ports = pex.subckt_ports(nets[cell], f"tb_{cell}")
+        want = set(latch.pins_of(cell, s)) | {"VDD", "VSS"}
+        if set(ports) != want:
+            raise GateError(f"tb_{cell}: extracted ports {ports}, expected {sorted(want)}")
+        for c in cs:
+            lj, sj = latch.jobs(cell, c, nets[cell], ports, L, margin, STATIC_NS,
+                                lambda i, where: resolved_current(i, leakage_floor(), where), rroot / "latch", s)
+            long_jobs += lj
+            short_jobs += sj
     for cell in ties:
         sp = cellinfo.signal_ports(cell)
         inputs = [p for p, d in sp if d == "input"]
@@ -633,8 +657,11 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
             ljobs.append((cell, c, nets[cell], ports, inputs, outputs, fns[cell], margin,
                           rroot / c.name / cell / "leak"))
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        # the latches' bisections first (the longest jobs), then everything else
+        lfut = [ex.submit(fn, arg) for fn, arg in long_jobs + short_jobs]
         tres = list(ex.map(run_tran, tjobs))
         lres = list(ex.map(run_leak, ljobs))
+        latch_res = dict(f.result() for f in lfut)
     data = {}
     for cell, (sp, inputs, outputs, ar) in info.items():
         for c in cs:
@@ -656,6 +683,9 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
             data.setdefault(cell, {})[c.name] = {
                 "pins": cellinfo.signal_ports(cell), "functions": fns[cell],
                 "leakage": next(v for k, v in lres if k == (cell, c.name))}
+    for cell in latches:
+        for c in cs:
+            data.setdefault(cell, {})[c.name] = latch.collect(cell, c, latch_res, L, CAP_POINT, s)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     ver = ngspice_version()
@@ -664,11 +694,23 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
         p = out_dir / Path(c.liberty).name
         write_liberty(p, c, s, data, sizes, ver)
         written.append(p)
-    (rroot / "data.json").write_text(json.dumps(data, indent=1, default=str))
+    (rroot / "data.json").write_text(json.dumps(jsonable(data), indent=1, default=str))
     dt = time.time() - t_start
-    log(f"characterised {len(lib['logic_cells']) + len(ties)} cells x {len(cs)} corners: {len(tjobs)} transient and "
-        f"{len(ljobs)} operating-point runs on {jobs} workers in {dt:.1f} s")
-    return {"files": written, "data": data, "seconds": dt, "corners": cs, "sizes": sizes, "ngspice": ver}
+    nlatch = sum(1 + int(latch.params(s)["bisection_steps"]) for _ in long_jobs) + len(short_jobs)
+    log(f"characterised {len(lib['logic_cells']) + len(ties) + len(latches)} cells x {len(cs)} corners: "
+        f"{len(tjobs)} transient and {len(ljobs)} operating-point runs, and {nlatch} latch runs "
+        f"({len(long_jobs)} bisections), on {jobs} workers in {dt:.1f} s")
+    return {"files": written, "data": data, "seconds": dt, "corners": cs, "sizes": sizes, "ngspice": ver,
+            "runs": len(tjobs) + len(ljobs) + nlatch}
+
+
+def jsonable(x):
+    """x with every dict key as text (the latches' constraint points are tuples)."""
+    if isinstance(x, dict):
+        return {str(k): jsonable(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [jsonable(v) for v in x]
+    return x
 
 
 def default_jobs():

@@ -77,6 +77,7 @@ sys.path.insert(0, str(FLOW / "char"))
 import cellinfo  # noqa: E402  (CDL ports and the specification's functions)
 import liberty as lb  # noqa: E402  (Liberty reader only)
 import ngspice as ng  # noqa: E402  (runner only)
+import latchbench as latch  # noqa: E402  (the latches' bench, flow/resim/latchbench.py)
 from common import ROOT, GateError, main_wrapper, require_file, run_dir, spec  # noqa: E402
 
 BENCH = HERE / "bench.sp"
@@ -242,9 +243,11 @@ def fill_tie_bench(cell, c, netlist, ports, out_pin, function, level):
 
 
 def bench_cells(s=None):
-    """The cells the gate re-simulates: the logic cells, then the tie cells."""
+    """The cells the gate re-simulates: the logic cells, the tie cells, then
+    the latch cells (flow/resim/latchbench.py)."""
     s = spec() if s is None else s
-    return list(s["library"]["logic_cells"]) + list(s["library"].get("tie_cells", []))
+    return (list(s["library"]["logic_cells"]) + list(s["library"].get("tie_cells", []))
+            + list(s["library"].get("latch_cells", [])))
 
 
 def points_of(corner_name, cell, s=None):
@@ -258,7 +261,8 @@ def points_of(corner_name, cell, s=None):
 
 MEAS = {"logic": ["dly_a", "slw_a", "qs_a", "is_a", "qi_a", "vout_a", "e_a", "cin_a",
                   "dly_b", "slw_b", "qs_b", "is_b", "qi_b", "vout_b", "e_b", "cin_b"],
-        "tie": ["is_t", "vout_t"]}
+        "tie": ["is_t", "vout_t"],
+        "latch": latch.MEAS}
 
 
 def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None):
@@ -278,7 +282,7 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None):
         if c.name not in POINTS:
             raise GateError(f"no resim table point for corner {c.name}")
         for cell in bench_cells(s):
-            e = expected(cell, fns)
+            e = latch.expected(cell, s) if cell in s["library"].get("latch_cells", []) else expected(cell, fns)
             if cell not in nets:
                 nets[cell] = netlist_for(cell, pex_dir, rroot)
             netlist = nets[cell]
@@ -287,6 +291,16 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None):
                 deck = fill_tie_bench(cell, c, netlist, ports, e["out"], e["function"], e["level"])
                 jobs.append(((c.name, cell, TIE_POINT), deck, rroot / c.name / cell / "tie",
                              dict(e, point=TIE_POINT, vdd=c.vdd)))
+                continue
+            if e["kind"] == "latch":
+                nn = latch.node_nets(cell, netlist, e)
+                leak = latch.fill_leak(cell, c, netlist, ports, e, nn)
+                for i, j in POINTS[c.name]:
+                    if not (0 <= i < len(L["slew_index_ns"]) and 0 <= j < len(L["load_index_pf"])):
+                        raise GateError(f"resim point ({i}, {j}) of {c.name} is outside the specification's table")
+                    deck = latch.fill_bench(cell, c, netlist, ports, e, L["slew_index_ns"][i], L["load_index_pf"][j], L)
+                    jobs.append(((c.name, cell, (i, j)), (deck, leak), rroot / c.name / cell / f"p{i}{j}",
+                                 dict(e, point=(i, j), vdd=c.vdd)))
                 continue
             for i, j in POINTS[c.name]:
                 if not (0 <= i < len(L["slew_index_ns"]) and 0 <= j < len(L["load_index_pf"])):
@@ -298,8 +312,15 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None):
 
     def one(job):
         key, deck, rd, r = job
-        res = ng.simulate(deck, rd, name="bench", raw=False)
-        miss = [k for k in MEAS[r["kind"]] if k not in res.meas]
+        if r["kind"] == "latch":
+            res = ng.simulate(deck[0], rd, name="bench", raw=False)
+            lk = ng.simulate(deck[1], rd, name="leak", raw=False)
+            res.meas.update(lk.meas)
+            want = MEAS["latch"] + [f"{x}{k}" for k in range(len(r["states"])) for x in ("leak", "lvq")]
+        else:
+            res = ng.simulate(deck, rd, name="bench", raw=False)
+            want = MEAS[r["kind"]]
+        miss = [k for k in want if k not in res.meas]
         if miss:
             raise GateError(f"{key[1]} {key[0]} {key[2]}: ngspice printed no result for {miss}")
         return key, dict(r, m=res.meas)
@@ -569,6 +590,8 @@ def direction_problems(pins, r, where):
 
 def judge(lib_path, cell, r, corner_name, margin=None):
     """(problems, notes) of one cell at one corner against a Liberty file."""
+    if r.get("kind") == "latch":
+        return latch.judge(lib_path, cell, r, corner_name, margin)
     if r.get("kind") == "tie":
         return judge_tie(lib_path, cell, r, corner_name, margin)
     s = spec()
@@ -636,6 +659,9 @@ def check(lib_dir=None, pex_dir=None, corner_names=None, rundir=None, measured=N
     pts = ", ".join(f"{k} index_1[{i}] x index_2[{j}]" for k, v in POINTS.items() for (i, j) in v)
     if s["library"].get("tie_cells"):
         pts += f"; tie cells {', '.join(s['library']['tie_cells'])}: one steady-state bench"
+    if s["library"].get("latch_cells"):
+        pts += (f"; latch cells {', '.join(s['library']['latch_cells'])}: D->Q transparent and G rising->Q at the "
+                "same points, leakage per state")
     return True, f"{n} benches (cell, corner, table point) agree with Liberty and the specification ({pts})" + \
         (f"; note: {'; '.join(notes)}" if notes else "")
 

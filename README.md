@@ -8,7 +8,7 @@ cell is copied. One row template and ten cells so far: `apron_inv_1`,
 `apron_buf_1`, the tie cells `apron_tiehi` and `apron_tielo`, the unhardened
 D latch `apron_latq_1` and the DICE latch `apron_dice_latq_1` (guard rings,
 spaced sensitive junctions), `apron_tap` and `apron_fill_1/2/4`. The latches'
-timing views and critical charge come next (see the unmet list).
+critical charge comes next (see the unmet list).
 
 ## The two commands
 
@@ -119,20 +119,30 @@ decided by time (the router's passes, for example, are a count).
   hold, D changing during hold, both values; the specification's largest
   input transition at slow), sampled at fixed times against Icarus running
   the Verilog model; the extracted netlist keeps every storage node's name.
-- **Liberty** (`make libcheck`, `make resim`): `apron_inv_1`, `apron_buf_1`
-  and the tie cells characterised on extracted netlists at typical and slow
-  (the latches' Liberty comes next, on the unmet list); committed vs
+- **Liberty** (`make libcheck`, `make resim`, `make constraints`): every
+  cell characterised on extracted netlists at typical and slow, the latches
+  with a `latch` group, D to Q while transparent, G rising to Q, setup and
+  hold of D to G falling, the minimum pulse width of G high, leakage per
+  (D, G, Q) state and internal power (`flow/char/latch.py`; the constraint
+  criterion is the specification's `[latch]`, stated in the Liberty
+  header); committed vs
   regenerated within 1 % or 0.5 ps; OpenSTA reads each file with no warning;
   the limits (`max_transition`, `max_capacitance` and their library defaults)
   equal the specification's. A separate ngspice `.meas` bench re-simulates
   arcs within 5 % or 2 ps; it reads no Liberty file: pins, sense, edge
   directions and leakage states come from the specification's function and
   the schematic, and the Liberty file's sense, function and states are judged
-  against them.
+  against them (the latches: pins from `[library.latches]`, its own bench
+  `flow/resim/latch.sp`). Each latch constraint at every table point is
+  simulated by a separate bench (`flow/resim/constraints.py`) with the value
+  plus and minus the specification's `constraint_tol_ns`: plus must pass the
+  capture criterion, minus must not; planted copies (a factor of 2, setup and
+  hold swapped, rise and fall swapped, the least value for the greatest) fail
+  naming the table.
 - **Verilog** (`make verilog`): the specify delays come from the Liberty file
   and a test compares them; the tie and latch models come from the
-  specification's functions (the latches without delays until their Liberty
-  exists).
+  specification's functions, the latches with (D => Q) and (posedge G => Q)
+  delays and $setup, $hold and $width limits from their Liberty.
 - **Not a kit cell** (`make notkit`): a KLayout XOR of Activ, GatPoly and
   Metal1 against every cell of the kit's `sg13g2_stdcell` GDS, read from
   `$PDK_ROOT` at run time, in all eight orientations; a kit cell compared with

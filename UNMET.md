@@ -17,11 +17,12 @@ fails only if the file cannot be read. No release is cut while it holds a row.
 | U14 | critical charge per storage node (double-exponential pulses, typical and slow, extracted netlists) | not simulated on the extracted latches; the strike harness (flow/harden/strike.py) has run on the schematics only (reports/sensitive.md) | next issue (storage cells, part 2) |
 | U15 | critical charge compared with the project's own unhardened flip-flop on the same template | not done | needs both flip-flops |
 | U16 | fault: a patch cutting one DICE feedback link must drop that node's critical charge to the baseline's | not built | needs the critical-charge gate (U14), next issue |
-| U19 | sequential Liberty arcs (clock-to-Q, setup, hold, recovery, removal, minimum pulse width) | not characterised; the latches' Verilog models carry no delays | next issue (latch arcs), then the flip-flops |
+| U19 | sequential Liberty arcs of the flip-flops (clock-to-Q, setup, hold, recovery, removal, minimum pulse width) | not characterised: no flip-flop is built yet (U03); the latches' arcs are in lib/*.lib | next issue: the flip-flops |
 | U20 | fast corner (mos_ff, 3.6 V, -40 C) | named in spec/apron.toml, not characterised | typical and slow only in this release |
 | U21 | CI order: more cells (stage 3) | stage 3 holds no tests (stage 2 holds the storage cells' hardening deck and its deliberate test bugs) | no further cells yet |
 | U22 | re-simulation power to tell rise_capacitance from fall_capacitance, and buf_1's two leakage states apart | a swap of either pair passes flow/resim/resim.py; the listed misses test_resim_swap_rise_fall_capacitance_known_miss and test_resim_swap_buf_leakage_states_known_miss run on every CI run and show it | the two values of each pair are equal within 0.03 % by the physics of these cells, so no bench can separate them; rise/fall delays and transitions, sense and min/max are separated |
 | U23 | block LVS in deep (hierarchical) mode | the block is compared flat (every device and net; labels inside the cells removed from a copy of the merged GDS, top-level labels kept) | the logic cells carry no ties, so in deep mode their bulks become extra pins that the CDL (bulks on VDD/VSS) cannot match; flat mode merges the cells' pin labels into the block's net names, which the kit's strict port check rejects |
-| U24 | Liberty of the latch cells apron_latq_1, apron_dice_latq_1 | not in lib/*.lib (no cell, latch group, sequential arcs or leakage); libcheck's OpenSTA cell list and parsed cell set are the specification's cells less latch_cells; reports/cells.md writes "next issue" for their delay, input capacitance and leakage | next issue: the latch groups and their arcs (U19) |
 | U25 | routed block: the latch cells | flow/block/apron_chain.v uses no latch cell; the block's "every row cell used" check (placement, routed DEF, merged GDS) excludes spec latch_cells and its message says so | the block's STA reads the Liberty files, which hold no latch cell yet (U24) |
 | U26 | sensitive junction pairs on the extracted DICE netlist | the set is simulated on the schematic only (flow/harden/pairs.py, reports/sensitive.md); the spec's list equals it at typical and slow | next issue: the same strikes on the Magic-extracted netlist |
+| U27 | latch internal power of input edges without an output change (the kit's pin-level `internal_power` of D and GATE, e.g. G falling, D changing during hold) | lib/*.lib gives the latches' internal_power only on Q's two arcs (D->Q while transparent, G rising->Q), which include the input's own energy in those windows | not characterised in this release |
+| U28 | latch D load while transparent | the latches' D capacitance in lib/*.lib is the pin's own, measured during hold (G = 0); while G = 1 the D driver also charges the storage nodes through the pass devices against the loop (apron_dice_latq_1, typical: 92 fF at 0.05 ns, 107 fF at 0.2 ns input transition), which no Liberty entry gives | a charge that depends on the input transition has no place in a single pin capacitance; an input-transition-dependent model was not built in this release |

@@ -1,8 +1,8 @@
 # APRON cells beside the kit's cells
 
-Made by `$PYTHON_EXE flow/report.py` from the committed Liberty files and, for the
-latch cells, the committed LEF; a test (tests/test_80_report.py) remakes it on every
-CI run and requires it to be equal.
+Made by `$PYTHON_EXE flow/report.py` from the committed Liberty files and the
+committed LEF; a test (tests/test_80_report.py) remakes it on every CI run and
+requires it to be equal.
 Delays at input transition 0.2 ns (20-80 %) and load 0.01 pF: APRON at that exact
 table point; the kit's cells (sg13g2_stdcell_typ_1p20V_25C.lib: 1.2 V thin-oxide devices, 3.78 µm rows)
 interpolated bilinearly to it. APRON rows are 6.72 µm tall and run at 3.3 V
@@ -14,8 +14,8 @@ interpolated bilinearly to it. APRON rows are 6.72 µm tall and run at 3.3 V
 | apron_buf_1 | 16.1280 | 163.4 / 190.1 | 236.3 / 254.7 | 8.29 | 1.865 | sg13g2_buf_1 | 7.2576 | 135.8 / 133.6 | 2.26 | 110.317 |
 | apron_tiehi | 9.6768 | – (no arc) | – (no arc) | – (no input) | 0.000 | sg13g2_tiehi | 7.2576 | – (no arc) | – (no input) | 58.066 |
 | apron_tielo | 9.6768 | – (no arc) | – (no arc) | – (no input) | 0.000 | sg13g2_tielo | 7.2576 | – (no arc) | – (no input) | 57.848 |
-| apron_latq_1 | 41.9328 | next issue | next issue | next issue | next issue | sg13g2_dlhq_1 | 30.8448 | next issue | next issue | 368.537 |
-| apron_dice_latq_1 | 90.3168 | next issue | next issue | next issue | next issue | sg13g2_dlhq_1 | 30.8448 | next issue | next issue | 368.537 |
+| apron_latq_1 | 41.9328 | G→Q 337.7 / 279.2; D→Q 263.5 / 273.2 | G→Q 485.7 / 413.9; D→Q 382.1 / 386.5 | D 3.09, G 16.01 | 3.911 | sg13g2_dlhq_1 | 30.8448 | GATE→Q 238.2 / 244.8; D→Q 263.6 / 237.9 | D 2.28, GATE 2.28 | 368.537 |
+| apron_dice_latq_1 | 90.3168 | G→Q 629.4 / 365.3; D→Q 644.9 / 405.1 | G→Q 934.6 / 497.9; D→Q 970.0 / 545.5 | D 15.70, G 11.12 | 5.981 | sg13g2_dlhq_1 | 30.8448 | GATE→Q 238.2 / 244.8; D→Q 263.6 / 237.9 | D 2.28, GATE 2.28 | 368.537 |
 | apron_tap | 6.4512 | – | – | – | – | – (the kit has no tap cell) | – | – | – | – |
 | apron_fill_1 | 3.2256 | – | – | – | – | sg13g2_fill_1 | 1.8144 | – | – | 0.000 |
 | apron_fill_2 | 6.4512 | – | – | – | – | sg13g2_fill_2 | 3.6288 | – | – | 0.000 |
@@ -26,9 +26,16 @@ the output unloaded every device of apron_tiehi and apron_tielo sits at zero bia
 and the characteriser writes a supply current below the specification's
 leakage_floor_a (1e-15 A) as 0.
 
-Latch cells (apron_latq_1, apron_dice_latq_1): not in the Liberty files yet. Their area is the
-LEF SIZE (width x row height); their delay, input capacitance and leakage come with
-the next issue's Liberty (latch groups and sequential arcs), and so does the
-comparison of the kit latch's delay and input capacitance with them.
+Latch cells: delays G→Q (rising_edge) and D→Q (transparent), rise / fall; input
+capacitance of D and G; leakage the mean of the (D, G, Q) states. Constraints at D and
+G transitions of 0.5 ns (ps; setup and hold rise / fall: D rising / falling; the
+criterion is the specification's [latch] capture criterion, stated in the Liberty
+header; the kit's figures are its own characteriser's, whose criterion its file does
+not state):
+
+| cell | setup rise / fall, typical | hold rise / fall, typical | min pulse G high, typical | setup rise / fall, slow | hold rise / fall, slow | min pulse G high, slow | kit cell | kit setup | kit hold | kit min pulse |
+|---|---|---|---|---|---|---|---|---|---|---|
+| apron_latq_1 | 122.3 / 322.3 | -120.1 / -320.1 | 173.1 | 161.9 / 368.4 | -159.7 / -366.2 | 274.2 | sg13g2_dlhq_1 | 188.3 / 33.6 | -170.7 / -26.0 | 826.7 |
+| apron_dice_latq_1 | 935.3 / 647.5 | -933.1 / -645.3 | 957.5 | 1163.8 / 695.8 | -1161.6 / -693.6 | 1164.1 | sg13g2_dlhq_1 | 188.3 / 33.6 | -170.7 / -26.0 | 826.7 |
 
 DICE latch area against the unhardened latch (LEF sizes): apron_dice_latq_1 13.44 µm wide, 90.3168 µm²; apron_latq_1 6.24 µm wide, 41.9328 µm²; ratio 2.154.
