@@ -125,11 +125,13 @@ def test_missing_empty_truncated_files_fail():
     expect_gate_error(verilog.check, _lib(), d / "none.v", d / "a")
     (d / "empty.v").write_text("")
     expect_gate_error(verilog.check, _lib(), d / "empty.v", d / "b")
-    # the first half of the file: the module cut in two is not a complete module
+    # the first half of the file, cut at the first line inside a module after
+    # its middle: the module cut in two is not a complete module
     d, p = _copy("half")
     t = p.read_text()
-    p.write_text(t[: len(t) // 2])
-    cut = re.findall(r"^module \w+ \([^)]*\)", t[: len(t) // 2], re.M)[-1]
+    h = t.index("\n  ", len(t) // 2) + 1
+    p.write_text(t[:h])
+    cut = re.findall(r"^module \w+ \([^)]*\)", t[:h], re.M)[-1]
     msg = expect_gate_error(verilog.check, _lib(), p, d / "run")
     assert "text outside any complete module" in msg and cut in msg, (cut, msg)
     # a misspelt endspecify: the specify block of apron_inv_1 is not closed

@@ -24,12 +24,13 @@ def test_interpolation_at_and_between_table_points():
 
 
 def _rows(text):
-    """{cell: cells of its table row} of a report, read with a plain split."""
+    """{cell: cells of its row in the first table} of a report, read with a
+    plain split (the latches' constraint table below it is not read here)."""
     out = {}
     for line in text.splitlines():
         if line.startswith("| apron_"):
             c = [x.strip() for x in line.strip().strip("|").split("|")]
-            out[c[0]] = c
+            out.setdefault(c[0], c)
     return out
 
 

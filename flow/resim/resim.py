@@ -42,6 +42,13 @@ against the bench; and against the specification:
 The bench's output level at each window end is compared with the
 specification's function (the layout against the intended logic).
 
+Latch cells (spec latch_cells) get their own benches, flow/resim/latch.sp
+and flow/resim/latch_leak.sp, filled and judged by flow/resim/latchbench.py
+(its docstring: the D->Q and G rising->Q arcs, input capacitance, internal
+energy and leakage per state, at the same table points; expectations from
+spec [library.latches]). Their setup, hold and pulse width are checked by
+the separate gate flow/resim/constraints.py.
+
 Tie cells (spec tie_cells) get their own bench, flow/resim/tie.sp, written
 as source and reading no Liberty file either: one instance of the extracted
 tb_<cell> under VDD, output unloaded, for TIE_TSTOP_NS; .meas takes the mean
