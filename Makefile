@@ -7,7 +7,7 @@ PY ?= $(PYTHON_EXE)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views build gen drc lvs pex sim lib libcheck resim verilog notkit lefcheck block harden sensitive venv qcrit signoff picture test clean
+.PHONY: all views build gen drc lvs pex sim lib libcheck resim constraints verilog notkit lefcheck block harden sensitive venv qcrit signoff picture test clean
 
 all: signoff
 
@@ -47,6 +47,9 @@ libcheck: lib
 	$(PY) flow/libcheck.py
 resim: pex
 	$(PY) flow/resim/resim.py
+# The latches' setup, hold and pulse width: each value +/- the tolerance by a separate bench.
+constraints: pex
+	$(PY) flow/resim/constraints.py
 
 # f. Verilog models: specify delays come from the Liberty file.
 verilog:
@@ -86,7 +89,7 @@ $(VENV_PY): flow/requirements.txt
 qcrit: pex venv
 	$(PY) flow/harden/qcrit.py $(QCRIT_ARGS)
 
-signoff: build drc lvs sim libcheck resim verilog notkit lefcheck block harden sensitive qcrit
+signoff: build drc lvs sim libcheck resim constraints verilog notkit lefcheck block harden sensitive qcrit
 
 # The template picture in docs/ (committed; remade only by running `make picture`).
 picture: gen
