@@ -745,8 +745,8 @@ def test_sta_case_reports_pass():
     ok, per = verdict(base_reports())
     assert ok, per
     # the case reports' own figures (tests/cases/block/sta_slow.rpt, read as text)
-    assert math.isclose(per["slow"]["setup"], 5.28074) and math.isclose(per["slow"]["hold"], 3.109281), per["slow"]
-    assert per["slow"]["latch_slack"] == {"l2/D": (6.835803, 3.109281), "l3/D": (6.27597, 3.800539)}, per["slow"]
+    assert math.isclose(per["slow"]["setup"], 5.28074) and math.isclose(per["slow"]["hold"], 2.975732), per["slow"]
+    assert per["slow"]["latch_slack"] == {"l2/D": (6.944417, 2.975732), "l3/D": (6.847801, 3.345204)}, per["slow"]
     assert per["slow"]["pulse"] == ("l3/G (high)", 9.1184) and per["slow"]["borrow"] == 0.0, per["slow"]
     for c in ("typical", "slow"):
         assert per[c]["constants"] == {"const_hi": "1", "const_lo": "0"}, per[c]

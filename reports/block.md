@@ -17,15 +17,15 @@ widest tap stretch: 35.04 um (limit 36)
 constant outputs (tie cell through logic cells): const_hi 1, const_lo 0
 detailed routing violations: 0
 router Via1 on cell pins: 142 (of 148 Via1), 142 wholly inside the pin; Metal1 patches on pins: 0
-STA typical: worst setup 6.2280 ns, worst hold 2.7228 ns, max transition 0.6436 ns (l3/D), max net cap 0.1087 pF (n3_8)
-STA typical: latch data pin l2/D: setup 7.2268 ns, hold 2.7228 ns
-STA typical: latch data pin l3/D: setup 6.8424 ns, hold 3.2458 ns
+STA typical: worst setup 6.2280 ns, worst hold 2.6416 ns, max transition 0.1831 ns (l2/G), max net cap 0.0314 pF (ck_g)
+STA typical: latch data pin l2/D: setup 7.2976 ns, hold 2.6416 ns
+STA typical: latch data pin l3/D: setup 7.2363 ns, hold 2.9065 ns
 STA typical: greatest time borrowed at a latch: 0.0000 ns
 STA typical: worst min pulse width slack 9.4287 ns (l3/G (high))
 STA typical: constant outputs as OpenSTA propagates them: const_hi 1, const_lo 0
-STA slow: worst setup 5.2807 ns, worst hold 3.1093 ns, max transition 0.9510 ns (l3/D), max net cap 0.1025 pF (n3_8)
-STA slow: latch data pin l2/D: setup 6.8358 ns, hold 3.1093 ns
-STA slow: latch data pin l3/D: setup 6.2760 ns, hold 3.8005 ns
+STA slow: worst setup 5.2807 ns, worst hold 2.9757 ns, max transition 0.2822 ns (l2/G), max net cap 0.0308 pF (ck_g)
+STA slow: latch data pin l2/D: setup 6.9444 ns, hold 2.9757 ns
+STA slow: latch data pin l3/D: setup 6.8478 ns, hold 3.3452 ns
 STA slow: greatest time borrowed at a latch: 0.0000 ns
 STA slow: worst min pulse width slack 9.1184 ns (l3/G (high))
 STA slow: constant outputs as OpenSTA propagates them: const_hi 1, const_lo 0
