@@ -275,7 +275,7 @@ def test_constraint_one_point_just_past_each_side():
         _edit_table(_lib_file(d, "typical"), "apron_dice_latq_1", "D", "hold_falling", "rise_constraint", fn)
         detail = expect_judged_fail(_cons, d, "apron_dice_latq_1", "typical", [HOLD_R],
                                     names=("hold_falling rise_constraint at index_1[2] x index_2[0]", want))
-        assert detail.startswith("1 constraint fail"), detail
+        assert detail.startswith("1 constraint fail, in 1 table: "), detail
 
 
 def test_constraints_cannot_run_on_broken_inputs():

@@ -341,7 +341,14 @@ def check(lib_dir=None, pex_dir=None, corner_names=None, rundir=None, jobs_n=Non
         raise GateError("nothing judged: zero simulations")
     probs = [x for pr, _ in res for x in pr]
     if probs:
-        return False, f"{len(probs)} constraint{'s' if len(probs) != 1 else ''} fail: " + "; ".join(probs[:6])
+        # every failing table by name first, then the first problems in full
+        tabs = {}
+        for x in probs:
+            name = x.split(" at index_1[")[0]
+            tabs[name] = tabs.get(name, 0) + 1
+        listed = ", ".join(f"{k} ({v})" for k, v in tabs.items())
+        return False, (f"{len(probs)} constraint{'s' if len(probs) != 1 else ''} fail, in "
+                       f"{len(tabs)} table{'s' if len(tabs) != 1 else ''}: {listed}; " + "; ".join(probs[:6]))
     return True, (f"{len(work)} tables of {len(cells)} latches x {len(cs)} corners, every table point: each value "
                   f"+ {tol:g} ns passes and - {tol:g} ns fails the capture criterion ({n} instances)")
 
