@@ -1,4 +1,4 @@
-"""Gate "block": the routed block apron_chain (issue section 4h, issue 7 §6).
+"""Gate "block": the routed block apron_chain (the brief's routed block; "Storage cells, part 2" §6 adds the latches).
 
 A plain OpenROAD Tcl flow places and routes flow/block/apron_chain.v (67
 logic cells: four chains of 16 between input and output ports, the clock

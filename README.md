@@ -7,8 +7,10 @@ GDS (gds21) and LEF (lef21); every shape comes from the generator and no kit
 cell is copied. One row template and ten cells so far: `apron_inv_1`,
 `apron_buf_1`, the tie cells `apron_tiehi` and `apron_tielo`, the unhardened
 D latch `apron_latq_1` and the DICE latch `apron_dice_latq_1` (guard rings,
-spaced sensitive junctions), `apron_tap` and `apron_fill_1/2/4`. The latches'
-critical charge comes next (see the unmet list).
+spaced sensitive junctions), `apron_tap` and `apron_fill_1/2/4`. Both
+latches have Liberty arcs, a critical charge per storage node on their
+extracted netlists, and a place in the routed block; the flip-flops come
+next (see the unmet list).
 
 ## The two commands
 
