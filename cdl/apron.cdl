@@ -100,3 +100,41 @@ MPD DB D VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 MNQ Q X1 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MPQ Q X1 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 .ENDS
+
+* Unhardened D flip-flop, positive edge, active-low asynchronous reset:
+* Q takes D at CLK rising; RESET_B = 0 forces Q = 0 in both clock phases.
+* Master: the transmission gate MNT1/MPT1 writes D into M0 while CLK = 0;
+* M1 = NAND2(M0, RESET_B); the clocked inverter MNF1..MPF2 (on while
+* CLK = 1) feeds M1 back to M0. Slave: the transmission gate MNT2/MPT2
+* writes M1 into S0 while CLK = 1; S1 = NOR2(S0, R) with R = !RESET_B;
+* the clocked inverter MNG1..MPG2 (on while CLK = 0) feeds S1 back to S0.
+* Q is buffered from S0. Storage: M0, M1 (master) and S0, S1 (slave).
+.SUBCKT apron_dfrq_1 Q D CLK RESET_B VDD VSS
+*.PININFO D:I CLK:I RESET_B:I Q:O VDD:B VSS:B
+MNC CKB CLK VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPC CKB CLK VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNR R RESET_B VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPR R RESET_B VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNT1 M0 CKB D VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPT1 M0 CLK D VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNA1 M1 M0 NA VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MNA2 NA RESET_B VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPA1 M1 M0 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MPA2 M1 RESET_B VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNF1 NF M1 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MNF2 M0 CLK NF VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPF1 PF M1 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MPF2 M0 CKB PF VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNT2 S0 CLK M1 VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPT2 S0 CKB M1 VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNO1 S1 S0 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MNO2 S1 R VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPO1 PO R VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MPO2 S1 S0 PO VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNG1 NG S1 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MNG2 S0 CKB NG VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPG1 PG S1 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MPG2 S0 CLK PG VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNQ Q S0 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPQ Q S0 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+.ENDS

@@ -29,6 +29,12 @@ cdl/apron.cdl (output first, as in the kit); power is implicit.
     min_pulse_width: each the greatest value of its table (the worst over
     the characterised transitions, constraint_limit()), and 0 where that is
     negative (a Verilog timing check's limit is not negative).
+  * Flip-flop cells (flop_cells): a positive-edge D flip-flop with an
+    active-low asynchronous reset from spec [library.flops] (`always
+    @(posedge CLK or negedge RESET_B) if (!RESET_B) Q <= 1'b0; else Q <=
+    D;`), and an empty specify block: the flip-flops are not characterised
+    in this release (no Liberty cell, UNMET.md U19), so they have no delay
+    and no timing check, and the Liberty file is not asked for them.
   * Tap and fill cells: empty modules without ports, as the kit writes its
     fill cells.
 
@@ -45,7 +51,8 @@ runs every input vector of each logic cell (expected outputs from the
 Liberty function), reads each tie cell's output (expected: the
 specification's constant) and drives each latch through LATCH_SEQUENCE
 (expected: the specification's latch behaviour, computed here, not by the
-model).
+model) and each flip-flop through FLOP_SEQUENCE (expected: the
+specification's flip-flop behaviour, flop_expected, computed here).
 It cannot run (GateError) when: the Liberty file or the model file is
 missing, empty or cannot be parsed (a statement or text outside a module
 that the reader does not understand, a specify without endspecify, a
@@ -99,6 +106,44 @@ LATCH_SEQUENCE = [
 ]
 LATCH_STEP_NS = 20.0
 
+# The function testbench's flip-flop sequence: (clock, data, reset_b) per
+# step of FLOP_STEP_NS, one input changing per step. Reset is asserted from
+# t = 0 (while the clock is 0, D changing under it) and released at step 2;
+# both D values are captured at rising clock edges; D changes while the
+# clock is 1 and while it is 0 without Q following; reset is asserted while
+# the clock is 1 (step 12) and while it is 0 (step 17), released in both
+# phases, and a rising clock edge during reset (step 18) leaves Q at 0.
+# flow/sim_logic.py drives the extracted flip-flops through the same
+# sequence.
+FLOP_SEQUENCE = [
+    (0, 0, 0),  # 0  reset asserted, clock 0: Q = 0
+    (0, 1, 0),  # 1  D rises during reset: Q stays 0
+    (0, 1, 1),  # 2  reset released while the clock is 0: Q stays 0
+    (1, 1, 1),  # 3  clock rises: Q takes D = 1
+    (1, 0, 1),  # 4  D falls while the clock is 1: Q keeps 1
+    (0, 0, 1),  # 5  clock falls: Q keeps 1
+    (1, 0, 1),  # 6  clock rises: Q takes D = 0
+    (1, 1, 1),  # 7  D rises while the clock is 1: Q keeps 0
+    (0, 1, 1),  # 8  clock falls: Q keeps 0
+    (0, 0, 1),  # 9  D falls while the clock is 0: Q keeps 0
+    (0, 1, 1),  # 10 D rises while the clock is 0: Q keeps 0
+    (1, 1, 1),  # 11 clock rises: Q takes D = 1
+    (1, 1, 0),  # 12 reset asserted while the clock is 1: Q = 0
+    (1, 1, 1),  # 13 reset released while the clock is 1: Q stays 0 (no edge)
+    (0, 1, 1),  # 14 clock falls: Q keeps 0
+    (1, 1, 1),  # 15 clock rises: Q takes D = 1
+    (0, 1, 1),  # 16 clock falls: Q keeps 1
+    (0, 1, 0),  # 17 reset asserted while the clock is 0: Q = 0
+    (1, 1, 0),  # 18 clock rises during reset: Q stays 0
+    (0, 1, 0),  # 19 clock falls during reset: Q stays 0
+    (0, 1, 1),  # 20 reset released while the clock is 0: Q stays 0
+    (1, 1, 1),  # 21 clock rises: Q takes D = 1
+    (1, 0, 1),  # 22 D falls while the clock is 1: Q keeps 1
+    (0, 0, 1),  # 23 clock falls: Q keeps 1
+    (1, 0, 1),  # 24 clock rises: Q takes D = 0
+]
+FLOP_STEP_NS = 20.0
+
 
 def latch_expected(seq=None):
     """The specification's latch behaviour on a sequence [(enable, data)]:
@@ -111,6 +156,27 @@ def latch_expected(seq=None):
             raise GateError(f"latch sequence step ({en}, {d}) is not 0/1")
         if en == 1:
             q = d
+        out.append(q)
+    return out
+
+
+def flop_expected(seq=None):
+    """The specification's flip-flop behaviour on a sequence [(clock, data,
+    reset_b)]: the output at the end of each step (0 while reset_b is 0; at
+    a step whose clock rises from the previous step's 0, the data; else the
+    last value; None before the first write). Computed here, never from the
+    model."""
+    seq = FLOP_SEQUENCE if seq is None else seq
+    q, out, prev = None, [], None
+    for k, st in enumerate(seq):
+        if len(st) != 3 or any(x not in (0, 1) for x in st):
+            raise GateError(f"flip-flop sequence step {k} {st!r} is not (clock, data, reset_b) in 0/1")
+        clk, d, rb = st
+        if rb == 0:
+            q = 0
+        elif prev == 0 and clk == 1:
+            q = d
+        prev = clk
         out.append(q)
     return out
 
@@ -170,12 +236,32 @@ def latch_entry(cell, s=None):
     return dict(e)
 
 
+def flop_entry(cell, s=None):
+    """{"data", "clock", "reset_b", "output"} of a flip-flop from spec
+    [library.flops]; the pins must be the cell's CDL signal ports (data,
+    clock and reset_b inputs, the output an output)."""
+    s = s or spec()
+    e = s["library"].get("flops", {}).get(cell)
+    if not e or sorted(e) != ["clock", "data", "output", "reset_b"]:
+        raise GateError(f"{cell}: spec [library.flops] must give data, clock, reset_b and output, found {e!r}")
+    sig = dict(cellinfo.signal_ports(cell))
+    want = {e["data"]: "input", e["clock"]: "input", e["reset_b"]: "input", e["output"]: "output"}
+    if len(want) != 4 or sig != want:
+        raise GateError(f"{cell}: CDL signal ports {sig}, the specification's flip-flop pins {want}")
+    return dict(e)
+
+
+def flop_statement(e):
+    return (f"always @(posedge {e['clock']} or negedge {e['reset_b']}) if (!{e['reset_b']}) {e['output']} <= 1'b0; "
+            f"else {e['output']} <= {e['data']};")
+
+
 def latch_statement(e):
     return f"always @* if ({e['enable']}) {e['output']} <= {e['data']};"
 
 
 def cell_kind(cell, s=None):
-    """logic, tie, latch, tap or fill (spec [library])."""
+    """logic, tie, latch, flop, tap or fill (spec [library])."""
     lib = (s or spec())["library"]
     if cell in lib["logic_cells"]:
         return "logic"
@@ -183,6 +269,8 @@ def cell_kind(cell, s=None):
         return "tie"
     if cell in lib.get("latch_cells", []):
         return "latch"
+    if cell in lib.get("flop_cells", []):
+        return "flop"
     if cell == lib["tap_cell"]:
         return "tap"
     if cell in lib["fill_cells"]:
@@ -267,9 +355,21 @@ def generate(lib_path=None):
     body = []
     for cell in s["library"]["cells"]:
         kind = cell_kind(cell, s)
+        sig = cellinfo.signal_ports(cell)
+        if kind == "flop":
+            # not characterised (UNMET.md U19): no Liberty cell, no specify entry
+            e = flop_entry(cell, s)
+            body += ["", "`celldefine",
+                     f"// {cell}: D flip-flop, positive edge, active-low asynchronous reset (spec [library.flops]):",
+                     f"// {e['output']} takes {e['data']} at {e['clock']} rising; {e['output']} = 0 while {e['reset_b']} = 0.",
+                     "// Not characterised: no Liberty cell, so no specify delay or timing check (UNMET.md U19).",
+                     f"module {cell} ({', '.join(p for p, _ in sig)});"]
+            body += [f"  {d} {p};" for p, d in sig]
+            body += [f"  reg {e['output']};", "", f"  {flop_statement(e)}", "", "  specify", "  endspecify", "",
+                     "endmodule", "`endcelldefine"]
+            continue
         if cell not in cells:
             raise GateError(f"{lib_path.name}: cell {cell} missing")
-        sig = cellinfo.signal_ports(cell)
         body += ["", "`celldefine"]
         if kind in ("tap", "fill"):
             if sig:
@@ -344,6 +444,8 @@ def generate(lib_path=None):
            "// Latch cells (spec [library.latches]): positive-enable D latches; (D => Q) and",
            "// (posedge G => (Q +: D)) delays at the same point; $setup, $hold and $width limits",
            "// in ns: the greatest value of each Liberty constraint table, 0 if negative.",
+           "// Flip-flop cells (spec [library.flops]): positive-edge D flip-flops with an",
+           "// active-low asynchronous reset; not characterised, no specify entries.",
            "`timescale 1ns/1ps"]
     return "\n".join(top + body) + "\n"
 
@@ -358,12 +460,17 @@ _CHECK = re.compile(r"\$(setup|hold|width)\s*\(([^;]*)\)\s*;")
 
 _OUTSIDE = re.compile(r"^\s*(`timescale\s+\S+\s*/\s*\S+|`celldefine|`endcelldefine)?\s*$")
 _LATCH = re.compile(r"always\s*@\s*\*\s*if\s*\(\s*(\w+)\s*\)\s*(\w+)\s*<=\s*(\w+)")
+_FLOP = re.compile(r"always\s*@\s*\(\s*posedge\s+(\w+)\s+or\s+negedge\s+(\w+)\s*\)\s*"
+                   r"if\s*\(\s*!\s*(\w+)\s*\)\s*(\w+)\s*<=\s*1'b0")
+_FLOP_ELSE = re.compile(r"else\s+(\w+)\s*<=\s*(\w+)")
 _ASSIGN = re.compile(r"assign\s+(\w+)\s*=\s*([^;]+)")
 _STATEMENTS = [
     re.compile(r"(input|output|inout|wire|reg)\s+\w+(\s*,\s*\w+)*"),
     re.compile(r"(not|buf|and|or|nand|nor|xor|xnor)(\s+\w+)?\s*\(\s*\w+(\s*,\s*\w+)+\s*\)"),
     _ASSIGN,
     _LATCH,
+    _FLOP,
+    _FLOP_ELSE,
 ]
 
 
@@ -428,8 +535,22 @@ def read_models(path):
         regs = [x.strip() for st in sts if st.startswith("reg ") for x in st[4:].split(",")]
         assigns = [(m.group(1), m.group(2).strip()) for m in map(_ASSIGN.fullmatch, sts) if m]
         latches = [m.groups() for m in map(_LATCH.fullmatch, sts) if m]
+        # a flip-flop statement: its `if` and `else` halves are two statements in a row
+        flops, used = [], set()
+        for i, st in enumerate(sts):
+            m = _FLOP.fullmatch(st)
+            if not m:
+                continue
+            me = _FLOP_ELSE.fullmatch(sts[i + 1]) if i + 1 < len(sts) else None
+            if me:
+                used.add(i + 1)
+            flops.append(m.groups() + (me.groups() if me else (None, None)))
+        for i, st in enumerate(sts):
+            if _FLOP_ELSE.fullmatch(st) and i not in used:
+                raise GateError(f"{p.name}: module {name}: an else without its flip-flop statement: {st[:120]!r}")
         out[name] = {"ports": [x.strip() for x in ports.split(",") if x.strip()],
                      "inputs": ins, "outputs": outs, "regs": regs, "assigns": assigns, "latches": latches,
+                     "flops": flops,
                      "specify": len(spec_blocks), "paths": paths, "checks": checks}
     if not out:
         raise GateError(f"{p.name}: no module found")
@@ -540,6 +661,53 @@ def latch_run(cell, seq=None, step_ns=None, vfile=None, rundir=None, sample_befo
     return [((k + 1) * step - sample_before_ns, got[k]) for k in range(len(seq))]
 
 
+def flop_run(cell, seq=None, step_ns=None, vfile=None, rundir=None, sample_before_ns=1.0):
+    """[(sample time ns, output 0/1)] of a flip-flop model driven through
+    `seq` [(clock, data, reset_b)] (default FLOP_SEQUENCE), one step every
+    step_ns (default FLOP_STEP_NS) from t = 0, the output read
+    sample_before_ns before the end of each step. The inputs are x until
+    1 ps, when the first step's values are applied (so that a reset
+    asserted at the start is a negative edge the model sees, without a race
+    at time 0). The model is instantiated BY POSITION, in the order of the
+    cell's .SUBCKT line in cdl/apron.cdl: a model whose port order differs
+    runs with its inputs exchanged. An output that is not 0 or 1 at a sample
+    is given as None."""
+    vfile = Path(vfile) if vfile else VERILOG
+    seq = FLOP_SEQUENCE if seq is None else seq
+    step = FLOP_STEP_NS if step_ns is None else step_ns
+    if not seq:
+        raise GateError(f"{cell}: nothing judged: an empty flip-flop sequence")
+    if not 0.001 < sample_before_ns < step - 0.001:
+        raise GateError(f"{cell}: sample {sample_before_ns} ns before the end of a {step} ns step")
+    mods = read_models(vfile)
+    if cell not in mods:
+        raise GateError(f"{vfile.name}: no module {cell}")
+    e = flop_entry(cell)
+    cdl = [p for p, _ in cellinfo.signal_ports(cell)]
+    sig = {e["clock"]: "r_ck", e["data"]: "r_d", e["reset_b"]: "r_rb", e["output"]: "w_q"}
+    rundir = Path(rundir) if rundir else run_dir("verilog_flop", cell)
+    lines = ["`timescale 1ns/1ps", "module apron_flop_tb;", "  reg r_ck, r_d, r_rb;", "  wire w_q;",
+             f"  {cell} dut ({', '.join(sig[p] for p in cdl)});", "  initial begin", "    #0.001;"]
+    for k, (ck, d, rb) in enumerate(seq):
+        wait = step - sample_before_ns - (0.001 if k == 0 else 0.0)
+        if k:
+            lines.append(f"    #{sample_before_ns:.3f};")
+        lines += [f"    r_ck = 1'b{ck};", f"    r_d = 1'b{d};", f"    r_rb = 1'b{rb};", f"    #{wait:.3f};",
+                  f'    $display("APRON_FQ {k} %b", w_q);']
+    lines += ['    $display("APRON_FQ_END");', "    $finish;", "  end", "endmodule", ""]
+    text = iverilog_run(vfile, "\n".join(lines), rundir, "flop")
+    got = {}
+    for l in text.splitlines():
+        if l.startswith("APRON_FQ "):
+            _, k, v = l.split()
+            if v not in ("0", "1", "x", "z"):
+                raise GateError(f"{cell}: the model's {e['output']} reads {v!r} at step {k}")
+            got[int(k)] = int(v) if v in ("0", "1") else None
+    if "APRON_FQ_END" not in text or sorted(got) != list(range(len(seq))):
+        raise GateError(f"{cell}: flip-flop run incomplete")
+    return [((k + 1) * step - sample_before_ns, got[k]) for k in range(len(seq))]
+
+
 # ---- gate -------------------------------------------------------------------------
 
 def check(lib_path=None, vfile=None, rundir=None):
@@ -557,8 +725,11 @@ def check(lib_path=None, vfile=None, rundir=None):
         raise GateError("nothing judged: the specification names no library cell or no logic cell")
     kinds = {cell: cell_kind(cell, s) for cell in want_cells}
     for cell in want_cells:
-        if cell not in cells:
+        if cell not in cells and kinds[cell] != "flop":
             raise GateError(f"{lib_path.name}: library cell {cell} missing, its model cannot be judged")
+        if cell in cells and kinds[cell] == "flop":
+            probs.append(f"{cell}: a flip-flop in {lib_path.name}, which the specification's flip-flops are not "
+                         "yet characterised for (UNMET.md U19)")
     for extra in sorted(set(mods) - set(want_cells)):
         probs.append(f"module {extra} is not a library cell")
     for cell in want_cells:
@@ -593,6 +764,14 @@ def check(lib_path=None, vfile=None, rundir=None):
             if m["latches"] != want_l or e["output"] not in m["regs"]:
                 probs.append(f"{cell}: latch statements {m['latches']} (regs {m['regs']}), expected reg {e['output']} "
                              f"and {latch_statement(e)!r} (spec [library.latches])")
+        if kinds[cell] == "flop":
+            e = flop_entry(cell, s)
+            want_f = [(e["clock"], e["reset_b"], e["reset_b"], e["output"], e["output"], e["data"])]
+            if m["flops"] != want_f or e["output"] not in m["regs"]:
+                probs.append(f"{cell}: flip-flop statements {m['flops']} (regs {m['regs']}), expected reg {e['output']} "
+                             f"and {flop_statement(e)!r} (spec [library.flops])")
+        elif m["flops"]:
+            probs.append(f"{cell}: flip-flop statements {m['flops']} in a cell that is not a flip-flop")
         want = {}
         if cell in cells:
             for pn, pg in lb.pins(cells[cell]).items():
@@ -647,7 +826,7 @@ def check(lib_path=None, vfile=None, rundir=None):
     k = 0
     judged = 0
     for cell in want_cells:
-        if kinds[cell] not in ("logic", "tie", "latch") or cell not in mods:
+        if kinds[cell] not in ("logic", "tie", "latch", "flop") or cell not in mods:
             continue
         m = mods[cell]
         for p in m["inputs"]:
@@ -676,6 +855,15 @@ def check(lib_path=None, vfile=None, rundir=None):
                 stim.append("    #10;")
                 expect(pin, val, "constant")
                 judged += 1
+        elif kinds[cell] == "flop":
+            e = flop_entry(cell, s)
+            if {e["clock"], e["data"], e["reset_b"]} <= set(m["inputs"]) and e["output"] in m["outputs"]:
+                for step, ((ck, d, rb), q) in enumerate(zip(FLOP_SEQUENCE, flop_expected())):
+                    stim += [f"    r{k}_{e['clock']} = 1'b{ck};", f"    r{k}_{e['data']} = 1'b{d};",
+                             f"    r{k}_{e['reset_b']} = 1'b{rb};", "    #10;"]
+                    if q is not None:
+                        expect(e["output"], q, f"step {step} {e['clock']}={ck} {e['data']}={d} {e['reset_b']}={rb}")
+                        judged += 1
         else:
             e = latch_entry(cell, s)
             if {e["enable"], e["data"]} <= set(m["inputs"]) and e["output"] in m["outputs"]:
@@ -701,9 +889,11 @@ def check(lib_path=None, vfile=None, rundir=None):
         return False, f"{len(probs)} problems: " + "; ".join(probs[:6])
     n = sum(len(m["paths"]) for m in mods.values())
     nc = sum(len(m.get("checks", [])) for m in mods.values())
+    nf = sum(1 for cell in want_cells if kinds[cell] == "flop")
     return True, (f"{len(mods)} modules, {n} specify paths equal to {lib_path.name} at index_1[{POINT[0]}] x "
                   f"index_2[{POINT[1]}]; {nc} latch timing checks equal to its constraint tables' limits; "
-                  f"iverilog compiles, functions match ({judged} checks)")
+                  f"iverilog compiles, functions match ({judged} checks)"
+                  + (f"; {nf} flip-flops without specify entries (not characterised, UNMET.md U19)" if nf else ""))
 
 
 def main():

@@ -7,6 +7,8 @@
 // Latch cells (spec [library.latches]): positive-enable D latches; (D => Q) and
 // (posedge G => (Q +: D)) delays at the same point; $setup, $hold and $width limits
 // in ns: the greatest value of each Liberty constraint table, 0 if negative.
+// Flip-flop cells (spec [library.flops]): positive-edge D flip-flops with an
+// active-low asynchronous reset; not characterised, no specify entries.
 `timescale 1ns/1ps
 
 `celldefine
@@ -106,6 +108,25 @@ module apron_dice_latq_1 (Q, D, G);
     $hold(negedge G, posedge D, 0.000);
     $hold(negedge G, negedge D, 0.000);
     $width(posedge G, 2.970);
+  endspecify
+
+endmodule
+`endcelldefine
+
+`celldefine
+// apron_dfrq_1: D flip-flop, positive edge, active-low asynchronous reset (spec [library.flops]):
+// Q takes D at CLK rising; Q = 0 while RESET_B = 0.
+// Not characterised: no Liberty cell, so no specify delay or timing check (UNMET.md U19).
+module apron_dfrq_1 (Q, D, CLK, RESET_B);
+  output Q;
+  input D;
+  input CLK;
+  input RESET_B;
+  reg Q;
+
+  always @(posedge CLK or negedge RESET_B) if (!RESET_B) Q <= 1'b0; else Q <= D;
+
+  specify
   endspecify
 
 endmodule

@@ -99,11 +99,11 @@ def functions():
 # The role lists of spec [library]: every cell is in exactly one of them, or
 # is the tap_cell.
 ROLE_LISTS = (("logic", "logic_cells"), ("tie", "tie_cells"), ("latch", "latch_cells"),
-              ("fill", "fill_cells"))
+              ("flop", "flop_cells"), ("fill", "fill_cells"))
 
 
 def roles(lib=None):
-    """{cell: "logic" | "tie" | "latch" | "tap" | "fill"} of the
+    """{cell: "logic" | "tie" | "latch" | "flop" | "tap" | "fill"} of the
     specification's [library] cells (lib: that table; default the
     specification's). A cell with no role or two, or a role list naming a
     cell that is not in [library] cells, cannot be judged (GateError)."""
@@ -115,7 +115,7 @@ def roles(lib=None):
             rs.append("tap")
         if len(rs) != 1:
             raise GateError(f"specification: cell {c} has {'no role' if not rs else 'roles ' + ', '.join(rs)} "
-                            "among logic_cells, tie_cells, latch_cells, tap_cell and fill_cells")
+                            "among logic_cells, tie_cells, latch_cells, flop_cells, tap_cell and fill_cells")
         out[c] = rs[0]
     named = [x for _, key in ROLE_LISTS for x in lib.get(key, [])] + [lib.get("tap_cell")]
     for c in named:
@@ -127,5 +127,14 @@ def roles(lib=None):
 def liberty_cells(lib=None):
     """The cells the Liberty files hold, in the specification's order: every
     [library] cell (the latch cells with their latch groups and sequential
-    arcs)."""
-    return list(roles(lib))
+    arcs) but the flip-flops (spec flop_cells), which are not characterised
+    in this release (UNMET.md U19): the Liberty gates leave them out by name."""
+    return [c for c, r in roles(lib).items() if r != "flop"]
+
+
+def flop_cells(lib=None):
+    """The specification's flip-flops (spec [library] flop_cells), which the
+    Liberty, re-simulation, routed-block and critical-charge gates leave out
+    by name in this release (UNMET.md)."""
+    lib = spec()["library"] if lib is None else lib
+    return list(lib.get("flop_cells", []))

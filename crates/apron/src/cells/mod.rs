@@ -2,6 +2,7 @@
 //! plus cell-specific devices and Metal1.
 
 pub mod buf;
+pub mod dfrq;
 pub mod dice;
 pub mod fill;
 pub mod inv;
@@ -24,6 +25,7 @@ pub fn library() -> Vec<Cell> {
         tie::tielo(),
         latch::latq_1(),
         dice::dice_latq_1(),
+        dfrq::dfrq_1(),
         tap::tap(),
         fill::fill(1),
         fill::fill(2),
