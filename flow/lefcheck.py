@@ -14,7 +14,7 @@
    are the same set; one SITE, the specification's, CLASS CORE, SYMMETRY Y,
    SIZE site width BY row height; every macro has ORIGIN 0 0, FOREIGN
    <its name> 0 0, SYMMETRY X Y, SITE the specification's site, a SIZE of
-   whole sites by the row height, CLASS CORE (logic, tie and latch cells),
+   whole sites by the row height, CLASS CORE (logic, tie, latch and flip-flop cells),
    CORE WELLTAP (the tap cell) or CORE SPACER (fill cells); VDD is DIRECTION INOUT, USE
    POWER, SHAPE ABUTMENT and VSS DIRECTION INOUT, USE GROUND, SHAPE
    ABUTMENT; every other pin is a port of the cell's Verilog model, USE
@@ -29,7 +29,7 @@
    macro SIZE equals the cell's prBoundary. A Metal1.text label naming one
    of the cell's storage nodes (spec [storage.<cell>] nodes) names a net,
    not a pin, and must lie on a Metal1 drawing shape. OBS is on Metal1 in
-   every cell; a latch cell's OBS may also hold Metal2 and Via1, and then
+   every cell; a latch or flip-flop cell's OBS may also hold Metal2 and Via1, and then
    its Metal2 (10/0) and Via1 (19/0) OBS RECTs equal the cell's GDS shapes
    on those layers.
 4. Via1 landings of every signal pin, from the LEF and from the GDS, in
@@ -596,19 +596,21 @@ def _r(rect):
 
 
 def cell_roles(spec_dict):
-    """{cell: "logic" | "tie" | "latch" | "tap" | "fill"} from the
-    specification (logic_cells, tie_cells, latch_cells, tap_cell,
-    fill_cells); a cell with no role, or with two, cannot be judged."""
+    """{cell: "logic" | "tie" | "latch" | "flop" | "tap" | "fill"} from the
+    specification (logic_cells, tie_cells, latch_cells, flop_cells,
+    tap_cell, fill_cells); a cell with no role, or with two, cannot be
+    judged."""
     lib = spec_dict["library"]
     lists = (("logic", list(lib["logic_cells"])), ("tie", list(lib.get("tie_cells", []))),
-             ("latch", list(lib.get("latch_cells", []))), ("tap", [lib["tap_cell"]]),
+             ("latch", list(lib.get("latch_cells", []))), ("flop", list(lib.get("flop_cells", []))),
+             ("tap", [lib["tap_cell"]]),
              ("fill", list(lib["fill_cells"])))
     roles = {}
     for c in lib["cells"]:
         rs = [r for r, cs in lists if c in cs]
         if len(rs) != 1:
             raise GateError(f"specification: cell {c} has {'no role' if not rs else 'roles ' + ', '.join(rs)} "
-                            "among logic_cells, tie_cells, latch_cells, tap_cell and fill_cells")
+                            "among logic_cells, tie_cells, latch_cells, flop_cells, tap_cell and fill_cells")
         roles[c] = rs[0]
     for _, cs in lists:
         for c in cs:
@@ -617,16 +619,16 @@ def cell_roles(spec_dict):
     return roles
 
 
-# CLASS of each role. Tie and latch cells are CLASS CORE, as the kit's
-# sg13g2_tiehi, sg13g2_tielo and sg13g2_dlhq_1 are; their signal pins are
+# CLASS of each role. Tie, latch and flip-flop cells are CLASS CORE, as the
+# kit's sg13g2_tiehi, sg13g2_tielo, sg13g2_dlhq_1 and sg13g2_dfrbpq_1 are; their signal pins are
 # judged like a logic cell's (DIRECTION from the Verilog model and the CDL).
-EXPECTED_CLASS = {"logic": ("CORE",), "tie": ("CORE",), "latch": ("CORE",), "tap": ("CORE", "WELLTAP"),
+EXPECTED_CLASS = {"logic": ("CORE",), "tie": ("CORE",), "latch": ("CORE",), "flop": ("CORE",), "tap": ("CORE", "WELLTAP"),
                   "fill": ("CORE", "SPACER")}
-# OBS layers of each role. Pins are on Metal1 in every cell. The latch cells
+# OBS layers of each role. Pins are on Metal1 in every cell. The latch and flip-flop cells
 # also carry Metal2 trunks with their Via1 cuts (nets that cross a
 # full-height strap); the LEF must hold every one of those shapes in OBS, so
 # that the router sees them.
-OBS_LAYERS = {"logic": ("Metal1",), "tie": ("Metal1",), "latch": ("Metal1", "Via1", "Metal2"),
+OBS_LAYERS = {"logic": ("Metal1",), "tie": ("Metal1",), "latch": ("Metal1", "Via1", "Metal2"), "flop": ("Metal1", "Via1", "Metal2"),
               "tap": ("Metal1",), "fill": ("Metal1",)}
 # The GDS layer of each OBS layer besides Metal1 (whose non-pin shapes are
 # compared separately): Metal2 10/0, Via1 19/0.

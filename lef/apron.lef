@@ -606,6 +606,251 @@ MACRO apron_dice_latq_1
             RECT 0.115 4.94 11.185 5.14 ; 
     END 
 END apron_dice_latq_1 
+MACRO apron_dfrq_1
+    CLASS CORE  ;
+    FOREIGN apron_dfrq_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 12.96 BY 6.72 ;
+    SYMMETRY X Y ;
+    SITE apron_core ;
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.24 12.96 0.24 ; 
+        END 
+    END VSS 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 6.48 12.96 6.96 ; 
+        END 
+    END VDD 
+    PIN RESET_B 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.57 2.795 1.105 3.505 ; 
+        END 
+    END RESET_B 
+    PIN CLK 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.295 2.795 1.61 3.505 ; 
+        END 
+    END CLK 
+    PIN D 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 2.255 2.795 2.545 3.505 ; 
+        END 
+    END D 
+    PIN Q 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 12.475 0.695 13.105 1.405 ; 
+        END 
+    END Q 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.155 0.61 0.365 1.55 ; 
+            RECT 0.155 4.16 0.365 6.12 ; 
+            RECT 0.57 2.81 0.78 3.07 ; 
+            RECT 0.985 0.61 1.195 1.55 ; 
+            RECT 0.985 4.16 1.195 6.12 ; 
+            RECT 1.4 2.81 1.61 3.07 ; 
+            RECT 1.815 0.61 2.025 1.55 ; 
+            RECT 1.815 4.16 2.025 6.12 ; 
+            RECT 2.325 0.61 2.535 1.55 ; 
+            RECT 2.325 4.16 2.535 6.12 ; 
+            RECT 2.74 1.67 2.95 1.93 ; 
+            RECT 2.74 3.79 2.95 4.05 ; 
+            RECT 3.155 0.61 3.365 1.55 ; 
+            RECT 3.155 4.16 3.365 6.12 ; 
+            RECT 3.57 1.67 3.78 1.93 ; 
+            RECT 3.57 3.79 3.78 4.05 ; 
+            RECT 4.4 3.23 4.61 3.49 ; 
+            RECT 4.815 0.61 5.025 1.55 ; 
+            RECT 4.815 4.16 5.025 6.12 ; 
+            RECT 5.23 1.97 5.44 2.23 ; 
+            RECT 5.645 4.16 5.855 6.12 ; 
+            RECT 6.06 2.81 6.27 3.07 ; 
+            RECT 6.475 0.61 6.685 1.55 ; 
+            RECT 6.475 4.16 6.685 6.12 ; 
+            RECT 6.985 0.61 7.195 1.55 ; 
+            RECT 6.985 4.16 7.195 6.12 ; 
+            RECT 7.4 1.67 7.61 1.93 ; 
+            RECT 7.4 3.79 7.61 4.05 ; 
+            RECT 7.815 0.61 8.025 1.55 ; 
+            RECT 7.815 4.16 8.025 6.12 ; 
+            RECT 8.23 1.67 8.44 1.93 ; 
+            RECT 8.23 3.79 8.44 4.05 ; 
+            RECT 9.06 3.23 9.27 3.49 ; 
+            RECT 9.475 0.61 9.685 1.55 ; 
+            RECT 9.475 4.16 9.685 6.12 ; 
+            RECT 9.89 2.39 10.1 2.65 ; 
+            RECT 10.305 0.61 10.515 1.55 ; 
+            RECT 10.72 2.81 10.93 3.07 ; 
+            RECT 11.135 0.61 11.345 1.55 ; 
+            RECT 11.135 4.16 11.345 6.12 ; 
+            RECT 11.645 0.61 11.855 1.55 ; 
+            RECT 11.645 4.16 11.855 6.12 ; 
+            RECT 12.06 2.81 12.27 3.07 ; 
+            RECT 12.475 0.61 12.685 1.55 ; 
+            RECT 12.475 4.16 12.685 6.12 ; 
+            RECT 0.985 0 1.195 1.55 ; 
+            RECT 0.985 4.16 1.195 6.72 ; 
+            RECT 4.815 0 5.025 1.55 ; 
+            RECT 4.815 4.16 5.025 6.72 ; 
+            RECT 6.475 4.16 6.685 6.72 ; 
+            RECT 9.475 0 9.685 1.55 ; 
+            RECT 9.475 4.16 9.685 6.72 ; 
+            RECT 11.135 0 11.345 1.55 ; 
+            RECT 11.645 0 11.855 1.55 ; 
+            RECT 11.645 4.16 11.855 6.72 ; 
+            RECT 0.155 0.61 0.365 6.12 ; 
+            RECT 1.815 0.61 2.025 6.12 ; 
+            RECT 2.325 0.61 2.535 6.12 ; 
+            RECT 3.155 0.61 3.365 6.12 ; 
+            RECT 6.985 0.61 7.195 6.12 ; 
+            RECT 7.815 0.61 8.025 6.12 ; 
+            RECT 12.475 0.61 12.685 6.12 ; 
+            RECT 1.4 0.695 1.61 3.07 ; 
+            RECT 1.4 0.695 1.61 0.985 ; 
+            RECT 3.57 0.695 3.78 1.93 ; 
+            RECT 3.57 0.695 3.78 0.985 ; 
+            RECT 7.4 0.695 7.61 1.93 ; 
+            RECT 7.4 0.695 7.61 0.985 ; 
+            RECT 1.4 2.81 1.61 5.185 ; 
+            RECT 1.4 4.895 1.61 5.185 ; 
+            RECT 2.74 3.79 2.95 5.185 ; 
+            RECT 2.74 4.895 2.95 5.185 ; 
+            RECT 8.23 3.79 8.44 5.185 ; 
+            RECT 8.23 4.895 8.44 5.185 ; 
+            RECT 1.815 0.61 2.025 1.55 ; 
+            RECT 1.815 1.115 2.025 1.405 ; 
+            RECT 2.74 1.115 2.95 1.93 ; 
+            RECT 2.74 1.115 2.95 1.405 ; 
+            RECT 8.23 1.115 8.44 1.93 ; 
+            RECT 8.23 1.115 8.44 1.405 ; 
+            RECT 1.815 4.16 2.025 6.12 ; 
+            RECT 1.815 5.315 2.025 5.605 ; 
+            RECT 3.57 3.79 3.78 5.605 ; 
+            RECT 3.57 5.315 3.78 5.605 ; 
+            RECT 7.4 3.79 7.61 5.605 ; 
+            RECT 7.4 5.315 7.61 5.605 ; 
+            RECT 0.57 1.955 0.78 3.07 ; 
+            RECT 0.57 1.955 0.78 2.245 ; 
+            RECT 5.23 1.955 5.44 2.385 ; 
+            RECT 5.23 1.955 5.44 2.245 ; 
+            RECT 0.155 0.61 0.365 2.665 ; 
+            RECT 0.155 2.375 0.365 2.665 ; 
+            RECT 9.89 2.375 10.1 2.805 ; 
+            RECT 9.89 2.375 10.1 2.665 ; 
+            RECT 3.155 0.61 3.365 3.085 ; 
+            RECT 3.155 2.795 3.365 3.085 ; 
+            RECT 6.06 2.795 6.27 3.225 ; 
+            RECT 6.06 2.795 6.27 3.085 ; 
+            RECT 4.4 3.215 4.61 3.645 ; 
+            RECT 4.4 3.215 4.61 3.505 ; 
+            RECT 5.645 3.215 5.855 6.12 ; 
+            RECT 5.645 3.215 5.855 3.505 ; 
+            RECT 6.475 0.61 6.685 3.505 ; 
+            RECT 6.985 0.61 7.195 3.505 ; 
+            RECT 6.475 3.215 7.195 3.505 ; 
+            RECT 6.475 3.215 6.685 3.505 ; 
+            RECT 7.815 0.61 8.025 3.085 ; 
+            RECT 7.815 2.795 8.025 3.085 ; 
+            RECT 10.72 2.795 10.93 3.225 ; 
+            RECT 10.72 2.795 10.93 3.085 ; 
+            RECT 12.06 2.795 12.27 3.225 ; 
+            RECT 12.06 2.795 12.27 3.085 ; 
+            RECT 9.06 3.215 9.27 3.645 ; 
+            RECT 9.06 3.215 9.27 3.505 ; 
+            RECT 10.305 0.61 10.515 3.505 ; 
+            RECT 10.305 3.215 10.515 3.505 ; 
+            RECT 11.135 3.215 11.345 6.12 ; 
+            RECT 11.135 3.215 11.345 3.505 ; 
+        LAYER Via1 ;
+            RECT 1.41 0.745 1.6 0.935 ; 
+            RECT 3.58 0.745 3.77 0.935 ; 
+            RECT 7.41 0.745 7.6 0.935 ; 
+            RECT 1.41 4.945 1.6 5.135 ; 
+            RECT 2.75 4.945 2.94 5.135 ; 
+            RECT 8.24 4.945 8.43 5.135 ; 
+            RECT 1.825 1.165 2.015 1.355 ; 
+            RECT 2.75 1.165 2.94 1.355 ; 
+            RECT 8.24 1.165 8.43 1.355 ; 
+            RECT 1.825 5.365 2.015 5.555 ; 
+            RECT 3.58 5.365 3.77 5.555 ; 
+            RECT 7.41 5.365 7.6 5.555 ; 
+            RECT 0.58 2.005 0.77 2.195 ; 
+            RECT 5.24 2.005 5.43 2.195 ; 
+            RECT 0.165 2.425 0.355 2.615 ; 
+            RECT 9.9 2.425 10.09 2.615 ; 
+            RECT 3.165 2.845 3.355 3.035 ; 
+            RECT 6.07 2.845 6.26 3.035 ; 
+            RECT 4.41 3.265 4.6 3.455 ; 
+            RECT 5.655 3.265 5.845 3.455 ; 
+            RECT 6.485 3.265 6.675 3.455 ; 
+            RECT 7.825 2.845 8.015 3.035 ; 
+            RECT 10.73 2.845 10.92 3.035 ; 
+            RECT 12.07 2.845 12.26 3.035 ; 
+            RECT 9.07 3.265 9.26 3.455 ; 
+            RECT 10.315 3.265 10.505 3.455 ; 
+            RECT 11.145 3.265 11.335 3.455 ; 
+        LAYER Metal2 ;
+            RECT 1.36 0.74 1.65 0.94 ; 
+            RECT 3.53 0.74 3.82 0.94 ; 
+            RECT 7.36 0.74 7.65 0.94 ; 
+            RECT 1.36 0.74 7.65 0.94 ; 
+            RECT 1.36 4.94 1.65 5.14 ; 
+            RECT 2.7 4.94 2.99 5.14 ; 
+            RECT 8.19 4.94 8.48 5.14 ; 
+            RECT 1.36 4.94 8.48 5.14 ; 
+            RECT 1.775 1.16 2.065 1.36 ; 
+            RECT 2.7 1.16 2.99 1.36 ; 
+            RECT 8.19 1.16 8.48 1.36 ; 
+            RECT 1.775 1.16 8.48 1.36 ; 
+            RECT 1.775 5.36 2.065 5.56 ; 
+            RECT 3.53 5.36 3.82 5.56 ; 
+            RECT 7.36 5.36 7.65 5.56 ; 
+            RECT 1.775 5.36 7.65 5.56 ; 
+            RECT 0.53 2 0.82 2.2 ; 
+            RECT 5.19 2 5.48 2.2 ; 
+            RECT 0.53 2 5.48 2.2 ; 
+            RECT 0.115 2.42 0.405 2.62 ; 
+            RECT 9.85 2.42 10.14 2.62 ; 
+            RECT 0.115 2.42 10.14 2.62 ; 
+            RECT 3.115 2.84 3.405 3.04 ; 
+            RECT 6.02 2.84 6.31 3.04 ; 
+            RECT 3.115 2.84 6.31 3.04 ; 
+            RECT 4.36 3.26 4.65 3.46 ; 
+            RECT 5.605 3.26 5.895 3.46 ; 
+            RECT 6.435 3.26 6.725 3.46 ; 
+            RECT 4.36 3.26 6.725 3.46 ; 
+            RECT 7.775 2.84 8.065 3.04 ; 
+            RECT 10.68 2.84 10.97 3.04 ; 
+            RECT 12.02 2.84 12.31 3.04 ; 
+            RECT 7.775 2.84 12.31 3.04 ; 
+            RECT 9.02 3.26 9.31 3.46 ; 
+            RECT 10.265 3.26 10.555 3.46 ; 
+            RECT 11.095 3.26 11.385 3.46 ; 
+            RECT 9.02 3.26 11.385 3.46 ; 
+    END 
+END apron_dfrq_1 
 MACRO apron_tap
     CLASS CORE WELLTAP ;
     FOREIGN apron_tap 0 0 ;
