@@ -1,9 +1,10 @@
 """Gate "sim_logic": each logic cell's extracted layout reproduces its
-Verilog model's truth table, and each latch's extracted layout follows its
-Verilog model through a fixed sequence, at every characterised corner.
+Verilog model's truth table, and each latch's and flip-flop's extracted
+layout follows its Verilog model through a fixed sequence, at every
+characterised corner.
 
 usage: sim_logic.py [CELL ...]     (default: spec [library] logic_cells,
-                                    then latch_cells)
+                                    then latch_cells, then flop_cells)
 
 For each cell, flow/pex.py extracts build/gds/tb_<cell>.gds (tap | cell |
 tap) with Magic into run/pex/tb_<cell>/tb_<cell>_pex.spice.
@@ -57,8 +58,16 @@ Two kinds of failure (flow/common.py):
     output that is not 0 or 1 at a sample, or nothing to judge (no corner,
     no cell, no storage node in the specification).
 
-check_cell(cell, netlist, corners) and check_latch(cell, netlist, corners)
-are usable on any extracted netlist (for example one extracted from a
+Flip-flop cells (check_flop). The same on a fixed sequence of (CLK, D,
+RESET_B) (flow/verilog.py FLOP_SEQUENCE): reset asserted from t = 0 and
+released at a fixed step, asserted again while CLK is 1 and while it is 0
+and released in both phases, a CLK rising edge during reset, both D values
+captured, and D changing while CLK is 1 and while it is 0 without Q
+following; the edges as the latches'; Q read 1 ns before the end of each
+20 ns step against iverilog running the model (verilog.flop_run).
+
+check_cell(cell, netlist, corners), check_latch(cell, netlist, corners) and
+check_flop(cell, netlist, corners) are usable on any extracted netlist (for example one extracted from a
 damaged layout); they return (ok, detail).
 """
 import re
@@ -350,10 +359,108 @@ def check_latch(cell, netlist, corners=None, vfile=None, rundir=None, margin=Non
     return bool(all_ok), f"{cell}: " + "; ".join(details)
 
 
+def check_flop(cell, netlist, corners=None, vfile=None, rundir=None, margin=None, subckt=None):
+    """(ok, detail): does the extracted `netlist` of a flip-flop follow its
+    Verilog model through verilog.FLOP_SEQUENCE at each corner (default:
+    the characterised corners), and does it hold each storage node's name?
+
+    The sequence (clock, data, reset_b): one input changes at the start of
+    each step of verilog.FLOP_STEP_NS from t = 0 (reset asserted from t =
+    0 and released at a fixed step, asserted again while the clock is 1 and
+    while it is 0; both data values captured; data changing while the clock
+    is 1 and while it is 0), with the corner's edge transition
+    (latch_edge_ns, as the latches'); Q is read SAMPLE_BEFORE_NS before the
+    end of each step. The expected Q at each sample comes from iverilog
+    running the model on the same sequence (verilog.flop_run, the model
+    instantiated by position in the CDL port order). Every sample of Q must
+    lie within tolerance.output_level_margin_v of the expected rail. A FAIL
+    names the cell, the corner, each failing sample's time and step with
+    the inputs, and the expected and observed Q."""
+    import pex
+    import verilog
+    require_tool("ngspice")
+    netlist = Path(netlist).resolve()
+    require_file(netlist, "extracted netlist")
+    margin = spec()["tolerance"]["output_level_margin_v"] if margin is None else margin
+    cs = ng.corners(characterised=True) if corners is None else [c if isinstance(c, ng.Corner) else ng.corner(c) for c in corners]
+    if not cs:
+        raise GateError(f"{cell}: nothing judged: no corner to simulate")
+    e = verilog.flop_entry(cell)
+    rundir = Path(rundir) if rundir else run_dir("sim_logic", cell)
+    seq, step = verilog.FLOP_SEQUENCE, verilog.FLOP_STEP_NS
+    want_q = verilog.flop_run(cell, seq, step, vfile, rundir / "model", SAMPLE_BEFORE_NS)
+    subckt = pick_subckt(cell, netlist, subckt)
+    ports = pex.subckt_ports(netlist, subckt)
+    want = {e["data"], e["clock"], e["reset_b"], e["output"], "VDD", "VSS"}
+    if set(ports) != want or len(ports) != len(want):
+        missing, extra = sorted(want - set(ports)), sorted(set(ports) - want)
+        return False, (f"{cell}: subcircuit {subckt} ports {ports}, expected {sorted(want)}"
+                       + (f"; missing pin(s) {' '.join(missing)}" if missing else "")
+                       + (f"; extra port(s) {' '.join(extra)}" if extra else "")
+                       + ("; a port twice" if len(ports) != len(set(ports)) else ""))
+    details, all_ok = [], True
+    sprobs = storage_problems(cell, netlist)
+    if sprobs:
+        all_ok = False
+        details.append("; ".join(sprobs))
+    pins = (e["clock"], e["data"], e["reset_b"])
+    for c in cs:
+        v = c.vdd
+        slew, ramp = latch_edge_ns(c)
+        lines = [ng.header(c, f"APRON sim_logic {cell} flip-flop sequence, edges {slew:g} ns (20-80 %)"),
+                 ".option rshunt=1e12", f".include {netlist}", f"Vdd vdd 0 DC {v:g}"]
+        n = {"VDD": "vdd", "VSS": "0", e["output"]: "out_q"}
+        for k_in, pin in enumerate(pins):
+            n[pin] = f"in_{pin}"
+            prev = seq[0][k_in]
+            pts = [f"0 {v * prev:g}"]
+            for s_i, st in enumerate(seq):
+                val = st[k_in]
+                t0 = s_i * step
+                if s_i > 0 and val != prev:
+                    pts.append(f"{t0:g}n {v * prev:g} {t0 + ramp:.9g}n {v * val:g}")
+                prev = val
+            pts.append(f"{len(seq) * step:g}n {v * prev:g}")
+            lines.append(f"Vin_{pin} in_{pin} 0 PWL(" + " ".join(pts) + ")")
+        lines.append("X0 " + " ".join(n[p] for p in ports) + f" {subckt}")
+        tstop = len(seq) * step
+        lines += [".option method=gear", f".tran 0.05n {tstop:g}n 0 0.05n", ".end", ""]
+        try:
+            res = ng.simulate("\n".join(lines), rundir / c.name, name="flop")
+            raw = ng.read_raw(res.raw)
+            tv = ng.vec(raw, "time")
+            qv = ng.vec(raw, "v(out_q)")
+        except GateError as err:
+            raise GateError(f"{cell} {c.name}: flip-flop transient run failed: {err}")
+        samples, unknown = [], []
+        for s_i, (st, (ts, q)) in enumerate(zip(seq, want_q)):
+            vo = float(np.interp(ts * 1e-9, tv, qv))
+            ins = " ".join(f"{p}={x}" for p, x in zip(pins, st))
+            lab = f"t={ts:g} ns (step {s_i}: {ins}): {e['output']}"
+            if q is None:
+                unknown.append(f"{lab} at {vo:.4g} V, expected x (the model's {e['output']} is not 0 or 1)")
+            else:
+                samples.append((lab, vo, v * q))
+        ok, worst = judge_levels(samples, margin) if samples else (False, None)
+        ok = ok and not unknown
+        all_ok &= ok
+        bad = [f"{lab} at {vo:.4g} V, expected {exp:g} V ({e['output']}={round(exp / v)})"
+               for lab, vo, exp in samples if abs(vo - exp) > margin]
+        bad = sorted(bad + unknown, key=lambda x: float(x[2:].split(" ns")[0]))
+        if ok:
+            details.append(f"{c.name}: pass, edges {slew:g} ns, {len(samples)} samples, worst {worst[0]} at {worst[1]:.6g} V "
+                           f"(expected {worst[2]:g} V)")
+        else:
+            details.append(f"{c.name}: FAIL, edges {slew:g} ns, {len(bad)} of {len(seq)} samples outside {margin} V "
+                           f"of the model's level: " + ", ".join(bad[:4]) + (" ..." if len(bad) > 4 else ""))
+    return bool(all_ok), f"{cell}: " + "; ".join(details)
+
+
 def gate_cells():
-    """The gate's default cells: spec [library] logic_cells, then latch_cells."""
+    """The gate's default cells: spec [library] logic_cells, then
+    latch_cells, then flop_cells."""
     lib = spec()["library"]
-    return list(lib["logic_cells"]) + list(lib.get("latch_cells", []))
+    return list(lib["logic_cells"]) + list(lib.get("latch_cells", [])) + list(lib.get("flop_cells", []))
 
 
 def check(cells, corners=None):
@@ -361,7 +468,7 @@ def check(cells, corners=None):
     logic cells by check_cell, latch cells by check_latch."""
     s = spec()
     if not cells:
-        raise GateError("nothing judged: no logic or latch cell to simulate")
+        raise GateError("nothing judged: no logic, latch or flip-flop cell to simulate")
     import pex
     oks, dets = [], []
     for cell in cells:
@@ -369,8 +476,10 @@ def check(cells, corners=None):
             fn = check_cell
         elif cell in s["library"].get("latch_cells", []):
             fn = check_latch
+        elif cell in s["library"].get("flop_cells", []):
+            fn = check_flop
         else:
-            raise GateError(f"{cell} is not a logic or latch cell of the specification")
+            raise GateError(f"{cell} is not a logic, latch or flip-flop cell of the specification")
         net = pex.extract(f"tb_{cell}")
         require_file(net, "extracted netlist")
         ok, d = fn(cell, net, corners)

@@ -660,7 +660,7 @@ MACRO apron_dfrq_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 12.475 0.695 13.105 1.405 ; 
+                RECT 12.335 0.695 12.685 1.405 ; 
         END 
     END Q 
     OBS 

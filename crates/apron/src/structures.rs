@@ -81,10 +81,64 @@ pub fn all_pairs_sequence(n: usize) -> Vec<usize> {
     circuit
 }
 
+/// x ranges (cell frame, in orientation `o`) of a cell's VSS rail ties:
+/// Activ across y = 0 (the tap's tie, a storage cell's p+ ring rail bars).
+fn rail_tie_spans(c: &Cell, o: Orient) -> Vec<(i64, i64)> {
+    let mut v: Vec<(i64, i64)> = c
+        .shapes_on(Layer::Activ)
+        .filter(|r| r.y0 < 0 && r.y1 > 0)
+        .map(|r| match o {
+            Orient::N | Orient::FS => (r.x0, r.x1),
+            Orient::FN | Orient::S => (c.width - r.x1, c.width - r.x0),
+        })
+        .collect();
+    v.sort();
+    v
+}
+
+/// A row's cells with taps inserted so that no stretch between rail ties
+/// exceeds the template's tap pitch (LU.a / LU.b): where a cell would end
+/// (or its first tie would start) more than TAP_MAX_PITCH past the last
+/// tie, the tap and a second copy of the cell before it are placed first,
+/// so that the pair of that cell and the next still abuts.
+fn with_taps(lib: &[Cell], names: &[String], o: Orient) -> Vec<String> {
+    let tap = cell_name("tap");
+    let mut out: Vec<String> = vec![];
+    let (mut x, mut last) = (0i64, 0i64);
+    let place = |out: &mut Vec<String>, x: &mut i64, last: &mut i64, n: &String| {
+        let c = find(lib, n);
+        for (_, b) in rail_tie_spans(c, o) {
+            *last = (*last).max(*x + b);
+        }
+        *x += c.width;
+        out.push(n.clone());
+    };
+    for (i, n) in names.iter().enumerate() {
+        let c = find(lib, n);
+        let ties = rail_tie_spans(c, o);
+        let reach = match ties.first() {
+            Some(&(a, _)) => x + a,
+            None => x + c.width,
+        };
+        if reach - last > TAP_MAX_PITCH && i > 0 && names[i - 1] != tap {
+            let prev = names[i - 1].clone();
+            place(&mut out, &mut x, &mut last, &tap);
+            place(&mut out, &mut x, &mut last, &prev);
+        }
+        place(&mut out, &mut x, &mut last, n);
+    }
+    if x - last > TAP_MAX_PITCH {
+        place(&mut out, &mut x, &mut last, &tap);
+    }
+    out
+}
+
 /// abut_array: four rows at the row pitch (N, FS, FN, S) so that rails are
 /// shared and both mirrorings meet; each row holds every cell beside every
 /// other cell (both orders, and beside itself). Rows are rotations of the
-/// same circuit so that different cells meet across the shared rails.
+/// same circuit so that different cells meet across the shared rails. Taps
+/// are added where a stretch between ties would pass the template's tap
+/// pitch (`with_taps`), keeping every pair.
 pub fn abut_array() -> Cell {
     let lib = library();
     let n = lib.len();
@@ -99,6 +153,7 @@ pub fn abut_array() -> Cell {
         let mut rot: Vec<usize> = body[k..].iter().chain(body[..k].iter()).copied().collect();
         rot.push(rot[0]);
         let names: Vec<String> = rot.iter().map(|&i| lib[i].name.clone()).collect();
+        let names = with_taps(&lib, &names, *o);
         width = width.max(place_row(&mut top, &lib, &names, r as i64 * ROW_H, *o, &format!("R{}_", r)));
     }
     top.width = width;
@@ -199,6 +254,25 @@ mod tests {
     /// (the tap's tie, a storage cell's p+ ring rail bars).
     fn rail_ties(c: &Cell) -> Vec<(i64, i64)> {
         c.shapes_on(Layer::Activ).filter(|r| r.y0 < 0 && r.y1 > 0).map(|r| (r.x0, r.x1)).collect()
+    }
+    #[test]
+    fn abut_rows_keep_every_pair() {
+        // the taps added for the tap pitch leave every ordered pair abutting in every row
+        let a = abut_array();
+        let lib = library();
+        for r in 0..4 {
+            let mut row: Vec<&crate::cell::Inst> = a.insts.iter().filter(|i| i.y == r * ROW_H).collect();
+            row.sort_by_key(|i| i.x);
+            let mut seen = std::collections::HashSet::new();
+            for w in row.windows(2) {
+                seen.insert((w[0].cell.clone(), w[1].cell.clone()));
+            }
+            for x in &lib {
+                for y in &lib {
+                    assert!(seen.contains(&(x.name.clone(), y.name.clone())), "row {}: {} | {} missing", r, x.name, y.name);
+                }
+            }
+        }
     }
     #[test]
     fn taps_close_enough_in_abut_rows() {

@@ -119,7 +119,7 @@ pub fn dfrq_1() -> Cell {
     // Q: its strap with landings on tracks 2 and 3 over the NMOS row.
     let qx = cq[2];
     let qcov = Rect::new(qx - STUB_W / 2, ty(2) - LANDING_HALF, qx + STUB_W / 2, ty(3) + LANDING_HALF);
-    let qvt = (qx + VTRACK - 1) / VTRACK;
+    let qvt = qx / VTRACK;
     c.add_pin("Q", Dir::Output, Use::Signal, Rect::bound(&[qcov, landing(qvt, 2), landing(qvt, 3)]));
     // storage node labels (LVS and extraction keep the names)
     super::latch::label(&mut c, "M0", &at(cm[2], Row::N, false));
