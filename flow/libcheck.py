@@ -171,14 +171,17 @@ def sta_read(path, rundir):
     cells = sorted(l.split()[1] for l in text.splitlines() if l.startswith("APRON_CELL "))
     want = sorted(cellinfo.liberty_cells())
     if "APRON_STA_DONE" in text and cells != want:
-        probs.append(f"OpenSTA sees cells {cells}, the specification's cells are {want}")
+        probs.append(f"OpenSTA sees cells {cells}, the specification's cells (less the flip-flops, not "
+                     f"characterised yet) are {want}")
     return probs
 
 
 def cell_set_problems(lib, path):
     """The cells of a parsed Liberty file against the specification: every
-    [library] cell (the latch cells included), in the specification's
-    order, each once. Returns text naming the file and the cells (empty:
+    [library] cell (the latch cells included) but the flip-flops (spec
+    flop_cells, not characterised in this release: UNMET.md), in the
+    specification's order, each once; a flip-flop in the file is a cell the
+    specification does not put there. Returns text naming the file and the cells (empty:
     none)."""
     want = cellinfo.liberty_cells()
     got = [g.args[0] if g.args else "" for g in lib.groups("cell")]
@@ -188,7 +191,9 @@ def cell_set_problems(lib, path):
             probs.append(f"{Path(path).name}: cell {c} missing (the specification's cells)")
     for c in got:
         if c not in want:
-            probs.append(f"{Path(path).name}: cell {c} is not in the specification's cells")
+            probs.append(f"{Path(path).name}: cell {c} is not in the specification's cells"
+                         + (" of the Liberty files (a flip-flop, not characterised in this release)"
+                            if c in cellinfo.flop_cells() else ""))
     for c in sorted({c for c in got if got.count(c) > 1}):
         probs.append(f"{Path(path).name}: cell {c} {got.count(c)} times")
     if not probs and got != want:
@@ -241,8 +246,11 @@ def check(committed_dir=None, regen_dir=None, corner_names=None, rundir=None):
     if problems:
         return False, " | ".join(problems)
     latches = spec()["library"].get("latch_cells", [])
+    flops = cellinfo.flop_cells()
     return True, (f"{', '.join(notes)}; limits equal the specification's; cells are the specification's"
                   + (f" (latch cells {', '.join(latches)} included)" if latches else "")
+                  + (f" (flip-flops {', '.join(flops)} left out: not characterised in this release, UNMET.md)"
+                     if flops else "")
                   + f"; OpenSTA read {2 * len(cs)} files without a warning")
 
 

@@ -1,6 +1,8 @@
 """Characterise APRON's logic, tie and latch cells on their Magic-extracted
 netlists and write one Liberty file per characterised corner. The files
-hold every cell of spec [library] cells; the latch cells (latch_cells) are
+hold every cell of spec [library] cells but the flip-flops (flop_cells),
+which are not characterised in this release (UNMET.md; the log says so);
+the latch cells (latch_cells) are
 characterised by flow/char/latch.py (its docstring: the benches, the
 constraint criterion of spec [latch] and the bisection).
 
@@ -699,7 +701,9 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
     nlatch = sum(1 + int(latch.params(s)["bisection_steps"]) for _ in long_jobs) + len(short_jobs)
     log(f"characterised {len(lib['logic_cells']) + len(ties) + len(latches)} cells x {len(cs)} corners: "
         f"{len(tjobs)} transient and {len(ljobs)} operating-point runs, and {nlatch} latch runs "
-        f"({len(long_jobs)} bisections), on {jobs} workers in {dt:.1f} s")
+        f"({len(long_jobs)} bisections), on {jobs} workers in {dt:.1f} s"
+        + (f"; not characterised: the flip-flops {', '.join(cellinfo.flop_cells(lib))} (spec flop_cells, UNMET.md)"
+           if cellinfo.flop_cells(lib) else ""))
     return {"files": written, "data": data, "seconds": dt, "corners": cs, "sizes": sizes, "ngspice": ver,
             "runs": len(tjobs) + len(ljobs) + nlatch}
 

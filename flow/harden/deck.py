@@ -43,8 +43,8 @@ still read and reported, and its sensitive pairs, if the specification lists
 any, are judged.
 
 Which cells: every [storage.<cell>] table is a storage cell and must be in
-[library].cells and in the GDS. Every cell of [library].latch_cells must have a
-[storage.<cell>] table, and every cell of the GDS whose name starts with the
+[library].cells and in the GDS. Every cell of [library].latch_cells and
+[library].flop_cells must have a [storage.<cell>] table, and every cell of the GDS whose name starts with the
 library prefix and "_" must be in [library].cells (an unknown cell might store
 unjudged). Any of these missing cannot run.
 
@@ -137,6 +137,7 @@ def storage_entries(S):
         raise GateError("specification: no [library] table")
     cells = _str_list(lib.get("cells"), "[library] cells")
     latches = _str_list(lib.get("latch_cells", []), "[library] latch_cells")
+    latches += _str_list(lib.get("flop_cells", []), "[library] flop_cells")
     if not isinstance(lib.get("prefix"), str) or not lib["prefix"]:
         raise GateError("specification: [library] prefix missing")
     st = S.get("storage")
@@ -144,7 +145,7 @@ def storage_entries(S):
         raise GateError("specification: no [storage.<cell>] table: nothing to judge")
     for c in latches:
         if c not in st:
-            raise GateError(f"specification: latch cell {c} has no [storage.{c}] table")
+            raise GateError(f"specification: storage cell {c} (latch_cells, flop_cells) has no [storage.{c}] table")
     out = []
     for cell, e in st.items():
         w = f"[storage.{cell}]"

@@ -2,7 +2,8 @@
 strike simulation of their schematics (flow/harden/strike.py).
 
 usage: pairs.py [--write] [--cell CELL ...]
-  (default cells: every cell of spec [storage.*])
+  (default cells: every cell of spec [storage.*] but the flip-flops of
+  spec flop_cells, which the harness does not drive yet: UNMET.md)
 
 For each storage cell (spec [storage.<cell>]), at each corner with
 `characterised = true` (typical and slow) and each stored value (0 and 1):
@@ -297,7 +298,15 @@ def main():
     ap.add_argument("--cell", nargs="*")
     a = ap.parse_args()
     s = spec()
-    cells = a.cell or list(s.get("storage", {}))
+    # The flip-flops (spec flop_cells) are not struck in this release: the
+    # strike harness drives the latches' pins (spec [library.latches]) only
+    # (UNMET.md). They are left out by name, and the verdict says so.
+    flops = list(s.get("library", {}).get("flop_cells", []))
+    for c in a.cell or []:
+        if c in flops:
+            raise GateError(f"{c} is a flip-flop (spec flop_cells): the strike harness does not drive flip-flops "
+                            "in this release (UNMET.md)")
+    cells = a.cell or [c for c in s.get("storage", {}) if c not in flops]
     if not cells:
         raise GateError("nothing judged: no storage cell in spec [storage.*]")
     studies = [study(c) for c in cells]
@@ -318,9 +327,12 @@ def main():
             raise GateError(f"{REPORT} missing")
         if REPORT.read_text() != text:
             faults.append(f"{REPORT.relative_to(ROOT)} is stale: run {COMMAND}")
+    left = [c for c in flops if c in s.get("storage", {})]
+    note = (f"not simulated: the flip-flops {' '.join(left)} (spec flop_cells; the strike harness drives latches "
+            "only in this release, UNMET.md)") if left and not a.cell else None
     if faults:
-        return False, "; ".join(faults)
-    return True, "; ".join(parts)
+        return False, "; ".join(faults + ([note] if note else []))
+    return True, "; ".join(parts + ([note] if note else []))
 
 
 if __name__ == "__main__":

@@ -102,6 +102,10 @@ def qcrit_spec(s=None):
         raise GateError(f"spec [strike] hardened {hard!r} is not a list of storage cells other than the baseline")
     if lcc not in hard:
         raise GateError(f"spec [strike] link_cut_cell {lcc!r} is not a hardened cell")
+    flops = [c for c in [base] + list(hard) if c in s.get("library", {}).get("flop_cells", [])]
+    if flops:
+        raise GateError(f"spec [strike] names the flip-flops {' '.join(flops)} (spec flop_cells), which the strike "
+                        "harness does not drive in this release (UNMET.md)")
     if (not isinstance(band, list) or len(band) != 2
             or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in band)
             or not 0 < band[0] < 1 < band[1]):
@@ -613,6 +617,10 @@ def verdict(results, write=False, s=None, chart_python=None):
             faults.append(f"{REPORT.relative_to(ROOT)} is stale: run {COMMAND}")
         parts.append(f"chart {out.relative_to(ROOT)}")
     runs = f"{results.runs()} strike runs"
+    flops = [c for c in s.get("library", {}).get("flop_cells", []) if c in s.get("storage", {})]
+    if flops:
+        runs += (f"; not struck: the flip-flops {' '.join(flops)} (spec flop_cells; the strike harness drives "
+                 "latches only in this release, UNMET.md)")
     if faults:
         return False, "; ".join(faults) + f" ({runs})"
     return True, "; ".join(parts + [runs])

@@ -251,7 +251,8 @@ def fill_tie_bench(cell, c, netlist, ports, out_pin, function, level):
 
 def bench_cells(s=None):
     """The cells the gate re-simulates: the logic cells, the tie cells, then
-    the latch cells (flow/resim/latchbench.py)."""
+    the latch cells (flow/resim/latchbench.py). Not the flip-flops (spec
+    flop_cells): their Liberty does not exist yet (UNMET.md)."""
     s = spec() if s is None else s
     return (list(s["library"]["logic_cells"]) + list(s["library"].get("tie_cells", []))
             + list(s["library"].get("latch_cells", [])))
@@ -669,6 +670,9 @@ def check(lib_dir=None, pex_dir=None, corner_names=None, rundir=None, measured=N
     if s["library"].get("latch_cells"):
         pts += (f"; latch cells {', '.join(s['library']['latch_cells'])}: D->Q transparent and G rising->Q at the "
                 "same points, leakage per state")
+    if s["library"].get("flop_cells"):
+        pts += (f"; not re-simulated: the flip-flops {', '.join(s['library']['flop_cells'])} (spec flop_cells; "
+                "no Liberty to compare with in this release, UNMET.md)")
     return True, f"{n} benches (cell, corner, table point) agree with Liberty and the specification ({pts})" + \
         (f"; note: {'; '.join(notes)}" if notes else "")
 

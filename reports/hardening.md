@@ -20,6 +20,27 @@ Gates: 8 merged GatPoly shapes cross Activ, 0 not a rectangle.
 
 Findings: 0.
 
+## apron_dfrq_1
+
+Storage nodes: M0, M1, S0, S1. No storage pair (pairs = []): no ring is required and none is judged; the nodes' diffusions are reported.
+
+| node | kind | diffusions | where (um) | ring | inside the ring | verdict |
+|---|---|---|---|---|---|---|
+| M0 | N | 1 | (3.070, 0.580)-(3.450, 1.580) | none required | - | reported |
+| M0 | P | 1 | (3.070, 4.140)-(3.450, 6.140) | none required | - | reported |
+| M1 | N | 2 | (6.390, 0.580)-(6.730, 1.580); (6.940, 0.580)-(7.280, 1.580) | none required | - | reported |
+| M1 | P | 2 | (5.560, 4.140)-(5.940, 6.140); (6.940, 4.140)-(7.280, 6.140) | none required | - | reported |
+| S0 | N | 1 | (7.730, 0.580)-(8.110, 1.580) | none required | - | reported |
+| S0 | P | 1 | (7.730, 4.140)-(8.110, 6.140) | none required | - | reported |
+| S1 | N | 1 | (10.220, 0.580)-(10.600, 1.580) | none required | - | reported |
+| S1 | P | 1 | (11.050, 4.140)-(11.390, 6.140) | none required | - | reported |
+
+No sensitive pair in the specification.
+
+Gates: 17 merged GatPoly shapes cross Activ, 0 not a rectangle.
+
+Findings: 0.
+
 ## apron_dice_latq_1
 
 Storage nodes: X0, X1, X2, X3. Storage pairs: X0,X1; X2,X3.
