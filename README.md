@@ -4,13 +4,18 @@ Upset-hardened storage cells for IHP SG13G2 thick-oxide rows (sg13_hv_nmos /
 sg13_hv_pmos, 3.3 V, L 0.45 µm), for 3.3 V housekeeping ASICs in space
 electronics. A Rust crate with its own geometry core generates every cell's
 GDS (gds21) and LEF (lef21); every shape comes from the generator and no kit
-cell is copied. One row template and ten cells so far: `apron_inv_1`,
+cell is copied. One row template and eleven cells so far: `apron_inv_1`,
 `apron_buf_1`, the tie cells `apron_tiehi` and `apron_tielo`, the unhardened
 D latch `apron_latq_1` and the DICE latch `apron_dice_latq_1` (guard rings,
-spaced sensitive junctions), `apron_tap` and `apron_fill_1/2/4`. Both
-latches have Liberty arcs, a critical charge per storage node on their
-extracted netlists, and a place in the routed block; the flip-flops come
-next (see the unmet list).
+spaced sensitive junctions), the unhardened D flip-flop with asynchronous
+reset `apron_dfrq_1` (positive edge, active-low RESET_B, output Q; a
+master-slave flip-flop with no rings and no spacing), `apron_tap` and
+`apron_fill_1/2/4`. Both latches have Liberty arcs, a critical charge per
+storage node on their extracted netlists, and a place in the routed block.
+The flip-flop passes DRC, LVS, the hardening deck, the extraction
+simulation against its Verilog model, the not-a-kit-cell check and the LEF
+checks; its Liberty, its place in the routed block and its critical charge
+come next, as does the DICE flip-flop (see the unmet list).
 
 ## The two commands
 
@@ -121,6 +126,11 @@ decided by time (the router's passes, for example, are a count).
   hold, D changing during hold, both values; the specification's largest
   input transition at slow), sampled at fixed times against Icarus running
   the Verilog model; the extracted netlist keeps every storage node's name.
+  The flip-flops: a fixed sequence of CLK, D and RESET_B changes (reset
+  asserted from the start and released, asserted again while CLK is 1 and
+  while it is 0, a CLK rising edge during reset, both D values captured, D
+  changing while CLK is 1 and while it is 0; the latches' edges), sampled at
+  fixed times against Icarus running the Verilog model.
 - **Liberty** (`make libcheck`, `make resim`, `make constraints`): every
   cell characterised on extracted netlists at typical and slow, the latches
   with a `latch` group, D to Q while transparent, G rising to Q, setup and
@@ -140,11 +150,15 @@ decided by time (the router's passes, for example, are a count).
   plus and minus the specification's `constraint_tol_ns`: plus must pass the
   capture criterion, minus must not; planted copies (a factor of 2, setup and
   hold swapped, rise and fall swapped, the least value for the greatest) fail
-  naming the table.
+  naming the table. The flip-flops (`flop_cells`) are not characterised in
+  this release: the Liberty files, their check and the re-simulation leave
+  them out by name (unmet list).
 - **Verilog** (`make verilog`): the specify delays come from the Liberty file
   and a test compares them; the tie and latch models come from the
   specification's functions, the latches with (D => Q) and (posedge G => Q)
-  delays and $setup, $hold and $width limits from their Liberty.
+  delays and $setup, $hold and $width limits from their Liberty; the
+  flip-flops (`always @(posedge CLK or negedge RESET_B)`, reset to 0) from
+  `[library.flops]`, without specify entries until their Liberty exists.
 - **Not a kit cell** (`make notkit`): a KLayout XOR of Activ, GatPoly and
   Metal1 against every cell of the kit's `sg13g2_stdcell` GDS, read from
   `$PDK_ROOT` at run time, in all eight orientations; a kit cell compared with
@@ -161,7 +175,8 @@ decided by time (the router's passes, for example, are a count).
   OpenROAD (after the kit's technology LEF) reads the LEF with no warning and
   lef21 reads it back.
 - **Block** (`make block`): a plain OpenROAD Tcl flow places and routes a
-  chain block that uses every row cell: four chains of inverters and
+  chain block that uses every row cell but the flip-flops (no Liberty yet,
+  unmet list): four chains of inverters and
   buffers, two of them through a latch (apron_latq_1, apron_dice_latq_1)
   whose G hangs from the clock port clk through an inverter, two constant
   outputs from the tie cells, taps and fills; OpenSTA times it at typical and
@@ -238,6 +253,7 @@ and Liberty files that hold it.
 | apron_tielo | 1.44 × 6.72 | 9.6768 |
 | apron_latq_1 | 6.24 × 6.72 | 41.9328 |
 | apron_dice_latq_1 | 13.44 × 6.72 | 90.3168 |
+| apron_dfrq_1 | 12.96 × 6.72 | 87.0912 |
 | apron_tap | 0.96 × 6.72 | 6.4512 |
 | apron_fill_1 | 0.48 × 6.72 | 3.2256 |
 | apron_fill_2 | 0.96 × 6.72 | 6.4512 |
