@@ -8,7 +8,9 @@ from $PDK_ROOT at run time), bilinearly interpolated to the same input
 transition and load; the kit has no tap cell.
 
 Tie cells have no input and no timing arc: area and leakage only, beside
-the kit's sg13g2_tiehi and sg13g2_tielo. The latch cells (spec latch_cells)
+the kit's sg13g2_tiehi and sg13g2_tielo. The flip-flops (spec flop_cells)
+are not characterised in this release (UNMET.md): their row gives the area
+from the committed LEF beside the kit's sg13g2_dfrbpq_1's, and says so. The latch cells (spec latch_cells)
 stand beside the kit's sg13g2_dlhq_1 (pins D, GATE, Q): in the main table
 their G->Q (rising_edge) and D->Q (transparent) delays and the input
 capacitance of D and G; in a second table setup and hold (setup_falling,
@@ -34,7 +36,8 @@ import liberty as L  # noqa: E402
 KIT_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"
 PAIRS = {"apron_inv_1": "sg13g2_inv_1", "apron_buf_1": "sg13g2_buf_1",
          "apron_tiehi": "sg13g2_tiehi", "apron_tielo": "sg13g2_tielo",
-         "apron_latq_1": "sg13g2_dlhq_1", "apron_dice_latq_1": "sg13g2_dlhq_1", "apron_tap": None,
+         "apron_latq_1": "sg13g2_dlhq_1", "apron_dice_latq_1": "sg13g2_dlhq_1", "apron_dfrq_1": "sg13g2_dfrbpq_1",
+         "apron_tap": None,
          "apron_fill_1": "sg13g2_fill_1", "apron_fill_2": "sg13g2_fill_2", "apron_fill_4": "sg13g2_fill_4"}
 # The DICE latch and the unhardened latch whose area ratio the report gives.
 DICE, PLAIN = "apron_dice_latq_1", "apron_latq_1"
@@ -197,6 +200,18 @@ def render(lef=None):
         if cell not in PAIRS:
             raise GateError(f"{cell}: no kit cell named beside it in flow/report.py PAIRS")
         k = PAIRS[cell]
+        if cell in lib.get("flop_cells", []):
+            # not characterised in this release (UNMET.md): area from the LEF beside the kit's area
+            if cell not in sizes:
+                raise GateError(f"the LEF has no macro {cell}")
+            w, h = sizes[cell]
+            kc = L.cells(kit).get(k)
+            if kc is None:
+                raise GateError(f"{KIT_LIB}: no cell {k}")
+            ka = float(kc.attr("area"))
+            nc = "– (not characterised)"
+            rows.append(f"| {cell} | {w * h / 1e6:.4f} | {nc} | {nc} | {nc} | {nc} | {k} | {ka:.4f} | – | – | – |")
+            continue
         if cell in latches:
             if cell not in sizes:
                 raise GateError(f"the LEF has no macro {cell}")

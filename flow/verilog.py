@@ -460,8 +460,8 @@ _CHECK = re.compile(r"\$(setup|hold|width)\s*\(([^;]*)\)\s*;")
 
 _OUTSIDE = re.compile(r"^\s*(`timescale\s+\S+\s*/\s*\S+|`celldefine|`endcelldefine)?\s*$")
 _LATCH = re.compile(r"always\s*@\s*\*\s*if\s*\(\s*(\w+)\s*\)\s*(\w+)\s*<=\s*(\w+)")
-_FLOP = re.compile(r"always\s*@\s*\(\s*posedge\s+(\w+)\s+or\s+negedge\s+(\w+)\s*\)\s*"
-                   r"if\s*\(\s*!\s*(\w+)\s*\)\s*(\w+)\s*<=\s*1'b([01])")
+_FLOP = re.compile(r"always\s*@\s*\(\s*(posedge|negedge)\s+(\w+)\s+or\s+(posedge|negedge)\s+(\w+)\s*\)\s*"
+                   r"if\s*\(\s*(!?)\s*(\w+)\s*\)\s*(\w+)\s*<=\s*1'b([01])")
 _FLOP_ELSE = re.compile(r"else\s+(\w+)\s*<=\s*(\w+)")
 _ASSIGN = re.compile(r"assign\s+(\w+)\s*=\s*([^;]+)")
 _STATEMENTS = [
@@ -766,7 +766,8 @@ def check(lib_path=None, vfile=None, rundir=None):
                              f"and {latch_statement(e)!r} (spec [library.latches])")
         if kinds[cell] == "flop":
             e = flop_entry(cell, s)
-            want_f = [(e["clock"], e["reset_b"], e["reset_b"], e["output"], "0", e["output"], e["data"])]
+            want_f = [("posedge", e["clock"], "negedge", e["reset_b"], "!", e["reset_b"], e["output"], "0",
+                       e["output"], e["data"])]
             if m["flops"] != want_f or e["output"] not in m["regs"]:
                 probs.append(f"{cell}: flip-flop statements {m['flops']} (regs {m['regs']}), expected reg {e['output']} "
                              f"and {flop_statement(e)!r} (spec [library.flops])")

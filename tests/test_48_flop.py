@@ -157,13 +157,9 @@ def test_flop_model_faults_caught_by_the_verilog_gate():
                       ("negedge_clk", stmt.replace("posedge CLK", "negedge CLK")),
                       ("reset_high", stmt.replace("negedge RESET_B", "posedge RESET_B").replace("!RESET_B", "RESET_B"))):
         p = _model(d, lambda t: t.replace(stmt, new), name=f"{name}.v")
-        if name == "reset_high":
-            # a statement the reader does not take as the flip-flop's
-            msg = expect_gate_error(verilog.check, vfile=p, rundir=d / name)
-            assert CELL in msg and "not understood" in msg, msg
-            continue
         detail = expect_judged_fail(verilog.check, vfile=p, rundir=d / name,
-                                    names=(f"{CELL}: flip-flop statements", "spec [library.flops]"))
+                                    names=(f"{CELL}: flip-flop statements", "spec [library.flops]",
+                                           f"function testbench: {CELL} step"))
         print(f"    {name}: {detail[:240]}")
 
 
