@@ -251,11 +251,14 @@ def test_lvs_storage_names_without_storage_nodes():
 
 
 def test_lvs_latches_pair_their_storage_nodes():
-    """On the drawn latches, every storage node of spec [storage.<cell>]
-    pairs the schematic's net with the layout net of its label."""
+    """On the drawn latches and flip-flops, every storage node of spec
+    [storage.<cell>] pairs the schematic's net with the layout net of its
+    label."""
     import common
     res = real_results()
-    for cell in common.spec()["library"]["latch_cells"]:
+    lib = common.spec()["library"]
+    assert lib.get("flop_cells")
+    for cell in lib["latch_cells"] + lib.get("flop_cells", []):
         r = res[cell]
         assert r["match"] and r["storage"] == [], (cell, r["mismatches"])
         assert r["storage_nodes"] == sorted(common.spec()["storage"][cell]["nodes"]), r["storage_nodes"]

@@ -131,28 +131,35 @@ def test_node_name_readers():
 
 
 def test_extracted_latches_hold_their_storage_node_names():
-    """Each latch's extracted tb_<cell> holds every storage node of spec
-    [storage.<cell>] by name, once (Magic keeps the labels drawn on Metal1
-    inside the cell)."""
+    """Each latch's and flip-flop's extracted tb_<cell> holds every storage
+    node of spec [storage.<cell>] by name, once (Magic keeps the labels
+    drawn on Metal1 inside the cell), and its ports are the model's pins
+    and the rails."""
     main_build()
     import common
+    import lvs
     s = common.spec()
-    for cell in s["library"]["latch_cells"]:
+    cells = s["library"]["latch_cells"] + s["library"].get("flop_cells", [])
+    assert "apron_dfrq_1" in cells
+    for cell in cells:
         net = pex.extract(f"tb_{cell}", outdir=test_dir("pex", "storage", cell))
         found = pex.storage_node_names(net, cell, s["storage"][cell]["nodes"])
         assert all(len(v) == 1 for v in found.values()), (cell, found)
-        assert len(pex.subckt_ports(net, f"tb_{cell}")) == 5, pex.subckt_ports(net, f"tb_{cell}")
+        want = set(lvs.verilog_ports(ROOT / "verilog" / "apron.v", cell)) | {"VDD", "VSS"}
+        ports = pex.subckt_ports(net, f"tb_{cell}")
+        assert set(ports) == want and len(ports) == len(want), ports
         print(f"    {cell}: {found}")
 
 
 def test_extracted_bulks_of_tie_and_latch_cells_are_the_rails():
-    """The same for the tie cells and the latches: every PMOS bulk VDD,
-    every NMOS bulk VSS, and the devices of the schematic's count."""
+    """The same for the tie cells, the latches and the flip-flops: every
+    PMOS bulk VDD, every NMOS bulk VSS, and the devices of the schematic's
+    count."""
     main_build()
     import common
     import lvs
     lib = common.spec()["library"]
-    for cell in lib["tie_cells"] + lib["latch_cells"]:
+    for cell in lib["tie_cells"] + lib["latch_cells"] + lib.get("flop_cells", []):
         top = f"tb_{cell}"
         net = pex.extract(top, outdir=test_dir("pex", "bulks", top))
         devs = pex.devices(net)

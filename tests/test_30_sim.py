@@ -577,7 +577,7 @@ def test_sim_latch_ports_and_inputs_that_cannot_run():
     msg = expect_gate_error(sim_logic.check_latch, cell, good, [fast], rundir=d / "e")
     assert "fast" in msg, msg
     msg = expect_gate_error(sim_logic.check, ["apron_tap"])
-    assert "not a logic or latch cell" in msg, msg
+    assert "not a logic, latch or flip-flop cell" in msg, msg
 
 
 # ---- latches and ties on the extracted layouts (need the drawn cells) --------------------

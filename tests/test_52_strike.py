@@ -297,7 +297,8 @@ def test_spec_garbled_entry_cannot_run():
 # ---- the report ---------------------------------------------------------------------------
 
 def test_committed_report_equals_a_fresh_one():
-    studies = [_study(c) for c in common.spec()["storage"]]
+    flops = common.spec()["library"].get("flop_cells", [])
+    studies = [_study(c) for c in common.spec()["storage"] if c not in flops]
     fresh = pairs.render(studies)
     committed = (ROOT / "reports" / "sensitive.md").read_text()
     assert fresh == committed, f"reports/sensitive.md is stale: run {pairs.COMMAND}"
