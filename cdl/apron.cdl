@@ -100,3 +100,65 @@ MPD DB D VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 MNQ Q X1 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MPQ Q X1 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 .ENDS
+
+
+* DICE D flip-flop with active-low asynchronous reset ("Storage cells, part 3"
+* §1): Q takes D at the rising edge of CLK; RESET_B = 0 forces Q = 0 at once.
+* Inverters: CKB = !CLK, DB = !D, R = !RESET_B.
+* Master: a DICE loop X0..X3 as in apron_dice_latq_1 (MPi pulls Xi up, gate
+* X(i-1); MNi pulls Xi down, gate X(i+1)), written while CLK = 0 by NMOS pass
+* transistors gated by CKB: D into X0 and X2, DB into X1 and X3.
+* Slave: the same loop Y0..Y3, written while CLK = 1 by NMOS pass transistors
+* gated by CLK from the master's buffers A = !X1 (D's value) into Y0 and Y2
+* and AB = !X0 into Y1 and Y3. Q = !Y1.
+* Reset to the 0 state (X0 = X2 = Y0 = Y2 = 0, X1 = X3 = Y1 = Y3 = 1): an NMOS
+* gated by R from each of X0, X2, Y0, Y2 to VSS and a PMOS gated by RESET_B
+* from VDD to each of X1, X3, Y1, Y3. Every node that must change has its own
+* reset device; released (RESET_B = 1), every reset device is off.
+.SUBCKT apron_dice_dfrq_1 Q D CLK RESET_B VDD VSS
+*.PININFO D:I CLK:I RESET_B:I Q:O VDD:B VSS:B
+MNCK CKB CLK VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPCK CKB CLK VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MND DB D VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPD DB D VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNRB R RESET_B VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPRB R RESET_B VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MMP0 X0 X3 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MMN0 X0 X1 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MMP1 X1 X0 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MMN1 X1 X2 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MMP2 X2 X1 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MMN2 X2 X3 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MMP3 X3 X2 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MMN3 X3 X0 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MMW0 X0 CKB D VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MMW1 X1 CKB DB VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MMW2 X2 CKB D VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MMW3 X3 CKB DB VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MMR0 X0 R VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MMR2 X2 R VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MMR1 X1 RESET_B VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MMR3 X3 RESET_B VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNA A X1 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPA A X1 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNAB AB X0 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPAB AB X0 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MSP0 Y0 Y3 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MSN0 Y0 Y1 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSP1 Y1 Y0 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MSN1 Y1 Y2 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSP2 Y2 Y1 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MSN2 Y2 Y3 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSP3 Y3 Y2 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MSN3 Y3 Y0 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSW0 Y0 CLK A VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSW1 Y1 CLK AB VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSW2 Y2 CLK A VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSW3 Y3 CLK AB VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSR0 Y0 R VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSR2 Y2 R VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSR1 Y1 RESET_B VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MSR3 Y3 RESET_B VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNQ Q Y1 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPQ Q Y1 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+.ENDS
