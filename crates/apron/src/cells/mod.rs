@@ -3,6 +3,7 @@
 
 pub mod buf;
 pub mod dice;
+pub mod dice_dfrq;
 pub mod fill;
 pub mod inv;
 pub mod latch;
@@ -24,6 +25,7 @@ pub fn library() -> Vec<Cell> {
         tie::tielo(),
         latch::latq_1(),
         dice::dice_latq_1(),
+        dice_dfrq::dice_dfrq_1(),
         tap::tap(),
         fill::fill(1),
         fill::fill(2),
