@@ -110,7 +110,11 @@ MPQ Q X1 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 * transistors gated by CKB: D into X0 and X2, DB into X1 and X3.
 * Slave: the same loop Y0..Y3, written while CLK = 1 by NMOS pass transistors
 * gated by CLK from the master's buffers A = !X1 (D's value) into Y0 and Y2
-* and AB = !X0 into Y1 and Y3. Q = !Y1.
+* and AB = !X0 into Y1 and Y3. Q = !Y1. Each buffer is two inverters in
+* parallel (MNA/MPA and MNA2/MPA2, MNAB/MPAB and MNAB2/MPAB2), and each slave node
+* has two pass transistors in parallel (MSWi, MSVi): with one inverter and one
+* pass transistor the buffer cannot pull a slave node held by its loop to the
+* other value (the slave stays between the rails at typical).
 * Reset to the 0 state (X0 = X2 = Y0 = Y2 = 0, X1 = X3 = Y1 = Y3 = 1): an NMOS
 * gated by R from each of X0, X2, Y0, Y2 to VSS and a PMOS gated by RESET_B
 * from VDD to each of X1, X3, Y1, Y3. Every node that must change has its own
@@ -143,6 +147,10 @@ MNA A X1 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MPA A X1 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 MNAB AB X0 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MPAB AB X0 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNA2 A X1 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPA2 A X1 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNAB2 AB X0 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPAB2 AB X0 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 MSP0 Y0 Y3 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 MSN0 Y0 Y1 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MSP1 Y1 Y0 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
@@ -152,9 +160,13 @@ MSN2 Y2 Y3 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MSP3 Y3 Y2 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 MSN3 Y3 Y0 VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MSW0 Y0 CLK A VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSV0 Y0 CLK A VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MSW1 Y1 CLK AB VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSV1 Y1 CLK AB VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MSW2 Y2 CLK A VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSV2 Y2 CLK A VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MSW3 Y3 CLK AB VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MSV3 Y3 CLK AB VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MSR0 Y0 R VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MSR2 Y2 R VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MSR1 Y1 RESET_B VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1

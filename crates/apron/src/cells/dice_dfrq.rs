@@ -1,7 +1,9 @@
 //! apron_dice_dfrq_1: the DICE D flip-flop with active-low asynchronous
 //! reset ("Storage cells, part 3" §1): a DICE master X0..X3 written while
 //! CLK = 0 (pass transistors gated by CKB), a DICE slave Y0..Y3 written
-//! while CLK = 1 from the master's buffers A = !X1 and AB = !X0, Q = !Y1,
+//! while CLK = 1 from the master's buffers A = !X1 and AB = !X0 (each two
+//! inverters in parallel, and two pass transistors in parallel on each slave
+//! node: with one, the buffers cannot overwrite the slave), Q = !Y1,
 //! and a reset device on every DICE node (NMOS gated by R = !RESET_B on
 //! X0, X2, Y0, Y2; PMOS gated by RESET_B on X1, X3, Y1, Y3). Circuit:
 //! cdl/apron.cdl.
@@ -111,16 +113,17 @@ impl<'a> Group<'a> {
 }
 
 /// The four ring groups of one DICE loop: nodes n, pass gate g, sources
-/// (s0 into nodes 0 and 2, s1 into nodes 1 and 3), reset gates r (NMOS) and rb (PMOS).
-fn loop_groups<'a>(n: [&'a str; 4], g: &'a str, s0: &'a str, s1: &'a str, r: &'a str, rb: &'a str) -> [Group<'a>; 4] {
+/// (s0 into nodes 0 and 2, s1 into nodes 1 and 3), reset gates r (NMOS) and rb (PMOS);
+/// `two`: two pass transistors in parallel on each node (the slave's).
+fn loop_groups<'a>(n: [&'a str; 4], g: &'a str, s0: &'a str, s1: &'a str, r: &'a str, rb: &'a str, two: bool) -> [Group<'a>; 4] {
     use SC::{D, G};
     let ap = Group { row: Row::P, ringed: true, stacks: vec![vec![D(n[0]), G(n[3]), D("VDD"), G(n[0]), D(n[1]), G(rb), D("VDD")]] };
     let an = Group {
         row: Row::N,
         ringed: true,
         stacks: vec![
-            vec![D(n[0]), G(r), D("VSS"), G(n[1]), D(n[0]), G(g), D(s0)],
-            vec![D(s1), G(g), D(n[1]), G(n[2]), D("VSS")],
+            if two { vec![D(n[0]), G(r), D("VSS"), G(n[1]), D(n[0]), G(g), D(s0), G(g), D(n[0])] } else { vec![D(n[0]), G(r), D("VSS"), G(n[1]), D(n[0]), G(g), D(s0)] },
+            if two { vec![D(n[1]), G(g), D(s1), G(g), D(n[1]), G(n[2]), D("VSS")] } else { vec![D(s1), G(g), D(n[1]), G(n[2]), D("VSS")] },
         ],
     };
     let bp = Group { row: Row::P, ringed: true, stacks: vec![vec![D(n[2]), G(n[1]), D("VDD"), G(n[2]), D(n[3]), G(rb), D("VDD")]] };
@@ -128,8 +131,8 @@ fn loop_groups<'a>(n: [&'a str; 4], g: &'a str, s0: &'a str, s1: &'a str, r: &'a
         row: Row::N,
         ringed: true,
         stacks: vec![
-            vec![D(s0), G(g), D(n[2]), G(n[3]), D("VSS"), G(r), D(n[2])],
-            vec![D("VSS"), G(n[0]), D(n[3]), G(g), D(s1)],
+            if two { vec![D(n[2]), G(g), D(s0), G(g), D(n[2]), G(n[3]), D("VSS"), G(r), D(n[2])] } else { vec![D(s0), G(g), D(n[2]), G(n[3]), D("VSS"), G(r), D(n[2])] },
+            if two { vec![D("VSS"), G(n[0]), D(n[3]), G(g), D(s1), G(g), D(n[3])] } else { vec![D("VSS"), G(n[0]), D(n[3]), G(g), D(s1)] },
         ],
     };
     [ap, an, bp, bn]
@@ -206,10 +209,17 @@ pub fn dice_dfrq_1() -> Cell {
 pub fn build() -> (Cell, Vec<Term>) {
     let xs = ["X0", "X1", "X2", "X3"];
     let ys = ["Y0", "Y1", "Y2", "Y3"];
-    let master = loop_groups(xs, "CKB", "D", "DB", "R", "RESET_B");
-    let slave = loop_groups(ys, "CLK", "A", "AB", "R", "RESET_B");
+    let master = loop_groups(xs, "CKB", "D", "DB", "R", "RESET_B", false);
+    let slave = loop_groups(ys, "CLK", "A", "AB", "R", "RESET_B", true);
     let inv_in = inverters("CKB", "CLK", "DB", "D");
-    let inv_buf = inverters("A", "X1", "AB", "X0");
+    // The master's buffers: each two inverters in parallel (A = !X1, AB = !X0).
+    let inv_buf = {
+        use SC::{D, G};
+        [
+            Group { row: Row::N, ringed: false, stacks: vec![vec![D("A"), G("X1"), D("VSS"), G("X1"), D("A")], vec![D("AB"), G("X0"), D("VSS"), G("X0"), D("AB")]] },
+            Group { row: Row::P, ringed: false, stacks: vec![vec![D("A"), G("X1"), D("VDD"), G("X1"), D("A")], vec![D("AB"), G("X0"), D("VDD"), G("X0"), D("AB")]] },
+        ]
+    };
     let inv_out = inverters("R", "RESET_B", "Q", "Y1");
     let mut pk = Packer { used: vec![] };
     let mut at: Vec<(&Group, i64)> = vec![];
