@@ -133,6 +133,25 @@ endmodule
 `endcelldefine
 
 `celldefine
+// apron_dice_dfrq_1: D flip-flop, positive edge, active-low asynchronous reset (spec [library.flops]):
+// Q takes D at CLK rising; Q = 0 while RESET_B = 0.
+// Not characterised: no Liberty cell, so no specify delay or timing check (UNMET.md U19).
+module apron_dice_dfrq_1 (Q, D, CLK, RESET_B);
+  output Q;
+  input D;
+  input CLK;
+  input RESET_B;
+  reg Q;
+
+  always @(posedge CLK or negedge RESET_B) if (!RESET_B) Q <= 1'b0; else Q <= D;
+
+  specify
+  endspecify
+
+endmodule
+`endcelldefine
+
+`celldefine
 // apron_tap: tap cell, no function and no ports
 module apron_tap ();
 

@@ -4,6 +4,7 @@
 pub mod buf;
 pub mod dfrq;
 pub mod dice;
+pub mod dice_dfrq;
 pub mod fill;
 pub mod inv;
 pub mod latch;
@@ -26,6 +27,7 @@ pub fn library() -> Vec<Cell> {
         latch::latq_1(),
         dice::dice_latq_1(),
         dfrq::dfrq_1(),
+        dice_dfrq::dice_dfrq_1(),
         tap::tap(),
         fill::fill(1),
         fill::fill(2),
