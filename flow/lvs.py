@@ -27,9 +27,9 @@ extraction makes the cell's own label a layout-only pin of the bench; for
 a storage node's label that pin, and the net pair named X0 / <k>.X0, are
 not reported as differences.
 
-Tie cells (one output, no signal input) and latches sit between two taps
-like the logic cells; their wrapper instance is their Verilog port order
-then VDD VSS, as for every cell.
+Tie cells (one output, no signal input), latches and flip-flops sit
+between two taps like the logic cells; their wrapper instance is their
+Verilog port order then VDD VSS, as for every cell.
 
 Cells without devices (tap, fill) extract as empty circuits that the kit's
 LVS cannot compare on their own (it flags the missing ports). Each is
