@@ -131,24 +131,51 @@ def wrapper_netlist(cell, cdl_path, verilog_path, out_path):
     return top
 
 
+def combine_parallel(lines):
+    """[(model, W um, L um)] of the MOS lines of one subcircuit, parallel
+    devices combined as KLayout's LVS combines them before it compares
+    (netlist simplification): devices of one model and L whose gate, bulk
+    and pair of source/drain nets are the same become one device with the
+    sum of their W. The layout side of the lvsdb holds devices combined this
+    way, so the schematic's list is combined the same way to be compared."""
+    groups = {}
+    order = []
+    for line in lines:
+        t = line.split()
+        (model, w, l), = _devices_of_lines([line])
+        nets = [x for x in t[1:] if "=" not in x and not x.startswith("sg13_")]
+        if len(nets) != 4:
+            raise GateError(f"cannot read the MOS terminals of {line!r}")
+        d, g, s, b = nets
+        key = (model, l, g, b, frozenset((d, s)))
+        if key not in groups:
+            order.append(key)
+            groups[key] = 0.0
+        groups[key] += w
+    return [(k[0], round(groups[k], 6), k[1]) for k in order]
+
+
 def schematic_devices(cdl_path, top):
-    """Devices of `top` flattened through its X instances: [(model, W um, L um)]."""
+    """Devices of `top` flattened through its X instances, parallel devices
+    of each subcircuit combined (combine_parallel): [(model, W um, L um)]."""
     blocks = cdl_blocks(Path(cdl_path).read_text())
     out = []
 
     def walk(name, depth=0):
         if depth > 20:
             raise GateError("schematic hierarchy too deep")
+        mos = []
         for line in blocks[name][1]:
             t = line.split()
             models = [x for x in t if x.startswith("sg13_")]
             if models:
-                out.extend(_devices_of_lines([line]))
+                mos.append(line)
             elif t[0][0] in "Xx":
                 master = [x for x in t[1:] if "=" not in x][-1]
                 if master not in blocks:
                     raise GateError(f"unknown subcircuit {master}")
                 walk(master, depth + 1)
+        out.extend(combine_parallel(mos))
     walk(top)
     return out
 

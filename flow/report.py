@@ -36,7 +36,7 @@ import liberty as L  # noqa: E402
 KIT_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"
 PAIRS = {"apron_inv_1": "sg13g2_inv_1", "apron_buf_1": "sg13g2_buf_1",
          "apron_tiehi": "sg13g2_tiehi", "apron_tielo": "sg13g2_tielo",
-         "apron_latq_1": "sg13g2_dlhq_1", "apron_dice_latq_1": "sg13g2_dlhq_1", "apron_dfrq_1": "sg13g2_dfrbpq_1",
+         "apron_latq_1": "sg13g2_dlhq_1", "apron_dice_latq_1": "sg13g2_dlhq_1", "apron_dfrq_1": "sg13g2_dfrbpq_1", "apron_dice_dfrq_1": "sg13g2_dfrbpq_1",
          "apron_tap": None,
          "apron_fill_1": "sg13g2_fill_1", "apron_fill_2": "sg13g2_fill_2", "apron_fill_4": "sg13g2_fill_4"}
 # The DICE latch and the unhardened latch whose area ratio the report gives.

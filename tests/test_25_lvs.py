@@ -262,3 +262,21 @@ def test_lvs_latches_pair_their_storage_nodes():
         r = res[cell]
         assert r["match"] and r["storage"] == [], (cell, r["mismatches"])
         assert r["storage_nodes"] == sorted(common.spec()["storage"][cell]["nodes"]), r["storage_nodes"]
+
+
+def test_schematic_devices_combine_parallel_as_klayout_does():
+    """Parallel devices (same model, L, gate, bulk and source/drain pair, in
+    either orientation) become one device of the summed W; a device with
+    another gate, or in series, stays apart."""
+    a = "M1 a g b VSS sg13_hv_nmos w=1u l=0.45u"
+    b = "M2 b g a VSS sg13_hv_nmos w=1u l=0.45u"      # parallel, drain and source swapped
+    c = "M3 b g2 a VSS sg13_hv_nmos w=1u l=0.45u"     # another gate
+    s = "M4 a g c VSS sg13_hv_nmos w=1u l=0.45u"      # in series with M1 (net a), not parallel
+    for lines in ([a, b, c, s], [s, c, b, a]):
+        got = sorted(lvs.combine_parallel(lines))
+        assert got == sorted([("sg13_hv_nmos", 2.0, 0.45), ("sg13_hv_nmos", 1.0, 0.45),
+                              ("sg13_hv_nmos", 1.0, 0.45)]), got
+    # the DICE flip-flop's doubled buffers and slave pass devices, as the layout holds them
+    from collections import Counter
+    got = Counter(lvs.schematic_devices(ROOT / "cdl" / "apron.cdl", "apron_dice_dfrq_1"))
+    assert got[("sg13_hv_nmos", 2.0, 0.45)] == 6 and got[("sg13_hv_pmos", 4.0, 0.45)] == 2, got

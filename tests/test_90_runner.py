@@ -57,7 +57,7 @@ def test_unmet_printer_parses_strictly():
 
 def test_real_unmet_list_is_readable():
     ok, text = run.print_unmet(quiet=True)
-    assert ok and "| U03 |" in text
+    assert ok and "\n| U" in text
     rows = run.parse_unmet(text)
     assert len(rows) == text.count("\n| U"), len(rows)
 

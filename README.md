@@ -4,18 +4,21 @@ Upset-hardened storage cells for IHP SG13G2 thick-oxide rows (sg13_hv_nmos /
 sg13_hv_pmos, 3.3 V, L 0.45 µm), for 3.3 V housekeeping ASICs in space
 electronics. A Rust crate with its own geometry core generates every cell's
 GDS (gds21) and LEF (lef21); every shape comes from the generator and no kit
-cell is copied. One row template and eleven cells so far: `apron_inv_1`,
+cell is copied. One row template and twelve cells so far: `apron_inv_1`,
 `apron_buf_1`, the tie cells `apron_tiehi` and `apron_tielo`, the unhardened
 D latch `apron_latq_1` and the DICE latch `apron_dice_latq_1` (guard rings,
 spaced sensitive junctions), the unhardened D flip-flop with asynchronous
 reset `apron_dfrq_1` (positive edge, active-low RESET_B, output Q; a
-master-slave flip-flop with no rings and no spacing), `apron_tap` and
+master-slave flip-flop with no rings and no spacing) and the DICE D
+flip-flop with reset `apron_dice_dfrq_1` (a DICE master and a DICE slave,
+a reset device on every DICE node, guard rings, spaced sensitive
+junctions), `apron_tap` and
 `apron_fill_1/2/4`. Both latches have Liberty arcs, a critical charge per
 storage node on their extracted netlists, and a place in the routed block.
-The flip-flop passes DRC, LVS, the hardening deck, the extraction
-simulation against its Verilog model, the not-a-kit-cell check and the LEF
-checks; its Liberty, its place in the routed block and its critical charge
-come next, as does the DICE flip-flop (see the unmet list).
+The flip-flops pass DRC, LVS, the hardening deck, the extraction
+simulation against their Verilog models, the not-a-kit-cell check and the
+LEF checks; their Liberty, their place in the routed block and their
+critical charge come next (see the unmet list).
 
 ## The two commands
 
@@ -254,6 +257,7 @@ and Liberty files that hold it.
 | apron_latq_1 | 6.24 × 6.72 | 41.9328 |
 | apron_dice_latq_1 | 13.44 × 6.72 | 90.3168 |
 | apron_dfrq_1 | 12.96 × 6.72 | 87.0912 |
+| apron_dice_dfrq_1 | 72.00 × 6.72 | 483.8400 |
 | apron_tap | 0.96 × 6.72 | 6.4512 |
 | apron_fill_1 | 0.48 × 6.72 | 3.2256 |
 | apron_fill_2 | 0.96 × 6.72 | 6.4512 |

@@ -17,6 +17,7 @@ interpolated bilinearly to it. APRON rows are 6.72 µm tall and run at 3.3 V
 | apron_latq_1 | 41.9328 | G→Q 337.7 / 279.2; D→Q 263.5 / 273.2 | G→Q 485.7 / 413.9; D→Q 382.1 / 386.5 | D 3.09, G 16.01 | 3.911 | sg13g2_dlhq_1 | 30.8448 | GATE→Q 238.2 / 244.8; D→Q 263.6 / 237.9 | D 2.28, GATE 2.28 | 368.537 |
 | apron_dice_latq_1 | 90.3168 | G→Q 629.4 / 365.3; D→Q 644.9 / 405.1 | G→Q 934.6 / 497.9; D→Q 970.0 / 545.5 | D 15.70, G 11.12 | 5.981 | sg13g2_dlhq_1 | 30.8448 | GATE→Q 238.2 / 244.8; D→Q 263.6 / 237.9 | D 2.28, GATE 2.28 | 368.537 |
 | apron_dfrq_1 | 87.0912 | – (not characterised) | – (not characterised) | – (not characterised) | – (not characterised) | sg13g2_dfrbpq_1 | 48.9888 | – | – | – |
+| apron_dice_dfrq_1 | 483.8400 | – (not characterised) | – (not characterised) | – (not characterised) | – (not characterised) | sg13g2_dfrbpq_1 | 48.9888 | – | – | – |
 | apron_tap | 6.4512 | – | – | – | – | – (the kit has no tap cell) | – | – | – | – |
 | apron_fill_1 | 3.2256 | – | – | – | – | sg13g2_fill_1 | 1.8144 | – | – | 0.000 |
 | apron_fill_2 | 6.4512 | – | – | – | – | sg13g2_fill_2 | 3.6288 | – | – | 0.000 |

@@ -26,6 +26,10 @@ Required: 2 in cells of 3 sites or more, else 1.
 | apron_dfrq_1 | CLK | LEF | 2 | 2 | 2 | 2 | 2 | pass |
 | apron_dfrq_1 | D | LEF | 2 | 2 | 2 | 2 | 2 | pass |
 | apron_dfrq_1 | Q | LEF | 2 | 2 | 2 | 2 | 2 | pass |
+| apron_dice_dfrq_1 | D | LEF | 2 | 2 | 2 | 2 | 2 | pass |
+| apron_dice_dfrq_1 | CLK | LEF | 2 | 2 | 2 | 2 | 2 | pass |
+| apron_dice_dfrq_1 | RESET_B | LEF | 2 | 2 | 2 | 2 | 2 | pass |
+| apron_dice_dfrq_1 | Q | LEF | 2 | 2 | 2 | 2 | 2 | pass |
 | apron_inv_1 | A | GDS | 2 | 2 | 2 | 2 | 2 | pass |
 | apron_inv_1 | Y | GDS | 2 | 2 | 2 | 2 | 2 | pass |
 | apron_buf_1 | A | GDS | 2 | 2 | 2 | 2 | 2 | pass |
@@ -42,5 +46,9 @@ Required: 2 in cells of 3 sites or more, else 1.
 | apron_dfrq_1 | CLK | GDS | 2 | 2 | 2 | 2 | 2 | pass |
 | apron_dfrq_1 | D | GDS | 2 | 2 | 2 | 2 | 2 | pass |
 | apron_dfrq_1 | Q | GDS | 2 | 2 | 2 | 2 | 2 | pass |
+| apron_dice_dfrq_1 | D | GDS | 2 | 2 | 2 | 2 | 2 | pass |
+| apron_dice_dfrq_1 | CLK | GDS | 2 | 2 | 2 | 2 | 2 | pass |
+| apron_dice_dfrq_1 | RESET_B | GDS | 2 | 2 | 2 | 2 | 2 | pass |
+| apron_dice_dfrq_1 | Q | GDS | 2 | 2 | 2 | 2 | 2 | pass |
 
-32 pin views, 0 below the required count.
+40 pin views, 0 below the required count.
