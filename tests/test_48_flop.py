@@ -81,7 +81,7 @@ def test_flop_in_the_specification():
     the rails)."""
     s = common.spec()
     lib = s["library"]
-    assert CELL in lib["cells"] and _flops() == [CELL]
+    assert CELL in lib["cells"] and CELL in _flops() and "apron_dice_dfrq_1" in _flops()
     assert lib["flops"][CELL] == {"data": "D", "clock": "CLK", "reset_b": "RESET_B", "output": "Q"}
     st = s["storage"][CELL]
     assert st == {"nodes": ["M0", "M1", "S0", "S1"], "pairs": [], "sensitive": []}, st
@@ -354,8 +354,9 @@ def test_flop_left_out_of_liberty_by_name():
     import cellinfo
     import libcheck
     want = cellinfo.liberty_cells()
-    assert CELL not in want and cellinfo.flop_cells() == [CELL]
-    assert want == [c for c in common.spec()["library"]["cells"] if c != CELL]
+    flops = cellinfo.flop_cells()
+    assert CELL in flops and "apron_dice_dfrq_1" in flops and not set(flops) & set(want), (flops, want)
+    assert want == [c for c in common.spec()["library"]["cells"] if c not in flops]
 
     class G:
         def __init__(self, n):
