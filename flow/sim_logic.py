@@ -267,35 +267,20 @@ def storage_problems(cell, netlist):
     return probs
 
 
-def check_latch(cell, netlist, corners=None, vfile=None, rundir=None, margin=None, subckt=None):
-    """(ok, detail): does the extracted `netlist` of a latch follow its
-    Verilog model through verilog.LATCH_SEQUENCE at each corner (default:
-    the characterised corners), and does it hold each storage node's name?
-
-    The sequence: one input (D or G) changes at the start of each step of
-    verilog.LATCH_STEP_NS from t = 0, with the corner's edge transition
-    (latch_edge_ns); Q is read SAMPLE_BEFORE_NS before the end of each
-    step. The expected Q at each sample comes from iverilog running the
-    model on the same sequence (verilog.latch_run). Every sample of Q must
-    lie within tolerance.output_level_margin_v of the expected rail. A FAIL
-    names the cell, the corner, each failing sample's time and step, and the
-    expected and observed Q."""
+def sequence_check(cell, netlist, subckt, cs, margin, rundir, output, pins, seq, step, want_q, what):
+    """(ok, detail) of a sequential cell's extracted `netlist` driven through
+    `seq` (per step, one 0/1 value per pin of `pins`; one pin changes at the
+    start of a step of `step` ns, with the corner's edge transition,
+    latch_edge_ns) against want_q (per step, the model's (sample time ns,
+    Q 0|1|None)), at each corner of cs: check_latch and check_flop. The
+    subcircuit's ports must be `pins`, `output`, VDD and VSS; each storage
+    node must keep its name (storage_problems). Every sample of Q must lie
+    within `margin` of the model's rail; a model output of x or z matches no
+    level. `what` names the cell kind in the run and in the messages."""
     import pex
-    import verilog
-    require_tool("ngspice")
-    netlist = Path(netlist).resolve()
-    require_file(netlist, "extracted netlist")
-    margin = spec()["tolerance"]["output_level_margin_v"] if margin is None else margin
-    cs = ng.corners(characterised=True) if corners is None else [c if isinstance(c, ng.Corner) else ng.corner(c) for c in corners]
-    if not cs:
-        raise GateError(f"{cell}: nothing judged: no corner to simulate")
-    e = verilog.latch_entry(cell)
-    rundir = Path(rundir) if rundir else run_dir("sim_logic", cell)
-    seq, step = verilog.LATCH_SEQUENCE, verilog.LATCH_STEP_NS
-    want_q = verilog.latch_run(cell, seq, step, vfile, rundir / "model", SAMPLE_BEFORE_NS)
     subckt = pick_subckt(cell, netlist, subckt)
     ports = pex.subckt_ports(netlist, subckt)
-    want = {e["data"], e["enable"], e["output"], "VDD", "VSS"}
+    want = set(pins) | {output, "VDD", "VSS"}
     if set(ports) != want or len(ports) != len(want):
         missing, extra = sorted(want - set(ports)), sorted(set(ports) - want)
         return False, (f"{cell}: subcircuit {subckt} ports {ports}, expected {sorted(want)}"
@@ -310,10 +295,10 @@ def check_latch(cell, netlist, corners=None, vfile=None, rundir=None, margin=Non
     for c in cs:
         v = c.vdd
         slew, ramp = latch_edge_ns(c)
-        lines = [ng.header(c, f"APRON sim_logic {cell} latch sequence, edges {slew:g} ns (20-80 %)"),
+        lines = [ng.header(c, f"APRON sim_logic {cell} {what} sequence, edges {slew:g} ns (20-80 %)"),
                  ".option rshunt=1e12", f".include {netlist}", f"Vdd vdd 0 DC {v:g}"]
-        n = {"VDD": "vdd", "VSS": "0", e["output"]: "out_q"}
-        for k_in, pin in ((0, e["enable"]), (1, e["data"])):
+        n = {"VDD": "vdd", "VSS": "0", output: "out_q"}
+        for k_in, pin in enumerate(pins):
             n[pin] = f"in_{pin}"
             prev = seq[0][k_in]
             pts = [f"0 {v * prev:g}"]
@@ -329,25 +314,26 @@ def check_latch(cell, netlist, corners=None, vfile=None, rundir=None, margin=Non
         tstop = len(seq) * step
         lines += [".option method=gear", f".tran 0.05n {tstop:g}n 0 0.05n", ".end", ""]
         try:
-            res = ng.simulate("\n".join(lines), rundir / c.name, name="latch")
+            res = ng.simulate("\n".join(lines), rundir / c.name, name=what.split("-")[-1])
             raw = ng.read_raw(res.raw)
             tv = ng.vec(raw, "time")
             qv = ng.vec(raw, "v(out_q)")
         except GateError as err:
-            raise GateError(f"{cell} {c.name}: latch transient run failed: {err}")
+            raise GateError(f"{cell} {c.name}: {what} transient run failed: {err}")
         samples, unknown = [], []
-        for s_i, ((en, d), (ts, q)) in enumerate(zip(seq, want_q)):
+        for s_i, (st, (ts, q)) in enumerate(zip(seq, want_q)):
             vo = float(np.interp(ts * 1e-9, tv, qv))
-            lab = f"t={ts:g} ns (step {s_i}: {e['enable']}={en} {e['data']}={d}): {e['output']}"
+            ins = " ".join(f"{p}={x}" for p, x in zip(pins, st))
+            lab = f"t={ts:g} ns (step {s_i}: {ins}): {output}"
             if q is None:
                 # the model's output is x or z: no level of the layout matches it
-                unknown.append(f"{lab} at {vo:.4g} V, expected x (the model's {e['output']} is not 0 or 1)")
+                unknown.append(f"{lab} at {vo:.4g} V, expected x (the model's {output} is not 0 or 1)")
             else:
                 samples.append((lab, vo, v * q))
         ok, worst = judge_levels(samples, margin) if samples else (False, None)
         ok = ok and not unknown
         all_ok &= ok
-        bad = [f"{lab} at {vo:.4g} V, expected {exp:g} V ({e['output']}={round(exp / v)})"
+        bad = [f"{lab} at {vo:.4g} V, expected {exp:g} V ({output}={round(exp / v)})"
                for lab, vo, exp in samples if abs(vo - exp) > margin]
         bad = sorted(bad + unknown, key=lambda x: float(x[2:].split(" ns")[0]))
         if ok:
@@ -357,6 +343,35 @@ def check_latch(cell, netlist, corners=None, vfile=None, rundir=None, margin=Non
             details.append(f"{c.name}: FAIL, edges {slew:g} ns, {len(bad)} of {len(seq)} samples outside {margin} V "
                            f"of the model's level: " + ", ".join(bad[:4]) + (" ..." if len(bad) > 4 else ""))
     return bool(all_ok), f"{cell}: " + "; ".join(details)
+
+
+def check_latch(cell, netlist, corners=None, vfile=None, rundir=None, margin=None, subckt=None):
+    """(ok, detail): does the extracted `netlist` of a latch follow its
+    Verilog model through verilog.LATCH_SEQUENCE at each corner (default:
+    the characterised corners), and does it hold each storage node's name?
+
+    The sequence: one input (D or G) changes at the start of each step of
+    verilog.LATCH_STEP_NS from t = 0, with the corner's edge transition
+    (latch_edge_ns); Q is read SAMPLE_BEFORE_NS before the end of each
+    step. The expected Q at each sample comes from iverilog running the
+    model on the same sequence (verilog.latch_run). Every sample of Q must
+    lie within tolerance.output_level_margin_v of the expected rail. A FAIL
+    names the cell, the corner, each failing sample's time and step, and the
+    expected and observed Q."""
+    import verilog
+    require_tool("ngspice")
+    netlist = Path(netlist).resolve()
+    require_file(netlist, "extracted netlist")
+    margin = spec()["tolerance"]["output_level_margin_v"] if margin is None else margin
+    cs = ng.corners(characterised=True) if corners is None else [c if isinstance(c, ng.Corner) else ng.corner(c) for c in corners]
+    if not cs:
+        raise GateError(f"{cell}: nothing judged: no corner to simulate")
+    e = verilog.latch_entry(cell)
+    rundir = Path(rundir) if rundir else run_dir("sim_logic", cell)
+    seq, step = verilog.LATCH_SEQUENCE, verilog.LATCH_STEP_NS
+    want_q = verilog.latch_run(cell, seq, step, vfile, rundir / "model", SAMPLE_BEFORE_NS)
+    return sequence_check(cell, netlist, subckt, cs, margin, rundir, e["output"],
+                          (e["enable"], e["data"]), seq, step, want_q, "latch")
 
 
 def check_flop(cell, netlist, corners=None, vfile=None, rundir=None, margin=None, subckt=None):
@@ -376,7 +391,6 @@ def check_flop(cell, netlist, corners=None, vfile=None, rundir=None, margin=None
     lie within tolerance.output_level_margin_v of the expected rail. A FAIL
     names the cell, the corner, each failing sample's time and step with
     the inputs, and the expected and observed Q."""
-    import pex
     import verilog
     require_tool("ngspice")
     netlist = Path(netlist).resolve()
@@ -389,71 +403,8 @@ def check_flop(cell, netlist, corners=None, vfile=None, rundir=None, margin=None
     rundir = Path(rundir) if rundir else run_dir("sim_logic", cell)
     seq, step = verilog.FLOP_SEQUENCE, verilog.FLOP_STEP_NS
     want_q = verilog.flop_run(cell, seq, step, vfile, rundir / "model", SAMPLE_BEFORE_NS)
-    subckt = pick_subckt(cell, netlist, subckt)
-    ports = pex.subckt_ports(netlist, subckt)
-    want = {e["data"], e["clock"], e["reset_b"], e["output"], "VDD", "VSS"}
-    if set(ports) != want or len(ports) != len(want):
-        missing, extra = sorted(want - set(ports)), sorted(set(ports) - want)
-        return False, (f"{cell}: subcircuit {subckt} ports {ports}, expected {sorted(want)}"
-                       + (f"; missing pin(s) {' '.join(missing)}" if missing else "")
-                       + (f"; extra port(s) {' '.join(extra)}" if extra else "")
-                       + ("; a port twice" if len(ports) != len(set(ports)) else ""))
-    details, all_ok = [], True
-    sprobs = storage_problems(cell, netlist)
-    if sprobs:
-        all_ok = False
-        details.append("; ".join(sprobs))
-    pins = (e["clock"], e["data"], e["reset_b"])
-    for c in cs:
-        v = c.vdd
-        slew, ramp = latch_edge_ns(c)
-        lines = [ng.header(c, f"APRON sim_logic {cell} flip-flop sequence, edges {slew:g} ns (20-80 %)"),
-                 ".option rshunt=1e12", f".include {netlist}", f"Vdd vdd 0 DC {v:g}"]
-        n = {"VDD": "vdd", "VSS": "0", e["output"]: "out_q"}
-        for k_in, pin in enumerate(pins):
-            n[pin] = f"in_{pin}"
-            prev = seq[0][k_in]
-            pts = [f"0 {v * prev:g}"]
-            for s_i, st in enumerate(seq):
-                val = st[k_in]
-                t0 = s_i * step
-                if s_i > 0 and val != prev:
-                    pts.append(f"{t0:g}n {v * prev:g} {t0 + ramp:.9g}n {v * val:g}")
-                prev = val
-            pts.append(f"{len(seq) * step:g}n {v * prev:g}")
-            lines.append(f"Vin_{pin} in_{pin} 0 PWL(" + " ".join(pts) + ")")
-        lines.append("X0 " + " ".join(n[p] for p in ports) + f" {subckt}")
-        tstop = len(seq) * step
-        lines += [".option method=gear", f".tran 0.05n {tstop:g}n 0 0.05n", ".end", ""]
-        try:
-            res = ng.simulate("\n".join(lines), rundir / c.name, name="flop")
-            raw = ng.read_raw(res.raw)
-            tv = ng.vec(raw, "time")
-            qv = ng.vec(raw, "v(out_q)")
-        except GateError as err:
-            raise GateError(f"{cell} {c.name}: flip-flop transient run failed: {err}")
-        samples, unknown = [], []
-        for s_i, (st, (ts, q)) in enumerate(zip(seq, want_q)):
-            vo = float(np.interp(ts * 1e-9, tv, qv))
-            ins = " ".join(f"{p}={x}" for p, x in zip(pins, st))
-            lab = f"t={ts:g} ns (step {s_i}: {ins}): {e['output']}"
-            if q is None:
-                unknown.append(f"{lab} at {vo:.4g} V, expected x (the model's {e['output']} is not 0 or 1)")
-            else:
-                samples.append((lab, vo, v * q))
-        ok, worst = judge_levels(samples, margin) if samples else (False, None)
-        ok = ok and not unknown
-        all_ok &= ok
-        bad = [f"{lab} at {vo:.4g} V, expected {exp:g} V ({e['output']}={round(exp / v)})"
-               for lab, vo, exp in samples if abs(vo - exp) > margin]
-        bad = sorted(bad + unknown, key=lambda x: float(x[2:].split(" ns")[0]))
-        if ok:
-            details.append(f"{c.name}: pass, edges {slew:g} ns, {len(samples)} samples, worst {worst[0]} at {worst[1]:.6g} V "
-                           f"(expected {worst[2]:g} V)")
-        else:
-            details.append(f"{c.name}: FAIL, edges {slew:g} ns, {len(bad)} of {len(seq)} samples outside {margin} V "
-                           f"of the model's level: " + ", ".join(bad[:4]) + (" ..." if len(bad) > 4 else ""))
-    return bool(all_ok), f"{cell}: " + "; ".join(details)
+    return sequence_check(cell, netlist, subckt, cs, margin, rundir, e["output"],
+                          (e["clock"], e["data"], e["reset_b"]), seq, step, want_q, "flip-flop")
 
 
 def gate_cells():
