@@ -1,4 +1,4 @@
-// apron_chain: the routed block of APRON (issue section 4h, issue 7 §6).
+// apron_chain: the routed block of APRON (the brief's routed block; "Storage cells, part 2" §6 adds the latches).
 // Four chains of 16 logic cells between input and output ports. Chain k
 // places apron_buf_1 where (j + k) is even and apron_inv_1 where it is odd:
 // 8 of each a chain, an even number of inversions.
