@@ -345,6 +345,22 @@ def sequence_check(cell, netlist, subckt, cs, margin, rundir, output, pins, seq,
     return bool(all_ok), f"{cell}: " + "; ".join(details)
 
 
+def sequence_setup(cell, netlist, corners, rundir, margin):
+    """(netlist, margin, corners, rundir) of check_latch and check_flop:
+    ngspice present, the netlist's absolute path (it must exist), the
+    margin (default spec [tolerance] output_level_margin_v), the corners
+    (default: the characterised corners; none to judge fails) and the run
+    folder (default run/sim_logic/<cell>)."""
+    require_tool("ngspice")
+    netlist = Path(netlist).resolve()
+    require_file(netlist, "extracted netlist")
+    margin = spec()["tolerance"]["output_level_margin_v"] if margin is None else margin
+    cs = ng.corners(characterised=True) if corners is None else [c if isinstance(c, ng.Corner) else ng.corner(c) for c in corners]
+    if not cs:
+        raise GateError(f"{cell}: nothing judged: no corner to simulate")
+    return netlist, margin, cs, (Path(rundir) if rundir else run_dir("sim_logic", cell))
+
+
 def check_latch(cell, netlist, corners=None, vfile=None, rundir=None, margin=None, subckt=None):
     """(ok, detail): does the extracted `netlist` of a latch follow its
     Verilog model through verilog.LATCH_SEQUENCE at each corner (default:
@@ -359,15 +375,8 @@ def check_latch(cell, netlist, corners=None, vfile=None, rundir=None, margin=Non
     names the cell, the corner, each failing sample's time and step, and the
     expected and observed Q."""
     import verilog
-    require_tool("ngspice")
-    netlist = Path(netlist).resolve()
-    require_file(netlist, "extracted netlist")
-    margin = spec()["tolerance"]["output_level_margin_v"] if margin is None else margin
-    cs = ng.corners(characterised=True) if corners is None else [c if isinstance(c, ng.Corner) else ng.corner(c) for c in corners]
-    if not cs:
-        raise GateError(f"{cell}: nothing judged: no corner to simulate")
+    netlist, margin, cs, rundir = sequence_setup(cell, netlist, corners, rundir, margin)
     e = verilog.latch_entry(cell)
-    rundir = Path(rundir) if rundir else run_dir("sim_logic", cell)
     seq, step = verilog.LATCH_SEQUENCE, verilog.LATCH_STEP_NS
     want_q = verilog.latch_run(cell, seq, step, vfile, rundir / "model", SAMPLE_BEFORE_NS)
     return sequence_check(cell, netlist, subckt, cs, margin, rundir, e["output"],
@@ -392,15 +401,8 @@ def check_flop(cell, netlist, corners=None, vfile=None, rundir=None, margin=None
     names the cell, the corner, each failing sample's time and step with
     the inputs, and the expected and observed Q."""
     import verilog
-    require_tool("ngspice")
-    netlist = Path(netlist).resolve()
-    require_file(netlist, "extracted netlist")
-    margin = spec()["tolerance"]["output_level_margin_v"] if margin is None else margin
-    cs = ng.corners(characterised=True) if corners is None else [c if isinstance(c, ng.Corner) else ng.corner(c) for c in corners]
-    if not cs:
-        raise GateError(f"{cell}: nothing judged: no corner to simulate")
+    netlist, margin, cs, rundir = sequence_setup(cell, netlist, corners, rundir, margin)
     e = verilog.flop_entry(cell)
-    rundir = Path(rundir) if rundir else run_dir("sim_logic", cell)
     seq, step = verilog.FLOP_SEQUENCE, verilog.FLOP_STEP_NS
     want_q = verilog.flop_run(cell, seq, step, vfile, rundir / "model", SAMPLE_BEFORE_NS)
     return sequence_check(cell, netlist, subckt, cs, margin, rundir, e["output"],
