@@ -1,5 +1,5 @@
-"""Single-event strikes on a latch netlist (ngspice), and the least charge
-that upsets it.
+"""Single-event strikes on a latch or flip-flop netlist (ngspice), and the
+least charge that upsets it.
 
 The cell is a subcircuit in a netlist file: the schematic converted from
 cdl/apron.cdl (schematic(), devices become X instances of the kit's
@@ -9,7 +9,8 @@ Magic-extracted tb_<cell> whose storage nodes keep their names (there as
 `aliases` maps each node name of the specification to its name in the
 netlist; strikes, held levels and reports use the specification's name).
 Its ports are connected by name: the latch's pins of spec [library.latches] (data,
-enable, output) and VDD, VSS; any other port cannot be driven and fails.
+enable, output), or the flip-flop's of spec [library.flops] (data, clock,
+reset_b, output), and VDD, VSS; any other port cannot be driven and fails.
 
 The bench (bench()), at one corner (ngspice.Corner) and one stored value v:
   * write: G = VDD and D = v from t = 0 (operating point) to WRITE_NS, then
@@ -48,6 +49,29 @@ What the run decides, and what it refuses (GateError, "cannot run"):
     model) fail.
 "upset" = Q after the strike is at the rail opposite to v.
 
+A flip-flop (spec [library.flops]: data, clock, reset_b, output) is struck
+in one of its two hold states, its `phase` (flop_phases(): the nodes of
+each phase are spec [storage.<cell>] master and slave), RESET_B = VDD
+throughout and CLK = 0 from t = 0 (the master transparent, written from D):
+  * master: CLK rises at WRITE_NS (in EDGE_NS); the hold begins when CLK is
+    at VDD (t_hold): the master holds, the slave is transparent and Q
+    shows the master's value; D goes to !v D_FLIP_NS later;
+  * slave: CLK rises at WRITE_NS and falls CLK_HIGH_NS later (in EDGE_NS);
+    the hold begins when CLK is at 0: the slave holds, the master is
+    transparent; D goes to !v D_FLIP_NS later, so the master follows !v and
+    only the slave's loop keeps v on Q.
+Strike, reads and judgement as for a latch, from t_hold. The readout of a
+flip-flop is Q at the settle window; in the master phase Q is the
+master's value through the transparent slave (pass devices on for the
+whole hold, CLK at VDD), so a master that stays flipped moves Q within
+the settle window, with no further clock edge. To make sure that the
+readout cannot miss an upset of the holding latch, every node of the
+phase (Target.loop) is also read at the settle window: each must be at
+its held level if Q holds, at the opposite level if Q flipped; a loop
+whose nodes disagree with Q (or with each other) cannot run (GateError),
+never read as held or as upset. The nodes of the other latch are not
+storage in that phase (driven through its open pass devices).
+
 critical_charge() bisects the charge (equal on each junction of a strike
 list) by count, spec [strike] bisection_steps, between 0 and spec [strike]
 cap_fc: it returns the bracket (greatest charge seen not to upset, least
@@ -72,8 +96,13 @@ CDL = ROOT / "cdl" / "apron.cdl"
 KINDS = ("N", "P")
 # Bench timing (not limits): the write phase, the enable edge, when D flips
 # after the hold begins, how long before the strike the held levels are read.
+# CLK_HIGH_NS: how long a flip-flop's clock stays at VDD before its falling
+# edge (slave phase): the slave, written through its open pass devices,
+# settles long before (the flip-flops' clock-to-Q is well under 1 ns).
 WRITE_NS = 2.0
 EDGE_NS = 0.1
+CLK_HIGH_NS = 2.0
+PHASES = ("master", "slave")
 D_FLIP_NS = 1.0
 PRE_NS = 0.05
 # The transient runs this far past the sample of Q after the settle window,
@@ -138,6 +167,53 @@ def latch_pins(cell, s=None):
     if not isinstance(p, dict) or not all(k in p for k in ("data", "enable", "output")):
         raise GateError(f"{cell}: no entry with data, enable, output in spec [library.latches]")
     return {k: p[k] for k in ("data", "enable", "output")}
+
+
+def flop_pins(cell, s=None):
+    """{data, clock, reset_b, output} of spec [library.flops].<cell>."""
+    s = s if s is not None else spec()
+    p = s.get("library", {}).get("flops", {}).get(cell)
+    keys = ("data", "clock", "reset_b", "output")
+    if not isinstance(p, dict) or not all(k in p for k in keys):
+        raise GateError(f"{cell}: no entry with data, clock, reset_b, output in spec [library.flops]")
+    return {k: p[k] for k in keys}
+
+
+def is_flop(cell, s=None):
+    s = s if s is not None else spec()
+    return cell in s.get("library", {}).get("flop_cells", [])
+
+
+def flop_phases(cell, s=None):
+    """{"master": [nodes], "slave": [nodes]} of a flip-flop from spec
+    [storage.<cell>] master and slave: each non-empty, no node in both, and
+    together exactly the cell's storage nodes; else GateError."""
+    s = s if s is not None else spec()
+    nodes = storage_nodes(cell, s)
+    st = s["storage"][cell]
+    out = {}
+    for ph in PHASES:
+        v = st.get(ph)
+        if not isinstance(v, list) or not v or not all(isinstance(n, str) for n in v):
+            raise GateError(f"{cell}: spec [storage.{cell}] {ph} is not a list of storage nodes")
+        out[ph] = list(v)
+    both = set(out["master"]) & set(out["slave"])
+    if both:
+        raise GateError(f"{cell}: spec [storage.{cell}] names {sorted(both)} in both master and slave")
+    got = out["master"] + out["slave"]
+    if sorted(got) != sorted(nodes) or len(got) != len(set(got)):
+        raise GateError(f"{cell}: spec [storage.{cell}] master {out['master']} and slave {out['slave']} are not "
+                        f"exactly its storage nodes {nodes}")
+    return out
+
+
+def phases_of(cell, s=None):
+    """[(phase, nodes)]: a flip-flop's master and slave, or a latch's one
+    hold state (phase None) with all its storage nodes."""
+    s = s if s is not None else spec()
+    if is_flop(cell, s):
+        return list(flop_phases(cell, s).items())
+    return [(None, storage_nodes(cell, s))]
 
 
 def storage_nodes(cell, s=None):
@@ -286,8 +362,10 @@ def subckt_nodes(body):
 
 @dataclass(frozen=True)
 class Target:
-    """A cell to strike: its netlist, subcircuit, ports and latch pins;
-    aliases: {node name (lower case): its name in the netlist}."""
+    """A cell to strike: its netlist, subcircuit, ports and pins (a latch's,
+    or a flip-flop's with its phase, "master" or "slave", and loop, the
+    storage nodes of that phase); aliases: {node name (lower case): its
+    name in the netlist}."""
     cell: str
     netlist: Path
     subckt: str
@@ -296,21 +374,31 @@ class Target:
     nodes: frozenset = field(hash=False, compare=False)
     body: tuple = field(hash=False, compare=False)
     aliases: dict = field(default_factory=dict, hash=False, compare=False)
+    phase: str | None = None
+    loop: tuple = ()
 
     def name(self, node):
         """The netlist's name of a node (its alias, else the node itself)."""
         return self.aliases.get(node.lower(), node)
 
 
-def target(cell, netlist, subckt=None, ports=None, pins=None, aliases=None):
+def target(cell, netlist, subckt=None, ports=None, pins=None, aliases=None, phase=None):
     """A Target for `cell` in `netlist` (subcircuit `subckt`, default the cell
     name, else tb_<cell>). ports: the port list expected (default: read from
     the netlist); pins: the latch pins (default: spec [library.latches]);
     aliases: {node: its name in the netlist} (e.g. {"X0":
-    "apron_dice_latq_1_0.X0"}); each name must be a node of the subcircuit."""
+    "apron_dice_latq_1_0.X0"}); each name must be a node of the subcircuit.
+    phase: for a flip-flop (spec flop_cells), "master" or "slave" (required;
+    pins then spec [library.flops]); None for a latch."""
     require_tool("ngspice")
     netlist = Path(netlist).resolve()
     require_file(netlist, "netlist")
+    loop = ()
+    if phase is not None or is_flop(cell):
+        if phase not in PHASES:
+            raise GateError(f"{cell}: a flip-flop is struck in a phase, one of {PHASES}, not {phase!r}")
+        pins = pins or flop_pins(cell)
+        loop = tuple(flop_phases(cell)[phase])
     pins = pins or latch_pins(cell)
     if subckt is None:
         names = re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(errors="replace"), re.M | re.I)
@@ -324,10 +412,11 @@ def target(cell, netlist, subckt=None, ports=None, pins=None, aliases=None):
     got, body = read_subckt(netlist, subckt)
     if ports is not None and [p.lower() for p in ports] != [p.lower() for p in got]:
         raise GateError(f"{cell}: subcircuit {subckt} has ports {got}, expected {list(ports)}")
-    want = {pins["data"].lower(), pins["enable"].lower(), pins["output"].lower(), "vdd", "vss"}
+    want = {x.lower() for x in pins.values()} | {"vdd", "vss"}
     low = [p.lower() for p in got]
     if set(low) != want or len(low) != len(want):
-        raise GateError(f"{cell}: subcircuit {subckt} ports {got} are not the latch pins and supplies "
+        raise GateError(f"{cell}: subcircuit {subckt} ports {got} are not the "
+                        f"{'flip-flop' if loop else 'latch'} pins and supplies "
                         f"{sorted(want)}; the bench cannot drive them")
     nodes = subckt_nodes(body) | set(low)
     names = {l.split()[0].lower() for l in body}
@@ -339,14 +428,20 @@ def target(cell, netlist, subckt=None, ports=None, pins=None, aliases=None):
         if m.lower() not in nodes:
             raise GateError(f"{cell}: node {n} is named {m} in no device of subcircuit {subckt} of {netlist}")
         al[n.lower()] = m
-    return Target(cell, netlist, subckt, tuple(got), pins, frozenset(nodes), tuple(body), al)
+    t = Target(cell, netlist, subckt, tuple(got), pins, frozenset(nodes), tuple(body), al, phase, loop)
+    for n in loop:
+        if t.name(n).lower() not in nodes:
+            raise GateError(f"{cell}: storage node {n} ({phase}) is not in subcircuit {subckt} of {netlist}")
+    return t
 
 
 # ---- the bench -------------------------------------------------------------------------
 
-def times(sp):
-    """(t_hold, t_flip, t_s, t_pre, t_end) in ns."""
+def times(sp, phase=None):
+    """(t_hold, t_flip, t_s, t_pre, t_end) in ns (phase: a flip-flop's)."""
     t_hold = WRITE_NS + EDGE_NS
+    if phase == "slave":
+        t_hold += CLK_HIGH_NS + EDGE_NS
     t_flip = t_hold + D_FLIP_NS
     t_s = t_hold + sp["strike_ns"]
     return t_hold, t_flip, t_s, t_s - PRE_NS, t_s + sp["settle_ns"]
@@ -362,10 +457,25 @@ def _net(t, node):
     return f"xdut.{low}"
 
 
+_PIN_NETS = {"data": "d", "enable": "g", "clock": "clk", "reset_b": "rb", "output": "q"}
+
+
 def _port_net(t, port_low):
-    p = {t.pins["data"].lower(): "d", t.pins["enable"].lower(): "g", t.pins["output"].lower(): "q",
-         "vdd": "vdd", "vss": "0"}
+    p = {t.pins[k].lower(): _PIN_NETS[k] for k in t.pins}
+    p.update({"vdd": "vdd", "vss": "0"})
     return p[port_low]
+
+
+def clock_corners(t, v, sp):
+    """[(t_ns, volts)] of the driven clock (a latch's G, a flip-flop's CLK)
+    up to the hold, and its level through the hold."""
+    t_hold = times(sp, t.phase)[0]
+    if t.phase is None:
+        return [(0, v), (WRITE_NS, v), (t_hold, 0)], 0
+    if t.phase == "master":
+        return [(0, 0), (WRITE_NS, 0), (t_hold, v)], v
+    up = WRITE_NS + EDGE_NS
+    return [(0, 0), (WRITE_NS, 0), (up, v), (up + CLK_HIGH_NS, v), (t_hold, 0)], 0
 
 
 def bench(t, c, value, strikes, sp, read=()):
@@ -373,7 +483,7 @@ def bench(t, c, value, strikes, sp, read=()):
     of the cell whose levels before the strike are read."""
     if value not in (0, 1):
         raise GateError(f"stored value {value!r} is not 0 or 1")
-    t_hold, t_flip, t_s, t_pre, t_end = times(sp)
+    t_hold, t_flip, t_s, t_pre, t_end = times(sp, t.phase)
     v = c.vdd
     dv, dn = v * value, v * (1 - value)
     ports = [p.lower() for p in t.ports]
@@ -382,20 +492,26 @@ def bench(t, c, value, strikes, sp, read=()):
             raise GateError(f"{t.cell}: node {s.node} is not in subcircuit {t.subckt} of {t.netlist}")
         if t.name(s.node).lower() in ("vdd", "vss", "0"):
             raise GateError(f"{t.cell}: a strike on the supply {s.node} is not a junction strike")
+    read = list(read) + [n for n in t.loop if n.lower() not in {x.lower() for x in read}]
     for n in read:
         if t.name(n).lower() not in t.nodes:
             raise GateError(f"{t.cell}: node {n} is not in subcircuit {t.subckt} of {t.netlist}")
-    lines = [ng.header(c, f"APRON strike bench {t.cell} value {value} "
+    lines = [ng.header(c, f"APRON strike bench {t.cell}{' ' + t.phase if t.phase else ''} value {value} "
                           + (" ".join(f"{s.junction}={s.charge_fc:g}fC" for s in strikes) or "no strike")),
              f".include {t.netlist}",
              f".subckt {t.subckt}{STRIKE_SUFFIX} {' '.join(t.ports)}"]
     lines += list(t.body)
     lines += source_lines(strikes, t_s, sp, t.name)
+    corners, hold_v = clock_corners(t, v, sp)
     lines += [".ends",
               f"Vdd vdd 0 DC {v:g}",
-              f"Vg g 0 PWL(0 {v:g} {WRITE_NS:g}n {v:g} {t_hold:g}n 0 "
-              + " ".join(f"{x:.6g}p 0" for x in pulse_grid_ps(t_s, sp) if x < t_end * 1000.0)
-              + f" {t_end:.6g}n 0)",
+              f"V{'g g' if t.phase is None else 'clk clk'} 0 PWL("
+              + " ".join(f"{x:g}{'n' if x else ''} {y:g}" for x, y in corners) + " "
+              + " ".join(f"{x:.6g}p {hold_v:g}" for x in pulse_grid_ps(t_s, sp) if x < t_end * 1000.0)
+              + f" {t_end:.6g}n {hold_v:g})"]
+    if t.phase is not None:
+        lines.append(f"Vrb rb 0 DC {v:g}")
+    lines += [
               f"Vd d 0 PWL(0 {dv:g} {t_flip:g}n {dv:g} {t_flip + EDGE_NS:g}n {dn:g} {t_s:.6g}n {dn:g} "
               f"{t_end:.6g}n {dn:g})",
               f"Xdut {' '.join(_port_net(t, p) for p in ports)} {t.subckt}{STRIKE_SUFFIX}",
@@ -411,6 +527,8 @@ def bench(t, c, value, strikes, sp, read=()):
         lines.append(f".meas tran held_{len(seen) - 1} FIND v({_net(t, n)}) AT={t_pre:.6g}n")
     for k in range(len(strikes)):
         lines.append(f".meas tran qs_{k} INTEG i(v.xdut.{_VSRC.format(k).lower()}) FROM={t_pre:.6g}n TO={t_end:.6g}n")
+    for k, n in enumerate(t.loop):
+        lines.append(f".meas tran end_{k} FIND v({_net(t, n)}) AT={t_end:.6g}n")
     lines += [".end", ""]
     return "\n".join(lines), seen
 
@@ -460,6 +578,7 @@ class Outcome:
     q_end_v: float
     upset: bool
     delivered_fc: tuple   # measured charge of each strike (fC, sign removed)
+    phase: str | None = None   # a flip-flop's hold state, master or slave
 
     @property
     def junctions(self):
@@ -467,7 +586,8 @@ class Outcome:
 
     def text(self):
         q = "; ".join(f"{s.junction} {s.charge_fc:g} fC" for s in self.strikes) or "no strike"
-        return (f"{self.cell} corner {self.corner} value {self.value} strikes [{q}]: "
+        ph = f" {self.phase}" if self.phase else ""
+        return (f"{self.cell}{ph} corner {self.corner} value {self.value} strikes [{q}]: "
                 f"{'UPSET' if self.upset else 'held'} (Q {self.q_end_v:.3f} V)")
 
 
@@ -483,6 +603,19 @@ def check_delivered(label, s, measured_fc, rel):
     return qf
 
 
+def check_loop(label, phase, held, ends, upset):
+    """A flip-flop's readout: each node of the holding loop, read at the
+    settle window (ends, {node: 0|1}), must be at its held level (held) if Q
+    held, at the opposite level if Q flipped (upset); else GateError naming
+    the node (the readout and the loop disagree: cannot run)."""
+    for n, e in ends.items():
+        h = held[n]
+        if e != (1 - h if upset else h):
+            raise GateError(f"{label}: the readout disagrees with the {phase}'s loop: Q "
+                            f"{'flipped' if upset else 'holds'} after the strike, but node {n} (held {h}) "
+                            f"is at {e}")
+
+
 def strike(t, c, value, strikes, rundir, sp=None, read=()):
     """Run one bench (folder rundir) and judge it; returns an Outcome.
     Refuses (GateError) strikes whose kind does not match the node's held
@@ -490,14 +623,16 @@ def strike(t, c, value, strikes, rundir, sp=None, read=()):
     sp = sp or strike_spec()
     m = margin()
     strikes = tuple(strikes)
-    label = f"{t.cell} corner {c.name} value {value} [{pair_text([s.junction for s in strikes])}]"
+    ph = f" {t.phase}" if t.phase else ""
+    label = f"{t.cell}{ph} corner {c.name} value {value} [{pair_text([s.junction for s in strikes])}]"
     deck, read_nodes = bench(t, c, value, strikes, sp, read)
     try:
         r = ng.simulate(deck, fresh_dir(rundir), name="strike", raw=False)
     except GateError as e:
         raise GateError(f"{label}: {e}")
     meas = r.meas
-    need = ["q_pre", "q_end"] + [f"held_{k}" for k in range(len(read_nodes))] + [f"qs_{k}" for k in range(len(strikes))]
+    need = (["q_pre", "q_end"] + [f"held_{k}" for k in range(len(read_nodes))] + [f"qs_{k}" for k in range(len(strikes))]
+            + [f"end_{k}" for k in range(len(t.loop))])
     miss = [k for k in need if k not in meas]
     if miss:
         raise GateError(f"{label}: ngspice printed no value for {miss} ({rundir})")
@@ -515,9 +650,13 @@ def strike(t, c, value, strikes, rundir, sp=None, read=()):
                             f"{s.kind} junction is relevant only on a node at {1 if s.kind == 'N' else 0}")
     delivered = [check_delivered(label, s, meas[f"qs_{k}"] * 1e15, sp["charge_rel"]) for k, s in enumerate(strikes)]
     q_end = level(meas["q_end"], c.vdd, m, f"{label}: Q {sp['settle_ns']:g} ns after the strike")
-    nodes = {n.lower(): n for n in [s.node for s in strikes] + list(read)}
+    upset = q_end != value
+    ends = {n: level(meas[f"end_{k}"], c.vdd, m, f"{label}: node {n} {sp['settle_ns']:g} ns after the strike")
+            for k, n in enumerate(t.loop)}
+    check_loop(label, t.phase, {n: held[n.lower()] for n in t.loop}, ends, upset)
+    nodes = {n.lower(): n for n in [s.node for s in strikes] + list(read) + list(t.loop)}
     return Outcome(t.cell, c.name, value, strikes, tuple((nodes[n], held[n]) for n in read_nodes),
-                   meas["q_end"], q_end != value, tuple(delivered))
+                   meas["q_end"], upset, tuple(delivered), t.phase)
 
 
 def hold_levels(t, c, value, nodes, rundir, sp=None):
