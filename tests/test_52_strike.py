@@ -11,6 +11,7 @@ import sys
 import common
 import ngspice as ng
 from helpers import CASES, ROOT, expect_gate_error, expect_judged_fail, test_dir
+from run import known_miss
 
 sys.path.insert(0, str(ROOT / "flow" / "harden"))
 import pairs  # noqa: E402
@@ -20,12 +21,14 @@ STAGE = 1
 
 DICE = "apron_dice_latq_1"
 LATQ = "apron_latq_1"
+DFRQ = "apron_dfrq_1"
+DICE_FF = "apron_dice_dfrq_1"
 _studies = {}
 
 
 def _study(cell):
     if cell not in _studies:
-        _studies[cell] = pairs.study(cell, rundir=test_dir("strike", "study", cell))
+        _studies[cell] = pairs.study(cell, rundir=test_dir("strike", "study", cell), bisect=pairs.bisects(cell))
     return _studies[cell]
 
 
@@ -266,6 +269,63 @@ def test_spec_sensitive_list_equals_simulated_set_typical_and_slow():
     assert ok, detail
 
 
+def test_flop_schematic_held_levels_and_singles():
+    """The flip-flops on their schematics, each latch in its own hold state:
+    levels read from the runs (the DICE master X and slave Y as the DICE
+    latch; apron_dfrq_1's M0 and S1 at the value, M1 and S0 at its
+    complement); every single junction of apron_dfrq_1 upsets at the cap,
+    none of the DICE flip-flop's does."""
+    st = _study(DICE_FF)
+    assert st.phases == {"master": ["X0", "X1", "X2", "X3"], "slave": ["Y0", "Y1", "Y2", "Y3"]}
+    for c in ("typical", "slow"):
+        for v in (0, 1):
+            want = {n: (v if n[1] in "02" else 1 - v) for n in st.nodes}
+            assert st.corners[c].held[v] == want, (c, v, st.corners[c].held[v])
+            assert len(st.corners[c].singles[v]) == 8 and not any(o.upset for o in st.corners[c].singles[v])
+            assert {o.phase for o in st.corners[c].singles[v]} == {"master", "slave"}
+    assert st.hardened and not st.bisected
+    st = _study(DFRQ)
+    for c in ("typical", "slow"):
+        for v in (0, 1):
+            assert st.corners[c].held[v] == {"M0": v, "M1": 1 - v, "S0": 1 - v, "S1": v}, st.corners[c].held[v]
+            assert len(st.corners[c].singles[v]) == 4 and all(o.upset for o in st.corners[c].singles[v])
+    assert not st.hardened
+    ok, detail = pairs.check_spec(st)
+    assert ok, detail
+
+
+def _same_latch(p):
+    return p[0][0] == p[1][0]
+
+
+def test_flop_schematic_pairs_within_a_latch_equal_spec_list():
+    """The DICE flip-flop's sensitive pairs of two junctions of one latch
+    (struck in that latch's hold state) on its schematic equal the spec's
+    at typical and slow; a spec copy lacking one is a judged FAIL naming it."""
+    st = _study(DICE_FF)
+    want = pairs.spec_pairs(DICE_FF)
+    assert all(_same_latch(p) for p in want)
+    for c, found in st.sensitive().items():
+        assert {p for p in found if _same_latch(p)} == want, f"{c}: simulated {sorted(found)}, spec {sorted(want)}"
+        for v in (0, 1):
+            cross = [o for o in st.corners[c].pairs[v] if not _same_latch(o.junctions)]
+            assert len(cross) == 32, (c, v, len(cross))   # 4 x 4 junctions in each of the two hold states
+            assert {o.phase for o in cross} == {"master", "slave"}
+    s = _spec_copy("ff_missing", lambda t: t.replace('["Y1:P", "Y3:P"], ', "", 1))
+    expect_judged_fail(pairs.check_spec, st, s, names=("Y1:P + Y3:P", DICE_FF, "typical", "slow"))
+
+
+@known_miss("U34: on the DICE flip-flop's schematic at typical the pair X1:P + Y1:N (master and slave) upsets "
+            "at the cap; the spec's list, as the extracted netlist finds it, lacks it")
+def test_flop_schematic_pairs_equal_spec_list_known_miss():
+    """Every sensitive pair on the DICE flip-flop's schematic, the pairs of a
+    master and a slave junction included, equals the spec's list at typical
+    and slow (the gate "sensitive")."""
+    st = _study(DICE_FF)
+    ok, detail = pairs.check_spec(st)
+    assert ok, detail
+
+
 def _spec_copy(name, edit):
     d = test_dir("strike", "spec", name)
     text = (ROOT / "spec" / "apron.toml").read_text()
@@ -297,8 +357,8 @@ def test_spec_garbled_entry_cannot_run():
 # ---- the report ---------------------------------------------------------------------------
 
 def test_committed_report_equals_a_fresh_one():
-    flops = common.spec()["library"].get("flop_cells", [])
-    studies = [_study(c) for c in common.spec()["storage"] if c not in flops]
+    studies = [_study(c) for c in common.spec()["storage"]]
+    assert {DFRQ, DICE_FF} <= {st.cell for st in studies}
     fresh = pairs.render(studies)
     committed = (ROOT / "reports" / "sensitive.md").read_text()
     assert fresh == committed, f"reports/sensitive.md is stale: run {pairs.COMMAND}"

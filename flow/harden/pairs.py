@@ -2,11 +2,13 @@
 strike simulation of their schematics (flow/harden/strike.py).
 
 usage: pairs.py [--write] [--cell CELL ...]
-  (default cells: every cell of spec [storage.*] but the flip-flops of
-  spec flop_cells, which the harness does not drive yet: UNMET.md)
+  (default cells: every cell of spec [storage.*])
 
 For each storage cell (spec [storage.<cell>]), at each corner with
-`characterised = true` (typical and slow) and each stored value (0 and 1):
+`characterised = true` (typical and slow) and each stored value (0 and 1),
+and for a flip-flop in each of its hold states (spec [storage.<cell>]
+master, held with CLK = 1, and slave, held with CLK = 0; strike.py), with
+the nodes of that phase:
   1. held levels: a transient with no strike writes the value and reads
      every storage node in the hold (never assumed);
   2. the relevant junctions: each storage node's N drain ("X0:N") if it
@@ -16,6 +18,13 @@ For each storage cell (spec [storage.<cell>]), at each corner with
      cell), every pair of relevant junctions struck at once with cap_fc on
      each; a pair that upsets is sensitive, and its two-junction critical
      charge (equal on both) is bisected by spec [strike] bisection_steps.
+     A flip-flop's pairs: every pair of relevant junctions of the latch
+     that holds in the phase, and every relevant junction of it with every
+     relevant junction of the other latch (whose nodes are driven through
+     its open pass devices in that phase; their levels read in the same
+     run, spec [storage.apron_dice_dfrq_1] says why such pairs hold). The
+     flip-flops' two-junction critical charges are not bisected
+     (bisects()).
      A cell that a single junction upsets (the unhardened latch) has no
      pair to separate: each junction is sensitive alone, and its spec
      `sensitive` list must be empty.
@@ -47,6 +56,16 @@ import strike as S  # noqa: E402
 from common import ROOT, GateError, main_wrapper, run_dir, spec  # noqa: E402
 
 REPORT = ROOT / "reports" / "sensitive.md"
+NOT_BISECTED = ("The two-junction critical charges of this cell's pairs are not bisected here (CI time): "
+                "the set of pairs needs only the runs at the cap.")
+
+
+def bisects(cell, s=None):
+    """Whether the schematic study bisects the two-junction critical
+    charges of `cell`: the latches yes; the flip-flops no (their DICE loops
+    are the DICE latch's, whose pairs' charges are bisected; the set of pairs
+    needs only the runs at the cap, and CI time is short)."""
+    return not S.is_flop(cell, s)
 COMMAND = "$PYTHON_EXE flow/harden/pairs.py --write"
 
 
@@ -73,6 +92,8 @@ class CornerStudy:
     singles: dict = field(default_factory=dict)    # value -> [Outcome]
     pairs: dict = field(default_factory=dict)      # value -> [Outcome]
     critical: dict = field(default_factory=dict)   # (value, pair) -> Critical
+    driven: dict = field(default_factory=dict)     # (value, phase) -> {node: 0|1} of a flip-flop's
+    #                                                driven latch in that phase (not its storage)
 
     def sensitive(self):
         """The set of sensitive pairs (sorted tuples) over both values."""
@@ -85,66 +106,103 @@ class Study:
     nodes: list
     corners: dict          # corner name -> CornerStudy
     hardened: bool         # no single junction upsets at the cap, at any corner
+    phases: dict = field(default_factory=dict)   # phase (None: a latch) -> its nodes
+    bisected: bool = True  # the two-junction critical charges were bisected
 
     def sensitive(self):
         return {c: self.corners[c].sensitive() for c in self.corners}
 
 
-def study(cell, corners=None, rundir=None, netlist=None, aliases=None):
+def study(cell, corners=None, rundir=None, netlist=None, aliases=None, bisect=True, singles=None):
     """Simulate `cell` (its schematic unless `netlist`) as the module text
     says; returns a Study. aliases: {storage node: its name in the netlist}
-    (strike.target), for an extracted netlist."""
+    (strike.target), for an extracted netlist. A flip-flop is studied in
+    each phase (strike.flop_phases): the held levels, singles and pairs of
+    a phase are those of its own nodes in its own hold state; no pair joins
+    a master node with a slave node (module text). bisect: False leaves the
+    two-junction critical charges out (the set of pairs needs only the runs
+    at the cap). singles: {(corner, value, node): Outcome} of single
+    junctions at the cap already run on the same netlist and bench (the
+    first run of qcrit's node study), reused instead of running them again;
+    each must be a run at the cap on the node's relevant junction."""
     s = spec()
     sp = S.strike_spec(s)
     nodes = S.storage_nodes(cell, s)
+    phases = S.phases_of(cell, s)
     cs = ng.corners(characterised=True) if corners is None else [
         c if isinstance(c, ng.Corner) else ng.corner(c) for c in corners]
     if not cs:
         raise GateError(f"{cell}: nothing simulated: no corner")
     rundir = Path(rundir) if rundir else run_dir("strike", cell)
     net = Path(netlist) if netlist else S.schematic(cell, rundir / "netlist")
-    t = S.target(cell, net, aliases=aliases)
+    ts = {ph: S.target(cell, net, aliases=aliases, phase=ph) for ph, _ in phases}
     cap = float(sp["cap_fc"])
     values = (0, 1)
     out = {c.name: CornerStudy(cell, c.name) for c in cs}
 
-    def where(c, v, *parts):
-        return rundir / c.name / f"value{v}" / "_".join(parts)
+    def where(c, v, ph, *parts):
+        base = rundir / c.name / f"value{v}"
+        return (base / ph if ph else base) / "_".join(parts)
 
-    # 1. held levels
-    cv = [(c, v) for c in cs for v in values]
-    helds = S.run_all([lambda c=c, v=v: S.hold_levels(t, c, v, nodes, where(c, v, "hold"), sp) for c, v in cv])
-    for (c, v), h in zip(cv, helds):
-        out[c.name].held[v] = {n: h[n] for n in nodes}
+    # 1. held levels, per phase (a flip-flop's other latch is read too: its
+    # driven levels in that phase, for the pairs across the two latches)
+    cvp = [(c, v, ph, pn) for c in cs for v in values for ph, pn in phases]
+    helds = S.run_all([lambda c=c, v=v, ph=ph: S.hold_levels(ts[ph], c, v, nodes, where(c, v, ph, "hold"), sp)
+                       for c, v, ph, pn in cvp])
+    for (c, v, ph, pn), h in zip(cvp, helds):
+        out[c.name].held.setdefault(v, {}).update({n: h[n] for n in pn})
+        if ph is not None:
+            out[c.name].driven[(v, ph)] = {n: h[n] for n in nodes if n not in pn}
     # 2./3. singles
-    jobs = []
-    for c, v in cv:
-        for n, k in relevant(out[c.name].held[v], nodes):
-            jobs.append((c, v, ((n, k),)))
-    res = S.run_all([lambda c=c, v=v, j=j: S.strike(t, c, v, [S.Strike(n, k, cap) for n, k in j],
-                                                     where(c, v, "single", *(f"{n}{k}" for n, k in j)), sp)
-                     for c, v, j in jobs])
-    for (c, v, j), o in zip(jobs, res):
+    jobs, res = [], []
+    for c, v, ph, pn in cvp:
+        for n, k in relevant(out[c.name].held[v], pn):
+            jobs.append((c, v, ph, ((n, k),)))
+    given = singles or {}
+    todo = [j for j in jobs if (j[0].name, j[1], j[3][0][0]) not in given]
+    ran = dict(zip([id(j) for j in todo], S.run_all([
+        lambda c=c, v=v, ph=ph, j=j: S.strike(ts[ph], c, v, [S.Strike(n, k, cap) for n, k in j],
+                                              where(c, v, ph, "single", *(f"{n}{k}" for n, k in j)), sp)
+        for c, v, ph, j in todo])))
+    for job in jobs:
+        c, v, ph, j = job
+        if id(job) in ran:
+            o = ran[id(job)]
+        else:
+            o = given[(c.name, v, j[0][0])]
+            if (o.strikes != (S.Strike(j[0][0], j[0][1], cap),) or o.corner != c.name or o.value != v
+                    or o.cell != cell or o.phase != ph):
+                raise GateError(f"{cell}: the single-junction run given for corner {c.name} value {v} node "
+                                f"{j[0][0]} is not a strike of {S.junction_name(*j[0])} at the cap: {o.text()}")
         out[c.name].singles.setdefault(v, []).append(o)
+        res.append(o)
     hardened = not any(o.upset for o in res)
     if hardened:
-        # 4. pairs at the cap, then the critical charge of each that upsets
+        # 4. pairs at the cap (within a phase; for a flip-flop also each junction
+        # of the holding latch with each of the driven one), then the critical
+        # charge of each that upsets
         jobs = []
-        for c, v in cv:
-            for p in itertools.combinations(relevant(out[c.name].held[v], nodes), 2):
-                jobs.append((c, v, p))
-        res = S.run_all([lambda c=c, v=v, p=p: S.strike(t, c, v, [S.Strike(n, k, cap) for n, k in p],
-                                                         where(c, v, "pair", *(f"{n}{k}" for n, k in p)), sp)
-                         for c, v, p in jobs])
-        for (c, v, p), o in zip(jobs, res):
+        for c, v, ph, pn in cvp:
+            own = relevant(out[c.name].held[v], pn)
+            for p in itertools.combinations(own, 2):
+                jobs.append((c, v, ph, p))
+            if ph is not None:
+                dr = out[c.name].driven[(v, ph)]
+                for p in itertools.product(own, relevant(dr, [n for n in nodes if n in dr])):
+                    jobs.append((c, v, ph, p))
+        res = S.run_all([lambda c=c, v=v, ph=ph, p=p: S.strike(ts[ph], c, v, [S.Strike(n, k, cap) for n, k in p],
+                                                               where(c, v, ph, "pair", *(f"{n}{k}" for n, k in p)), sp)
+                         for c, v, ph, p in jobs])
+        for (c, v, ph, p), o in zip(jobs, res):
             out[c.name].pairs.setdefault(v, []).append(o)
-        up = [(c, v, p) for (c, v, p), o in zip(jobs, res) if o.upset]
-        crit = S.run_all([lambda c=c, v=v, p=p: S.critical_charge(
-            t, c, v, list(p), where(c, v, "qcrit", *(f"{n}{k}" for n, k in p)), sp, cap_upsets=True)
-            for c, v, p in up])
-        for (c, v, p), q in zip(up, crit):
-            out[c.name].critical[(v, pair_key(p))] = q
-    return Study(cell, nodes, out, hardened)
+        if bisect:
+            up = [(c, v, ph, p) for (c, v, ph, p), o in zip(jobs, res) if o.upset]
+            crit = S.run_all([lambda c=c, v=v, ph=ph, p=p: S.critical_charge(
+                ts[ph], c, v, list(p), where(c, v, ph, "qcrit", *(f"{n}{k}" for n, k in p)), sp, cap_upsets=True)
+                for c, v, ph, p in up])
+            for (c, v, ph, p), q in zip(up, crit):
+                out[c.name].critical[(v, pair_key(p))] = q
+    return Study(cell, nodes, out, hardened, dict(phases), bisect)
 
 
 # ---- the spec's list --------------------------------------------------------------------
@@ -240,7 +298,17 @@ def render(studies, s=None):
     for st in studies:
         cn = list(st.corners)
         L += [f"## {st.cell}", "",
-              f"Storage nodes: {', '.join(st.nodes)}. Corners: {', '.join(cn)}.", "",
+              f"Storage nodes: {', '.join(st.nodes)}. Corners: {', '.join(cn)}.", ""]
+        if any(ph is not None for ph in st.phases):
+            L += ["A flip-flop: each latch is struck in its own hold state, written with CLK and D",
+                  "(RESET_B = 1), D flipped 1 ns after the hold begins: "
+                  + "; ".join(f"{ph} {', '.join(pn)} held with CLK = {1 if ph == 'master' else 0}"
+                              for ph, pn in st.phases.items()) + ".",
+                  "Pairs are struck in the hold state of a latch: two junctions of that latch, or one of it and",
+                  "one of the other latch, whose nodes are then driven through its open pass devices (their",
+                  "levels read in the same run, below).", ""]
+        L += [
+
               "Held levels (read in the hold, before any strike):", "",
               "| corner | value | " + " | ".join(st.nodes) + " |",
               "|---|---|" + "---|" * len(st.nodes)]
@@ -248,6 +316,12 @@ def render(studies, s=None):
             for v in sorted(st.corners[c].held):
                 h = st.corners[c].held[v]
                 L.append(f"| {c} | {v} | " + " | ".join(str(h[n]) for n in st.nodes) + " |")
+        if any(cs.driven for cs in st.corners.values()):
+            L += ["", "Levels of the driven latch's nodes in each hold state (read with the held levels):", "",
+                  "| corner | value | hold state | levels |", "|---|---|---|---|"]
+            for c in cn:
+                for (v, ph), d in sorted(st.corners[c].driven.items()):
+                    L.append(f"| {c} | {v} | {ph} | " + " ".join(f"{n}={d[n]}" for n in st.nodes if n in d) + " |")
         L += ["", f"Single junctions at {sp['cap_fc']:g} fC:", "",
               "| corner | value | junction | result |", "|---|---|---|---|"]
         for c in cn:
@@ -268,7 +342,8 @@ def render(studies, s=None):
             for v in sorted(cs.pairs):
                 for o in sorted(cs.pairs[v], key=lambda o: o.junctions):
                     p = o.junctions
-                    q = _crit_text(cs.critical[(v, p)]) if o.upset else "-"
+                    q = (_crit_text(cs.critical[(v, p)]) if (v, p) in cs.critical
+                         else "not bisected" if o.upset else "-")
                     L.append(f"| {c} | {v} | {p[0]} | {p[1]} | {'upset' if o.upset else 'holds'} | {q} |")
         L += ["", "Sensitive pairs (the pairs that upset, over both values):", ""]
         sets = st.sensitive()
@@ -280,6 +355,9 @@ def render(studies, s=None):
                    if same else "The sets differ between corners (each corner's set is listed above): spec"
                    " [storage." + st.cell + "] sensitive must be their union, and the gate fails at each"
                    " corner whose set differs from it."), ""]
+        if not st.bisected:
+            L += [NOT_BISECTED, ""]
+            continue
         L += ["Least two-junction critical charge:", ""]
         for c in cn:
             lc = least_critical(st.corners[c])
@@ -298,18 +376,10 @@ def main():
     ap.add_argument("--cell", nargs="*")
     a = ap.parse_args()
     s = spec()
-    # The flip-flops (spec flop_cells) are not struck in this release: the
-    # strike harness drives the latches' pins (spec [library.latches]) only
-    # (UNMET.md). They are left out by name, and the verdict says so.
-    flops = list(s.get("library", {}).get("flop_cells", []))
-    for c in a.cell or []:
-        if c in flops:
-            raise GateError(f"{c} is a flip-flop (spec flop_cells): the strike harness does not drive flip-flops "
-                            "in this release (UNMET.md)")
-    cells = a.cell or [c for c in s.get("storage", {}) if c not in flops]
+    cells = a.cell or list(s.get("storage", {}))
     if not cells:
         raise GateError("nothing judged: no storage cell in spec [storage.*]")
-    studies = [study(c) for c in cells]
+    studies = [study(c, bisect=bisects(c, s)) for c in cells]
     text = render(studies, s)
     faults, parts = [], []
     for st in studies:
@@ -327,12 +397,9 @@ def main():
             raise GateError(f"{REPORT} missing")
         if REPORT.read_text() != text:
             faults.append(f"{REPORT.relative_to(ROOT)} is stale: run {COMMAND}")
-    left = [c for c in flops if c in s.get("storage", {})]
-    note = (f"not simulated: the flip-flops {' '.join(left)} (spec flop_cells; the strike harness drives latches "
-            "only in this release, UNMET.md)") if left and not a.cell else None
     if faults:
-        return False, "; ".join(faults + ([note] if note else []))
-    return True, "; ".join(parts + ([note] if note else []))
+        return False, "; ".join(faults)
+    return True, "; ".join(parts)
 
 
 if __name__ == "__main__":
