@@ -28,6 +28,8 @@ STAGE = 2
 
 DICE = "apron_dice_latq_1"
 LATQ = "apron_latq_1"
+DFRQ = "apron_dfrq_1"
+DICE_FF = "apron_dice_dfrq_1"
 CORNERS = ("typical", "slow")
 _res = {}
 
@@ -36,7 +38,7 @@ def _results():
     """The gate's simulation on the extracted netlists of this build (once)."""
     if "r" not in _res:
         main_build()
-        for cell in (LATQ, DICE):
+        for cell in (LATQ, DICE, DFRQ, DICE_FF):
             pex.extract(f"tb_{cell}")
         _res["r"] = qcrit.collect(rundir=test_dir("qcrit", "runs"))
     return _res["r"]
@@ -62,18 +64,26 @@ def _crit(fc):
 
 
 def _level(cell, node, value):
-    # X0 (and X2) hold the stored value, X1 (and X3) its complement, in both latches
-    return value if node in ("X0", "X2") else 1 - value
+    # X0 (and X2) hold the stored value, X1 (and X3) its complement, in both latches and in the DICE
+    # flip-flop's master; Y0, Y2 the value and Y1, Y3 its complement in its slave; in apron_dfrq_1 M0 and S1
+    # hold the value, M1 and S0 its complement (cdl/apron.cdl: M1 = !M0, S0 = M1, S1 = !S0)
+    return value if node in ("X0", "X2", "Y0", "Y2", "M0", "S1") else 1 - value
+
+
+def _phase(cell, node):
+    return next(ph for ph, pn in S.phases_of(cell) if node in pn)
 
 
 def _recs(copy, cell, fcs):
-    """NodeQ records of every node, value and corner of cell; fcs maps
-    (corner, node, value) to a charge, default "> cap"."""
+    """NodeQ records of every node, value and corner of cell (a flip-flop's
+    in the phase that holds the node); fcs maps (corner, node, value) to a
+    charge, default "> cap"."""
     out = []
     for c in CORNERS:
         for n in S.storage_nodes(cell):
             for v in (0, 1):
-                out.append(qcrit.NodeQ(copy, cell, c, n, v, _level(cell, n, v), _crit(fcs.get((c, n, v)))))
+                out.append(qcrit.NodeQ(copy, cell, c, n, v, _level(cell, n, v), _crit(fcs.get((c, n, v))),
+                                       _phase(cell, n)))
     return out
 
 
@@ -81,12 +91,19 @@ BASE = {(c, n, v): 120.0 for c in CORNERS for n in ("X0", "X1") for v in (0, 1)}
 BASE.update({(c, "X0", 1): 80.0 for c in CORNERS})      # the baseline: 80 fC at both corners
 
 
-def _planted(base=None, dice=None, cut=None):
+FBASE = {(c, n, v): 130.0 for c in CORNERS for n in ("M0", "M1", "S0", "S1") for v in (0, 1)}
+FBASE.update({(c, "S1", 1): 90.0 for c in CORNERS})     # the flip-flop baseline: 90 fC at both corners
+
+
+def _planted(base=None, dice=None, cut=None, fbase=None, dice_ff=None):
     """Planted records that pass: baseline 80 fC, DICE "> cap" everywhere,
-    the link-cut copy's X3 value 1 at 100 fC (1.25 times the baseline)."""
+    the link-cut copy's X3 value 1 at 100 fC (1.25 times the baseline); the
+    unhardened flip-flop 90 fC, the DICE flip-flop "> cap" everywhere."""
     cut = cut if cut is not None else {(c, "X3", 1): 100.0 for c in CORNERS}
     return (_recs(qcrit.PRODUCT, LATQ, base if base is not None else BASE)
             + _recs(qcrit.PRODUCT, DICE, dice or {})
+            + _recs(qcrit.PRODUCT, DFRQ, fbase if fbase is not None else FBASE)
+            + _recs(qcrit.PRODUCT, DICE_FF, dice_ff or {})
             + _recs(qcrit.LINK_CUT, DICE, cut))
 
 
@@ -106,7 +123,8 @@ def test_spec_values_of_the_issue():
     sp = S.strike_spec()
     assert sp["cap_fc"] >= 1000.0 and isinstance(sp["bisection_steps"], int)
     q = qcrit.qcrit_spec()
-    assert q["baseline"] == LATQ and q["hardened"] == [DICE] and q["link_cut_cell"] == DICE
+    assert q["baseline"] == LATQ and q["hardened"] == [DICE, DICE_FF] and q["link_cut_cell"] == DICE
+    assert q["baselines"] == [LATQ, DFRQ] and q["base_of"] == {DICE: LATQ, DICE_FF: DFRQ}
     lo, hi = q["band"]
     assert 0.5 <= lo < 1 < hi <= 1.5, q["band"]
 
@@ -119,6 +137,32 @@ def test_spec_garbled_band_cannot_run():
     st = {k: v for k, v in s["strike"].items() if k != "baseline"}
     m = expect_gate_error(qcrit.qcrit_spec, {**s, "strike": st})
     assert "baseline" in m, m
+    st = {k: v for k, v in s["strike"].items() if k != "flop_hardened"}
+    m = expect_gate_error(qcrit.qcrit_spec, {**s, "strike": st})
+    assert "flop_hardened" in m, m
+    # a latch named as the flip-flop baseline, a flip-flop among the hardened latches
+    m = expect_gate_error(qcrit.qcrit_spec, {**s, "strike": {**s["strike"], "flop_baseline": LATQ}})
+    assert "flop_baseline" in m and LATQ in m, m
+    m = expect_gate_error(qcrit.qcrit_spec, {**s, "strike": {**s["strike"], "hardened": [DICE, DICE_FF]}})
+    assert "hardened" in m and DICE_FF in m, m
+
+
+def test_spec_flop_phases_garbled_cannot_run():
+    """A flip-flop's hold-state lists (spec [storage.<cell>] master, slave)
+    missing, naming a node twice, or not covering its nodes cannot run."""
+    s = common.spec()
+
+    def with_storage(**kw):
+        return {**s, "storage": {**s["storage"], DICE_FF: {**s["storage"][DICE_FF], **kw}}}
+    st = {k: v for k, v in s["storage"][DICE_FF].items() if k != "slave"}
+    m = expect_gate_error(S.flop_phases, DICE_FF, {**s, "storage": {**s["storage"], DICE_FF: st}})
+    assert "slave" in m and DICE_FF in m, m
+    m = expect_gate_error(S.flop_phases, DICE_FF, with_storage(slave=["Y0", "Y1", "Y2", "Y3", "X3"]))
+    assert "X3" in m and "both" in m, m
+    m = expect_gate_error(S.flop_phases, DICE_FF, with_storage(slave=["Y0", "Y1", "Y2"]))
+    assert "Y3" in m and "exactly" in m, m
+    assert S.flop_phases(DICE_FF) == {"master": ["X0", "X1", "X2", "X3"], "slave": ["Y0", "Y1", "Y2", "Y3"]}
+    assert S.flop_phases(DFRQ) == {"master": ["M0", "M1"], "slave": ["S0", "S1"]}
 
 
 # ---- the judgement on planted records ----------------------------------------------------------
@@ -143,6 +187,64 @@ def test_dice_node_1fc_under_cap_fails_one_node_of_one_corner():
                 assert w in f[0], f
             other = [x for x in CORNERS if x != c][0]
             assert f"corner {other}" not in f[0], f
+
+
+def test_dice_flop_node_under_cap_fails_one_node_of_one_corner():
+    """One node of the DICE flip-flop (a master node, then a slave node) at
+    one corner upsets 1 fC under the cap, and at the cap, while every other
+    node, value and corner holds: judged FAIL naming the cell, hold state,
+    corner, node and value; the same node "> cap" (the twin) passes."""
+    cap = _cap()
+    assert qcrit.judge_hardened(_planted(), DICE_FF) == []
+    for c in CORNERS:
+        other = [x for x in CORNERS if x != c][0]
+        for n, v, ph in (("X2", 1, "master"), ("Y1", 0, "slave")):
+            for fc in (cap - 1.0, cap):
+                r = _planted(dice_ff={(c, n, v): fc})
+                f = qcrit.judge_hardened(r, DICE_FF)
+                assert len(f) == 1, f
+                for w in (DICE_FF, f"{ph} phase", f"corner {c}", f"node {n}", f"value {v}", f"{fc:.2f}"):
+                    assert w in f[0], (w, f)
+                assert f"corner {other}" not in f[0], f
+                assert qcrit.judge_hardened(r, DICE) == [], "the latch's records are not the flip-flop's"
+                ok, detail = qcrit.judge(r, _results().studies)
+                assert not ok and f"{DICE_FF} {ph} phase corner {c} node {n} value {v}" in detail, detail
+
+
+def test_flop_record_in_the_wrong_hold_state_cannot_run():
+    """A flip-flop record whose node was struck in the other latch's hold
+    state (a slave node with the master holding) is nothing judged there."""
+    r = _planted()
+    k = next(i for i, x in enumerate(r) if x.cell == DICE_FF and x.node == "Y2" and x.corner == "slow")
+    x = r[k]
+    r[k] = qcrit.NodeQ(x.copy, x.cell, x.corner, x.node, x.value, x.level, x.crit, "master")
+    m = expect_gate_error(qcrit.check_coverage, r, qcrit.PRODUCT, DICE_FF, S.storage_nodes(DICE_FF), list(CORNERS))
+    assert "Y2" in m and "master" in m and "slave" in m, m
+
+
+def test_flop_least_over_nodes_and_phases_unequal_inputs_both_orders():
+    """The flip-flop baseline is the least over its nodes, values and both
+    hold states: a master node at 41 fC against a slave node at 57.5, and
+    the other way round, in both orders; "> cap" ranks above both. The
+    report's least row and the comparison section name the least."""
+    def rec(n, v, fc):
+        return qcrit.NodeQ(qcrit.PRODUCT, DFRQ, "typical", n, v, _level(DFRQ, n, v), _crit(fc), _phase(DFRQ, n))
+    for lo_node, hi_node in (("M0", "S1"), ("S1", "M0")):
+        a, b, c = rec(lo_node, 1, 41.0), rec(hi_node, 1, 57.5), rec("M1", 0, None)
+        for items in ([a, b], [b, a], [a, b, c], [c, b, a], [c, a, b]):
+            assert qcrit.least_node(items) is a, items
+        fb = {(cc, n, v): 300.0 for cc in CORNERS for n in ("M0", "M1", "S0", "S1") for v in (0, 1)}
+        fb[("typical", lo_node, 1)] = 41.0
+        fb[("typical", hi_node, 1)] = 57.5
+        fb[("slow", hi_node, 0)] = 57.5
+        for r in (_planted(fbase=fb), list(reversed(_planted(fbase=fb)))):
+            m = qcrit.baseline(r, DFRQ, "typical")
+            assert (m.node, m.value, m.hi_fc) == (lo_node, 1, 41.0), m
+            assert qcrit.baseline(r, DFRQ, "slow").node == hi_node
+            ok, detail = qcrit.judge(r, _results().studies)
+            assert ok, detail
+            ph = _phase(DFRQ, lo_node)
+            assert f"baseline {DFRQ} typical: 41.00 fC ({lo_node} {ph} value 1)" in detail, detail
 
 
 def _cut_at(corner, fc):
@@ -233,6 +335,8 @@ def test_missing_netlist_cannot_run():
     d = test_dir("qcrit", "nopex")
     m = expect_gate_error(qcrit.netlist, DICE, d)
     assert f"tb_{DICE}_pex.spice" in m, m
+    m = expect_gate_error(qcrit.netlist, DICE_FF, d)
+    assert f"tb_{DICE_FF}_pex.spice" in m, m
     p = sh([common.python_exe(), str(ROOT / "flow" / "harden" / "qcrit.py"), "--pex-dir", str(d)],
            cwd=ROOT, check=False)
     assert p.returncode == 2 and "GATE qcrit: FAIL - cannot run:" in p.stdout and "_pex.spice" in p.stdout, \
@@ -258,18 +362,67 @@ def test_missing_storage_node_name_cannot_run():
     assert "X2" in m, m
 
 
+def test_missing_flop_storage_node_name_cannot_run():
+    """The DICE flip-flop's extracted netlist with the slave node Y2's name
+    garbled: the node study and the pair study cannot run, naming Y2."""
+    net = _extracted(DICE_FF)
+    d = test_dir("qcrit", "noname_ff")
+    text = net.read_text()
+    name = f"{DICE_FF}_0.Y2"
+    assert name in text
+    p = d / f"tb_{DICE_FF}_pex.spice"
+    p.write_text(text.replace(name, "a_9999_9999#"))
+    m = expect_gate_error(qcrit.node_study, DICE_FF, p, [ng.corner("typical")], d / "run")
+    assert "Y2" in m and "not named" in m, m
+    m = expect_gate_error(qcrit.pair_study, DICE_FF, p, [ng.corner("typical")], d / "pairs")
+    assert "Y2" in m, m
+
+
+def test_flop_target_needs_a_phase():
+    net = _extracted(DFRQ)
+    al = qcrit.aliases(DFRQ, net, S.storage_nodes(DFRQ))
+    m = expect_gate_error(S.target, DFRQ, net, aliases=al)
+    assert "phase" in m and DFRQ in m, m
+    m = expect_gate_error(S.target, DFRQ, net, aliases=al, phase="nokit")
+    assert "nokit" in m, m
+    t = S.target(DFRQ, net, aliases=al, phase="slave")
+    assert t.loop == ("S0", "S1") and t.pins["clock"] == "CLK"
+
+
+def test_flop_readout_disagreeing_with_the_loop_cannot_run():
+    """The flip-flop readout's cross-check (strike.check_loop) on planted
+    levels: Q flipped while one node of the holding loop is still at its
+    held level, or Q held while one node flipped, cannot run, naming the
+    node; a loop that agrees with Q passes either way."""
+    held = {"X0": 1, "X1": 0, "X2": 1, "X3": 0}
+    flipped = {n: 1 - h for n, h in held.items()}
+    S.check_loop("x", "master", held, dict(held), False)
+    S.check_loop("x", "master", held, flipped, True)
+    for n in held:
+        one = dict(flipped, **{n: held[n]})
+        m = expect_gate_error(S.check_loop, "apron_dice_dfrq_1 master", "master", held, one, True)
+        assert f"node {n}" in m and "flipped" in m, m
+        one = dict(held, **{n: 1 - held[n]})
+        m = expect_gate_error(S.check_loop, "apron_dice_dfrq_1 master", "master", held, one, False)
+        assert f"node {n}" in m and "holds" in m, m
+
+
 def test_ngspice_crash_cannot_run():
-    """An ngspice on PATH that exits 139 (a script in a run folder), and a
-    netlist whose model name is garbled: the node study cannot run."""
+    """An ngspice on PATH that exits 139 (a script in a run folder), for a
+    latch and for a flip-flop, and a netlist whose model name is garbled:
+    the node study cannot run."""
     net = _extracted(LATQ)
     d = test_dir("qcrit", "crash")
     fake = d / "bin" / "ngspice"
     fake.parent.mkdir()
     fake.write_text("#!/bin/sh\necho 'nokit ngspice stand-in: crashed' >&2\nexit 139\n")
     fake.chmod(0o755)
+    ff = _extracted(DFRQ)
     with env_var("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}"):
         m = expect_gate_error(qcrit.node_study, LATQ, net, [ng.corner("typical")], d / "run1")
-    assert "ngspice exit 139" in m, m
+        assert "ngspice exit 139" in m, m
+        m = expect_gate_error(qcrit.node_study, DFRQ, ff, [ng.corner("typical")], d / "run1ff")
+        assert "ngspice exit 139" in m and DFRQ in m, m
     bad = d / "garbled.spice"
     text = net.read_text()
     assert text.count("sg13_hv_nmos") >= 1
@@ -339,22 +492,24 @@ def test_unhardened_latch_upsets_on_every_node_below_cap():
 
 
 def test_brackets_confirmed_by_direct_runs():
-    """The baseline's and the link-cut copy's least critical charge at each
-    corner, struck again in runs of their own: the reported charge upsets,
+    """The baselines' (the unhardened latch's and flip-flop's) and the
+    link-cut copy's least critical charge at each corner, struck again in
+    runs of their own: the reported charge upsets,
     the charge one step below holds, and half and twice the charge hold and
     upset."""
     r = _results()
-    nets = {qcrit.PRODUCT: qcrit.netlist(LATQ), qcrit.LINK_CUT: ROOT / "run" / "qcrit" / "link_cut" / "pex"
-            / f"tb_{DICE}_pex.spice"}
+    nets = {(qcrit.PRODUCT, LATQ): qcrit.netlist(LATQ), (qcrit.PRODUCT, DFRQ): qcrit.netlist(DFRQ),
+            (qcrit.LINK_CUT, DICE): ROOT / "run" / "qcrit" / "link_cut" / "pex" / f"tb_{DICE}_pex.spice"}
     d = test_dir("qcrit", "direct")
     for c in CORNERS:
-        for copy, cell in ((qcrit.PRODUCT, LATQ), (qcrit.LINK_CUT, DICE)):
+        for copy, cell in nets:
+            net = nets[(copy, cell)]
             m = qcrit.least_node(qcrit.select(r.records, copy, cell, c))
-            t = S.target(cell, nets[copy], aliases=qcrit.aliases(cell, nets[copy], S.storage_nodes(cell)))
+            t = S.target(cell, net, aliases=qcrit.aliases(cell, net, S.storage_nodes(cell)), phase=m.phase)
             kind = "N" if m.level == 1 else "P"
             for q, up in ((m.hi_fc, True), (m.crit.lo_fc, False), (m.hi_fc / 2, False), (m.hi_fc * 2, True)):
                 o = S.strike(t, ng.corner(c), m.value, [S.Strike(m.node, kind, q)],
-                             d / f"{copy}_{c}_{q:.3f}")
+                             d / f"{copy}_{cell}_{c}_{q:.3f}")
                 assert o.upset == up, (copy, c, q, o.text())
 
 
@@ -386,6 +541,60 @@ def test_extracted_pairs_equal_spec_list_typical_and_slow():
         assert found == want, f"{c}: extracted {sorted(found)}, spec {sorted(want)}"
     ok, detail = pairs.check_spec(st)
     assert ok, detail
+
+
+def test_dice_flop_holds_every_node_at_cap_typical_and_slow():
+    """Every node of the DICE flip-flop, in the hold state of its latch
+    (master X with CLK = 1, slave Y with CLK = 0), both values, typical and
+    slow: "> cap"."""
+    r = _results()
+    rs = qcrit.select(r.records, qcrit.PRODUCT, DICE_FF)
+    assert sorted({x.corner for x in rs}) == sorted(CORNERS)
+    assert len(rs) == 32, len(rs)
+    assert {(x.node[0], x.phase) for x in rs} == {("X", "master"), ("Y", "slave")}
+    assert qcrit.judge_hardened(r.records, DICE_FF) == []
+    assert all(x.crit.above_cap for x in rs)
+
+
+def test_unhardened_flop_upsets_on_every_node_below_cap():
+    """apron_dfrq_1: every node, value, hold state and corner upsets below
+    the cap; its least at each corner is the flip-flop baseline, reported in
+    the report's least table and its flip-flop section, and slow lies below
+    typical (weaker restoring current at 3.0 V and 125 C)."""
+    r = _results()
+    rs = qcrit.select(r.records, qcrit.PRODUCT, DFRQ)
+    assert len(rs) == 16 and all(x.hi_fc is not None and 0 < x.hi_fc < _cap() for x in rs), rs
+    assert {(x.node[0], x.phase) for x in rs} == {("M", "master"), ("S", "slave")}
+    b = {c: qcrit.baseline(r.records, DFRQ, c) for c in CORNERS}
+    for c in CORNERS:
+        assert all(b[c].hi_fc <= x.hi_fc for x in rs if x.corner == c)
+    assert b["slow"].hi_fc < b["typical"].hi_fc, b
+    text = qcrit.render(r.records, r.studies, r.diff)
+    sec = text[text.index("## Least critical charge of the flip-flops"):text.index("## Link-cut copy")]
+    assert f"| {DFRQ} | {b['typical'].hi_fc:.2f} | {b['slow'].hi_fc:.2f} |" in sec, sec
+    for c in CORNERS:
+        assert (f"| {DFRQ} | {c} | {b[c].hi_fc:.2f} | {b[c].node} ({b[c].phase}) | {b[c].value} | baseline |"
+                in text), text
+
+
+def test_extracted_flop_pairs_equal_spec_list_typical_and_slow():
+    """The DICE flip-flop's sensitive pairs on its extracted netlist equal
+    the spec's at typical and slow; every pair of a master and a slave
+    junction was struck in both hold states and holds."""
+    r = _results()
+    st = r.studies[DICE_FF]
+    assert sorted(st.corners) == sorted(CORNERS) and st.hardened
+    want = pairs.spec_pairs(DICE_FF)
+    for c, found in st.sensitive().items():
+        assert found == want, f"{c}: extracted {sorted(found)}, spec {sorted(want)}"
+    ok, detail = pairs.check_spec(st)
+    assert ok, detail
+    for c, cs in st.corners.items():
+        for v in (0, 1):
+            cross = [o for o in cs.pairs[v] if o.junctions[0][0] != o.junctions[1][0]]
+            assert len(cross) == 32, (c, v, len(cross))   # 4 x 4 junctions in each of the two hold states
+            assert not any(o.upset for o in cross), [o.text() for o in cross if o.upset]
+            assert {o.phase for o in cross} == {"master", "slave"}
 
 
 def test_link_cut_copy_moves_one_gate_x1_to_x3():

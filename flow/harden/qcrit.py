@@ -1,6 +1,7 @@
 """Gate "qcrit": the critical charge of every storage node on the
-Magic-extracted netlists of the storage cells, the sensitive junction pairs
-of the DICE latch on its extracted netlist, and the link-cut copy.
+Magic-extracted netlists of the storage cells (latches and flip-flops), the
+sensitive junction pairs of the DICE latch and the DICE flip-flop on their
+extracted netlists, and the link-cut copy.
 
 usage: qcrit.py [--write] [--pex-dir DIR]
   DIR holds tb_<cell>/tb_<cell>_pex.spice of each storage cell (default
@@ -8,18 +9,28 @@ usage: qcrit.py [--write] [--pex-dir DIR]
 
 The simulation (on the strike bench of flow/harden/strike.py, one thread per
 ngspice run, one run folder per run under run/qcrit/, common.jobs() workers):
-  1. nodes: for each storage cell of spec [storage.*], at each corner with
-     `characterised = true` (typical and slow) and each stored value (0 and
-     1), the held level of every storage node is read from a run with no
-     strike; then each node is struck alone (its N drain, current drawn out,
-     if it holds 1; its P drain, current driven in, if it holds 0) and its
-     critical charge bisected (strike.critical_charge: spec [strike]
-     bisection_steps runs between 0 and cap_fc; "> cap" when the cap does
-     not upset). Upset: Q, sampled spec [strike] settle_ns after the strike,
-     at the rail opposite to the stored value.
+  1. nodes: for each cell of spec [strike] baseline, hardened,
+     flop_baseline and flop_hardened, at each corner with `characterised =
+     true` (typical and slow) and each stored value (0 and 1), and for a
+     flip-flop in each hold state (strike.py: the master's nodes with
+     CLK = 1, the slave's with CLK = 0, spec [storage.<cell>] master and
+     slave), the held level of every storage node is read from a run with
+     no strike; then each node is struck alone (its N drain, current drawn
+     out, if it holds 1; its P drain, current driven in, if it holds 0),
+     first at the cap (a node that holds there costs one run), and where
+     the cap upsets its critical charge is bisected
+     (strike.critical_charge: spec [strike] bisection_steps runs between 0
+     and cap_fc; "> cap" when the cap does not upset). Upset: Q, sampled
+     spec [strike] settle_ns after the strike, at the rail opposite to the
+     stored value (for a flip-flop, every node of the holding loop read at
+     the same time must agree with Q).
   2. pairs: flow/harden/pairs.py's study on the extracted netlist of each
-     cell of spec [strike] hardened: every pair of relevant junctions at the
-     cap, and the two-junction critical charge of each pair that upsets.
+     hardened cell (its singles are the runs at the cap of 1, reused):
+     every pair of relevant junctions at the cap (for the DICE flip-flop,
+     within each hold state, and each junction of the holding latch with
+     each of the other latch), and for the latch the two-junction critical
+     charge of each pair that upsets (pairs.bisects: the flip-flop's pairs
+     are not bisected, UNMET.md).
   3. link cut: a copy of the crate with tests/damage/dice_link_cut.patch
      (one DICE feedback link cut) is built (its own CARGO_TARGET_DIR under
      run/qcrit/), its tb_<cell> extracted by Magic as flow/pex.py does, and
@@ -30,11 +41,13 @@ specification to that name and fails if it is missing or found twice.
 
 The judgement (judge(), pure functions over the result records NodeQ, so
 that tests can plant results):
-  * every node of every cell of spec [strike] hardened, at every corner and
-    for both stored values, is "> cap";
+  * every node of every cell of spec [strike] hardened and flop_hardened,
+    at every corner and for both stored values, is "> cap";
   * the least critical charge over the nodes and values of spec [strike]
-    baseline (the unhardened latch) at each corner is the baseline: reported,
-    not judged;
+    baseline (the unhardened latch) and of flop_baseline (the unhardened
+    flip-flop, over both hold states) at each corner are the baselines:
+    reported, not judged; each hardened cell's least is set beside the
+    baseline of its kind (the DICE/unhardened ratio of the report);
   * the link-cut copy: at each corner, its least critical charge over nodes
     and values (the least charge seen to upset) divided by the baseline's
     must lie in spec [strike] link_cut_band; "> cap" fails;
@@ -86,32 +99,44 @@ LINK_CUT = "link_cut"
 # ---- specification ----------------------------------------------------------------------
 
 def qcrit_spec(s=None):
-    """{baseline, hardened, band, link_cut_cell} from spec [strike]; GateError
-    if missing or malformed."""
+    """{baseline, hardened, band, link_cut_cell, baselines, base_of} from
+    spec [strike]: baseline and hardened (latches), flop_baseline and
+    flop_hardened (flip-flops of spec flop_cells). hardened: the hardened
+    latches then the hardened flip-flops; baselines: the two baselines;
+    base_of: {hardened cell: the baseline of its kind}. GateError if
+    missing or malformed."""
     s = s if s is not None else spec()
     st = s.get("strike", {})
-    miss = [k for k in ("baseline", "hardened", "link_cut_band", "link_cut_cell") if k not in st]
+    keys = ("baseline", "hardened", "flop_baseline", "flop_hardened", "link_cut_band", "link_cut_cell")
+    miss = [k for k in keys if k not in st]
     if miss:
         raise GateError(f"spec [strike] lacks {', '.join(miss)}")
     storage = s.get("storage", {})
-    base, hard, band, lcc = st["baseline"], st["hardened"], st["link_cut_band"], st["link_cut_cell"]
-    if not isinstance(base, str) or base not in storage:
-        raise GateError(f"spec [strike] baseline {base!r} is not a storage cell of spec [storage.*]")
-    if (not isinstance(hard, list) or not hard or not all(isinstance(c, str) and c in storage for c in hard)
-            or base in hard):
-        raise GateError(f"spec [strike] hardened {hard!r} is not a list of storage cells other than the baseline")
-    if lcc not in hard:
-        raise GateError(f"spec [strike] link_cut_cell {lcc!r} is not a hardened cell")
-    flops = [c for c in [base] + list(hard) if c in s.get("library", {}).get("flop_cells", [])]
-    if flops:
-        raise GateError(f"spec [strike] names the flip-flops {' '.join(flops)} (spec flop_cells), which the strike "
-                        "harness does not drive in this release (UNMET.md)")
+    flop_cells = s.get("library", {}).get("flop_cells", [])
+    band, lcc = st["link_cut_band"], st["link_cut_cell"]
+    base_of, baselines = {}, []
+    for bk, hk, flop in (("baseline", "hardened", False), ("flop_baseline", "flop_hardened", True)):
+        base, hard = st[bk], st[hk]
+        kind = "flip-flop (spec flop_cells)" if flop else "latch (not in spec flop_cells)"
+        if not isinstance(base, str) or base not in storage or (base in flop_cells) != flop:
+            raise GateError(f"spec [strike] {bk} {base!r} is not a storage cell of spec [storage.*] that is a {kind}")
+        if (not isinstance(hard, list) or not hard
+                or not all(isinstance(c, str) and c in storage and (c in flop_cells) == flop for c in hard)
+                or base in hard):
+            raise GateError(f"spec [strike] {hk} {hard!r} is not a list of storage cells, each a {kind}, other "
+                            f"than the baseline")
+        baselines.append(base)
+        for c in hard:
+            base_of[c] = base
+    if lcc not in st["hardened"]:
+        raise GateError(f"spec [strike] link_cut_cell {lcc!r} is not a hardened latch")
     if (not isinstance(band, list) or len(band) != 2
             or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in band)
             or not 0 < band[0] < 1 < band[1]):
         raise GateError(f"spec [strike] link_cut_band {band!r} is not [lo, hi] with 0 < lo < 1 < hi")
-    return {"baseline": base, "hardened": list(hard), "band": (float(band[0]), float(band[1])),
-            "link_cut_cell": lcc}
+    return {"baseline": st["baseline"], "hardened": list(st["hardened"]) + list(st["flop_hardened"]),
+            "band": (float(band[0]), float(band[1])), "link_cut_cell": lcc, "baselines": baselines,
+            "base_of": base_of}
 
 
 # ---- netlists -----------------------------------------------------------------------------
@@ -152,6 +177,7 @@ class NodeQ:
     value: int
     level: int
     crit: S.Critical
+    phase: str | None = None    # a flip-flop's hold state (master, slave); None for a latch
 
     @property
     def junction(self):
@@ -164,33 +190,57 @@ class NodeQ:
 
     def where(self):
         who = self.cell if self.copy == PRODUCT else f"{self.cell} (link-cut copy)"
+        if self.phase:
+            who += f" {self.phase} phase"
         return f"{who} corner {self.corner} node {self.node} value {self.value} ({self.junction})"
 
 
-def node_study(cell, path, corners, rundir, copy=PRODUCT, s=None):
+def node_study(cell, path, corners, rundir, copy=PRODUCT, s=None, singles=None):
     """[NodeQ] of every storage node of `cell` in the extracted netlist
-    `path`, at each corner and stored value (module text, 1)."""
+    `path`, at each corner and stored value, and for a flip-flop in the
+    phase whose latch holds the node (module text, 1). singles: a dict that
+    receives {(corner, value, node): Outcome} of each node's run at the cap
+    (for the pair study, pairs.study)."""
     s = s if s is not None else spec()
     sp = S.strike_spec(s)
+    cap = float(sp["cap_fc"])
     nodes = S.storage_nodes(cell, s)
+    phases = S.phases_of(cell, s)
     if not corners:
         raise GateError(f"{cell}: nothing simulated: no corner")
-    t = S.target(cell, path, aliases=aliases(cell, path, nodes))
+    al = aliases(cell, path, nodes)
+    ts = {ph: S.target(cell, path, aliases=al, phase=ph) for ph, _ in phases}
     rundir = Path(rundir)
-    cv = [(c, v) for c in corners for v in (0, 1)]
-    helds = S.run_all([lambda c=c, v=v: S.hold_levels(t, c, v, nodes, rundir / c.name / f"value{v}" / "hold", sp)
-                       for c, v in cv])
-    jobs_ = [(c, v, n, h[n]) for (c, v), h in zip(cv, helds) for n in nodes]
-    crit = S.run_all([lambda c=c, v=v, n=n, h=h: S.critical_charge(
-        t, c, v, [(n, "N" if h == 1 else "P")], rundir / c.name / f"value{v}" / n, sp) for c, v, n, h in jobs_])
-    return [NodeQ(copy, cell, c.name, n, v, h, q) for (c, v, n, h), q in zip(jobs_, crit)]
+
+    def where(c, v, ph, *parts):
+        base = rundir / c.name / f"value{v}"
+        return (base / ph if ph else base).joinpath(*parts)
+
+    cvp = [(c, v, ph, pn) for c in corners for v in (0, 1) for ph, pn in phases]
+    helds = S.run_all([lambda c=c, v=v, ph=ph, pn=pn: S.hold_levels(ts[ph], c, v, pn, where(c, v, ph, "hold"), sp)
+                       for c, v, ph, pn in cvp])
+    jobs_ = [(c, v, ph, n, h[n]) for (c, v, ph, pn), h in zip(cvp, helds) for n in pn]
+    # each node at the cap first (a node that holds there costs one run), then
+    # the bisection where the cap upsets
+    at_cap = S.run_all([lambda c=c, v=v, ph=ph, n=n, h=h: S.strike(
+        ts[ph], c, v, [S.Strike(n, "N" if h == 1 else "P", cap)], where(c, v, ph, n, "cap"), sp)
+        for c, v, ph, n, h in jobs_])
+    if singles is not None:
+        for (c, v, ph, n, h), o in zip(jobs_, at_cap):
+            singles[(c.name, v, n)] = o
+    crit = S.run_all([lambda c=c, v=v, ph=ph, n=n, h=h, o=o: S.critical_charge(
+        ts[ph], c, v, [(n, "N" if h == 1 else "P")], where(c, v, ph, n), sp, cap_upsets=o.upset)
+        for (c, v, ph, n, h), o in zip(jobs_, at_cap)])
+    return [NodeQ(copy, cell, c.name, n, v, h, q, ph) for (c, v, ph, n, h), q in zip(jobs_, crit)]
 
 
-def pair_study(cell, path, corners, rundir, s=None):
-    """pairs.study on the extracted netlist (module text, 2)."""
+def pair_study(cell, path, corners, rundir, s=None, singles=None, bisect=True):
+    """pairs.study on the extracted netlist (module text, 2); singles: the
+    node study's runs at the cap, reused."""
     s = s if s is not None else spec()
     nodes = S.storage_nodes(cell, s)
-    return P.study(cell, corners=corners, rundir=rundir, netlist=path, aliases=aliases(cell, path, nodes))
+    return P.study(cell, corners=corners, rundir=rundir, netlist=path, aliases=aliases(cell, path, nodes),
+                   bisect=bisect, singles=singles)
 
 
 # ---- the link-cut copy ------------------------------------------------------------------------
@@ -285,11 +335,17 @@ def corner_names(records):
     return out
 
 
-def check_coverage(records, copy, cell, nodes, corners):
-    """Every node, stored value and corner has exactly one record; else
-    GateError (nothing judged for it)."""
+def check_coverage(records, copy, cell, nodes, corners, s=None):
+    """Every node, stored value and corner has exactly one record, struck in
+    the phase that holds the node (a flip-flop's master or slave, spec
+    [storage.<cell>]; None for a latch); else GateError (nothing judged for
+    it)."""
+    phase_of = {n: ph for ph, pn in S.phases_of(cell, s) for n in pn}
     have = {}
     for r in select(records, copy, cell):
+        if r.node in phase_of and r.phase != phase_of[r.node]:
+            raise GateError(f"{cell} ({copy}): node {r.node} struck in phase {r.phase}, not in "
+                            f"{phase_of[r.node]}, the phase that holds it")
         k = (r.corner, r.node, r.value)
         have[k] = have.get(k, 0) + 1
     want = [(c, n, v) for c in corners for n in nodes for v in (0, 1)]
@@ -357,10 +413,10 @@ def judge(records, studies, s=None):
     corners = corner_names(records)
     if not corners:
         raise GateError("nothing judged: no critical charge")
-    cells = [q["baseline"]] + q["hardened"]
+    cells = q["baselines"] + q["hardened"]
     for cell in cells:
-        check_coverage(records, PRODUCT, cell, S.storage_nodes(cell, s), corners)
-    check_coverage(records, LINK_CUT, q["link_cut_cell"], S.storage_nodes(q["link_cut_cell"], s), corners)
+        check_coverage(records, PRODUCT, cell, S.storage_nodes(cell, s), corners, s)
+    check_coverage(records, LINK_CUT, q["link_cut_cell"], S.storage_nodes(q["link_cut_cell"], s), corners, s)
     faults, parts = [], []
     for cell in q["hardened"]:
         f = judge_hardened(records, cell, s)
@@ -368,9 +424,11 @@ def judge(records, studies, s=None):
         if not f:
             n = len(select(records, PRODUCT, cell))
             parts.append(f"{cell}: every node > cap ({n} node/value/corner)")
-    for c in corners:
-        b = baseline(records, q["baseline"], c)
-        parts.append(f"baseline {q['baseline']} {c}: {b.hi_fc:.2f} fC ({b.node} value {b.value})")
+    for base in q["baselines"]:
+        for c in corners:
+            b = baseline(records, base, c)
+            ph = f" {b.phase}" if b.phase else ""
+            parts.append(f"baseline {base} {c}: {b.hi_fc:.2f} fC ({b.node}{ph} value {b.value})")
     f = judge_link_cut(records, q["link_cut_cell"], q["baseline"], q["band"], corners)
     faults += f
     if not f:
@@ -405,6 +463,16 @@ def ratio_text(hard, base):
     return f"{hard.hi_fc / base.hi_fc:.2f}"
 
 
+PHASE_TEXT = {None: "G = 0", "master": "master (CLK = 1)", "slave": "slave (CLK = 0)"}
+
+
+def least_text(m):
+    """node, phase and value of a least record ("every node" above the cap)."""
+    if m.hi_fc is None:
+        return "every node", "both"
+    return f"{m.node}{' (' + m.phase + ')' if m.phase else ''}", str(m.value)
+
+
 def render(records, studies, diff, s=None):
     """reports/qcrit.md from the records, the pair studies and the link-cut
     copy's device difference (diff_text)."""
@@ -421,21 +489,29 @@ def render(records, studies, diff, s=None):
          "Netlists: tb_<cell> of each storage cell (tap | cell | tap) extracted by Magic with",
          "capacitance (flow/pex.py, `make pex`); the storage nodes are the nets Magic names",
          "<cell>_0.<node> from the layout's labels.",
-         "Bench: write the value (G = 1, D = value), G falls, D goes to the other value 1 ns later;",
-         f"{sp['strike_ns']:g} ns after G is at 0 a double-exponential current pulse (tau_rise "
+         "Bench of a latch: write the value (G = 1, D = value), G falls, D goes to the other value 1 ns",
+         "later. Bench of a flip-flop (RESET_B = 1): write the value with CLK = 0 (D = value); for a",
+         "master node CLK rises and the master holds with CLK = 1 (the slave transparent); for a slave",
+         f"node CLK rises, falls {S.CLK_HIGH_NS:g} ns later, and the slave holds with CLK = 0 (the master "
+         "transparent);",
+         "D goes to the other value 1 ns after the hold begins, so that only the holding loop keeps it.",
+         f"{sp['strike_ns']:g} ns after the hold begins a double-exponential current pulse (tau_rise "
          f"{sp['tau_rise_ps']:g} ps, tau_fall {sp['tau_fall_ps']:g} ps)",
          "on one storage node: drawn out of a node at 1 (its N drain), driven into a node at 0 (its P",
          f"drain); Q is read {sp['settle_ns']:g} ns later. Upset: Q at the rail opposite to the stored value",
-         "(within spec [tolerance] output_level_margin_v). The held level of every storage node is",
+         "(within spec [tolerance] output_level_margin_v); for a flip-flop every node of the holding",
+         "loop is read at the same time and must agree with Q. The held level of every storage node is",
          "read from a run with no strike.",
          f"Critical charge: bisection over {sp['bisection_steps']} runs between 0 and the cap "
          f"{sp['cap_fc']:g} fC (resolution {res:.2f} fC);",
          "the figure is the least charge seen to upset (the greatest seen to hold is one step below).",
          f"\"> {sp['cap_fc']:g}\": the cap does not upset.", ""]
-    cells = [q["baseline"]] + q["hardened"]
+    cells = []
+    for b in q["baselines"]:
+        cells += [b] + [h for h in q["hardened"] if q["base_of"][h] == b]
     L += ["## Critical charge per storage node (fC)", "",
-          "| cell | node | stored value | node level | junction | " + " | ".join(corners) + " |",
-          "|---|---|---|---|---|" + "---|" * len(corners)]
+          "| cell | node | hold state | stored value | node level | junction | " + " | ".join(corners) + " |",
+          "|---|---|---|---|---|---|" + "---|" * len(corners)]
 
     def rows(copy, cell, label=None):
         out = []
@@ -451,24 +527,46 @@ def render(records, studies, diff, s=None):
             first = by[corners[0]]
             levels = {r.level for r in by.values()}
             lv = str(first.level) if len(levels) == 1 else "/".join(str(by[c].level) for c in corners)
-            out.append(("| " if label is None else f"| {label} | ") + f"{n} | {v} | {lv} | {first.junction} | "
+            ph = f"{PHASE_TEXT[first.phase]} | " if label is not None else ""
+            out.append(("| " if label is None else f"| {label} | ") + f"{n} | {ph}{v} | {lv} | {first.junction} | "
                        + " | ".join(crit_text(by[c].crit) for c in corners) + " |")
         return out
 
     for cell in cells:
         L += rows(PRODUCT, cell, cell)
-    L += ["", "Least over nodes and values, per cell and corner (fC):", "",
+    L += ["", "Least over nodes and values (and a flip-flop's two hold states), per cell and corner (fC);",
+          "each hardened cell against the unhardened cell of its kind:", "",
           "| cell | corner | least | node | value | DICE/unhardened |", "|---|---|---|---|---|---|"]
     for c in corners:
-        b = baseline(records, q["baseline"], c)
-        L.append(f"| {q['baseline']} | {c} | {crit_text(b.crit)} | {b.node} | {b.value} | baseline |")
-        for cell in q["hardened"]:
-            m = least_node(select(records, PRODUCT, cell, c))
-            L.append(f"| {cell} | {c} | {crit_text(m.crit)} | {m.node if m.hi_fc is not None else 'every node'} | "
-                     f"{m.value if m.hi_fc is not None else 'both'} | {ratio_text(m, b)} |")
-    L += ["", f"Gate: every node of {', '.join(q['hardened'])} at every corner and stored value is "
-          f"\"> {sp['cap_fc']:g}\". The unhardened latch's",
-          "least critical charge is the baseline: reported, not judged.", ""]
+        for base in q["baselines"]:
+            b = baseline(records, base, c)
+            n, v = least_text(b)
+            L.append(f"| {base} | {c} | {crit_text(b.crit)} | {n} | {v} | baseline |")
+            for cell in q["hardened"]:
+                if q["base_of"][cell] != base:
+                    continue
+                m = least_node(select(records, PRODUCT, cell, c))
+                n, v = least_text(m)
+                L.append(f"| {cell} | {c} | {crit_text(m.crit)} | {n} | {v} | {ratio_text(m, b)} |")
+    L += ["", f"Gate: every node of {', '.join(q['hardened'])} at every corner and stored value",
+          f"(a flip-flop's in the hold state of its latch) is \"> {sp['cap_fc']:g}\". The unhardened cells' "
+          "least critical",
+          f"charges ({', '.join(q['baselines'])}) are the baselines: reported, not judged.", ""]
+    # the flip-flops' least, for the comparison table
+    fb = q["baselines"][1]
+    flops = [fb] + [h for h in q["hardened"] if q["base_of"][h] == fb]
+    L += ["## Least critical charge of the flip-flops", "",
+          "The least critical charge over every storage node, stored value and hold state of each",
+          "flip-flop (fC), from the table above:", "",
+          "| cell | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for cell in flops:
+        L.append(f"| {cell} | " + " | ".join(crit_text(least_node(select(records, PRODUCT, cell, c)).crit)
+                                            for c in corners) + " |")
+    for cell in flops[1:]:
+        L.append(f"| {cell} / {fb} | " + " | ".join(
+            ratio_text(least_node(select(records, PRODUCT, cell, c)), baseline(records, fb, c))
+            for c in corners) + " |")
+    L.append("")
     # link cut
     lcc = q["link_cut_cell"]
     L += ["## Link-cut copy", "",
@@ -478,7 +576,8 @@ def render(records, studies, diff, s=None):
           "| node | stored value | node level | junction | " + " | ".join(corners) + " |",
           "|---|---|---|---|" + "---|" * len(corners)]
     L += rows(LINK_CUT, lcc)
-    L += ["", f"Least over nodes and values against the baseline (spec [strike] link_cut_band [{lo:g}, {hi:g}]):",
+    L += ["", f"Least over nodes and values against the baseline {q['baseline']} "
+          f"(spec [strike] link_cut_band [{lo:g}, {hi:g}]):",
           "", "| corner | link-cut least (fC) | node | value | baseline (fC) | ratio | in band |",
           "|---|---|---|---|---|---|---|"]
     for c in corners:
@@ -493,18 +592,31 @@ def render(records, studies, diff, s=None):
     # pairs
     for cell in q["hardened"]:
         st = studies[cell]
+        flop = any(ph is not None for ph in st.phases)
         L += ["", f"## Sensitive junction pairs of {cell} (extracted netlist)", "",
               f"Every pair of relevant junctions of one stored value struck at once, {sp['cap_fc']:g} fC on each",
-              "(flow/harden/pairs.py's study on the extracted netlist); the two-junction critical charge",
-              "(equal on both junctions) of each pair that upsets.", "",
-              "| corner | value | junction 1 | junction 2 | result | two-junction critical charge (fC) |",
+              "(flow/harden/pairs.py's study on the extracted netlist)"
+              + ("; the two-junction critical charge" if st.bisected else "."),
+              ]
+        if st.bisected:
+            L += ["(equal on both junctions) of each pair that upsets."]
+        if flop:
+            L += ["Pairs are struck in the hold state of one latch ("
+                  + "; ".join(f"{', '.join(pn)} in the {PHASE_TEXT[ph]} hold state" for ph, pn in st.phases.items())
+                  + "):",
+                  "two junctions of that latch, or one of it and one of the other latch, whose nodes are then",
+                  "driven through its open pass devices."]
+        if not st.bisected:
+            L += [P.NOT_BISECTED]
+        L += ["", "| corner | value | junction 1 | junction 2 | result | two-junction critical charge (fC) |",
               "|---|---|---|---|---|---|"]
         for c in st.corners:
             cs = st.corners[c]
             for v in sorted(cs.pairs):
                 for o in sorted(cs.pairs[v], key=lambda o: o.junctions):
                     p = o.junctions
-                    qq = crit_text(cs.critical[(v, p)]) if o.upset else f"> {sp['cap_fc']:g}"
+                    qq = (crit_text(cs.critical[(v, p)]) if (v, p) in cs.critical
+                          else "not bisected" if o.upset else f"> {sp['cap_fc']:g}")
                     L.append(f"| {c} | {v} | {p[0]} | {p[1]} | {'upset' if o.upset else 'holds'} | {qq} |")
         L += ["", "Sensitive pairs found (over both values):", ""]
         sets = st.sensitive()
@@ -526,7 +638,10 @@ def chart_data(records, s=None):
     cap = S.strike_spec(s)["cap_fc"]
     corners = corner_names(records)
     groups = []
-    for copy, cell in [(PRODUCT, q["baseline"])] + [(PRODUCT, c) for c in q["hardened"]] + [(LINK_CUT, q["link_cut_cell"])]:
+    cells = []
+    for b in q["baselines"]:
+        cells += [b] + [h for h in q["hardened"] if q["base_of"][h] == b]
+    for copy, cell in [(PRODUCT, c) for c in cells] + [(LINK_CUT, q["link_cut_cell"])]:
         label = cell if copy == PRODUCT else f"{cell} link-cut copy"
         bars = []
         for r in select(records, copy, cell, corners[0]):
@@ -535,7 +650,10 @@ def chart_data(records, s=None):
             bars.append({"label": f"{r.node} v{r.value}", "values": vals})
         groups.append({"label": label, "bars": bars})
     base = {c: baseline(records, q["baseline"], c).hi_fc for c in corners}
-    return {"cap_fc": cap, "corners": corners, "groups": groups, "baseline": base, "band": list(q["band"])}
+    others = [{"label": b, "values": {c: baseline(records, b, c).hi_fc for c in corners}}
+              for b in q["baselines"] if b != q["baseline"]]
+    return {"cap_fc": cap, "corners": corners, "groups": groups, "baseline": base, "band": list(q["band"]),
+            "baseline_label": q["baseline"], "other_baselines": others}
 
 
 def chart(data, out, python=None):
@@ -582,12 +700,13 @@ def collect(pex_dir=None, rundir=None, corners=None, s=None):
     if not cs:
         raise GateError("nothing simulated: no characterised corner")
     rundir = Path(rundir) if rundir else run_dir("qcrit", "runs")
-    cells = [q["baseline"]] + q["hardened"]
+    cells = q["baselines"] + q["hardened"]
     nets = {c: netlist(c, pex_dir) for c in cells}
-    records = []
+    records, singles = [], {c: {} for c in cells}
     for cell in cells:
-        records += node_study(cell, nets[cell], cs, rundir / PRODUCT / cell, PRODUCT, s)
-    studies = {cell: pair_study(cell, nets[cell], cs, rundir / "pairs" / cell, s) for cell in q["hardened"]}
+        records += node_study(cell, nets[cell], cs, rundir / PRODUCT / cell, PRODUCT, s, singles[cell])
+    studies = {cell: pair_study(cell, nets[cell], cs, rundir / "pairs" / cell, s, singles[cell],
+                                bisect=P.bisects(cell, s)) for cell in q["hardened"]}
     lcc = q["link_cut_cell"]
     cut = link_cut_netlist(lcc, run_dir("qcrit", "link_cut"))
     rem, add = device_diff(nets[lcc], cut, lcc, S.storage_nodes(lcc, s))
@@ -617,10 +736,6 @@ def verdict(results, write=False, s=None, chart_python=None):
             faults.append(f"{REPORT.relative_to(ROOT)} is stale: run {COMMAND}")
         parts.append(f"chart {out.relative_to(ROOT)}")
     runs = f"{results.runs()} strike runs"
-    flops = [c for c in s.get("library", {}).get("flop_cells", []) if c in s.get("storage", {})]
-    if flops:
-        runs += (f"; not struck: the flip-flops {' '.join(flops)} (spec flop_cells; the strike harness drives "
-                 "latches only in this release, UNMET.md)")
     if faults:
         return False, "; ".join(faults) + f" ({runs})"
     return True, "; ".join(parts + [runs])

@@ -3,10 +3,13 @@
 usage: qcrit_chart.py DATA.json OUT.png
 Runs under a Python with matplotlib (run/venv, flow/requirements.txt). DATA
 (qcrit.chart_data): cap_fc, corners, groups [{label, bars [{label, values
-{corner: fC or null}}]}], baseline {corner: fC}, band [lo, hi]. One panel
-per corner; a bar per node and stored value, grouped by cell; a charge
-above the cap ("> cap", null) is drawn up to the cap, hatched and marked
-"> cap"; the band around the baseline is shaded. Exit 1 on any problem.
+{corner: fC or null}}]}], baseline {corner: fC} (the unhardened latch's,
+named baseline_label), band [lo, hi], other_baselines [{label, values
+{corner: fC}}] (the unhardened flip-flop's). One panel per corner; a bar
+per node and stored value, grouped by cell; a charge above the cap ("> cap",
+null) is drawn up to the cap, hatched and marked "> cap"; the band around
+the latch baseline is shaded, each other baseline is a dotted line. Exit 1
+on any problem.
 """
 import json
 import sys
@@ -23,7 +26,7 @@ def main():
     corners = data["corners"]
     groups = data["groups"]
     colours = ["#4477aa", "#228833", "#ee6677", "#ccbb44", "#66ccee", "#aa3377"]
-    fig, axes = plt.subplots(len(corners), 1, figsize=(10, 3.4 * len(corners)), squeeze=False)
+    fig, axes = plt.subplots(len(corners), 1, figsize=(14, 3.6 * len(corners)), squeeze=False)
     for ax, c in zip(axes[:, 0], corners):
         x, ticks, labels = 0, [], []
         for k, g in enumerate(groups):
@@ -46,8 +49,12 @@ def main():
             x += 1
         base = data["baseline"][c]
         lo, hi = data["band"]
-        ax.axhspan(base * lo, base * hi, color="#999999", alpha=0.25, label=f"band [{lo:g}, {hi:g}] x baseline")
-        ax.axhline(base, color="#555555", lw=0.8, ls="--", label=f"baseline {base:.1f} fC")
+        ax.axhspan(base * lo, base * hi, color="#999999", alpha=0.25, label=f"link-cut band [{lo:g}, {hi:g}] x baseline {data.get('baseline_label', '')}")
+        ax.axhline(base, color="#555555", lw=0.8, ls="--",
+                   label=f"baseline {data.get('baseline_label', '')} {base:.1f} fC")
+        for ob in data.get("other_baselines", []):
+            ax.axhline(ob["values"][c], color="#aa3377", lw=0.8, ls=":",
+                       label=f"baseline {ob['label']} {ob['values'][c]:.1f} fC")
         ax.axhline(cap, color="black", lw=0.8, label=f"cap {cap:g} fC")
         ax.set_yscale("log")
         ax.set_ylim(10, cap * 10)
