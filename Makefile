@@ -75,8 +75,9 @@ harden: gen
 sensitive:
 	$(PY) flow/harden/pairs.py --write
 
-# j. Critical charge of every storage node on the extracted netlists, the
-# DICE latch's sensitive pairs on its extracted netlist, and the link-cut
+# j. Critical charge of every storage node on the extracted netlists (latches
+# and flip-flops), the DICE cells' sensitive pairs on their extracted
+# netlists, and the link-cut
 # copy (tests/damage/dice_link_cut.patch); reports/qcrit.md must equal the
 # remade report (QCRIT_ARGS=--write writes it and reports/qcrit.png).
 # The bar chart needs matplotlib (flow/requirements.txt) in run/venv.

@@ -204,14 +204,21 @@ decided by time (the router's passes, for example, are a count).
   (`reports/hardening.md`). The sensitive pairs come from strikes of two
   junctions at once on the schematic at typical and slow
   (`flow/harden/pairs.py`, `reports/sensitive.md`); the specification's list
-  must equal the simulated set.
+  must equal the simulated set (on the DICE flip-flop's schematic it does
+  not at typical: unmet list). A flip-flop is struck in the hold state of
+  each of its latches (the master with CLK = 1, the slave with CLK = 0; the
+  specification's `master` and `slave` node lists).
 - **Critical charge** (`make qcrit`, `flow/harden/qcrit.py`): strikes on
-  the Magic-extracted netlists of both latches at typical and slow, one
-  storage node at a time for each stored value, with the critical charge
-  bisected up to the specification's cap; every DICE node must hold at the
-  cap, and the unhardened latch's least critical charge is the baseline. On
-  the DICE latch's extracted netlist every pair of junctions is struck too,
-  and the specification's sensitive list must equal the pairs that upset.
+  the Magic-extracted netlists of both latches and both flip-flops at
+  typical and slow, one storage node at a time for each stored value (a
+  flip-flop's node in its latch's hold state), with the critical charge
+  bisected up to the specification's cap; every node of the DICE latch and
+  of the DICE flip-flop must hold at the cap, and the unhardened latch's and
+  flip-flop's least critical charges are the baselines. On the DICE cells'
+  extracted netlists every pair of junctions is struck too (on the DICE
+  flip-flop also each junction of the holding latch with each of the other
+  latch), and the specification's sensitive lists must equal the pairs that
+  upset.
   A copy of the crate with one DICE feedback link cut
   (`tests/damage/dice_link_cut.patch`) is built, extracted and struck: its
   least critical charge must lie in the specification's band around the
