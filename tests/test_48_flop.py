@@ -3,7 +3,7 @@ flip-flop infrastructure: its Verilog model and sequence (flow/verilog.py),
 the extraction simulation against the model (flow/sim_logic.py
 check_flop), DRC and LVS of its bench, the storage node names, and the
 gates that leave the flip-flops out by name in this release (Liberty,
-re-simulation, the routed block, the strike gates). Damaged inputs are
+re-simulation, the routed block) and the strike gates that take them. Damaged inputs are
 copies in run/tests/flop/ (a Verilog copy edited by
 tests/damage/verilog_damage.py, a GDS copy by tests/damage/gds_labels.py,
 text-edited netlists), never the product."""
@@ -388,22 +388,26 @@ def test_flop_left_out_of_resim_and_block_by_name():
     assert miss == ["apron_latq_1"], miss
 
 
-def test_flop_left_out_of_the_strike_gates_by_name():
-    """The sensitive gate refuses a flip-flop by name; qcrit refuses a
-    specification whose strike cells name a flip-flop."""
+def test_flop_in_the_strike_gates():
+    """The strike gates take the flip-flops: the sensitive gate studies
+    apron_dfrq_1 by name (each latch in its hold state; every single
+    junction upsets, so its empty sensitive list holds); qcrit names it as
+    the flip-flop baseline, and refuses a specification that names a
+    flip-flop among the latches' strike cells, naming it."""
     import pairs
     import qcrit
     old = sys.argv
     sys.argv = ["pairs.py", "--cell", CELL]
     try:
-        msg = expect_gate_error(pairs.main)
+        ok, detail = pairs.main()
     finally:
         sys.argv = old
-    assert CELL in msg and "flip-flop" in msg, msg
+    assert ok and CELL in detail, detail
     s = common.spec()
+    assert qcrit.qcrit_spec(s)["baselines"][1] == CELL
     s["strike"]["hardened"] = list(s["strike"]["hardened"]) + [CELL]
     msg = expect_gate_error(qcrit.qcrit_spec, s)
-    assert CELL in msg and "flip-flop" in msg, msg
+    assert CELL in msg and "latch" in msg, msg
 
 
 def test_flop_needs_its_storage_table_in_the_deck():
