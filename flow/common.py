@@ -199,6 +199,20 @@ def run(cmd, cwd=None, log=None, env=None, timeout_s=None, tool=None, stdin=None
     return subprocess.CompletedProcess(cmd, p.returncode, out, err)
 
 
+def greatest(values):
+    """The greatest of the values, whatever their order; none fails. The one
+    picker of a worst (greatest) value written to Liberty or Verilog (the
+    characteriser and the Verilog models use it)."""
+    values = list(values)
+    if not values:
+        raise GateError("greatest of no values")
+    g = values[0]
+    for x in values[1:]:
+        if x > g:
+            g = x
+    return g
+
+
 def verdict(gate, ok, detail=""):
     line = f"GATE {gate}: {'PASS' if ok else 'FAIL'}" + (f" - {detail}" if detail else "")
     print(line, flush=True)

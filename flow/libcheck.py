@@ -18,8 +18,9 @@ usage: libcheck.py [--committed DIR] [--regen DIR] [--corners a,b]
     Every numeric figure c (committed) is compared with its regenerated
     value r (spec [tolerance]):
       * time figures (the values of cell_rise, cell_fall, rise_transition,
-        fall_transition, and the latches' rise_constraint and
-        fall_constraint tables (setup, hold, pulse width), and max_transition /
+        fall_transition, the latches' and flip-flops' rise_constraint and
+        fall_constraint tables (setup, hold, recovery, removal, pulse
+        width), and max_transition /
         default_max_transition, all in time_unit = 1 ns) pass when
         |c - r| <= liberty_regen_rel * |r|  OR  |c - r| <= liberty_regen_abs_ns;
       * every other figure (capacitance, internal energy, leakage, area,
@@ -29,7 +30,8 @@ usage: libcheck.py [--committed DIR] [--regen DIR] [--corners a,b]
 (2) OpenSTA (`sta`) reads each committed and each regenerated file with
     read_liberty and lists its cells: a non-zero exit, a crash, any line
     with "Warning" or "Error", a missing end marker, or a cell list that
-    differs from spec [library] cells (the latch cells included) fails.
+    differs from spec [library] cells (the latch cells and the flip-flops
+    included) fails.
 (3) Each file, parsed: its cells are the specification's cells, in the
     specification's order, each once; its limits
     (default_max_transition, default_max_capacitance, every input pin's
@@ -171,18 +173,15 @@ def sta_read(path, rundir):
     cells = sorted(l.split()[1] for l in text.splitlines() if l.startswith("APRON_CELL "))
     want = sorted(cellinfo.liberty_cells())
     if "APRON_STA_DONE" in text and cells != want:
-        probs.append(f"OpenSTA sees cells {cells}, the specification's cells (less the flip-flops, not "
-                     f"characterised yet) are {want}")
+        probs.append(f"OpenSTA sees cells {cells}, the specification's cells are {want}")
     return probs
 
 
 def cell_set_problems(lib, path):
     """The cells of a parsed Liberty file against the specification: every
-    [library] cell (the latch cells included) but the flip-flops (spec
-    flop_cells, not characterised in this release: UNMET.md), in the
-    specification's order, each once; a flip-flop in the file is a cell the
-    specification does not put there. Returns text naming the file and the cells (empty:
-    none)."""
+    [library] cell (the latch cells and the flip-flops included), in the
+    specification's order, each once. Returns text naming the file and the
+    cells (empty: none)."""
     want = cellinfo.liberty_cells()
     got = [g.args[0] if g.args else "" for g in lib.groups("cell")]
     probs = []
@@ -191,9 +190,7 @@ def cell_set_problems(lib, path):
             probs.append(f"{Path(path).name}: cell {c} missing (the specification's cells)")
     for c in got:
         if c not in want:
-            probs.append(f"{Path(path).name}: cell {c} is not in the specification's cells"
-                         + (" of the Liberty files (a flip-flop, not characterised in this release)"
-                            if c in cellinfo.flop_cells() else ""))
+            probs.append(f"{Path(path).name}: cell {c} is not in the specification's cells")
     for c in sorted({c for c in got if got.count(c) > 1}):
         probs.append(f"{Path(path).name}: cell {c} {got.count(c)} times")
     if not probs and got != want:
@@ -249,8 +246,7 @@ def check(committed_dir=None, regen_dir=None, corner_names=None, rundir=None):
     flops = cellinfo.flop_cells()
     return True, (f"{', '.join(notes)}; limits equal the specification's; cells are the specification's"
                   + (f" (latch cells {', '.join(latches)} included)" if latches else "")
-                  + (f" (flip-flops {', '.join(flops)} left out: not characterised in this release, UNMET.md)"
-                     if flops else "")
+                  + (f" (flip-flops {', '.join(flops)} included)" if flops else "")
                   + f"; OpenSTA read {2 * len(cs)} files without a warning")
 
 

@@ -9,8 +9,17 @@ transition and load; the kit has no tap cell.
 
 Tie cells have no input and no timing arc: area and leakage only, beside
 the kit's sg13g2_tiehi and sg13g2_tielo. The flip-flops (spec flop_cells)
-are not characterised in this release (UNMET.md): their row gives the area
-from the committed LEF beside the kit's sg13g2_dfrbpq_1's, and says so. The latch cells (spec latch_cells)
+stand beside the kit's sg13g2_dfrbp_1 (pins D, CLK, RESET_B, Q): in the
+main table their CLK->Q delays, the input capacitance of D, CLK and
+RESET_B, and leakage; in a second table setup and hold (setup_rising,
+hold_rising; rise_constraint / fall_constraint: D rising / falling),
+recovery, removal and the pulse widths at constrained and CLK transitions
+of FLOP_CONSTRAINT_NS (a point of the flip-flops' constraint tables; the
+kit interpolated); in a third table the DICE flip-flop against the
+unhardened one as ratios (area, CLK->Q, setup, hold, energy per clock edge
+at the delay point, leakage, least critical charge from reports/qcrit.md
+when that report has a flip-flop row), the kit's sg13g2_dfrbp_1 beside
+them for area and CLK->Q. The latch cells (spec latch_cells)
 stand beside the kit's sg13g2_dlhq_1 (pins D, GATE, Q): in the main table
 their G->Q (rising_edge) and D->Q (transparent) delays and the input
 capacitance of D and G; in a second table setup and hold (setup_falling,
@@ -36,13 +45,18 @@ import liberty as L  # noqa: E402
 KIT_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"
 PAIRS = {"apron_inv_1": "sg13g2_inv_1", "apron_buf_1": "sg13g2_buf_1",
          "apron_tiehi": "sg13g2_tiehi", "apron_tielo": "sg13g2_tielo",
-         "apron_latq_1": "sg13g2_dlhq_1", "apron_dice_latq_1": "sg13g2_dlhq_1", "apron_dfrq_1": "sg13g2_dfrbpq_1", "apron_dice_dfrq_1": "sg13g2_dfrbpq_1",
+         "apron_latq_1": "sg13g2_dlhq_1", "apron_dice_latq_1": "sg13g2_dlhq_1", "apron_dfrq_1": "sg13g2_dfrbp_1", "apron_dice_dfrq_1": "sg13g2_dfrbp_1",
          "apron_tap": None,
          "apron_fill_1": "sg13g2_fill_1", "apron_fill_2": "sg13g2_fill_2", "apron_fill_4": "sg13g2_fill_4"}
 # The DICE latch and the unhardened latch whose area ratio the report gives.
 DICE, PLAIN = "apron_dice_latq_1", "apron_latq_1"
 LATCH_CONSTRAINT_NS = 0.5   # D and G transition of the setup, hold and pulse-width figures
 KIT_LATCH_PINS = ("D", "GATE", "Q")
+# The DICE flip-flop and the unhardened flip-flop of the comparison table.
+DICE_FF, PLAIN_FF = "apron_dice_dfrq_1", "apron_dfrq_1"
+FLOP_CONSTRAINT_NS = 0.05   # D (or RESET_B) and CLK transition of the flip-flops' constraint figures
+KIT_FLOP_PINS = ("D", "CLK", "RESET_B", "Q")
+QCRIT = ROOT / "reports" / "qcrit.md"
 LEF = ROOT / "lef" / "apron.lef"
 
 
@@ -151,6 +165,74 @@ def latch_figures(lib, cell, pins, x, y, xc, exact):
     return out
 
 
+def flop_figures(lib, cell, pins, x, y, xc, exact):
+    """{area, leak, ckq_rise, ckq_fall, cin_d, cin_ck, cin_rb, setup_rise,
+    setup_fall, hold_rise, hold_fall, e_rise, e_fall} of a flip-flop (pins:
+    D, CLK, RESET_B, Q names); with exact (APRON) also recovery, removal,
+    mpw_high, mpw_low, mpw_reset and clear (RESET_B->Q cell_fall). Delays
+    and energies at (x, y), constraints at xc x xc; exact: read at the table
+    point, else interpolate (the kit)."""
+    d, ck, rb, q = pins
+    cs = L.cells(lib)
+    if cell not in cs:
+        raise GateError(f"Liberty library {lib.args[0] if lib.args else ''}: no cell {cell}")
+    c = cs[cell]
+    tp = _templates(lib)
+    out = {"area": float(c.attr("area")), "leak": float(c.attr("cell_leakage_power"))}
+    at = lambda g, a, b: L.table(g, tp).at_point(a, b) if exact else interp(L.table(g, tp), a, b)  # noqa: E731
+    t = _timing(c, q, ck, "rising_edge")
+    out["ckq_rise"], out["ckq_fall"] = at(t.group("cell_rise"), x, y), at(t.group("cell_fall"), x, y)
+    pw = [g for g in L.pins(c)[q].groups("internal_power") if g.attrs().get("related_pin") == ck]
+    if len(pw) != 1:
+        raise GateError(f"cell {cell} pin {q}: {len(pw)} internal_power groups related to {ck}")
+    out["e_rise"], out["e_fall"] = at(pw[0].group("rise_power"), x, y), at(pw[0].group("fall_power"), x, y)
+    ps = L.pins(c)
+    out["cin_d"], out["cin_ck"], out["cin_rb"] = (float(ps[p].attr("capacitance")) for p in (d, ck, rb))
+    for key, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        t = _timing(c, d, ck, ttype)
+        for k, e in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            out[f"{key}_{e}"] = at(t.group(k), xc, xc)
+    if exact:
+        for key, ttype in (("recovery", "recovery_rising"), ("removal", "removal_rising")):
+            out[key] = at(_timing(c, rb, ck, ttype).group("rise_constraint"), xc, xc)
+        out["clear"] = at(_timing(c, q, rb, "clear").group("cell_fall"), x, y)
+        for key, pin, k in (("mpw_high", ck, "rise_constraint"), ("mpw_low", ck, "fall_constraint"),
+                            ("mpw_reset", rb, "fall_constraint")):
+            grp = _timing(c, pin, pin, "min_pulse_width").group(k)
+            i1 = grp.complexes("index_1")
+            idx = L.numbers(",".join(i1[0].args)) if i1 else tp[grp.args[0]]["index_1"]
+            if xc not in idx:
+                raise GateError(f"{cell}: {xc} is not a point of the pulse-width table {idx}")
+            out[key] = L.numbers(grp.complexes("values")[0].args[0])[idx.index(xc)]
+    return out
+
+
+def qcrit_least(cell, path=None):
+    """The least critical charge (fC) of a cell over its storage nodes,
+    stored values and corners in reports/qcrit.md, or None when the report
+    has no row of the cell. A "> cap" entry counts as the cap; a row whose
+    figure cannot be read cannot be reported (GateError)."""
+    p = Path(path) if path else QCRIT
+    if not p.is_file():
+        raise GateError(f"critical-charge report missing: {p}")
+    vals = []
+    for line in p.read_text().splitlines():
+        c = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(c) == 7 and c[0] == cell:
+            for x in c[5:7]:
+                try:
+                    vals.append(float(x.lstrip("> ").strip()))
+                except ValueError:
+                    raise GateError(f"{p.name}: {cell} row has the figure {x!r}")
+    if not vals:
+        return None
+    least = vals[0]
+    for v in vals[1:]:
+        if v < least:
+            least = v
+    return least
+
+
 def lef_areas(path=None):
     """{macro: (width nm, height nm)} of the committed LEF (flow/lefcheck.py's
     strict reader)."""
@@ -179,7 +261,10 @@ def render(lef=None):
     li = s["liberty"]
     lib = s["library"]
     latches = list(lib.get("latch_cells", []))
+    flops = list(lib.get("flop_cells", []))
     ties = list(lib.get("tie_cells", []))
+    xf = FLOP_CONSTRAINT_NS
+    frows = []
     x, y = li["slew_index_ns"][1], li["load_index_pf"][1]
     typ = L.parse(ROOT / s["corners"]["typical"]["liberty"])
     slow = L.parse(ROOT / s["corners"]["slow"]["liberty"])
@@ -200,17 +285,24 @@ def render(lef=None):
         if cell not in PAIRS:
             raise GateError(f"{cell}: no kit cell named beside it in flow/report.py PAIRS")
         k = PAIRS[cell]
-        if cell in lib.get("flop_cells", []):
-            # not characterised in this release (UNMET.md): area from the LEF beside the kit's area
+        if cell in flops:
             if cell not in sizes:
                 raise GateError(f"the LEF has no macro {cell}")
+            e = lib["flops"][cell]
+            pins = (e["data"], e["clock"], e["reset_b"], e["output"])
+            t = flop_figures(typ, cell, pins, x, y, xf, True)
+            sl = flop_figures(slow, cell, pins, x, y, xf, True)
+            kf = flop_figures(kit, k, KIT_FLOP_PINS, x, y, xf, False)
             w, h = sizes[cell]
-            kc = L.cells(kit).get(k)
-            if kc is None:
-                raise GateError(f"{KIT_LIB}: no cell {k}")
-            ka = float(kc.attr("area"))
-            nc = "– (not characterised)"
-            rows.append(f"| {cell} | {w * h / 1e6:.4f} | {nc} | {nc} | {nc} | {nc} | {k} | {ka:.4f} | – | – | – |")
+            if abs(w * h / 1e6 - t["area"]) > 1e-6:
+                raise GateError(f"{cell}: Liberty area {t['area']} differs from the LEF's {w * h / 1e6}")
+            ft = lambda z, p=pins: f"{p[1]}→{p[3]} {d(z['ckq_rise'], z['ckq_fall'])}"  # noqa: E731
+            cins = lambda z, p: (f"{p[0]} {f(z['cin_d'], 1e3, 2)}, {p[1]} {f(z['cin_ck'], 1e3, 2)}, "  # noqa: E731
+                                 f"{p[2]} {f(z['cin_rb'], 1e3, 2)}")
+            rows.append(f"| {cell} | {t['area']:.4f} | {ft(t)} | {ft(sl)} | {cins(t, pins)} | {f(t['leak'], 1, 3)} | "
+                        f"{k} | {f(kf['area'], 1, 4)} | {ft(kf, KIT_FLOP_PINS)} | {cins(kf, KIT_FLOP_PINS)} | "
+                        f"{f(kf['leak'], 1, 3)} |")
+            frows.append((cell, t, sl, k, kf))
             continue
         if cell in latches:
             if cell not in sizes:
@@ -284,12 +376,76 @@ def render(lef=None):
                         f"{d(kf['setup_rise'], kf['setup_fall'])} | {d(kf['hold_rise'], kf['hold_fall'])} | "
                         f"{f(kf['mpw'], 1e3)} |")
         tail.append("")
+    if flops:
+        tail += [f"Flip-flop cells: delays CLK→Q (rising_edge), rise / fall; input capacitance of D, CLK",
+                 "and RESET_B; leakage the mean of the (CLK, D, RESET_B, Q) states. Constraints at",
+                 f"constrained-pin and CLK transitions of {xf} ns (ps; setup and hold rise / fall: D rising /",
+                 "falling; the criterion is the specification's [flop] capture criterion, stated in the",
+                 "Liberty header; the kit's figures are its own characteriser's, interpolated). RESET_B→Q:",
+                 "the clear arc's cell_fall at the delay point.", "",
+                 "| cell | corner | setup rise / fall | hold rise / fall | recovery | removal | min pulse CLK high "
+                 "/ low | min pulse RESET_B low | RESET_B→Q fall | kit cell | kit setup (typical) | kit hold "
+                 "(typical) |",
+                 "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for cell, t, sl, k, kf in frows:
+            for cn, z in (("typical", t), ("slow", sl)):
+                tail.append(f"| {cell} | {cn} | {d(z['setup_rise'], z['setup_fall'])} | "
+                            f"{d(z['hold_rise'], z['hold_fall'])} | {f(z['recovery'], 1e3)} | "
+                            f"{f(z['removal'], 1e3)} | {d(z['mpw_high'], z['mpw_low'])} | {f(z['mpw_reset'], 1e3)} | "
+                            f"{f(z['clear'], 1e3)} | {k} | {d(kf['setup_rise'], kf['setup_fall'])} | "
+                            f"{d(kf['hold_rise'], kf['hold_fall'])} |")
+        tail.append("")
+        byname = {cell: (t, sl, k, kf) for cell, t, sl, k, kf in frows}
+        if DICE_FF in byname and PLAIN_FF in byname:
+            tail += comparison(byname, sizes, x, y, xf)
     if DICE in lib["cells"] and PLAIN in lib["cells"]:
         a_d, a_p, ratio = area_ratio(sizes, DICE, PLAIN)
         (wd, _), (wp, _) = sizes[DICE], sizes[PLAIN]
         tail += [f"DICE latch area against the unhardened latch (LEF sizes): {DICE} {wd / 1e3:g} µm wide, "
                  f"{a_d:.4f} µm²; {PLAIN} {wp / 1e3:g} µm wide, {a_p:.4f} µm²; ratio {ratio:.3f}.", ""]
     return "\n".join(head + rows + tail).rstrip("\n") + "\n"
+
+
+def ratio_text(a, b, digits=2):
+    """a / b as text; "–" where b is not above 0 or a is negative (a ratio of
+    a negative time, or of a time to one at or below 0, says nothing)."""
+    if a is None or b is None or not b > 0 or a < 0:
+        return "–"
+    return f"{a / b:.{digits}f}"
+
+
+def comparison(byname, sizes, x, y, xf):
+    """Lines of the DICE flip-flop against the unhardened one (issue 8 §4)."""
+    (td, sd, k, kf), (tp, sp, _, _) = byname[DICE_FF], byname[PLAIN_FF]
+    f = lambda v, m=1e3, n=1: "–" if v is None else f"{v * m:.{n}f}"  # noqa: E731
+    qd, qp = qcrit_least(DICE_FF), qcrit_least(PLAIN_FF)
+    rows = [f"DICE flip-flop against the unhardened flip-flop (typical; delays and energies at {x} ns / {y} pF,",
+            f"constraints at {xf} ns; the ratio is {DICE_FF} / {PLAIN_FF}); the kit's {k} (1.2 V thin oxide,",
+            "interpolated) beside them for area and CLK→Q only, as context:", "",
+            f"| figure | {PLAIN_FF} | {DICE_FF} | ratio | {k} (kit) |",
+            "|---|---|---|---|---|",
+            f"| area µm² | {tp['area']:.4f} | {td['area']:.4f} | {ratio_text(td['area'], tp['area'], 3)} | "
+            f"{kf['area']:.4f} |"]
+    for key, name in (("ckq_rise", "CLK→Q rise ps"), ("ckq_fall", "CLK→Q fall ps")):
+        rows.append(f"| {name} | {f(tp[key])} | {f(td[key])} | {ratio_text(td[key], tp[key])} | {f(kf[key])} |")
+    for key, name in (("setup_rise", "setup, D rising, ps"), ("setup_fall", "setup, D falling, ps"),
+                      ("hold_rise", "hold, D rising, ps"), ("hold_fall", "hold, D falling, ps")):
+        rows.append(f"| {name} | {f(tp[key])} | {f(td[key])} | {ratio_text(td[key], tp[key])} | – |")
+    for key, name in (("e_rise", "energy per CLK rising edge, Q rising, pJ"),
+                      ("e_fall", "energy per CLK rising edge, Q falling, pJ")):
+        rows.append(f"| {name} | {f(tp[key], 1, 4)} | {f(td[key], 1, 4)} | {ratio_text(td[key], tp[key])} | – |")
+    rows.append(f"| leakage pW (mean of the states) | {f(tp['leak'], 1, 3)} | {f(td['leak'], 1, 3)} | "
+                f"{ratio_text(td['leak'], tp['leak'])} | – |")
+    if qd is None or qp is None:
+        rows.append("| least critical charge fC | not measured yet | not measured yet | – | – |")
+        note = ("The least critical charge is not measured yet: reports/qcrit.md has no row of "
+                + " or ".join(c for c, q in ((PLAIN_FF, qp), (DICE_FF, qd)) if q is None) + ".")
+    else:
+        rows.append(f"| least critical charge fC (reports/qcrit.md, both corners) | {qp:.2f} | {qd:.2f} | "
+                    f"{ratio_text(qd, qp)} | – |")
+        note = "The least critical charge is the least over the nodes, values and corners of reports/qcrit.md."
+    return rows + ["", "A ratio is left out (–) where the unhardened figure is not above 0 or the DICE figure is "
+                   "negative. " + note, ""]
 
 
 def main():

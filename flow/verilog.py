@@ -32,9 +32,22 @@ cdl/apron.cdl (output first, as in the kit); power is implicit.
   * Flip-flop cells (flop_cells): a positive-edge D flip-flop with an
     active-low asynchronous reset from spec [library.flops] (`always
     @(posedge CLK or negedge RESET_B) if (!RESET_B) Q <= 1'b0; else Q <=
-    D;`), and an empty specify block: the flip-flops are not characterised
-    in this release (no Liberty cell, UNMET.md U19), so they have no delay
-    and no timing check, and the Liberty file is not asked for them.
+    D;`), and a specify block from the typical Liberty file:
+    (posedge CLK => (Q +: D)) from the rising_edge arc and
+    (negedge RESET_B => (Q +: 1'b0)) from the clear arc (its cell_fall as
+    both delays: Q only falls on that path), at the same table point as
+    the logic cells; these are the paths that OpenSTA's write_sdf names
+    IOPATH CLK Q and IOPATH RESET_B Q, and Icarus (-gspecify) annotates
+    them from such an SDF file (seen on 2026-12-17 with typ values in the
+    triples: Icarus reads the typ value only, so the SDF must be written
+    with `write_sdf -include_typ`). $setup(posedge D, posedge CLK, .),
+    $setup(negedge D, ...), $hold(posedge CLK, posedge D, .),
+    $hold(posedge CLK, negedge D, .) from setup_rising and hold_rising,
+    $recovery(posedge RESET_B, posedge CLK, .) and $removal(...) from
+    recovery_rising and removal_rising, $width(posedge CLK, .) and
+    $width(negedge CLK, .) from CLK's min_pulse_width rise_constraint and
+    fall_constraint, $width(negedge RESET_B, .) from RESET_B's: each
+    constraint_limit() of its table, as the latches'.
   * Tap and fill cells: empty modules without ports, as the kit writes its
     fill cells.
 
@@ -73,7 +86,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE / "char"))
 import cellinfo  # noqa: E402
 import liberty as lb  # noqa: E402
-from common import ROOT, GateError, main_wrapper, require_file, require_tool, run, run_dir, spec  # noqa: E402
+from common import ROOT, GateError, greatest, main_wrapper, require_file, require_tool, run, run_dir, spec  # noqa: E402
 
 VERILOG = ROOT / "verilog" / "apron.v"
 POINT = (1, 1)      # (index_1 position, index_2 position) of the specify delays
@@ -221,34 +234,8 @@ def tie_constant(cell, s=None):
     return pin, int(str(expr).strip())
 
 
-def latch_entry(cell, s=None):
-    """{"data", "enable", "output"} of a latch cell from spec
-    [library.latches]; the pins must be the cell's CDL signal ports (data
-    and enable inputs, the output an output)."""
-    s = s or spec()
-    e = s["library"].get("latches", {}).get(cell)
-    if not e or sorted(e) != ["data", "enable", "output"]:
-        raise GateError(f"{cell}: spec [library.latches] must give data, enable and output, found {e!r}")
-    sig = dict(cellinfo.signal_ports(cell))
-    want = {e["data"]: "input", e["enable"]: "input", e["output"]: "output"}
-    if len(want) != 3 or sig != want:
-        raise GateError(f"{cell}: CDL signal ports {sig}, the specification's latch pins {want}")
-    return dict(e)
-
-
-def flop_entry(cell, s=None):
-    """{"data", "clock", "reset_b", "output"} of a flip-flop from spec
-    [library.flops]; the pins must be the cell's CDL signal ports (data,
-    clock and reset_b inputs, the output an output)."""
-    s = s or spec()
-    e = s["library"].get("flops", {}).get(cell)
-    if not e or sorted(e) != ["clock", "data", "output", "reset_b"]:
-        raise GateError(f"{cell}: spec [library.flops] must give data, clock, reset_b and output, found {e!r}")
-    sig = dict(cellinfo.signal_ports(cell))
-    want = {e["data"]: "input", e["clock"]: "input", e["reset_b"]: "input", e["output"]: "output"}
-    if len(want) != 4 or sig != want:
-        raise GateError(f"{cell}: CDL signal ports {sig}, the specification's flip-flop pins {want}")
-    return dict(e)
+latch_entry = cellinfo.latch_entry
+flop_entry = cellinfo.flop_entry
 
 
 def flop_statement(e):
@@ -276,18 +263,6 @@ def cell_kind(cell, s=None):
     if cell in lib["fill_cells"]:
         return "fill"
     raise GateError(f"{cell}: not in any cell list of spec [library]")
-
-
-def greatest(values):
-    """The greatest of the values, whatever their order; none fails."""
-    values = list(values)
-    if not values:
-        raise GateError("greatest of no values")
-    g = values[0]
-    for x in values[1:]:
-        if x > g:
-            g = x
-    return g
 
 
 def constraint_limit(group):
@@ -323,6 +298,62 @@ def latch_checks(cg, e):
     return out
 
 
+def _timing_groups(cg, pin, ttype, related=None):
+    pins = lb.pins(cg)
+    if pin not in pins:
+        raise GateError(f"{cg.args[0]}: Liberty has no pin {pin}")
+    return [t for t in pins[pin].groups("timing") if t.attrs().get("timing_type") == ttype
+            and (related is None or t.attrs().get("related_pin") == related)]
+
+
+def flop_checks(cg, e):
+    """[(check, (args...), limit text)] of a flip-flop from its Liberty cell
+    group: setup and hold of data to the clock's rising edge (both data
+    edges), recovery and removal of reset_b's rising edge to the clock's
+    rising edge, the clock's high and low pulse widths and reset_b's low
+    pulse width."""
+    d, ck, rb = e["data"], e["clock"], e["reset_b"]
+    out = []
+    for pin, ttype, check, tables in (
+            (d, "setup_rising", "setup", (("rise_constraint", "posedge"), ("fall_constraint", "negedge"))),
+            (d, "hold_rising", "hold", (("rise_constraint", "posedge"), ("fall_constraint", "negedge"))),
+            (rb, "recovery_rising", "recovery", (("rise_constraint", "posedge"),)),
+            (rb, "removal_rising", "removal", (("rise_constraint", "posedge"),))):
+        ts = _timing_groups(cg, pin, ttype, ck)
+        if len(ts) != 1:
+            raise GateError(f"{cg.args[0]}: pin {pin} has {len(ts)} {ttype} groups related to {ck}")
+        for tname, edge in tables:
+            lim = fmt_delay(constraint_limit(ts[0].group(tname)))
+            args = (f"posedge {ck}", f"{edge} {pin}") if check == "hold" else (f"{edge} {pin}", f"posedge {ck}")
+            out.append((check, args, lim))
+    for pin, tables in ((ck, (("rise_constraint", "posedge"), ("fall_constraint", "negedge"))),
+                        (rb, (("fall_constraint", "negedge"),))):
+        ts = _timing_groups(cg, pin, "min_pulse_width", pin)
+        if len(ts) != 1:
+            raise GateError(f"{cg.args[0]}: pin {pin} has {len(ts)} min_pulse_width groups")
+        for tname, edge in tables:
+            out.append(("width", (f"{edge} {pin}",), fmt_delay(constraint_limit(ts[0].group(tname)))))
+    return out
+
+
+def flop_specify(cg, e):
+    """(specify lines, point text) of a flip-flop from its Liberty cell group."""
+    d, ck, rb, q = e["data"], e["clock"], e["reset_b"], e["output"]
+    i, j = POINT
+    tc = _timing_groups(cg, q, "rising_edge", ck)
+    tr = _timing_groups(cg, q, "clear", rb)
+    if len(tc) != 1 or len(tr) != 1:
+        raise GateError(f"{cg.args[0]}: pin {q} needs one rising_edge timing group related to {ck} and one clear "
+                        f"group related to {rb}, found {len(tc)} and {len(tr)}")
+    cr, cf = lb.table(tc[0].group("cell_rise")), lb.table(tc[0].group("cell_fall"))
+    rf = fmt_delay(lb.table(tr[0].group("cell_fall")).at(i, j))
+    lines = [f"    (posedge {ck} => ({q} +: {d})) = ({fmt_delay(cr.at(i, j))}, {fmt_delay(cf.at(i, j))});",
+             f"    (negedge {rb} => ({q} +: 1'b0)) = ({rf}, {rf});"]
+    for check, args, lim in flop_checks(cg, e):
+        lines.append(f"    ${check}({', '.join(args)}, {lim});")
+    return lines, point_text(cr)
+
+
 def latch_specify(cg, e):
     """(specify lines, point text) of a latch from its Liberty cell group."""
     d, g, q = e["data"], e["enable"], e["output"]
@@ -356,18 +387,6 @@ def generate(lib_path=None):
     for cell in s["library"]["cells"]:
         kind = cell_kind(cell, s)
         sig = cellinfo.signal_ports(cell)
-        if kind == "flop":
-            # not characterised (UNMET.md U19): no Liberty cell, no specify entry
-            e = flop_entry(cell, s)
-            body += ["", "`celldefine",
-                     f"// {cell}: D flip-flop, positive edge, active-low asynchronous reset (spec [library.flops]):",
-                     f"// {e['output']} takes {e['data']} at {e['clock']} rising; {e['output']} = 0 while {e['reset_b']} = 0.",
-                     "// Not characterised: no Liberty cell, so no specify delay or timing check (UNMET.md U19).",
-                     f"module {cell} ({', '.join(p for p, _ in sig)});"]
-            body += [f"  {d} {p};" for p, d in sig]
-            body += [f"  reg {e['output']};", "", f"  {flop_statement(e)}", "", "  specify", "  endspecify", "",
-                     "endmodule", "`endcelldefine"]
-            continue
         if cell not in cells:
             raise GateError(f"{lib_path.name}: cell {cell} missing")
         body += ["", "`celldefine"]
@@ -384,14 +403,19 @@ def generate(lib_path=None):
                      f"module {cell} ({', '.join(names)});", f"  output {pin};", "",
                      f"  assign {pin} = 1'b{val};", "", "  specify", "  endspecify", "", "endmodule", "`endcelldefine"]
             continue
-        if kind == "latch":
-            e = latch_entry(cell, s)
-            body += [f"// {cell}: D latch, positive enable (spec [library.latches]): {e['output']} follows {e['data']}",
-                     f"// while {e['enable']} = 1 and holds while {e['enable']} = 0.",
-                     f"module {cell} ({', '.join(names)});"]
-            body += [f"  {d} {p};" for p, d in sig]
-            body += [f"  reg {e['output']};", "", f"  {latch_statement(e)}", "", "  specify"]
-            lines, txt = latch_specify(cells[cell], e)
+        if kind in ("latch", "flop"):
+            e = latch_entry(cell, s) if kind == "latch" else flop_entry(cell, s)
+            if kind == "latch":
+                body += [f"// {cell}: D latch, positive enable (spec [library.latches]): {e['output']} follows "
+                         f"{e['data']}", f"// while {e['enable']} = 1 and holds while {e['enable']} = 0."]
+                statement, lines, txt = latch_statement(e), *latch_specify(cells[cell], e)
+            else:
+                body += [f"// {cell}: D flip-flop, positive edge, active-low asynchronous reset (spec "
+                         "[library.flops]):", f"// {e['output']} takes {e['data']} at {e['clock']} rising; "
+                         f"{e['output']} = 0 while {e['reset_b']} = 0."]
+                statement, lines, txt = flop_statement(e), *flop_specify(cells[cell], e)
+            body += [f"module {cell} ({', '.join(names)});"] + [f"  {d} {p};" for p, d in sig]
+            body += [f"  reg {e['output']};", "", f"  {statement}", "", "  specify"]
             if head is None:
                 head = txt
             elif head != txt:
@@ -445,7 +469,10 @@ def generate(lib_path=None):
            "// (posedge G => (Q +: D)) delays at the same point; $setup, $hold and $width limits",
            "// in ns: the greatest value of each Liberty constraint table, 0 if negative.",
            "// Flip-flop cells (spec [library.flops]): positive-edge D flip-flops with an",
-           "// active-low asynchronous reset; not characterised, no specify entries.",
+           "// active-low asynchronous reset; (posedge CLK => (Q +: D)) and (negedge RESET_B =>",
+           "// (Q +: 1'b0)) delays at the same point (the clear arc's cell_fall twice: Q only",
+           "// falls on that path); $setup, $hold, $recovery, $removal and $width limits as the",
+           "// latches'.",
            "`timescale 1ns/1ps"]
     return "\n".join(top + body) + "\n"
 
@@ -453,9 +480,9 @@ def generate(lib_path=None):
 # ---- reading a model file ------------------------------------------------------
 
 _MOD = re.compile(r"^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)^\s*endmodule\b", re.S | re.M)
-_PATH = re.compile(r"\(\s*((?:posedge\s+|negedge\s+)?\w+)\s*=>\s*(?:\(\s*(\w+)\s*\+:\s*\w+\s*\)|(\w+))\s*\)"
+_PATH = re.compile(r"\(\s*((?:posedge\s+|negedge\s+)?\w+)\s*=>\s*(?:\(\s*(\w+)\s*\+:\s*(?:\w+|1'b[01])\s*\)|(\w+))\s*\)"
                    r"\s*=\s*\(\s*([^,()\s]+)\s*,\s*([^,()\s]+)\s*\)\s*;")
-_CHECK = re.compile(r"\$(setup|hold|width)\s*\(([^;]*)\)\s*;")
+_CHECK = re.compile(r"\$(setup|hold|recovery|removal|width)\s*\(([^;]*)\)\s*;")
 
 
 _OUTSIDE = re.compile(r"^\s*(`timescale\s+\S+\s*/\s*\S+|`celldefine|`endcelldefine)?\s*$")
@@ -725,11 +752,8 @@ def check(lib_path=None, vfile=None, rundir=None):
         raise GateError("nothing judged: the specification names no library cell or no logic cell")
     kinds = {cell: cell_kind(cell, s) for cell in want_cells}
     for cell in want_cells:
-        if cell not in cells and kinds[cell] != "flop":
+        if cell not in cells:
             raise GateError(f"{lib_path.name}: library cell {cell} missing, its model cannot be judged")
-        if cell in cells and kinds[cell] == "flop":
-            probs.append(f"{cell}: a flip-flop in {lib_path.name}, which the specification's flip-flops are not "
-                         "yet characterised for (UNMET.md U19)")
     for extra in sorted(set(mods) - set(want_cells)):
         probs.append(f"module {extra} is not a library cell")
     for cell in want_cells:
@@ -777,16 +801,22 @@ def check(lib_path=None, vfile=None, rundir=None):
         if cell in cells:
             for pn, pg in lb.pins(cells[cell]).items():
                 for t in pg.groups("timing"):
-                    if not t.groups("cell_rise"):
-                        continue  # a constraint (setup, hold, pulse width): judged below
                     i, j = POINT
                     rel = t.attr("related_pin")
+                    if t.attrs().get("timing_type") == "clear" and t.groups("cell_fall"):
+                        # Q only falls on a clear path: its cell_fall as both delays
+                        f = fmt_delay(lb.table(t.group("cell_fall")).at(i, j))
+                        want[(f"negedge {rel}", pn)] = (f, f)
+                        continue
+                    if not t.groups("cell_rise"):
+                        continue  # a constraint (setup, hold, recovery, removal, pulse width): judged below
                     if t.attrs().get("timing_type") == "rising_edge":
                         rel = f"posedge {rel}"
                     want[(rel, pn)] = (fmt_delay(lb.table(t.group("cell_rise")).at(i, j)),
                                        fmt_delay(lb.table(t.group("cell_fall")).at(i, j)))
-        if kinds[cell] == "latch" and cell in cells:
-            wc = latch_checks(cells[cell], latch_entry(cell, s))
+        if kinds[cell] in ("latch", "flop") and cell in cells:
+            wc = (latch_checks(cells[cell], latch_entry(cell, s)) if kinds[cell] == "latch"
+                  else flop_checks(cells[cell], flop_entry(cell, s)))
             gc = m.get("checks", [])
             for x in wc:
                 if x not in gc:
@@ -890,11 +920,9 @@ def check(lib_path=None, vfile=None, rundir=None):
         return False, f"{len(probs)} problems: " + "; ".join(probs[:6])
     n = sum(len(m["paths"]) for m in mods.values())
     nc = sum(len(m.get("checks", [])) for m in mods.values())
-    nf = sum(1 for cell in want_cells if kinds[cell] == "flop")
     return True, (f"{len(mods)} modules, {n} specify paths equal to {lib_path.name} at index_1[{POINT[0]}] x "
-                  f"index_2[{POINT[1]}]; {nc} latch timing checks equal to its constraint tables' limits; "
-                  f"iverilog compiles, functions match ({judged} checks)"
-                  + (f"; {nf} flip-flops without specify entries (not characterised, UNMET.md U19)" if nf else ""))
+                  f"index_2[{POINT[1]}]; {nc} latch and flip-flop timing checks equal to their constraint tables' "
+                  f"limits; iverilog compiles, functions match ({judged} checks)")
 
 
 def main():

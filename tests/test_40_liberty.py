@@ -170,8 +170,8 @@ def test_liberty_contents_follow_the_spec():
         cells = lb.cells(lib)
         import cellinfo
         flops = s["library"].get("flop_cells", [])
-        want = [x for x in s["library"]["cells"] if x not in flops]
-        assert flops and not set(flops) & set(cells), list(cells)
+        want = list(s["library"]["cells"])
+        assert flops and set(flops) <= set(cells), list(cells)
         assert list(cells) == want == cellinfo.liberty_cells(), list(cells)
         for name, cg in cells.items():
             w, h = sizes[name]
@@ -202,6 +202,14 @@ def test_liberty_contents_follow_the_spec():
                 assert lg.attrs() == {"enable": e["enable"], "data_in": e["data"]}, lg.attrs()
                 assert cg.group("pin", e["output"]).attr("function") == lg.args[0] == "IQ"
                 assert len(lb.leakage_by_state(cg)) == 6, name
+            elif name in flops:
+                e = s["library"]["flops"][name]
+                assert sorted(lb.pins(cg)) == sorted(e.values()), name
+                fg = cg.group("ff")
+                assert fg.attrs() == {"clocked_on": e["clock"], "next_state": e["data"],
+                                      "clear": "!" + e["reset_b"]}, fg.attrs()
+                assert cg.group("pin", e["output"]).attr("function") == fg.args[0] == "IQ"
+                assert len(lb.leakage_by_state(cg)) == 12, name
             else:
                 assert not cg.groups("pin"), name
                 assert cg.attr("dont_use") == "true"
@@ -345,11 +353,39 @@ def _synthetic_latch(cell, cap, leak, mpw=(0.2, 0.3)):
             "constraints": cons}
 
 
+def _synthetic_flop(cell, cap, leak, mpw=(0.2, 0.3), clear=(1e-10, 1e-10)):
+    """Made-up flip-flop data for write_liberty (see _synthetic_data); mpw:
+    the pulse widths (ns) of the two cases (v = 1, v = 0) of every pulse
+    kind at every transition; clear: the clear delay (s) of the two clock
+    phases [CLK = 0, CLK = 1] before flop.worst_phase."""
+    import cellinfo
+    import flop
+    s = _spec()
+    L = s["liberty"]
+    n1, n2 = len(L["slew_index_ns"]), len(L["load_index_pf"])
+    ckq = {k: [[1e-10] * n2 for _ in range(n1)] for k in
+           ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    ckq.update({k: [[1e-13] * n2 for _ in range(n1)] for k in ("rise_power", "fall_power")})
+    pt = flop.worst_phase([{"cell_fall": clear[0], "fall_transition": 1e-10, "fall_power": 1e-13,
+                            "rb_fall_capacitance": cap[1], "rb_rise_capacitance": cap[0]},
+                           {"cell_fall": clear[1], "fall_transition": 1e-10, "fall_power": 1e-13,
+                            "rb_fall_capacitance": 0.0, "rb_rise_capacitance": 0.0}])
+    clr = {k: [[pt[k]] * n2 for _ in range(n1)] for k in pt}
+    p = flop.params(s)
+    n = len(p["constraint_slew_index_ns"])
+    cons = {k: ({(i, v): mpw[1 - v] for i in range(n) for v in (1, 0)} if k.startswith("mpw")
+                else {(i, j): 0.1 for i in range(n) for j in range(n)}) for k in flop.KINDS}
+    pins = flop.pins_of(cell, s)
+    return {"kind": "flop", "pins": cellinfo.signal_ports(cell), "flop_pins": pins, "ckq": ckq, "clear": clr,
+            "cap": {pins[0]: cap, pins[1]: cap, pins[2]: cap}, "leakage": [(st, leak[0]) for st in flop.states()],
+            "constraints": cons}
+
+
 def _synthetic_data(cs, cap, leak):
     """Characterisation data for write_liberty with made-up figures: every
     table entry 0.1 ns or 0.1 pJ, pin A's (rise, fall) capacitance `cap` (F)
     and the leakage of states A=0, A=1 `leak` (W); the latches as
-    _synthetic_latch."""
+    _synthetic_latch, the flip-flops as _synthetic_flop."""
     import cellinfo
     L = _spec()["liberty"]
     fns = cellinfo.functions()
@@ -371,6 +407,9 @@ def _synthetic_data(cs, cap, leak):
     for cell in _spec()["library"]["latch_cells"]:
         for c in cs:
             data.setdefault(cell, {})[c.name] = _synthetic_latch(cell, cap, leak)
+    for cell in _spec()["library"].get("flop_cells", []):
+        for c in cs:
+            data.setdefault(cell, {})[c.name] = _synthetic_flop(cell, cap, leak)
     return data
 
 
@@ -519,16 +558,16 @@ def test_characterise_refuses_a_wrong_tie_function():
 
 def test_libcheck_cell_set_is_the_spec():
     """The committed files hold the specification's cells, the latch cells
-    included and the flip-flops left out (not characterised: UNMET.md), in
-    its order. A copy without apron_latq_1, one without
-    apron_tiehi, and one with the two tie cells in the other order:
-    cell_set_problems names the cell, and libcheck fails naming it."""
+    and the flip-flops included, in its order. A copy without apron_latq_1,
+    one without apron_tiehi, one without apron_dice_dfrq_1, and one with
+    the two tie cells in the other order: cell_set_problems names the cell,
+    and libcheck fails naming it."""
     import cellinfo
     want = cellinfo.liberty_cells()
     s = _spec()
     flops = s["library"].get("flop_cells", [])
-    assert flops and want == [c for c in s["library"]["cells"] if c not in flops]
-    assert set(s["library"]["latch_cells"]) <= set(want)
+    assert flops and want == list(s["library"]["cells"])
+    assert set(s["library"]["latch_cells"]) <= set(want) and set(flops) <= set(want)
     for c in _corners():
         assert libcheck.cell_set_problems(lb.parse(ROOT / c.liberty), ROOT / c.liberty) == []
 
@@ -551,6 +590,7 @@ def test_libcheck_cell_set_is_the_spec():
 
     for name, fn, words in (("nolatch", drop("apron_latq_1"), ("cell apron_latq_1 missing",)),
                             ("notie", drop("apron_tiehi"), ("cell apron_tiehi missing",)),
+                            ("noflop", drop("apron_dice_dfrq_1"), ("cell apron_dice_dfrq_1 missing",)),
                             ("order", swap_ties, ("cells in the order",))):
         d = _copies(f"cellset_{name}")
         p = _lib_file(d, "typical")

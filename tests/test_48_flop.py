@@ -1,9 +1,10 @@
 """The D flip-flop apron_dfrq_1 ("Storage cells, part 3" §1) and the
 flip-flop infrastructure: its Verilog model and sequence (flow/verilog.py),
 the extraction simulation against the model (flow/sim_logic.py
-check_flop), DRC and LVS of its bench, the storage node names, and the
-gates that leave the flip-flops out by name in this release (Liberty,
-re-simulation, the routed block, the strike gates). Damaged inputs are
+check_flop), DRC and LVS of its bench, the storage node names, the
+Liberty cell set (tests/test_49_ffchar.py: the flip-flops' Liberty), and the
+gates that leave the flip-flops out by name in this release
+(re-simulation, the routed block, the strike gates). Damaged inputs are
 copies in run/tests/flop/ (a Verilog copy edited by
 tests/damage/verilog_damage.py, a GDS copy by tests/damage/gds_labels.py,
 text-edited netlists), never the product."""
@@ -348,15 +349,15 @@ def test_flop_storage_label_removed_or_moved_caught_by_lvs():
 
 # ---- the gates that leave the flip-flops out by name ---------------------------------------
 
-def test_flop_left_out_of_liberty_by_name():
-    """The Liberty cell list is the specification's cells less the
-    flip-flops; a Liberty file holding a flip-flop names it as such."""
+def test_flop_in_the_liberty_cell_set():
+    """The Liberty cell list is the specification's cells, the flip-flops
+    included; a Liberty file without a flip-flop names it as missing."""
     import cellinfo
     import libcheck
     want = cellinfo.liberty_cells()
     flops = cellinfo.flop_cells()
-    assert CELL in flops and "apron_dice_dfrq_1" in flops and not set(flops) & set(want), (flops, want)
-    assert want == [c for c in common.spec()["library"]["cells"] if c not in flops]
+    assert CELL in flops and "apron_dice_dfrq_1" in flops and set(flops) <= set(want), (flops, want)
+    assert want == list(common.spec()["library"]["cells"])
 
     class G:
         def __init__(self, n):
@@ -370,8 +371,8 @@ def test_flop_left_out_of_liberty_by_name():
             return [G(n) for n in self.names]
     probs = libcheck.cell_set_problems(L(want), "x.lib")
     assert probs == [], probs
-    probs = libcheck.cell_set_problems(L(want + [CELL]), "x.lib")
-    assert any(CELL in p and "a flip-flop, not characterised in this release" in p for p in probs), probs
+    probs = libcheck.cell_set_problems(L([c for c in want if c != CELL]), "x.lib")
+    assert any(f"cell {CELL} missing" in p for p in probs), probs
 
 
 def test_flop_left_out_of_resim_and_block_by_name():

@@ -127,14 +127,43 @@ def roles(lib=None):
 def liberty_cells(lib=None):
     """The cells the Liberty files hold, in the specification's order: every
     [library] cell (the latch cells with their latch groups and sequential
-    arcs) but the flip-flops (spec flop_cells), which are not characterised
-    in this release (UNMET.md U19): the Liberty gates leave them out by name."""
-    return [c for c, r in roles(lib).items() if r != "flop"]
+    arcs, the flip-flops with their ff groups and sequential arcs)."""
+    return list(roles(lib))
 
 
 def flop_cells(lib=None):
-    """The specification's flip-flops (spec [library] flop_cells), which the
-    Liberty, re-simulation, routed-block and critical-charge gates leave out
-    by name in this release (UNMET.md)."""
+    """The specification's flip-flops (spec [library] flop_cells)."""
     lib = spec()["library"] if lib is None else lib
     return list(lib.get("flop_cells", []))
+
+
+def latch_entry(cell, s=None):
+    """{"data", "enable", "output"} of a latch cell from spec
+    [library.latches]; the pins must be the cell's CDL signal ports (data
+    and enable inputs, the output an output). The one reader of that
+    table (the characteriser and the Verilog models use it)."""
+    s = s or spec()
+    e = s["library"].get("latches", {}).get(cell)
+    if not e or sorted(e) != ["data", "enable", "output"]:
+        raise GateError(f"{cell}: spec [library.latches] must give data, enable and output, found {e!r}")
+    sig = dict(signal_ports(cell))
+    want = {e["data"]: "input", e["enable"]: "input", e["output"]: "output"}
+    if len(want) != 3 or sig != want:
+        raise GateError(f"{cell}: CDL signal ports {sig}, the specification's latch pins {want}")
+    return dict(e)
+
+
+def flop_entry(cell, s=None):
+    """{"data", "clock", "reset_b", "output"} of a flip-flop from spec
+    [library.flops]; the pins must be the cell's CDL signal ports (data,
+    clock and reset_b inputs, the output an output). The one reader of
+    that table (the characteriser and the Verilog models use it)."""
+    s = s or spec()
+    e = s["library"].get("flops", {}).get(cell)
+    if not e or sorted(e) != ["clock", "data", "output", "reset_b"]:
+        raise GateError(f"{cell}: spec [library.flops] must give data, clock, reset_b and output, found {e!r}")
+    sig = dict(signal_ports(cell))
+    want = {e["data"]: "input", e["clock"]: "input", e["reset_b"]: "input", e["output"]: "output"}
+    if len(want) != 4 or sig != want:
+        raise GateError(f"{cell}: CDL signal ports {sig}, the specification's flip-flop pins {want}")
+    return dict(e)

@@ -1,10 +1,10 @@
-"""Characterise APRON's logic, tie and latch cells on their Magic-extracted
-netlists and write one Liberty file per characterised corner. The files
-hold every cell of spec [library] cells but the flip-flops (flop_cells),
-which are not characterised in this release (UNMET.md; the log says so);
-the latch cells (latch_cells) are
-characterised by flow/char/latch.py (its docstring: the benches, the
-constraint criterion of spec [latch] and the bisection).
+"""Characterise APRON's logic, tie, latch and flip-flop cells on their
+Magic-extracted netlists and write one Liberty file per characterised
+corner. The files hold every cell of spec [library] cells. The latch cells
+(latch_cells) are characterised by flow/char/latch.py (its docstring: the
+benches, the constraint criterion of spec [latch] and the bisection), the
+flip-flops (flop_cells) by flow/char/flop.py (its docstring: the benches,
+the criterion of spec [flop]).
 
 usage: characterise.py [--out DIR] [--jobs N] [--corners a,b] [--pex DIR]
   --out    folder of the Liberty files (default build/lib); file and library
@@ -99,11 +99,12 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 import cellinfo  # noqa: E402
+import flop  # noqa: E402
 import latch  # noqa: E402
 import liberty as lb  # noqa: E402
 import measure as ms  # noqa: E402
 import ngspice as ng  # noqa: E402
-from common import ROOT, GateError, main_wrapper, require_tool, run_dir, spec  # noqa: E402
+from common import ROOT, GateError, greatest, main_wrapper, require_tool, run_dir, spec  # noqa: E402
 
 T0_NS = 1.0          # the first input edge starts here
 SETTLE_NS = 20.0     # time after the full ramp within each window
@@ -361,18 +362,6 @@ def ngspice_version():
     return m.group(0) if m else "ngspice"
 
 
-def greatest(values):
-    """The greatest of the values, whatever their order; none fails."""
-    values = list(values)
-    if not values:
-        raise GateError("greatest of no values")
-    g = values[0]
-    for x in values[1:]:
-        if x > g:
-            g = x
-    return g
-
-
 def limits(L):
     """(max_transition_ns, max_capacitance_pf) of the specification's
     [liberty] (L). Each must equal the greatest index of its table
@@ -443,6 +432,8 @@ def write_liberty(path, c, s, data, sizes, ver):
           " * bias, and a supply current below the specification's leakage_floor_a is",
           " * written as 0.",
           *latch.header_text(latch.params(s), s["tolerance"]["output_level_margin_v"]),
+          *(flop.header_text(flop.params(s), s["tolerance"]["output_level_margin_v"])
+            if lib.get("flop_cells") else []),
           " */",
           f"library ({name}) {{",
           "  delay_model : table_lookup;",
@@ -493,6 +484,8 @@ def write_liberty(path, c, s, data, sizes, ver):
           "  }"]
     if lib.get("latch_cells"):
         o += latch.templates_text(latch.params(s))
+    if lib.get("flop_cells"):
+        o += flop.templates_text(flop.params(s))
     dt, et = f"delay_{len(slews)}x{len(loads)}", f"energy_{len(slews)}x{len(loads)}"
     tscale = u["time"]
     escale = u["cap"] * 1.0  # energy unit: capacitive_load_unit * (1 V)^2
@@ -521,6 +514,10 @@ def write_liberty(path, c, s, data, sizes, ver):
             continue
         if roles[cell] == "latch":
             o += latch.cell_text(cell, d, u, L, latch.params(s), max_tran, max_cap)
+            o.append("  }")
+            continue
+        if roles[cell] == "flop":
+            o += flop.cell_text(cell, d, u, L, flop.params(s), max_tran, max_cap)
             o.append("  }")
             continue
         leak = d["leakage"]
@@ -604,20 +601,24 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
     rroot.mkdir(parents=True, exist_ok=True)
     ties = list(lib.get("tie_cells", []))
     latches = list(lib.get("latch_cells", []))
-    nets = netlists(list(lib["logic_cells"]) + ties + latches, pex_dir, rroot)
+    flops = list(lib.get("flop_cells", []))
+    nets = netlists(list(lib["logic_cells"]) + ties + latches + flops, pex_dir, rroot)
     import pex
     tjobs, ljobs, info = [], [], {}
     long_jobs, short_jobs = [], []
-    for cell in latches:
-        ports = pex.subckt_ports(nets[cell], f"tb_{cell}")
-        want = set(latch.pins_of(cell, s)) | {"VDD", "VSS"}
-        if set(ports) != want:
-            raise GateError(f"tb_{cell}: extracted ports {ports}, expected {sorted(want)}")
-        for c in cs:
-            lj, sj = latch.jobs(cell, c, nets[cell], ports, L, margin, STATIC_NS,
-                                lambda i, where: resolved_current(i, leakage_floor(), where), rroot / "latch", s)
-            long_jobs += lj
-            short_jobs += sj
+    flop_long, flop_short = [], []
+    for mod, cells_, lj_all, sj_all in ((latch, latches, long_jobs, short_jobs), (flop, flops, flop_long, flop_short)):
+        for cell in cells_:
+            ports = pex.subckt_ports(nets[cell], f"tb_{cell}")
+            want = set(mod.pins_of(cell, s)) | {"VDD", "VSS"}
+            if set(ports) != want:
+                raise GateError(f"tb_{cell}: extracted ports {ports}, expected {sorted(want)}")
+            for c in cs:
+                lj, sj = mod.jobs(cell, c, nets[cell], ports, L, margin, STATIC_NS,
+                                  lambda i, where: resolved_current(i, leakage_floor(), where),
+                                  rroot / mod.__name__, s)
+                lj_all += lj
+                sj_all += sj
     for cell in ties:
         sp = cellinfo.signal_ports(cell)
         inputs = [p for p, d in sp if d == "input"]
@@ -659,8 +660,8 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
             ljobs.append((cell, c, nets[cell], ports, inputs, outputs, fns[cell], margin,
                           rroot / c.name / cell / "leak"))
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        # the latches' bisections first (the longest jobs), then everything else
-        lfut = [ex.submit(fn, arg) for fn, arg in long_jobs + short_jobs]
+        # the bisections first (the longest jobs), then everything else
+        lfut = [ex.submit(fn, arg) for fn, arg in flop_long + long_jobs + flop_short + short_jobs]
         tres = list(ex.map(run_tran, tjobs))
         lres = list(ex.map(run_leak, ljobs))
         latch_res = dict(f.result() for f in lfut)
@@ -688,6 +689,9 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
     for cell in latches:
         for c in cs:
             data.setdefault(cell, {})[c.name] = latch.collect(cell, c, latch_res, L, CAP_POINT, s)
+    for cell in flops:
+        for c in cs:
+            data.setdefault(cell, {})[c.name] = flop.collect(cell, c, latch_res, L, CAP_POINT, s)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     ver = ngspice_version()
@@ -699,13 +703,13 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
     (rroot / "data.json").write_text(json.dumps(jsonable(data), indent=1, default=str))
     dt = time.time() - t_start
     nlatch = sum(1 + int(latch.params(s)["bisection_steps"]) for _ in long_jobs) + len(short_jobs)
-    log(f"characterised {len(lib['logic_cells']) + len(ties) + len(latches)} cells x {len(cs)} corners: "
-        f"{len(tjobs)} transient and {len(ljobs)} operating-point runs, and {nlatch} latch runs "
-        f"({len(long_jobs)} bisections), on {jobs} workers in {dt:.1f} s"
-        + (f"; not characterised: the flip-flops {', '.join(cellinfo.flop_cells(lib))} (spec flop_cells, UNMET.md)"
-           if cellinfo.flop_cells(lib) else ""))
+    nflop = (sum(1 + int(flop.params(s)["bisection_steps"]) for _ in flop_long) + len(flop_short)) if flops else 0
+    log(f"characterised {len(lib['logic_cells']) + len(ties) + len(latches) + len(flops)} cells x {len(cs)} corners: "
+        f"{len(tjobs)} transient and {len(ljobs)} operating-point runs, {nlatch} latch runs "
+        f"({len(long_jobs)} bisections) and {nflop} flip-flop runs ({len(flop_long)} bisections), on {jobs} "
+        f"workers in {dt:.1f} s")
     return {"files": written, "data": data, "seconds": dt, "corners": cs, "sizes": sizes, "ngspice": ver,
-            "runs": len(tjobs) + len(ljobs) + nlatch}
+            "runs": len(tjobs) + len(ljobs) + nlatch + nflop}
 
 
 def jsonable(x):

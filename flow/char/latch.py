@@ -84,17 +84,10 @@ KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "mpw")
 # ---- the specification -----------------------------------------------------------
 
 def pins_of(cell, s=None):
-    """(data, enable, output) of a latch from spec [library.latches]; the
-    CDL's signal ports must be exactly these (two inputs, one output)."""
+    """(data, enable, output) of a latch from spec [library.latches]
+    (cellinfo.latch_entry: the CDL's signal ports must be exactly these)."""
     import cellinfo
-    s = spec() if s is None else s
-    e = s["library"].get("latches", {}).get(cell)
-    if not e or sorted(e) != ["data", "enable", "output"]:
-        raise GateError(f"{cell}: spec [library.latches] must give data, enable and output, found {e!r}")
-    sig = dict(cellinfo.signal_ports(cell))
-    want = {e["data"]: "input", e["enable"]: "input", e["output"]: "output"}
-    if len(want) != 3 or sig != want:
-        raise GateError(f"{cell}: CDL signal ports {sig}, the specification's latch pins {want}")
+    e = cellinfo.latch_entry(cell, s)
     return e["data"], e["enable"], e["output"]
 
 
@@ -142,6 +135,20 @@ def edge(t50, r, v0, v1):
     """Two PWL points of a linear ramp from v0 to v1 of full length r whose
     50 % crossing is at t50."""
     return [(t50 - r / 2, v0), (t50 + r / 2, v1)]
+
+
+def pulse(t_a, t_b, r, base, peak):
+    """PWL points of a pulse from `base` to `peak` and back: ramps of full
+    length r whose 50 % crossings are at t_a and t_b (width t_b - t_a).
+    Narrower than its ramp, the two ramps meet at a tip short of `peak`
+    (short of 50 % for a negative width); at -r or less there is no pulse
+    (no points: the wave stays at `base`)."""
+    if t_b - t_a >= r:
+        return edge(t_a, r, base, peak) + edge(t_b, r, peak, base)
+    if t_b - t_a > -r:
+        h = 0.5 + (t_b - t_a) / (2 * r)
+        return [(t_a - r / 2, base), ((t_a + t_b) / 2, base + h * (peak - base)), (t_b + r / 2, base)]
+    return []
 
 
 def instance(cell, ports, j, nodes):
@@ -194,6 +201,26 @@ def gq_deck(cell, c, netlist, ports, pins, slew, loads, L):
     return "\n".join(lines), t
 
 
+def window_figures(tt, vin, vq, isup, v, ts, w, up, cl, L, static_ns, in_rising, where, margin):
+    """(delay, transition, energy) of the output edge in the window [ts,
+    ts + w] (s) of an input edge (rising: in_rising): Q must end within
+    margin of its rail (GateError naming `where` otherwise). Energy as the
+    logic cells': the supply charge over the window times VDD, less the
+    static current (mean over the last static_ns) times the window, less
+    the load's C V^2 when Q rises."""
+    te = ts + w
+    vend = ms.value_at(tt, vq, te)
+    if abs(vend - (v if up else 0.0)) > margin:
+        raise GateError(f"{where}: Q at {vend:.3f} V, not within {margin} V of {'VDD' if up else 'VSS'} at the end "
+                        "of its window")
+    dl, tr = ms.edge_times(tt, vin, vq, v, ts, te, in_rising, up, L["delay_threshold_pct"],
+                           L["slew_lower_pct"], L["slew_upper_pct"])
+    q_sup = ms.integral(tt, isup, ts, te)
+    i_end = ms.integral(tt, isup, te - static_ns * 1e-9, te) / (static_ns * 1e-9)
+    e = v * q_sup - v * i_end * w - (cl * 1e-12 * v * v if up else 0.0)
+    return dl, tr, e
+
+
 def run_gq(job):
     cell, c, netlist, ports, pins, si, slew, loads, L, margin, static_ns, rdir = job
     deck, t = gq_deck(cell, c, netlist, ports, pins, slew, loads, L)
@@ -211,16 +238,8 @@ def run_gq(job):
         idd = -ng.vec(raw, f"i(vd{j})")
         point = {}
         for key, ts, up in (("rise", t["t_grise1"] * 1e-9, True), ("fall", t["t_grise2"] * 1e-9, False)):
-            te = ts + w
-            vend = ms.value_at(tt, vq, te)
-            if abs(vend - (v if up else 0.0)) > margin:
-                raise GateError(f"{cell} {c.name} G slew {slew} load {cl}: Q at {vend:.3f} V, not within "
-                                f"{margin} V of {'VDD' if up else 'VSS'} at the end of the G window")
-            dl, tr = ms.edge_times(tt, vg, vq, v, ts, te, True, up, L["delay_threshold_pct"],
-                                   L["slew_lower_pct"], L["slew_upper_pct"])
-            q_sup = ms.integral(tt, isup, ts, te)
-            i_end = ms.integral(tt, isup, te - static_ns * 1e-9, te) / (static_ns * 1e-9)
-            e = v * q_sup - v * i_end * w - (cl * 1e-12 * v * v if up else 0.0)
+            dl, tr, e = window_figures(tt, vg, vq, isup, v, ts, w, up, cl, L, static_ns, True,
+                                       f"{cell} {c.name} G slew {slew} load {cl}", margin)
             point[f"cell_{key}"] = dl
             point[f"{key}_transition"] = tr
             point[f"{key}_power"] = e
@@ -330,17 +349,7 @@ def stimulus(kind, pt, value, v, L, p):
         rd = ramp(L["slew_index_ns"][0], L)
         t_up = T
         t_dn = T + value
-        g = [(0, v), (1.0, v), (1.0 + rd, 0)]
-        # a pulse narrower than its ramps: the two ramps meet (a triangle below VDD)
-        if t_dn - t_up >= rg:
-            g += edge(t_up, rg, 0, v) + edge(t_dn, rg, v, 0)
-        elif t_dn - t_up > -rg:
-            # narrower than its ramp: the two ramps meet at a peak below VDD
-            # (below 50 % for a negative width)
-            h = 0.5 + (t_dn - t_up) / (2 * rg)
-            mid = (t_up + t_dn) / 2
-            g += [(t_up - rg / 2, 0), (mid, h * v), (t_dn + rg / 2, 0)]
-        # else: no pulse at all (G stays at 0)
+        g = [(0, v), (1.0, v), (1.0 + rd, 0)] + pulse(t_up, t_dn, rg, 0, v)
         dd = [(0, (1 - dv) * v), (3.0, (1 - dv) * v), (3.0 + rd, dv * v)]
         return g, dd, dv, t_dn + settle
     i, j = pt
@@ -412,23 +421,38 @@ def bisect_kind(job):
     final bracket's passing end); a bracket end that does not behave as
     its end fails (the point cannot be decided)."""
     cell, c, netlist, ports, pins, kind, L, p, margin, rdir = job
-    pts = constraint_points(kind, p)
-    lo, hi = bracket(kind, p)
-    ok = run_constraint_step(cell, c, netlist, ports, pins, kind, [(pt, x) for pt in pts for x in (lo, hi)],
-                             L, p, margin, Path(rdir) / "bracket")
+    vals = bisect_points(constraint_points(kind, p), bracket(kind, p), int(p["bisection_steps"]),
+                         lambda items, d: run_constraint_step(cell, c, netlist, ports, pins, kind, items, L, p,
+                                                              margin, d),
+                         Path(rdir), f"{cell} {c.name} {kind}", "spec [latch]")
+    return (cell, c.name, kind), vals
+
+
+def bisect_points(pts, br0, steps, step_fn, rdir, what, table):
+    """{point: value} of a bisection of every point at once: step_fn(items,
+    run folder) judges [(point, value)] (True: pass) in one deck. The
+    bracket (fail end, pass end) (br0; or br0(point) when br0 is a
+    function) is tried first at every point: a fail end that passes or a
+    pass end that fails cannot decide the point (GateError naming `what`,
+    the point and `table` (or table(point)), the specification's table to
+    widen). Then `steps` halvings; the value is the final bracket's passing
+    end."""
+    brf = br0 if callable(br0) else (lambda pt: br0)
+    tabf = table if callable(table) else (lambda pt: table)
+    ok = step_fn([(pt, x) for pt in pts for x in brf(pt)], Path(rdir) / "bracket")
     for k, pt in enumerate(pts):
+        lo, hi = brf(pt)
         if ok[2 * k] or not ok[2 * k + 1]:
-            raise GateError(f"{cell} {c.name} {kind} point {pt}: the bracket [{lo}, {hi}] ns does not hold the "
+            raise GateError(f"{what} point {pt}: the bracket [{lo}, {hi}] ns does not hold the "
                             f"boundary (at {lo}: {'pass' if ok[2 * k] else 'fail'}, at {hi}: "
-                            f"{'pass' if ok[2 * k + 1] else 'fail'}); widen spec [latch]")
-    br = {pt: [lo, hi] for pt in pts}
-    for step in range(int(p["bisection_steps"])):
+                            f"{'pass' if ok[2 * k + 1] else 'fail'}); widen {tabf(pt)}")
+    br = {pt: list(brf(pt)) for pt in pts}
+    for step in range(steps):
         items = [(pt, (br[pt][0] + br[pt][1]) / 2) for pt in pts]
-        res = run_constraint_step(cell, c, netlist, ports, pins, kind, items, L, p, margin,
-                                  Path(rdir) / f"s{step:02d}")
+        res = step_fn(items, Path(rdir) / f"s{step:02d}")
         for (pt, x), good in zip(items, res):
             br[pt][1 if good else 0] = x
-    return (cell, c.name, kind), {pt: br[pt][1] for pt in pts}
+    return {pt: br[pt][1] for pt in pts}
 
 
 # ---- jobs and data ----------------------------------------------------------------------
@@ -493,9 +517,15 @@ def collect(cell, c, results, L, cap_point, s=None):
 
 def mpw_values(cons, n):
     """The pulse width per G transition index: the greater of writing 1
-    and writing 0 (greatest())."""
-    import characterise as ch
-    return [ch.greatest([cons["mpw"][(i, 1)], cons["mpw"][(i, 0)]]) for i in range(n)]
+    and writing 0 (pair_greatest())."""
+    return pair_greatest(cons["mpw"], n)
+
+
+def pair_greatest(tab, n):
+    """[the greater of tab[(i, 1)] and tab[(i, 0)] for each index i < n]
+    (common.greatest): a pulse width written over its two cases."""
+    from common import greatest
+    return [greatest([tab[(i, 1)], tab[(i, 0)]]) for i in range(n)]
 
 
 # ---- Liberty text ----------------------------------------------------------------------------
@@ -504,18 +534,20 @@ CONSTRAINT_TEMPLATE = "constraint_{n}x{n}"
 MPW_TEMPLATE = "mpw_{n}"
 
 
-def templates_text(p):
-    """The library-level templates of the latch constraint tables."""
+def templates_text(p, ctmpl=CONSTRAINT_TEMPLATE, mtmpl=MPW_TEMPLATE):
+    """The library-level templates of the constraint tables (2-D ctmpl,
+    1-D mtmpl: names with {n}) over p's constraint_slew_index_ns (the
+    latches' by default; flop.py passes its own names)."""
     import characterise as ch
     idx = p["constraint_slew_index_ns"]
     n = len(idx)
-    return [f"  lu_table_template ({CONSTRAINT_TEMPLATE.format(n=n)}) {{",
+    return [f"  lu_table_template ({ctmpl.format(n=n)}) {{",
             "    variable_1 : constrained_pin_transition;",
             "    variable_2 : related_pin_transition;",
             f'    index_1 ("{ch.fmt_list(idx)}");',
             f'    index_2 ("{ch.fmt_list(idx)}");',
             "  }",
-            f"  lu_table_template ({MPW_TEMPLATE.format(n=n)}) {{",
+            f"  lu_table_template ({mtmpl.format(n=n)}) {{",
             "    variable_1 : constrained_pin_transition;",
             f'    index_1 ("{ch.fmt_list(idx)}");',
             "  }"]
@@ -544,68 +576,118 @@ def header_text(p, margin):
             " * final bracket's passing end. Constraint index: constraint_slew_index_ns (D x G)."]
 
 
+def leakage_text(cell, leak, want, when_fn, u, what):
+    """cell_leakage_power (the mean), the power pins and one leakage_power
+    group per state of leak [(state, W)]; the states must be `want`."""
+    import characterise as ch
+    if sorted(st for st, _ in leak) != sorted(want):
+        raise GateError(f"{cell}: leakage states {[st for st, _ in leak]}, {what} has the {len(want)} {want}")
+    o = [f"    cell_leakage_power : {ch.fmt(ch.ms.mean(w for _, w in leak) / u['power'])};"]
+    o += ch.pg_pins(4)
+    for st, w in leak:
+        o += ["    leakage_power () {", f"      value : {ch.fmt(w / u['power'])};",
+              f'      when : "{when_fn(st)}";', '      related_pg_pin : "VDD";', "    }"]
+    return o
+
+
+def pin_head(pin, dirn):
+    return [f"    pin ({pin}) {{", f"      direction : {dirn};",
+            '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
+
+
+def input_cap_text(cap, u, max_tran):
+    """capacitance (mean of rise and fall), rise_capacitance,
+    fall_capacitance and max_transition of an input pin; cap (rise, fall) F."""
+    import characterise as ch
+    cr, cf = cap
+    return [f"      capacitance : {ch.fmt((cr + cf) / 2 / u['cap'])};",
+            f"      rise_capacitance : {ch.fmt(cr / u['cap'])};",
+            f"      fall_capacitance : {ch.fmt(cf / u['cap'])};",
+            f"      max_transition : {ch.fmt(max_tran)};"]
+
+
+def grid_rows(tab, L, scale):
+    """Rows of a slew x load table {row index: [values]} divided by scale."""
+    return [[tab[i][j] / scale for j in range(len(L["load_index_pf"]))] for i in range(len(L["slew_index_ns"]))]
+
+
+def arc_text(rel, sense, ttype, tabs, keys, L, tscale):
+    """A timing group of delay tables (keys of tabs) on the slew x load grid."""
+    import characterise as ch
+    slews, loads = L["slew_index_ns"], L["load_index_pf"]
+    o = ["      timing () {", f'        related_pin : "{rel}";', f"        timing_sense : {sense};",
+         f"        timing_type : {ttype};"]
+    for k in keys:
+        o += ch.table_text(k, f"delay_{len(slews)}x{len(loads)}", slews, loads, grid_rows(tabs[k], L, tscale), 8)
+    return o + ["      }"]
+
+
+def power_text(rel, tabs, keys, L, escale):
+    """An internal_power group of energy tables (keys of tabs)."""
+    import characterise as ch
+    slews, loads = L["slew_index_ns"], L["load_index_pf"]
+    o = ["      internal_power () {", f'        related_pin : "{rel}";', '        related_pg_pin : "VDD";']
+    for k in keys:
+        o += ch.table_text(k, f"energy_{len(slews)}x{len(loads)}", slews, loads, grid_rows(tabs[k], L, escale), 8)
+    return o + ["      }"]
+
+
+def constraint_group(related, ttype, tables, tmpl, idx, ns):
+    """A timing group of 2-D constraint tables [(name, {(i, j): ns})]
+    on template tmpl, values scaled by ns."""
+    import characterise as ch
+    n = len(idx)
+    o = ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {ttype};"]
+    for cname, tab in tables:
+        rows = [[tab[(i, j)] * ns for j in range(n)] for i in range(n)]
+        o += ch.table_text(cname, tmpl, idx, idx, rows, 8)
+    return o + ["      }"]
+
+
+def mpw_group(pin, tables, tmpl, idx, ns):
+    """A min_pulse_width timing group of 1-D tables [(name, [ns per
+    index])] on template tmpl."""
+    import characterise as ch
+    o = ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+    for cname, vals in tables:
+        o += [f"        {cname} ({tmpl}) {{", f'          index_1 ("{ch.fmt_list(idx)}");',
+              "          values ( \\", f'            "{ch.fmt_list([x * ns for x in vals])}" \\', "          );",
+              "        }"]
+    return o + ["      }"]
+
+
 def cell_text(cell, d, u, L, p, max_tran, max_cap):
     """The body of a latch cell after its area."""
     import characterise as ch
     dp, gp, qp = d["latch_pins"]
     tscale, escale = u["time"], u["cap"]
-    slews, loads = L["slew_index_ns"], L["load_index_pf"]
-    dt, et = f"delay_{len(slews)}x{len(loads)}", f"energy_{len(slews)}x{len(loads)}"
     idx = p["constraint_slew_index_ns"]
     n = len(idx)
     ns = 1e-9 / tscale
-    leak = d["leakage"]
-    if sorted(st for st, _ in leak) != sorted(states()):
-        raise GateError(f"{cell}: leakage states {[st for st, _ in leak]}, a latch has the six {states()}")
-    o = [f"    cell_leakage_power : {ch.fmt(ch.ms.mean(w for _, w in leak) / u['power'])};"]
-    o += ch.pg_pins(4)
-    for st, w in leak:
-        o += ["    leakage_power () {", f"      value : {ch.fmt(w / u['power'])};",
-              f'      when : "{when_text(d["latch_pins"], st)}";', '      related_pg_pin : "VDD";', "    }"]
+    o = leakage_text(cell, d["leakage"], states(), lambda st: when_text(d["latch_pins"], st), u, "a latch")
     o += ['    latch ("IQ","IQN") {', f'      enable : "{gp}";', f'      data_in : "{dp}";', "    }"]
     if sorted(x for x, _ in d["pins"]) != sorted([qp, dp, gp]):
         raise GateError(f"{cell}: CDL pins {d['pins']}, the latch pins {d['latch_pins']}")
     cons = d["constraints"]
     for pin, dirn in d["pins"]:
-        o += [f"    pin ({pin}) {{", f"      direction : {dirn};",
-              '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
+        o += pin_head(pin, dirn)
         if pin == qp:
             o += ['      function : "IQ";', f"      max_capacitance : {ch.fmt(max_cap)};"]
             for rel, key, ttype, sense in ((dp, "dq", "combinational", "positive_unate"),
                                            (gp, "gq", "rising_edge", "non_unate")):
-                o += ["      timing () {", f'        related_pin : "{rel}";', f"        timing_sense : {sense};",
-                      f"        timing_type : {ttype};"]
-                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    rows = [[d[key][k][i][j] / tscale for j in range(len(loads))] for i in range(len(slews))]
-                    o += ch.table_text(k, dt, slews, loads, rows, 8)
-                o.append("      }")
+                o += arc_text(rel, sense, ttype, d[key],
+                              ("cell_rise", "rise_transition", "cell_fall", "fall_transition"), L, tscale)
             for rel, key in ((dp, "dq"), (gp, "gq")):
-                o += ["      internal_power () {", f'        related_pin : "{rel}";', '        related_pg_pin : "VDD";']
-                for k in ("rise_power", "fall_power"):
-                    rows = [[d[key][k][i][j] / escale for j in range(len(loads))] for i in range(len(slews))]
-                    o += ch.table_text(k, et, slews, loads, rows, 8)
-                o.append("      }")
+                o += power_text(rel, d[key], ("rise_power", "fall_power"), L, escale)
         else:
-            cr, cf = d["cap"][pin]
-            o += [f"      capacitance : {ch.fmt((cr + cf) / 2 / u['cap'])};",
-                  f"      rise_capacitance : {ch.fmt(cr / u['cap'])};",
-                  f"      fall_capacitance : {ch.fmt(cf / u['cap'])};",
-                  f"      max_transition : {ch.fmt(max_tran)};"]
+            o += input_cap_text(d["cap"][pin], u, max_tran)
             if pin == gp:
                 o.insert(len(o) - 4, "      clock : true;")
-                vals = mpw_values(cons, n)
-                o += ["      timing () {", f'        related_pin : "{gp}";', "        timing_type : min_pulse_width;",
-                      f"        rise_constraint ({MPW_TEMPLATE.format(n=n)}) {{",
-                      f'          index_1 ("{ch.fmt_list(idx)}");',
-                      "          values ( \\", f'            "{ch.fmt_list([x * ns for x in vals])}" \\',
-                      "          );", "        }", "      }"]
+                o += mpw_group(gp, [("rise_constraint", mpw_values(cons, n))], MPW_TEMPLATE.format(n=n), idx, ns)
             else:
                 for ttype, kind in (("setup_falling", "setup"), ("hold_falling", "hold")):
-                    o += ["      timing () {", f'        related_pin : "{gp}";', f"        timing_type : {ttype};"]
-                    for cname, edge_ in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-                        tab = cons[f"{kind}_{edge_}"]
-                        rows = [[tab[(i, j)] * ns for j in range(n)] for i in range(n)]
-                        o += ch.table_text(cname, CONSTRAINT_TEMPLATE.format(n=n), idx, idx, rows, 8)
-                    o.append("      }")
+                    o += constraint_group(gp, ttype, [(c_, cons[f"{kind}_{e_}"]) for c_, e_ in
+                                                      (("rise_constraint", "rise"), ("fall_constraint", "fall"))],
+                                          CONSTRAINT_TEMPLATE.format(n=n), idx, ns)
         o.append("    }")
     return o

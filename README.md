@@ -17,8 +17,9 @@ junctions), `apron_tap` and
 storage node on their extracted netlists, and a place in the routed block.
 The flip-flops pass DRC, LVS, the hardening deck, the extraction
 simulation against their Verilog models, the not-a-kit-cell check and the
-LEF checks; their Liberty, their place in the routed block and their
-critical charge come next (see the unmet list).
+LEF checks, and have Liberty arcs (typical and slow); their re-simulation,
+their place in the routed block and their critical charge come next (see
+the unmet list).
 
 ## The two commands
 
@@ -153,15 +154,22 @@ decided by time (the router's passes, for example, are a count).
   plus and minus the specification's `constraint_tol_ns`: plus must pass the
   capture criterion, minus must not; planted copies (a factor of 2, setup and
   hold swapped, rise and fall swapped, the least value for the greatest) fail
-  naming the table. The flip-flops (`flop_cells`) are not characterised in
-  this release: the Liberty files, their check and the re-simulation leave
-  them out by name (unmet list).
+  naming the table. The flip-flops (`flop_cells`) are characterised by
+  `flow/char/flop.py` in the kit's form (an `ff` group with `clear`, CLK->Q
+  `rising_edge`, RESET_B->Q `clear`, setup/hold, recovery/removal, pulse
+  widths of CLK high and low and RESET_B low, input capacitance, leakage per
+  state, internal power; the capture criterion of `[flop]`, stated in the
+  Liberty header); the re-simulation and the two-simulation constraint
+  check do not cover them yet (unmet list).
 - **Verilog** (`make verilog`): the specify delays come from the Liberty file
   and a test compares them; the tie and latch models come from the
   specification's functions, the latches with (D => Q) and (posedge G => Q)
   delays and $setup, $hold and $width limits from their Liberty; the
   flip-flops (`always @(posedge CLK or negedge RESET_B)`, reset to 0) from
-  `[library.flops]`, without specify entries until their Liberty exists.
+  `[library.flops]`, with (posedge CLK => (Q +: D)) and (negedge RESET_B =>
+  (Q +: 1'b0)) delays (the paths OpenSTA's `write_sdf` names IOPATH CLK Q
+  and IOPATH RESET_B Q) and $setup, $hold, $recovery, $removal and $width
+  limits from their Liberty.
 - **Not a kit cell** (`make notkit`): a KLayout XOR of Activ, GatPoly and
   Metal1 against every cell of the kit's `sg13g2_stdcell` GDS, read from
   `$PDK_ROOT` at run time, in all eight orientations; a kit cell compared with
@@ -178,8 +186,7 @@ decided by time (the router's passes, for example, are a count).
   OpenROAD (after the kit's technology LEF) reads the LEF with no warning and
   lef21 reads it back.
 - **Block** (`make block`): a plain OpenROAD Tcl flow places and routes a
-  chain block that uses every row cell but the flip-flops (no Liberty yet,
-  unmet list): four chains of inverters and
+  chain block that uses every row cell but the flip-flops (unmet list): four chains of inverters and
   buffers, two of them through a latch (apron_latq_1, apron_dice_latq_1)
   whose G hangs from the clock port clk through an inverter, two constant
   outputs from the tie cells, taps and fills; OpenSTA times it at typical and
