@@ -589,3 +589,61 @@ def test_flop_verilog_faults_named():
     lp.write_text(lt[:v0] + body + lt[v1_ + 2:])
     expect_judged_fail(verilog.check, lib_path=lp, rundir=d / "r3",
                        names=("apron_dfrq_1: (negedge RESET_B => Q)", "Liberty gives"))
+
+
+# ---- the cell report ------------------------------------------------------------------------------
+
+def test_flop_report_rows_and_comparison():
+    """reports/cells.md (remade here): each flip-flop beside sg13g2_dfrbp_1
+    with its CLK->Q at index_1[1] x index_2[1] equal to the committed
+    Liberty's (read here); the comparison table's area ratio equals the LEF
+    sizes' ratio (read here with a plain line match), and its critical
+    charge row says "not measured yet" exactly when reports/qcrit.md has no
+    flip-flop row."""
+    import re
+    import report
+    text = report.render()
+    assert text == (ROOT / "reports" / "cells.md").read_text(), "reports/cells.md is stale"
+    lib = lb.cells(lb.parse(ROOT / ng.corner("typical").liberty))
+    i, j = 1, 1
+    for cell in _flops():
+        row = next(l for l in text.splitlines() if l.startswith(f"| {cell} | "))
+        t = _timings(lib[cell], "Q", "rising_edge", "CLK")
+        cr, cf = (lb.table(t.group(k)).at(i, j) * 1e3 for k in ("cell_rise", "cell_fall"))
+        assert f"CLK→Q {cr:.1f} / {cf:.1f}" in row and "sg13g2_dfrbp_1" in row, (row, cr, cf)
+    lef = (ROOT / "lef" / "apron.lef").read_text()
+    size = {m.group(1): float(m.group(2)) * float(m.group(3)) for m in
+            re.finditer(r"^MACRO (\S+)\s*\n.*?^\s*SIZE (\S+) BY (\S+) ;", lef, re.M | re.S)}
+    ratio = size["apron_dice_dfrq_1"] / size["apron_dfrq_1"]
+    arow = next(l for l in text.splitlines() if l.startswith("| area µm² | "))
+    assert f"| {ratio:.3f} |" in arow, (arow, ratio)
+    has_ff = any(l.startswith(("| apron_dfrq_1 |", "| apron_dice_dfrq_1 |"))
+                 for l in (ROOT / "reports" / "qcrit.md").read_text().splitlines())
+    qrow = next(l for l in text.splitlines() if l.startswith("| least critical charge"))
+    assert ("not measured yet" in qrow) == (not has_ff), qrow
+
+
+def test_report_pickers_both_orders():
+    """The least critical charge of a cell over the rows of a qcrit report
+    (unequal values, both orders; "> cap" read as the cap; no row: None; a
+    row that cannot be read cannot be reported), and the ratio text (left
+    out where the unhardened figure is not above 0 or the DICE one is
+    negative)."""
+    import report
+    d = test_dir("ffchar", "qcrit")
+    head = "| cell | node | stored value | node level | junction | typical | slow |\n|---|---|---|---|---|---|---|\n"
+    for k, (a, b) in enumerate(((12.5, 30.0), (30.0, 12.5))):
+        p = d / f"q{k}.md"
+        p.write_text(head + f"| apron_x | N0 | 0 | 0 | N0:P | {a} | > 1000 |\n| apron_x | N1 | 1 | 1 | N1:N | 40.0 | {b} |\n")
+        assert report.qcrit_least("apron_x", p) == 12.5, k
+        assert report.qcrit_least("apron_y", p) is None
+    p = d / "big.md"
+    p.write_text(head + "| apron_x | N0 | 0 | 0 | N0:P | > 1000 | > 1000 |\n")
+    assert report.qcrit_least("apron_x", p) == 1000.0
+    p = d / "bad.md"
+    p.write_text(head + "| apron_x | N0 | 0 | 0 | N0:P | lots | 2.0 |\n")
+    assert "apron_x" in expect_gate_error(report.qcrit_least, "apron_x", p)
+    expect_gate_error(report.qcrit_least, "apron_x", d / "none.md")
+    assert report.ratio_text(2.0, 1.0) == "2.00" and report.ratio_text(1.0, 2.0) == "0.50"
+    assert report.ratio_text(1.0, 0.0) == "–" and report.ratio_text(1.0, -1.0) == "–"
+    assert report.ratio_text(-1.0, 1.0) == "–"
