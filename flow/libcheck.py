@@ -75,12 +75,23 @@ def within(c, r, time_figure, rel, abs_ns):
     return time_figure and d <= abs_ns
 
 
+def label(g):
+    """A group's name in a verdict: its arguments, or for a group without
+    (timing, internal_power, leakage_power) the attributes that tell it
+    from its siblings: related_pin, timing_type, when."""
+    if g.args and any(x.strip() for x in g.args):
+        return ",".join(g.args)
+    a = g.attrs()
+    return " ".join(f"{k} {a[k]}" for k in ("related_pin", "timing_type", "when") if k in a)
+
+
 def compare_trees(a, b, rel, abs_ns, path="", out=None, limit=50):
-    """Differences of committed tree a against regenerated tree b (list of text)."""
+    """Differences of committed tree a against regenerated tree b (list of
+    text); a group is named by label()."""
     out = [] if out is None else out
-    here = f"{path}/{a.type}({','.join(a.args)})"
+    here = f"{path}/{a.type}({label(a)})"
     if a.type != b.type or a.args != b.args:
-        out.append(f"structure: {here} against {b.type}({','.join(b.args)})")
+        out.append(f"structure: {here} against {b.type}({label(b)})")
         return out
     ka = [_key(x) for x in a.items]
     kb = [_key(x) for x in b.items]
@@ -130,7 +141,7 @@ def compare_trees(a, b, rel, abs_ns, path="", out=None, limit=50):
 
 def _key(x):
     if isinstance(x, lb.Group):
-        return ("group", x.type, tuple(x.args))
+        return ("group", x.type, label(x))
     if isinstance(x, lb.Attr):
         return ("attr", x.name)
     return ("complex", x.name)

@@ -57,6 +57,8 @@ DICE_FF, PLAIN_FF = "apron_dice_dfrq_1", "apron_dfrq_1"
 FLOP_CONSTRAINT_NS = 0.05   # D (or RESET_B) and CLK transition of the flip-flops' constraint figures
 KIT_FLOP_PINS = ("D", "CLK", "RESET_B", "Q")
 QCRIT = ROOT / "reports" / "qcrit.md"
+# The flip-flop state whose leakage the report names (reset with CLK = 0, D = 1).
+CONTENTION_STATE = "!CLK&D&!RESET_B&!Q"
 LEF = ROOT / "lef" / "apron.lef"
 
 
@@ -397,7 +399,7 @@ def render(lef=None):
         tail.append("")
         byname = {cell: (t, sl, k, kf) for cell, t, sl, k, kf in frows}
         if DICE_FF in byname and PLAIN_FF in byname:
-            tail += comparison(byname, sizes, x, y, xf)
+            tail += comparison(byname, sizes, x, y, xf, typ)
     if DICE in lib["cells"] and PLAIN in lib["cells"]:
         a_d, a_p, ratio = area_ratio(sizes, DICE, PLAIN)
         (wd, _), (wp, _) = sizes[DICE], sizes[PLAIN]
@@ -414,7 +416,7 @@ def ratio_text(a, b, digits=2):
     return f"{a / b:.{digits}f}"
 
 
-def comparison(byname, sizes, x, y, xf):
+def comparison(byname, sizes, x, y, xf, typ_lib):
     """Lines of the DICE flip-flop against the unhardened one (issue 8 §4)."""
     (td, sd, k, kf), (tp, sp, _, _) = byname[DICE_FF], byname[PLAIN_FF]
     f = lambda v, m=1e3, n=1: "–" if v is None else f"{v * m:.{n}f}"  # noqa: E731
@@ -444,8 +446,17 @@ def comparison(byname, sizes, x, y, xf):
         rows.append(f"| least critical charge fC (reports/qcrit.md, both corners) | {qp:.2f} | {qd:.2f} | "
                     f"{ratio_text(qd, qp)} | – |")
         note = "The least critical charge is the least over the nodes, values and corners of reports/qcrit.md."
+    st = CONTENTION_STATE
+    lk = {cell: L.leakage_by_state(L.cells(lib_)[cell]) for cell, lib_ in ((DICE_FF, typ_lib), (PLAIN_FF, typ_lib))}
+    if any(st not in v for v in lk.values()):
+        raise GateError(f"typical Liberty: no leakage state {st} of {DICE_FF} or {PLAIN_FF}")
     return rows + ["", "A ratio is left out (–) where the unhardened figure is not above 0 or the DICE figure is "
-                   "negative. " + note, ""]
+                   "negative. " + note,
+                   "",
+                   f"Leakage of the state {st} (reset held while CLK = 0 and D = 1), typical: {DICE_FF} "
+                   f"{lk[DICE_FF][st]:.6g} pW, {PLAIN_FF} {lk[PLAIN_FF][st]:.6g} pW. In {DICE_FF} the reset devices "
+                   "hold the master's nodes against the pass transistors that write D while CLK = 0, a path from VDD "
+                   "to VSS in that state; the mean over the states carries it.", ""]
 
 
 def main():

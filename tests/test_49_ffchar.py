@@ -267,7 +267,7 @@ def _libcheck_against_committed(d, cn):
 def test_libcheck_names_a_missing_flop_entry():
     """A copy without apron_dfrq_1's hold_rising group (typical) and one
     without apron_dice_dfrq_1's clear arc (slow): libcheck fails, naming
-    the cell and the group."""
+    the cell and the group's timing_type."""
     for name, cn, cell, header in (("nohold", "typical", "apron_dfrq_1", "timing_type : hold_rising;"),
                                    ("noclear", "slow", "apron_dice_dfrq_1", "timing_type : clear;")):
         d = _copies(name)
@@ -278,7 +278,8 @@ def test_libcheck_names_a_missing_flop_entry():
         g0 = text.rindex("      timing () {", a, k)
         g1 = text.index("\n      }\n", k) + len("\n      }\n")
         p.write_text(text[:g0] + text[g1:])
-        detail = expect_judged_fail(_libcheck_against_committed, d, cn, names=(f"cell({cell})", "structure"))
+        detail = expect_judged_fail(_libcheck_against_committed, d, cn,
+                                    names=(f"cell({cell})", "structure", header.split(": ")[1].rstrip(";")))
         print(f"    {name}: {detail[:200]}")
 
 
@@ -647,3 +648,29 @@ def test_report_pickers_both_orders():
     assert report.ratio_text(2.0, 1.0) == "2.00" and report.ratio_text(1.0, 2.0) == "0.50"
     assert report.ratio_text(1.0, 0.0) == "–" and report.ratio_text(1.0, -1.0) == "–"
     assert report.ratio_text(-1.0, 1.0) == "–"
+
+
+def test_bisect_points_on_a_known_boundary():
+    """latch.bisect_points (the latches' and flip-flops' bisection) with a
+    step function whose boundary is known (pass at or above b per point):
+    the value is the final bracket's passing end, within the resolution
+    above b for every point; per-point brackets (a function) are used; a
+    bracket whose fail end passes, or whose pass end fails, cannot decide
+    the point (GateError naming it and the table)."""
+    bounds = {("setup_rise", (0, 0)): 0.123, ("hold_fall", (1, 0)): -1.7, ("mpw_low", (0, 1)): 2.9}
+    brs = {k: ((-1.5, 3.5) if k[0] != "hold_fall" else (-3.5, 1.5)) for k in bounds}
+    calls = []
+
+    def step(items, d):
+        calls.append(len(items))
+        return [x >= bounds[pt] for pt, x in items]
+    d = test_dir("ffchar", "bisect")
+    got = latch.bisect_points(list(bounds), lambda pt: brs[pt], 9, step, d, "cell corner", lambda pt: "spec [flop] x")
+    for pt, b in bounds.items():
+        res = (brs[pt][1] - brs[pt][0]) / 2 ** 9
+        assert b <= got[pt] <= b + res, (pt, got[pt], b, res)
+    assert calls == [6] + [3] * 9, calls
+    for bad in ((0.2, 3.5), (-1.5, 0.1)):  # the fail end passes; the pass end fails (setup_rise's boundary 0.123)
+        msg = expect_gate_error(latch.bisect_points, list(bounds), lambda pt: bad if pt[0] == "setup_rise" else brs[pt],
+                                9, step, d, "cell corner", lambda pt: f"spec [flop] {flop.bracket_key(pt[0])}")
+        assert "('setup_rise', (0, 0))" in msg and "setup_bracket_ns" in msg, msg

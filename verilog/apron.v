@@ -8,7 +8,10 @@
 // (posedge G => (Q +: D)) delays at the same point; $setup, $hold and $width limits
 // in ns: the greatest value of each Liberty constraint table, 0 if negative.
 // Flip-flop cells (spec [library.flops]): positive-edge D flip-flops with an
-// active-low asynchronous reset; not characterised, no specify entries.
+// active-low asynchronous reset; (posedge CLK => (Q +: D)) and (negedge RESET_B =>
+// (Q +: 1'b0)) delays at the same point (the clear arc's cell_fall twice: Q only
+// falls on that path); $setup, $hold, $recovery, $removal and $width limits as the
+// latches'.
 `timescale 1ns/1ps
 
 `celldefine
@@ -116,7 +119,6 @@ endmodule
 `celldefine
 // apron_dfrq_1: D flip-flop, positive edge, active-low asynchronous reset (spec [library.flops]):
 // Q takes D at CLK rising; Q = 0 while RESET_B = 0.
-// Not characterised: no Liberty cell, so no specify delay or timing check (UNMET.md U19).
 module apron_dfrq_1 (Q, D, CLK, RESET_B);
   output Q;
   input D;
@@ -127,6 +129,17 @@ module apron_dfrq_1 (Q, D, CLK, RESET_B);
   always @(posedge CLK or negedge RESET_B) if (!RESET_B) Q <= 1'b0; else Q <= D;
 
   specify
+    (posedge CLK => (Q +: D)) = (0.290, 0.349);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.568, 0.568);
+    $setup(posedge D, posedge CLK, 0.922);
+    $setup(negedge D, posedge CLK, 0.502);
+    $hold(posedge CLK, posedge D, 0.000);
+    $hold(posedge CLK, negedge D, 0.162);
+    $recovery(posedge RESET_B, posedge CLK, 0.189);
+    $removal(posedge RESET_B, posedge CLK, 0.000);
+    $width(posedge CLK, 0.512);
+    $width(negedge CLK, 0.844);
+    $width(negedge RESET_B, 1.059);
   endspecify
 
 endmodule
@@ -135,7 +148,6 @@ endmodule
 `celldefine
 // apron_dice_dfrq_1: D flip-flop, positive edge, active-low asynchronous reset (spec [library.flops]):
 // Q takes D at CLK rising; Q = 0 while RESET_B = 0.
-// Not characterised: no Liberty cell, so no specify delay or timing check (UNMET.md U19).
 module apron_dice_dfrq_1 (Q, D, CLK, RESET_B);
   output Q;
   input D;
@@ -146,6 +158,17 @@ module apron_dice_dfrq_1 (Q, D, CLK, RESET_B);
   always @(posedge CLK or negedge RESET_B) if (!RESET_B) Q <= 1'b0; else Q <= D;
 
   specify
+    (posedge CLK => (Q +: D)) = (0.325, 0.322);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.673, 0.673);
+    $setup(posedge D, posedge CLK, 1.918);
+    $setup(negedge D, posedge CLK, 1.430);
+    $hold(posedge CLK, posedge D, 0.000);
+    $hold(posedge CLK, negedge D, 0.000);
+    $recovery(posedge RESET_B, posedge CLK, 1.273);
+    $removal(posedge RESET_B, posedge CLK, 0.000);
+    $width(posedge CLK, 1.205);
+    $width(negedge CLK, 1.488);
+    $width(negedge RESET_B, 1.303);
   endspecify
 
 endmodule

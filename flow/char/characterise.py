@@ -703,7 +703,7 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
     (rroot / "data.json").write_text(json.dumps(jsonable(data), indent=1, default=str))
     dt = time.time() - t_start
     nlatch = sum(1 + int(latch.params(s)["bisection_steps"]) for _ in long_jobs) + len(short_jobs)
-    nflop = (sum(1 + int(flop.params(s)["bisection_steps"]) for _ in flop_long) + len(flop_short)) if flops else 0
+    nflop = (sum(flop.bisection_runs(flop.params(s)) for _ in flop_long) + len(flop_short)) if flops else 0
     log(f"characterised {len(lib['logic_cells']) + len(ties) + len(latches) + len(flops)} cells x {len(cs)} corners: "
         f"{len(tjobs)} transient and {len(ljobs)} operating-point runs, {nlatch} latch runs "
         f"({len(long_jobs)} bisections) and {nflop} flip-flop runs ({len(flop_long)} bisections), on {jobs} "

@@ -23,16 +23,24 @@ flow/char/measure.py; RESET_B = 1 unless said):
     D's own capacitance), CLK falls (the master takes D), CLK rises: Q
     rises (cell_rise, rise_transition, rise_power); D falls, CLK falls,
     CLK rises: Q falls (cell_fall, fall_transition, fall_power). Each CLK
-    edge owns a window of full ramp + CKQ_SETTLE_NS. Energy as for the
-    logic cells (supply charge over the window less the static current and
-    the load's charge). CLK's rise_capacitance is the charge of its source
+    edge owns a window of full ramp + CKQ_SETTLE_NS. Energy: VDD times the
+    supply charge over the window, less C VDD times Q's rise over the
+    window (the charge the load took), less the static power of the
+    window's final state (its operating point, the leakage bench) times
+    the window: these windows are shorter than the logic cells', and at
+    the greatest load Q's tail still draws current at their end (13 uA in
+    apron_dfrq_1, slow, 0.2 pF), so the static current is not read there.
+    CLK's rise_capacitance is the charge of its source
     over the first rising window / VDD, its fall_capacitance the charge
     over the first falling edge (one full ramp + 1 ns); D's are the charge
     of D's source over its edges (one full ramp + 1 ns), at CAP_POINT.
   * RESET_B falling to Q (clear_deck): Q = 1 (D = 1) with CLK = 0 and,
     in a second instance, with CLK = 1, one pair per load; RESET_B falls at
     the table's transition: Q falls (cell_fall, fall_transition,
-    fall_power of the clear arc); then RESET_B rises (Q stays 0). Each
+    fall_power of the clear arc, energy as above with the final state's
+    static power: in apron_dice_dfrq_1 reset with CLK = 0 and D = 1 draws
+    a contention current, see reports/cells.md); then RESET_B rises (Q
+    stays 0). Each
     figure written is the greater of the two clock phases (greatest()).
     RESET_B's fall_capacitance is the charge of its source over its falling
     window, its rise_capacitance over its rising edge (one full ramp +
@@ -281,8 +289,9 @@ def run_ckq(job):
         point = {}
         for key, ts, up in (("rise", t["t_crise1"] * 1e-9, True), ("fall", t["t_crise2"] * 1e-9, False)):
             dl, tr, e = latch.window_figures(tt, vc, vq, isup, v, ts, w, up, cl, L, static_ns, True,
-                                       f"{cell} {c.name} CLK slew {slew} load {cl}", margin)
+                                             f"{cell} {c.name} CLK slew {slew} load {cl}", margin, settled=False)
             point[f"cell_{key}"], point[f"{key}_transition"], point[f"{key}_power"] = dl, tr, e
+        point["window_s"] = w
         ts = t["t_crise1"] * 1e-9
         point["ck_rise_capacitance"] = ms.integral(tt, ic, ts, ts + w) / v
         tf = t["t_cfall1"] * 1e-9
@@ -343,17 +352,17 @@ def run_clear(job):
                 raise GateError(f"{cell} {c.name} clear bench CLK={ph} load {cl}: Q at {q0:.3f} V before RESET_B "
                                 "falls, not 1")
             dl, tr, e = latch.window_figures(tt, vr, vq, isup, v, ts, w, False, cl, L, static_ns, False,
-                                       f"{cell} {c.name} RESET_B slew {slew} CLK={ph} load {cl}", margin)
+                                             f"{cell} {c.name} RESET_B slew {slew} CLK={ph} load {cl}", margin,
+                                             settled=False)
             t2 = t["t2"] * 1e-9
             qe = ms.value_at(tt, vq, tt[-1])
             if abs(qe) > margin:
                 raise GateError(f"{cell} {c.name} clear bench CLK={ph} load {cl}: Q at {qe:.3f} V after RESET_B "
                                 "rises, not 0")
-            per.append({"cell_fall": dl, "fall_transition": tr, "fall_power": e,
+            per.append({"cell_fall": dl, "fall_transition": tr, "fall_power": e, "window_s": w,
                         "rb_fall_capacitance": -ms.integral(tt, ir, ts, ts + w) / v,
                         "rb_rise_capacitance": ms.integral(tt, ir, t2, t2 + (t["r"] + GAP_NS) * 1e-9) / v})
-        point = worst_phase(per)
-        out.append(point)
+        out.append(per)
     return (cell, c.name, "clear", si), out
 
 
@@ -524,6 +533,13 @@ def bracket_key(kind):
     return BRACKETS[kind] if kind in BRACKETS else BRACKETS[kind.split("_")[0]]
 
 
+def bisection_runs(p):
+    """ngspice runs of one bisect_all(): the bracket step (two instances a
+    point) and bisection_steps halvings (one a point), CHUNK instances a deck."""
+    n = sum(len(constraint_points(k, p)) for k in KINDS)
+    return -(-2 * n // CHUNK) + int(p["bisection_steps"]) * -(-n // CHUNK)
+
+
 def bisect_all(job):
     """{kind: {point: value (ns)}} of one flip-flop at one corner: every
     point of every kind bisected at once, one deck per step (the bracket
@@ -573,10 +589,11 @@ def collect(cell, c, results, L, cap_point, s=None):
     pins = pins_of(cell, s)
     d, ck, rb, q = pins
     out = {"kind": "flop", "pins": cellinfo.signal_ports(cell), "flop_pins": pins}
+    leak = dict(results[(cell, c.name, "leak")])
     for key in ("ckq", "clear"):
         rows = {}
         for si in range(len(L["slew_index_ns"])):
-            pts = results[(cell, c.name, key, si)]
+            pts = [static_subtracted(key, pt, leak) for pt in results[(cell, c.name, key, si)]]
             for k in pts[0]:
                 rows.setdefault(k, []).append([pt[k] for pt in pts])
         out[key] = rows
@@ -587,6 +604,27 @@ def collect(cell, c, results, L, cap_point, s=None):
     out["leakage"] = results[(cell, c.name, "leak")]
     out["constraints"] = results[(cell, c.name, "constraints")]
     return out
+
+
+# The steady state (CLK, D, RESET_B, Q) at the end of each energy window:
+# the CLK->Q bench's Q-rising and Q-falling windows, and the clear bench's
+# window at CLK = 0 and CLK = 1.
+CKQ_END = {"rise_power": (1, 1, 1, 1), "fall_power": (1, 0, 1, 0)}
+CLEAR_END = ((0, 1, 0, 0), (1, 1, 0, 0))
+
+
+def static_subtracted(key, pt, leak):
+    """A delay-bench point with the static power of each window's final
+    state (leak {state: W}, the leakage bench) times the window taken off
+    its energies; a clear point (its two clock phases) then made one by
+    worst_phase()."""
+    if key == "ckq":
+        out = {k: x for k, x in pt.items() if k != "window_s"}
+        for k, st in CKQ_END.items():
+            out[k] = pt[k] - leak[st] * pt["window_s"]
+        return out
+    per = [dict(x, fall_power=x["fall_power"] - leak[st] * x["window_s"]) for x, st in zip(pt, CLEAR_END)]
+    return worst_phase(per)
 
 
 def mpw_values(cons, kind, n):

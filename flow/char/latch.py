@@ -201,13 +201,18 @@ def gq_deck(cell, c, netlist, ports, pins, slew, loads, L):
     return "\n".join(lines), t
 
 
-def window_figures(tt, vin, vq, isup, v, ts, w, up, cl, L, static_ns, in_rising, where, margin):
+def window_figures(tt, vin, vq, isup, v, ts, w, up, cl, L, static_ns, in_rising, where, margin, settled=True):
     """(delay, transition, energy) of the output edge in the window [ts,
     ts + w] (s) of an input edge (rising: in_rising): Q must end within
-    margin of its rail (GateError naming `where` otherwise). Energy as the
-    logic cells': the supply charge over the window times VDD, less the
-    static current (mean over the last static_ns) times the window, less
-    the load's C V^2 when Q rises."""
+    margin of its rail (GateError naming `where` otherwise). Energy, with
+    settled (the latches: as the logic cells'): the supply charge over the
+    window times VDD, less the static current (mean over the last
+    static_ns) times the window, less the load's C V^2 when Q rises.
+    settled=False (the flip-flops' shorter windows, in which Q's tail may
+    still draw current at the window's end): the supply charge times VDD
+    less C V (Q's rise over the window), the charge the load took; the
+    caller subtracts the static power of the final state (its operating
+    point) times the window."""
     te = ts + w
     vend = ms.value_at(tt, vq, te)
     if abs(vend - (v if up else 0.0)) > margin:
@@ -216,6 +221,8 @@ def window_figures(tt, vin, vq, isup, v, ts, w, up, cl, L, static_ns, in_rising,
     dl, tr = ms.edge_times(tt, vin, vq, v, ts, te, in_rising, up, L["delay_threshold_pct"],
                            L["slew_lower_pct"], L["slew_upper_pct"])
     q_sup = ms.integral(tt, isup, ts, te)
+    if not settled:
+        return dl, tr, v * q_sup - (cl * 1e-12 * v * (vend - ms.value_at(tt, vq, ts)) if up else 0.0)
     i_end = ms.integral(tt, isup, te - static_ns * 1e-9, te) / (static_ns * 1e-9)
     e = v * q_sup - v * i_end * w - (cl * 1e-12 * v * v if up else 0.0)
     return dl, tr, e
