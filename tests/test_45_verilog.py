@@ -224,14 +224,16 @@ def _module(text, cell):
 
 
 def test_new_cells_pass_the_gate():
-    """The committed models, the tie cells and latches included, pass the
-    gate against the typical Liberty file, which holds the latches: their
-    two delay paths each and their five timing checks each are judged."""
+    """The committed models, the tie cells, latches and flip-flops
+    included, pass the gate against the typical Liberty file, which holds
+    them: the latches' two delay paths and five timing checks each, the
+    flip-flops' two paths and nine checks each are judged."""
     ok, detail = verilog.check(_lib(), V, rundir=test_dir("verilog", "newcells"))
     assert ok, detail
-    n = len(common.spec()["library"]["latch_cells"])
-    assert f"{5 * n} latch timing checks" in detail, detail
-    for c in common.spec()["library"]["latch_cells"]:
+    lib = common.spec()["library"]
+    n, nf = len(lib["latch_cells"]), len(lib.get("flop_cells", []))
+    assert f"{5 * n + 9 * nf} latch and flip-flop timing checks" in detail, detail
+    for c in list(lib["latch_cells"]) + list(lib.get("flop_cells", [])):
         assert f"cell ({c})" in _lib().read_text(), c
 
 
