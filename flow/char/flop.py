@@ -40,8 +40,8 @@ flow/char/measure.py; RESET_B = 1 unless said):
     fall_power of the clear arc, energy as above with the final state's
     static power: in apron_dice_dfrq_1 reset with CLK = 0 and D = 1 draws
     a contention current, see reports/cells.md); then RESET_B rises (Q
-    stays 0). Each
-    figure written is the greater of the two clock phases (greatest()).
+    stays 0). Each figure written is the greater of the two clock phases
+    (greatest()).
     RESET_B's fall_capacitance is the charge of its source over its falling
     window, its rise_capacitance over its rising edge (one full ramp +
     1 ns), in the CLK = 0 instance at CAP_POINT.
@@ -57,7 +57,8 @@ flow/char/measure.py; RESET_B = 1 unless said):
     of it at every sample from capture_settle_ns to capture_settle_ns +
     capture_window_ns after the judged edge's 50 % crossing (the later of
     CLK's and RESET_B's for recovery and removal, the pulse's second
-    crossing for a pulse width). CLK rises at CONSTRAINT_T_NS.
+    crossing for a pulse width). Each instance's first edge starts at
+    START_NS (its CLK crossing as early as that allows).
       setup_rising: from CLK = 0, D = Q = d0 (the old value), D moves to
         !d0 (rise_constraint: 0 -> 1, fall_constraint: 1 -> 0) with its
         50 % crossing `value` before CLK's rising crossing; the new value
@@ -87,8 +88,7 @@ flow/char/measure.py; RESET_B = 1 unless said):
     that does not behave as its end cannot decide the point); the written
     value is the final bracket's passing end. Every point of every kind of
     one cell and corner is bisected at once: each step is a set of decks of
-    at most CHUNK instances (one instance per point), each instance's first
-    edge at START_NS.
+    at most CHUNK instances (one instance per point).
 Each deck's operating point must converge without ngspice's gmin or source
 stepping (simulate()): that fallback drops the .nodeset.
 """
