@@ -147,12 +147,20 @@ def _key(x):
     return ("complex", x.name)
 
 
+def parse(path):
+    """lb.parse, a failure naming the file (GateError)."""
+    try:
+        return lb.parse(path)
+    except GateError as e:
+        raise GateError(f"{Path(path).name}: {e}")
+
+
 def compare_files(committed, regen, rel=None, abs_ns=None):
     t = spec()["tolerance"]
     rel = t["liberty_regen_rel"] if rel is None else rel
     abs_ns = t["liberty_regen_abs_ns"] if abs_ns is None else abs_ns
-    a = lb.parse(require_file(committed, "committed Liberty"))
-    b = lb.parse(require_file(regen, "regenerated Liberty"))
+    a = parse(require_file(committed, "committed Liberty"))
+    b = parse(require_file(regen, "regenerated Liberty"))
     return compare_trees(a, b, rel, abs_ns)
 
 
@@ -232,7 +240,7 @@ def check(committed_dir=None, regen_dir=None, corner_names=None, rundir=None):
             cannot.append(f"{c.name}: {e}")
         for which, p in (("committed", com), ("regenerated", reg)):
             try:
-                parsed = lb.parse(p)
+                parsed = parse(p)
                 lim = lb.limit_problems(parsed, spec()["liberty"])
                 if lim:
                     problems.append(f"{c.name} {which} {p.name}: limits: " + "; ".join(lim[:3]))
