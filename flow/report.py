@@ -209,30 +209,56 @@ def flop_figures(lib, cell, pins, x, y, xc, exact):
     return out
 
 
-def qcrit_least(cell, path=None):
-    """The least critical charge (fC) of a cell over its storage nodes,
-    stored values and corners in reports/qcrit.md, or None when the report
-    has no row of the cell. A "> cap" entry counts as the cap; a row whose
-    figure cannot be read cannot be reported (GateError)."""
+def qcrit_least(cell, corner, path=None):
+    """(fC, lower_bound) of a cell at one corner: the least critical charge
+    over its storage nodes, stored values and hold states in the per-node
+    table of reports/qcrit.md (its header names the columns: "cell" and the
+    corner's), or None when the table has no row of the cell. A "> cap"
+    entry is (cap, True): the least is a lower bound only when every row of
+    the cell holds at the cap. A missing report or corner column, or a
+    figure that cannot be read, cannot be reported (GateError)."""
     p = Path(path) if path else QCRIT
     if not p.is_file():
         raise GateError(f"critical-charge report missing: {p}")
-    vals = []
+    cols, vals = None, []
     for line in p.read_text().splitlines():
         c = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(c) == 7 and c[0] == cell:
-            for x in c[5:7]:
-                try:
-                    vals.append(float(x.lstrip("> ").strip()))
-                except ValueError:
-                    raise GateError(f"{p.name}: {cell} row has the figure {x!r}")
+        if line.startswith("| cell | node |"):
+            cols = c
+            continue
+        if cols is None or len(c) != len(cols) or c[0] != cell:
+            continue
+        if corner not in cols:
+            raise GateError(f"{p.name}: the per-node table has no {corner} column")
+        x = c[cols.index(corner)]
+        try:
+            vals.append((float(x[1:]), True) if x.startswith(">") else (float(x), False))
+        except ValueError:
+            raise GateError(f"{p.name}: {cell} row has the {corner} figure {x!r}")
+    if cols is None:
+        raise GateError(f"{p.name}: no per-node table (header | cell | node | ...)")
     if not vals:
         return None
     least = vals[0]
     for v in vals[1:]:
-        if v < least:
+        if v[0] < least[0] or (v[0] == least[0] and not v[1]):
             least = v
     return least
+
+
+def qcrit_text(q):
+    """A (fC, lower_bound) pair as the report writes it."""
+    return f"> {q[0]:g}" if q[1] else f"{q[0]:.2f}"
+
+
+def qcrit_ratio_text(qd, qp):
+    """DICE / unhardened least critical charge: "> r" when the DICE figure
+    is a lower bound; "–" where the unhardened one is a lower bound too (no
+    ratio is known) or not above 0."""
+    if qp[1] or not qp[0] > 0:
+        return "–"
+    r = ratio_text(qd[0], qp[0])
+    return f"> {r}" if qd[1] and r != "–" else r
 
 
 def lef_areas(path=None):
@@ -420,7 +446,7 @@ def comparison(byname, sizes, x, y, xf, typ_lib):
     """Lines of the DICE flip-flop against the unhardened one (issue 8 §4)."""
     (td, sd, k, kf), (tp, sp, _, _) = byname[DICE_FF], byname[PLAIN_FF]
     f = lambda v, m=1e3, n=1: "–" if v is None else f"{v * m:.{n}f}"  # noqa: E731
-    qd, qp = qcrit_least(DICE_FF), qcrit_least(PLAIN_FF)
+    qs = {(cell, cn): qcrit_least(cell, cn) for cell in (PLAIN_FF, DICE_FF) for cn in ("typical", "slow")}
     rows = [f"DICE flip-flop against the unhardened flip-flop (typical; delays and energies at {x} ns / {y} pF,",
             f"constraints at {xf} ns; the ratio is {DICE_FF} / {PLAIN_FF}); the kit's {k} (1.2 V thin oxide,",
             "interpolated) beside them for area and CLK→Q only, as context:", "",
@@ -438,14 +464,19 @@ def comparison(byname, sizes, x, y, xf, typ_lib):
         rows.append(f"| {name} | {f(tp[key], 1, 4)} | {f(td[key], 1, 4)} | {ratio_text(td[key], tp[key])} | – |")
     rows.append(f"| leakage pW (mean of the states) | {f(tp['leak'], 1, 3)} | {f(td['leak'], 1, 3)} | "
                 f"{ratio_text(td['leak'], tp['leak'])} | – |")
-    if qd is None or qp is None:
+    missing = sorted({cell for (cell, _), q in qs.items() if q is None})
+    if missing:
         rows.append("| least critical charge fC | not measured yet | not measured yet | – | – |")
         note = ("The least critical charge is not measured yet: reports/qcrit.md has no row of "
-                + " or ".join(c for c, q in ((PLAIN_FF, qp), (DICE_FF, qd)) if q is None) + ".")
+                + " or ".join(missing) + ".")
     else:
-        rows.append(f"| least critical charge fC (reports/qcrit.md, both corners) | {qp:.2f} | {qd:.2f} | "
-                    f"{ratio_text(qd, qp)} | – |")
-        note = "The least critical charge is the least over the nodes, values and corners of reports/qcrit.md."
+        for cn in ("typical", "slow"):
+            qp, qd = qs[(PLAIN_FF, cn)], qs[(DICE_FF, cn)]
+            rows.append(f"| least critical charge fC, {cn} | {qcrit_text(qp)} | {qcrit_text(qd)} | "
+                        f"{qcrit_ratio_text(qd, qp)} | – |")
+        note = ("The least critical charge is the least over the storage nodes, stored values and hold states "
+                "of reports/qcrit.md at that corner; \"> 1000\" is the cap that no node upsets at, so its ratio "
+                "is a lower bound.")
     st = CONTENTION_STATE
     lk = {cell: L.leakage_by_state(L.cells(lib_)[cell]) for cell, lib_ in ((DICE_FF, typ_lib), (PLAIN_FF, typ_lib))}
     if any(st not in v for v in lk.values()):

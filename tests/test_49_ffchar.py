@@ -625,26 +625,43 @@ def test_flop_report_rows_and_comparison():
 
 
 def test_report_pickers_both_orders():
-    """The least critical charge of a cell over the rows of a qcrit report
-    (unequal values, both orders; "> cap" read as the cap; no row: None; a
-    row that cannot be read cannot be reported), and the ratio text (left
-    out where the unhardened figure is not above 0 or the DICE one is
+    """The least critical charge of a cell at one corner over the rows of a
+    qcrit report's per-node table (unequal values, both orders, at each
+    corner; a "> cap" row counts only when every row holds; no row: None; a
+    row that cannot be read, a missing corner column or no table cannot be
+    reported), its ratio text ("> r" for a lower bound), and the ratio text
+    (left out where the unhardened figure is not above 0 or the DICE one is
     negative)."""
     import report
     d = test_dir("ffchar", "qcrit")
-    head = "| cell | node | stored value | node level | junction | typical | slow |\n|---|---|---|---|---|---|---|\n"
+    head = ("| cell | node | hold state | stored value | node level | junction | typical | slow |\n"
+            "|---|---|---|---|---|---|---|---|\n")
     for k, (a, b) in enumerate(((12.5, 30.0), (30.0, 12.5))):
         p = d / f"q{k}.md"
-        p.write_text(head + f"| apron_x | N0 | 0 | 0 | N0:P | {a} | > 1000 |\n| apron_x | N1 | 1 | 1 | N1:N | 40.0 | {b} |\n")
-        assert report.qcrit_least("apron_x", p) == 12.5, k
-        assert report.qcrit_least("apron_y", p) is None
+        p.write_text(head + f"| apron_x | N0 | m | 0 | 0 | N0:P | {a} | > 1000 |\n"
+                     f"| apron_x | N1 | m | 1 | 1 | N1:N | 40.0 | {b} |\n"
+                     f"| apron_x | N2 | s | 1 | 1 | N2:N | {b} | {a} |\n")
+        assert report.qcrit_least("apron_x", "typical", p) == (12.5, False), k
+        assert report.qcrit_least("apron_x", "slow", p) == (12.5, False), k
+        assert report.qcrit_least("apron_y", "typical", p) is None
     p = d / "big.md"
-    p.write_text(head + "| apron_x | N0 | 0 | 0 | N0:P | > 1000 | > 1000 |\n")
-    assert report.qcrit_least("apron_x", p) == 1000.0
+    p.write_text(head + "| apron_x | N0 | m | 0 | 0 | N0:P | > 1000 | > 1000 |\n"
+                 "| apron_x | N1 | m | 0 | 0 | N1:P | > 1000 | 999.5 |\n")
+    assert report.qcrit_least("apron_x", "typical", p) == (1000.0, True)
+    assert report.qcrit_least("apron_x", "slow", p) == (999.5, False)
+    assert report.qcrit_text((1000.0, True)) == "> 1000" and report.qcrit_text((79.834, False)) == "79.83"
+    assert report.qcrit_ratio_text((1000.0, True), (80.0, False)) == "> 12.50"
+    assert report.qcrit_ratio_text((100.0, False), (80.0, False)) == "1.25"
+    assert report.qcrit_ratio_text((80.0, False), (100.0, False)) == "0.80"
+    assert report.qcrit_ratio_text((1000.0, True), (1000.0, True)) == "–"
     p = d / "bad.md"
-    p.write_text(head + "| apron_x | N0 | 0 | 0 | N0:P | lots | 2.0 |\n")
-    assert "apron_x" in expect_gate_error(report.qcrit_least, "apron_x", p)
-    expect_gate_error(report.qcrit_least, "apron_x", d / "none.md")
+    p.write_text(head + "| apron_x | N0 | m | 0 | 0 | N0:P | lots | 2.0 |\n")
+    assert "apron_x" in expect_gate_error(report.qcrit_least, "apron_x", "typical", p)
+    assert "fast" in expect_gate_error(report.qcrit_least, "apron_x", "fast", d / "big.md")
+    p = d / "notable.md"
+    p.write_text("| apron_x | N0 | m | 0 | 0 | N0:P | 1.0 | 2.0 |\n")
+    expect_gate_error(report.qcrit_least, "apron_x", "typical", p)
+    expect_gate_error(report.qcrit_least, "apron_x", "typical", d / "none.md")
     assert report.ratio_text(2.0, 1.0) == "2.00" and report.ratio_text(1.0, 2.0) == "0.50"
     assert report.ratio_text(1.0, 0.0) == "–" and report.ratio_text(1.0, -1.0) == "–"
     assert report.ratio_text(-1.0, 1.0) == "–"

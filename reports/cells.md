@@ -70,9 +70,10 @@ interpolated) beside them for area and CLK→Q only, as context:
 | energy per CLK rising edge, Q rising, pJ | 0.2036 | 0.9571 | 4.70 | – |
 | energy per CLK rising edge, Q falling, pJ | 0.3340 | 1.0879 | 3.26 | – |
 | leakage pW (mean of the states) | 7.562 | 121455000.000 | 16062140.53 | – |
-| least critical charge fC | not measured yet | not measured yet | – | – |
+| least critical charge fC, typical | 79.83 | > 1000 | > 12.53 | – |
+| least critical charge fC, slow | 63.72 | > 1000 | > 15.69 | – |
 
-A ratio is left out (–) where the unhardened figure is not above 0 or the DICE figure is negative. The least critical charge is not measured yet: reports/qcrit.md has no row of apron_dfrq_1 or apron_dice_dfrq_1.
+A ratio is left out (–) where the unhardened figure is not above 0 or the DICE figure is negative. The least critical charge is the least over the storage nodes, stored values and hold states of reports/qcrit.md at that corner; "> 1000" is the cap that no node upsets at, so its ratio is a lower bound.
 
 Leakage of the state !CLK&D&!RESET_B&!Q (reset held while CLK = 0 and D = 1), typical: apron_dice_dfrq_1 1.45746e+09 pW, apron_dfrq_1 4.10851 pW. In apron_dice_dfrq_1 the reset devices hold the master's nodes against the pass transistors that write D while CLK = 0, a path from VDD to VSS in that state; the mean over the states carries it.
 
