@@ -47,7 +47,7 @@ libcheck: lib
 	$(PY) flow/libcheck.py
 resim: pex
 	$(PY) flow/resim/resim.py
-# The latches' setup, hold and pulse width: each value +/- the tolerance by a separate bench.
+# The latches' and flip-flops' constraints: each value +/- the tolerance by a separate bench.
 constraints: pex
 	$(PY) flow/resim/constraints.py
 

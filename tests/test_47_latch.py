@@ -173,7 +173,7 @@ def test_constraints_committed_pass():
     """Every constraint of both latches at both corners, every table point:
     value + tol captures (for hold: keeps the old value), value - tol does
     not (the separate bench, flow/resim/constraints.py)."""
-    ok, detail = constraints.check(pex_dir=_pex(), rundir=test_dir("latch", "cons"))
+    ok, detail = constraints.check(pex_dir=_pex(), rundir=test_dir("latch", "cons"), cells=_latches())
     assert ok, detail
     n = len(_latches()) * len(ng.corners(characterised=True)) * len(constraints.TABLES)
     assert detail.startswith(f"{n} tables"), detail

@@ -1,5 +1,5 @@
-"""Gate "constraints": each latch constraint of a Liberty file checked by two
-simulations of a separate bench.
+"""Gate "constraints": each latch and flip-flop constraint of a Liberty file
+checked by two simulations of a separate bench.
 
 usage: constraints.py [--lib DIR] [--pex DIR] [--corners a,b]
   --lib  folder of the Liberty files to judge (default: the committed files
@@ -39,6 +39,23 @@ timing_type, table, the point and which simulation failed. The gate cannot
 run on a missing or unparsable file, a latch without its constraint tables,
 a table of the wrong size, a failed ngspice run, or nothing judged.
 
+For every flip-flop (spec [library] flop_cells, pins from [library.flops])
+the same is done with the bench of flow/resim/flopbench.py (its docstring
+gives the stimuli) and spec [flop]'s criterion, tolerance and index, at
+every table point of
+  D setup_rising rise_constraint, fall_constraint   (D x CLK transition)
+  D hold_rising  rise_constraint, fall_constraint
+  RESET_B recovery_rising rise_constraint           (RESET_B x CLK transition)
+  RESET_B removal_rising  rise_constraint
+  CLK min_pulse_width rise_constraint (high), fall_constraint (low)
+  RESET_B min_pulse_width fall_constraint (low)
+value + tol must pass and value - tol must fail (a pulse width: + tol must
+pass for each written value or clock level, - tol fail for at least one).
+Each table's instances share one deck; an instance already simulated in
+this process (same netlist, corner, criterion, value, transitions) is not
+simulated again, so that damaged copies of a file are judged against the
+runs of the values they did not change.
+
 This bench shares no code with flow/char/: its stimulus, deck and
 measurement are its own; the criterion and tolerance are the
 specification's.
@@ -54,6 +71,7 @@ sys.path.insert(0, str(FLOW))
 sys.path.insert(0, str(FLOW / "char"))
 import liberty as lb  # noqa: E402  (Liberty reader only)
 import ngspice as ng  # noqa: E402  (runner only)
+import flopbench  # noqa: E402  (the flip-flops' constraint bench, flow/resim/flopbench.py)
 from common import ROOT, GateError, main_wrapper, require_file, run_dir, spec  # noqa: E402
 
 T_EDGE_NS = 9.0      # G's falling 50 % crossing (setup, hold); the pulse's rising crossing
@@ -283,55 +301,72 @@ def verdicts(cell, corner, tables, items, ok, tol, d, g):
 
 
 def check(lib_dir=None, pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=None, tables=None):
-    """(ok, detail) of the gate. cells: only these latches (default: every
-    latch cell); tables: only these (timing_type, table) keys (default:
-    TABLES)."""
+    """(ok, detail) of the gate. cells: only these latches and flip-flops
+    (default: every latch cell and every flip-flop cell); tables: only these
+    keys, (timing_type, table) of TABLES for a latch, (pin role,
+    timing_type, table) of flopbench.TABLES for a flip-flop (default:
+    all)."""
     s = spec()
     L = s["liberty"]
-    p = criterion(s)
-    tol = float(p["constraint_tol_ns"])
     margin = s["tolerance"]["output_level_margin_v"]
-    every = list(s["library"].get("latch_cells", []))
+    latches = list(s["library"].get("latch_cells", []))
+    flops = list(s["library"].get("flop_cells", []))
+    every = latches + flops
     if cells is not None:
         bad = [c for c in cells if c not in every]
         if bad:
-            raise GateError(f"{bad} are not latch cells of the specification")
+            raise GateError(f"{bad} are not latch or flip-flop cells of the specification")
     cells = every if cells is None else list(cells)
     cs = ng.corners(characterised=True, names=corner_names)
     if not cells or not cs:
-        raise GateError("nothing judged: no latch cell or no characterised corner")
+        raise GateError("nothing judged: no latch or flip-flop cell, or no characterised corner")
     rroot = Path(rundir) if rundir else run_dir("constraints")
     import pex
     work = []
     for cell in cells:
-        pins = latch_pins(cell, s)
         top = f"tb_{cell}"
         if pex_dir:
             net = require_file(Path(pex_dir) / top / f"{top}_pex.spice", "extracted netlist").resolve()
         else:
             net = pex.extract(top, outdir=rroot / "pex" / top).resolve()
         ports = pex.subckt_ports(net, top)
+        is_flop = cell in flops
+        if is_flop:
+            e = flopbench.expected(cell, s)
+            p = flopbench.criterion(s)
+        else:
+            pins = latch_pins(cell, s)
+            p = criterion(s)
+        tol = float(p["constraint_tol_ns"])
+        want = [float(x) for x in p["constraint_slew_index_ns"]]
         for c in cs:
             lib_path = (Path(lib_dir) / Path(c.liberty).name) if lib_dir else ROOT / c.liberty
-            tabs = read_tables(require_file(lib_path, "Liberty"), cell, s)
+            require_file(lib_path, "Liberty")
+            tabs = flopbench.read_tables(lib_path, cell, e, s) if is_flop else read_tables(lib_path, cell, s)
             for key, (vals, idx1, idx2) in tabs.items():
-                want = [float(x) for x in p["constraint_slew_index_ns"]]
                 if idx1 != want or (idx2 is not None and idx2 != want):
-                    raise GateError(f"{Path(lib_path).name} {cell} {key[0]} {key[1]}: indices {idx1} x {idx2}, "
+                    raise GateError(f"{Path(lib_path).name} {cell} {' '.join(key)}: indices {idx1} x {idx2}, "
                                     f"the specification's constraint_slew_index_ns {want}")
-            for key, items in plan(cell, tabs, tol).items():
+            planned = flopbench.plan(tabs, tol, p) if is_flop else plan(cell, tabs, tol)
+            for key, items in planned.items():
                 if tables is not None and key not in tables:
                     continue
-                work.append((cell, c, net, ports, pins, tabs, key, items,
-                             rroot / c.name / cell / f"{key[0]}_{key[1]}"))
+                rd = rroot / c.name / cell / "_".join(key)
+                if is_flop:
+                    work.append(("flop", cell, c, net, ports, e, tabs, key, items, p, tol, rd))
+                else:
+                    work.append(("latch", cell, c, net, ports, pins, tabs, key, items, p, tol, rd))
 
     if not work:
         raise GateError("nothing judged: no constraint table selected")
 
     def one(w):
-        cell, c, net, ports, pins, tabs, key, items, rd = w
-        ok = run_items(cell, c, net, ports, pins, [it[:7] for it in items], L, p, margin, rd)
-        return verdicts(cell, c.name, tabs, items, ok, tol, pins[0], pins[1]), len(items)
+        kind, cell, c, net, ports, x, tabs, key, items, p, tol, rd = w
+        if kind == "flop":
+            ok = flopbench.run_items(cell, c, net, ports, x, [it[:5] for it in items], L, p, margin, rd)
+            return flopbench.verdicts(cell, c.name, tabs, items, ok, tol, x), len(items)
+        ok = run_items(cell, c, net, ports, x, [it[:7] for it in items], L, p, margin, rd)
+        return verdicts(cell, c.name, tabs, items, ok, tol, x[0], x[1]), len(items)
 
     import common
     with ThreadPoolExecutor(max_workers=max(1, jobs_n or common.jobs())) as ex:
@@ -349,8 +384,14 @@ def check(lib_dir=None, pex_dir=None, corner_names=None, rundir=None, jobs_n=Non
         listed = ", ".join(f"{k} ({v})" for k, v in tabs.items())
         return False, (f"{len(probs)} constraint{'s' if len(probs) != 1 else ''} fail, in "
                        f"{len(tabs)} table{'s' if len(tabs) != 1 else ''}: {listed}; " + "; ".join(probs[:6]))
-    return True, (f"{len(work)} tables of {len(cells)} latches x {len(cs)} corners, every table point: each value "
-                  f"+ {tol:g} ns passes and - {tol:g} ns fails the capture criterion ({n} instances)")
+    kinds = []
+    nl, nf = len([c for c in cells if c in latches]), len([c for c in cells if c in flops])
+    if nl:
+        kinds.append(f"{nl} latch{'es' if nl != 1 else ''} (tol {criterion(s)['constraint_tol_ns']:g} ns)")
+    if nf:
+        kinds.append(f"{nf} flip-flop{'s' if nf != 1 else ''} (tol {flopbench.criterion(s)['constraint_tol_ns']:g} ns)")
+    return True, (f"{len(work)} tables of {' and '.join(kinds)} x {len(cs)} corners, every table point: each value "
+                  f"+ tol passes and - tol fails the capture criterion ({n} instances)")
 
 
 def main():

@@ -49,6 +49,13 @@ energy and leakage per state, at the same table points; expectations from
 spec [library.latches]). Their setup, hold and pulse width are checked by
 the separate gate flow/resim/constraints.py.
 
+Flip-flop cells (spec flop_cells) get their own bench, flow/resim/flop.sp,
+filled and judged by flow/resim/flopbench.py (its docstring: CLK rising->Q
+rise and fall, and RESET_B falling->Q fall, the clear arc, at the same
+table points; expectations from spec [library.flops] and [flop]). Their
+setup, hold, recovery, removal and pulse widths are checked by
+flow/resim/constraints.py.
+
 Tie cells (spec tie_cells) get their own bench, flow/resim/tie.sp, written
 as source and reading no Liberty file either: one instance of the extracted
 tb_<cell> under VDD, output unloaded, for TIE_TSTOP_NS; .meas takes the mean
@@ -85,6 +92,7 @@ import cellinfo  # noqa: E402  (CDL ports and the specification's functions)
 import liberty as lb  # noqa: E402  (Liberty reader only)
 import ngspice as ng  # noqa: E402  (runner only)
 import latchbench as latch  # noqa: E402  (the latches' bench, flow/resim/latchbench.py)
+import flopbench as flop  # noqa: E402  (the flip-flops' bench, flow/resim/flopbench.py)
 from common import ROOT, GateError, main_wrapper, require_file, run_dir, spec  # noqa: E402
 
 BENCH = HERE / "bench.sp"
@@ -251,11 +259,11 @@ def fill_tie_bench(cell, c, netlist, ports, out_pin, function, level):
 
 def bench_cells(s=None):
     """The cells the gate re-simulates: the logic cells, the tie cells, then
-    the latch cells (flow/resim/latchbench.py). Not the flip-flops (spec
-    flop_cells): their Liberty does not exist yet (UNMET.md)."""
+    the latch cells (flow/resim/latchbench.py), then the flip-flop cells
+    (flow/resim/flopbench.py)."""
     s = spec() if s is None else s
     return (list(s["library"]["logic_cells"]) + list(s["library"].get("tie_cells", []))
-            + list(s["library"].get("latch_cells", [])))
+            + list(s["library"].get("latch_cells", [])) + list(s["library"].get("flop_cells", [])))
 
 
 def points_of(corner_name, cell, s=None):
@@ -270,13 +278,15 @@ def points_of(corner_name, cell, s=None):
 MEAS = {"logic": ["dly_a", "slw_a", "qs_a", "is_a", "qi_a", "vout_a", "e_a", "cin_a",
                   "dly_b", "slw_b", "qs_b", "is_b", "qi_b", "vout_b", "e_b", "cin_b"],
         "tie": ["is_t", "vout_t"],
-        "latch": latch.MEAS}
+        "latch": latch.MEAS,
+        "flop": flop.DELAY_MEAS}
 
 
-def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None):
+def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=None):
     """Run the bench for every logic cell and characterised corner. Reads no
     Liberty file: pins, function and sense from expected(), input transition
-    and load from the specification's table indices.
+    and load from the specification's table indices. cells: only these
+    cells (default: bench_cells()).
 
     Returns {(corner, cell, (i, j)): {"point": (i, j), "m": {meas: value},
     "in", "out", "function", "sense", "states", "vdd"}}."""
@@ -289,8 +299,13 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None):
     for c in ng.corners(characterised=True, names=corner_names):
         if c.name not in POINTS:
             raise GateError(f"no resim table point for corner {c.name}")
-        for cell in bench_cells(s):
-            e = latch.expected(cell, s) if cell in s["library"].get("latch_cells", []) else expected(cell, fns)
+        for cell in (bench_cells(s) if cells is None else cells):
+            if cell in s["library"].get("latch_cells", []):
+                e = latch.expected(cell, s)
+            elif cell in s["library"].get("flop_cells", []):
+                e = flop.expected(cell, s)
+            else:
+                e = expected(cell, fns)
             if cell not in nets:
                 nets[cell] = netlist_for(cell, pex_dir, rroot)
             netlist = nets[cell]
@@ -299,6 +314,14 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None):
                 deck = fill_tie_bench(cell, c, netlist, ports, e["out"], e["function"], e["level"])
                 jobs.append(((c.name, cell, TIE_POINT), deck, rroot / c.name / cell / "tie",
                              dict(e, point=TIE_POINT, vdd=c.vdd)))
+                continue
+            if e["kind"] == "flop":
+                for i, j in POINTS[c.name]:
+                    if not (0 <= i < len(L["slew_index_ns"]) and 0 <= j < len(L["load_index_pf"])):
+                        raise GateError(f"resim point ({i}, {j}) of {c.name} is outside the specification's table")
+                    deck = flop.delay_deck(cell, c, netlist, ports, e, L["slew_index_ns"][i], L["load_index_pf"][j], L)
+                    jobs.append(((c.name, cell, (i, j)), deck, rroot / c.name / cell / f"p{i}{j}",
+                                 dict(e, point=(i, j), vdd=c.vdd)))
                 continue
             if e["kind"] == "latch":
                 nn = latch.node_nets(cell, netlist, e)
@@ -600,6 +623,8 @@ def judge(lib_path, cell, r, corner_name, margin=None):
     """(problems, notes) of one cell at one corner against a Liberty file."""
     if r.get("kind") == "latch":
         return latch.judge(lib_path, cell, r, corner_name, margin)
+    if r.get("kind") == "flop":
+        return flop.judge(lib_path, cell, r, corner_name, margin)
     if r.get("kind") == "tie":
         return judge_tie(lib_path, cell, r, corner_name, margin)
     s = spec()
@@ -671,8 +696,8 @@ def check(lib_dir=None, pex_dir=None, corner_names=None, rundir=None, measured=N
         pts += (f"; latch cells {', '.join(s['library']['latch_cells'])}: D->Q transparent and G rising->Q at the "
                 "same points, leakage per state")
     if s["library"].get("flop_cells"):
-        pts += (f"; not re-simulated: the flip-flops {', '.join(s['library']['flop_cells'])} (spec flop_cells; "
-                "no Liberty to compare with in this release, UNMET.md)")
+        pts += (f"; flip-flop cells {', '.join(s['library']['flop_cells'])}: CLK rising->Q rise and fall, RESET_B "
+                "falling->Q (clear) at the same points")
     return True, f"{n} benches (cell, corner, table point) agree with Liberty and the specification ({pts})" + \
         (f"; note: {'; '.join(notes)}" if notes else "")
 
