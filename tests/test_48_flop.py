@@ -3,7 +3,7 @@ flip-flop infrastructure: its Verilog model and sequence (flow/verilog.py),
 the extraction simulation against the model (flow/sim_logic.py
 check_flop), DRC and LVS of its bench, the storage node names, and the
 gates that leave the flip-flops out by name in this release (Liberty,
-re-simulation, the routed block, the strike gates). Damaged inputs are
+the routed block, the strike gates). Damaged inputs are
 copies in run/tests/flop/ (a Verilog copy edited by
 tests/damage/verilog_damage.py, a GDS copy by tests/damage/gds_labels.py,
 text-edited netlists), never the product."""
@@ -374,11 +374,13 @@ def test_flop_left_out_of_liberty_by_name():
     assert any(CELL in p and "a flip-flop, not characterised in this release" in p for p in probs), probs
 
 
-def test_flop_left_out_of_resim_and_block_by_name():
+def test_flop_left_out_of_block_by_name():
+    """The routed block leaves the flip-flop out by name (the re-simulation
+    takes it: tests/test_49_flopcheck.py)."""
     import block
     import resim
     s = common.spec()
-    assert CELL not in resim.bench_cells(s)
+    assert CELL in resim.bench_cells(s)
     assert CELL not in block.required_cells(s) and "apron_latq_1" in block.required_cells(s)
     note = block.not_required_note(s)
     assert CELL in note and "UNMET.md" in note, note
