@@ -491,6 +491,37 @@ def test_flop_resim_faults_named():
         assert probs2 == probs, (name, probs2)
 
 
+def test_flop_resim_just_past_the_tolerance_each_side():
+    """One figure of one flip-flop at one corner set just past the
+    tolerance on each side of the bench's value (the rest of the file
+    kept): apron_dfrq_1 (slow) CLK->Q cell_fall and apron_dice_dfrq_1
+    (typical) RESET_B->Q fall_transition at index_1[1] x index_2[1], each
+    at bench x (1 + resim_rel) x 1.002 and bench x (1 - resim_rel) x 0.998
+    (or bench +/- 1.002 x resim_abs_ns where that is larger): the judge
+    names that arc and entry alone; just inside (x 0.998 and x 1.002
+    toward the bench) passes."""
+    t = _spec()["tolerance"]
+    rel, abs_ns = t["resim_rel"], t["resim_abs_ns"]
+    i, j = 1, 1
+    m = _measured()
+    for cell, cn, rel_pin, entry, meas in (("apron_dfrq_1", "slow", "CLK", "cell_fall", "ck_dly_f"),
+                                          ("apron_dice_dfrq_1", "typical", "RESET_B", "fall_transition", None)):
+        r = m[(cn, cell, (i, j))]
+        b = flopbench.figures(r)[f"{rel_pin}->Q:{entry}"]
+        lim = max(rel * b, abs_ns)
+        for name, k, bad in (("up", 1.002, True), ("down", -1.002, True), ("up_in", 0.998, False),
+                             ("down_in", -0.998, False)):
+            d = _copies(f"resim_past_{cell}_{name}")
+            p = _lib_file(d, cn)
+            p.write_text(_arc_set(cell, rel_pin, entry, b + k * lim, i, j)(p.read_text()))
+            probs, _ = flopbench.judge(p, cell, r, cn)
+            if bad:
+                assert len(probs) == 1 and f"{cell} {cn} arc {rel_pin}->Q {entry} at index_1[{i}] x index_2[{j}]" \
+                    in probs[0], (cell, name, probs)
+            else:
+                assert probs == [], (cell, name, probs)
+
+
 def test_flop_resim_cannot_run_without_an_arc():
     """A copy whose apron_dice_dfrq_1 has no RESET_B->Q timing group (its
     related_pin renamed), and one whose apron_dfrq_1 is missing: the bench
