@@ -181,8 +181,8 @@ def delay_deck(cell, c, netlist, ports, e, slew, cl, L, s=None):
     tdf = tcf + r + 1.0
     tb = tdf + rf + SETTLE_BEFORE_NS
     # instances R0, R1: D = 1, CLK rises at PRIOR_NS (Q = 1); R0's clock falls at PRIOR_LOW_NS;
-    # RESET_B falls at tr
-    tr = max(PRIOR_LOW_NS + rf + SETTLE_BEFORE_NS, ta)
+    # RESET_B falls at tr, once Q has settled at 1 (at the greatest load, as a window after an edge)
+    tr = max(PRIOR_LOW_NS + rf + SETTLE_BEFORE_NS, PRIOR_NS + rf + DELAY_SETTLE_NS + r)
     tstop = max(tb + w, tr + w) + END_NS
     ck_c = [(0, 0), (ta, 0), (ta + r, v), (tcf, v), (tcf + r, 0), (tb, 0), (tb + r, v), (tstop, v)]
     d_c = [(0, v), (tdf, v), (tdf + rf, 0), (tstop, 0)]
