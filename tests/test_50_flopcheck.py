@@ -218,10 +218,11 @@ def test_flop_constraint_recovery_removal_swapped_caught():
 
 
 def _least_written(cell, cn, key, point):
-    """The pulse width of the written value (or clock level) that needs the
-    shorter pulse, on a grid of 10 ps from the committed value + 10 ps down
-    to 100 ps below it at `point`, found with the check's own bench: (committed value, the lesser
-    variant's least passing width on the grid, that variant)."""
+    """A pulse width with which the written value (or clock level) needing
+    the shorter pulse passes and the other fails, 2 x tol + 10 ps below the
+    committed value at `point` (the smaller written value is at most that),
+    found with the check's own bench: (committed value, that width, the
+    variant that passes)."""
     s = _spec()
     p = flopbench.criterion(s)
     L = s["liberty"]
@@ -230,44 +231,44 @@ def _least_written(cell, cn, key, point):
     tabs = flopbench.read_tables(ROOT / c.liberty, cell, e, s)
     vals, idx1, _ = tabs[key]
     w = vals[point]
+    x = w - 2 * p["constraint_tol_ns"] - 0.01
     net = (_pex() / f"tb_{cell}" / f"tb_{cell}_pex.spice").resolve()
     import pex
     ports = pex.subckt_ports(net, f"tb_{cell}")
-    xs = [w + 0.01 - 0.01 * k for k in range(12)]
-    items = [(key, x, idx1[point[0]], None, var) for var in (1, 0) for x in xs]
+    items = [(key, x, idx1[point[0]], None, var) for var in (1, 0)]
     ok = flopbench.run_items(cell, c, net, ports, e, items, L, p, s["tolerance"]["output_level_margin_v"],
                              test_dir("flopcheck", "least", cell, cn))
-    least = {}
-    for (it, good) in zip(items, ok):
-        if good:
-            least[it[4]] = min(least.get(it[4], it[1]), it[1])
-    assert sorted(least) == [0, 1], least
-    var = min(least, key=least.get)
-    return w, least[var], var
+    assert sorted(ok) == [False, True], (cell, cn, key, point, w, x, ok)
+    return w, x, items[ok.index(True)][4]
 
 
 def test_flop_constraint_least_for_greatest_caught():
-    """A copy whose apron_dfrq_1 (typical) CLK high pulse width at
-    index_1[0] is the width the written value needing the shorter pulse
-    passes with (the least for the greatest): the check fails naming the
-    table and point; and likewise RESET_B's low pulse of apron_dice_dfrq_1
-    (slow), whose two clock levels need different widths."""
+    """Copies whose pulse width at one point is the width that the written
+    value (or clock level) needing the shorter pulse passes with (the least
+    for the greatest): apron_dfrq_1 (typical) CLK high at index_1[1],
+    apron_dice_dfrq_1 (typical) CLK low at index_1[0], apron_dfrq_1 (slow)
+    RESET_B low at index_1[1] (points where the two needs differ by more
+    than twice the tolerance): the check fails naming the table and
+    point."""
     tol = flopbench.criterion()["constraint_tol_ns"]
-    for cell, cn, key, pin in (("apron_dfrq_1", "typical", CLK_HIGH, "CLK"),
-                               ("apron_dice_dfrq_1", "slow", RB_LOW, "RESET_B")):
-        w, lesser, var = _least_written(cell, cn, key, (0,))
+    for cell, cn, key, pin, k in (("apron_dfrq_1", "typical", CLK_HIGH, "CLK", 1),
+                                  ("apron_dice_dfrq_1", "typical", CLK_LOW, "CLK", 0),
+                                  ("apron_dfrq_1", "slow", RB_LOW, "RESET_B", 1)):
+        w, lesser, var = _least_written(cell, cn, key, (k,))
         assert lesser < w - 2 * tol, (cell, key, w, lesser, var)
-        d = _copies(f"least_{cell}_{cn}")
+        d = _copies(f"least_{cell}_{cn}_{key[0]}")
 
         def fn(r):
             r = [list(x) for x in r]
-            r[0][0] = round(lesser, 6)
+            r[0][k] = round(lesser, 6)
             return r
         _edit_table(_lib_file(d, cn), cell, pin, key[1], key[2], fn)
         detail = expect_judged_fail(_cons, d, cell, cn, [key],
-                                    names=(f"{cell} {cn} pin {pin} min_pulse_width {key[2]} at index_1[0]",
+                                    names=(f"{cell} {cn} pin {pin} min_pulse_width {key[2]} at index_1[{k}]",
                                            "does not"))
-        print(f"    {cell} {cn} {key[2]}: written {w:g} ns, lesser {lesser:g} ns (variant {var}): {detail[:200]}")
+        assert detail.startswith("1 constraint fail, in 1 table: "), detail
+        print(f"    {cell} {cn} {pin} {key[2]} index_1[{k}]: written {w:g} ns, the lesser need passes with "
+              f"{lesser:g} ns (variant {var}), the other fails: {detail[:160]}")
 
 
 def test_flop_constraint_one_point_just_past_each_side():
