@@ -10,7 +10,7 @@ nodes' stages); the bench stimuli against crossing times computed here;
 the pickers (greatest()) on unequal inputs in both orders; the Verilog
 models' flip-flop specify entries against planted copies. No case
 re-characterises; the independent re-simulation of the flip-flops' arcs
-and the two-simulation constraint check are not here (UNMET.md)."""
+and the two-simulation constraint check are in tests/test_50_flopcheck.py."""
 import copy
 import sys
 from pathlib import Path

@@ -17,9 +17,10 @@ junctions), `apron_tap` and
 storage node on their extracted netlists, and a place in the routed block.
 The flip-flops pass DRC, LVS, the hardening deck, the extraction
 simulation against their Verilog models, the not-a-kit-cell check and the
-LEF checks, and have Liberty arcs (typical and slow); their re-simulation,
-their place in the routed block and their critical charge come next (see
-the unmet list).
+LEF checks, and have Liberty arcs (typical and slow), whose delay arcs are
+re-simulated and whose constraints are checked by separate benches; their
+place in the routed block and their critical charge come next (see the unmet
+list).
 
 ## The two commands
 
@@ -159,8 +160,18 @@ decided by time (the router's passes, for example, are a count).
   `rising_edge`, RESET_B->Q `clear`, setup/hold, recovery/removal, pulse
   widths of CLK high and low and RESET_B low, input capacitance, leakage per
   state, internal power; the capture criterion of `[flop]`, stated in the
-  Liberty header); the re-simulation and the two-simulation constraint
-  check do not cover them yet (unmet list).
+  Liberty header). Their own separate bench (`flow/resim/flopbench.py`,
+  `flow/resim/flop.sp`; pins from `[library.flops]`) re-simulates CLK
+  rising->Q (rise and fall) and RESET_B falling->Q (the greater of CLK low
+  and high) within 5 % or 2 ps at the re-simulation points, and judges the
+  `ff` group, `timing_type` and `timing_sense` against the specification;
+  every point of every constraint table (setup, hold, recovery, removal, the
+  three pulse widths) is simulated at its value plus and minus `[flop]`
+  `constraint_tol_ns`; planted copies (a factor of 2, setup and hold,
+  rise and fall, recovery and removal swapped, the pulse width of the
+  smaller written value, one point just past each side) fail naming the
+  cell and table. Their capacitance, leakage and internal power have no
+  separate bench yet (unmet list).
 - **Verilog** (`make verilog`): the specify delays come from the Liberty file
   and a test compares them; the tie and latch models come from the
   specification's functions, the latches with (D => Q) and (posedge G => Q)

@@ -15,7 +15,7 @@ fails only if the file cannot be read. No release is cut while it holds a row.
 | U10 | drives (toward 12-20 cells in all) | twelve cells: inv_1, buf_1, tiehi, tielo, latq_1, dice_latq_1, dfrq_1, dice_dfrq_1, tap, fill_1/2/4; one drive each | later issues |
 | U15 | critical charge compared with the project's own unhardened flip-flop on the same template | not done | needs both flip-flops |
 | U16 | fault: a patch cutting one DICE feedback link must bring the cell's least critical charge into the specification's band around the unhardened latch's (spec [strike] link_cut_band, 0.5 to 1.5 times) | the link-cut copy (tests/damage/dice_link_cut.patch, MN0's gate moved from X1 to X3) loses the hardening (X3 upsets at 133.06 fC at typical and 104.98 fC at slow, reports/qcrit.md) but lands at 1.66 and 1.70 times the baseline (80.08 and 61.77 fC), above the band: the qcrit gate fails there; the listed misses test_link_cut_least_within_band_known_miss and test_gate_qcrit_passes_known_miss run on every CI run and show it | the copy's struck node X3 is held at 0 by one NMOS (MN3), the unhardened latch's X0 at 1 by a stack of two PMOS through the enable (MPF1, MPF2), and the copy's X3 carries more extracted wiring capacitance than the latch's X0; the band may not be widened past 1.5 ("Storage cells, part 2" §3); the other single-gate cuts, struck once on extracted copies in a study outside the gate (its script not kept), came near or above the band's upper edge, and none replaces this case: a failing case is not swapped for one that passes |
-| U19 | re-simulation and constraint check of the flip-flops | the flip-flops' Liberty entries in lib/*.lib (CLK->Q, RESET_B->Q, capacitance, leakage, internal power; setup, hold, recovery, removal, pulse widths) have no independent simulation: flow/resim/resim.py re-simulates no flip-flop (its verdict says so) and flow/resim/constraints.py checks the latches' constraints only | built separately from the characteriser ("Storage cells, part 3" §2), so that the check does not share its benches |
+| U19 | independent simulation of the flip-flops' capacitance, leakage and internal power | lib/*.lib's input capacitances, leakage_power per state, cell_leakage_power and internal_power of apron_dfrq_1 and apron_dice_dfrq_1 are compared with no separate bench: flow/resim/flopbench.py re-simulates their delay arcs (CLK->Q, RESET_B->Q) and flow/resim/constraints.py checks every constraint table, but neither measures charge or supply current | the issue's checks name the delay arcs and the constraints ("Storage cells, part 3" §2); a bench for the other entry types (as flow/resim/latch_leak.sp for the latches) is not built yet |
 | U29 | flip-flop Liberty entries not written | internal_power of the CLK edges that do not move Q (CLK falling; CLK rising with D = Q) and of D and RESET_B edges (the kit's pin-level passive power tables of sg13g2_dfrbp_1); D's load while CLK = 0 (the master transparent: D also charges the master's storage node; lib/*.lib gives D's own capacitance, measured while CLK = 1); the clear arc's figures are the greater of CLK = 0 and CLK = 1, with no `when` per clock phase | not characterised in this release, as for the latches (U27, U28) |
 | U30 | routed block: the flip-flops | flow/block/apron_chain.v uses no flip-flop; the block's "every row cell used" check (placement, routed DEF, merged GDS) excludes spec flop_cells and its message says so | the block's STA reads the Liberty files, which hold no flip-flop yet (U29) |
 | U31 | critical charge and sensitive pairs of the flip-flops apron_dfrq_1 and apron_dice_dfrq_1 | not struck: flow/harden/pairs.py (schematics) leaves spec flop_cells out and refuses one by name; flow/harden/qcrit.py strikes the cells of spec [strike] (latches) only, refuses a flip-flop there and its verdict names the flip-flop left out; [storage.apron_dfrq_1] sensitive = [] is not backed by a strike study; [storage.apron_dice_dfrq_1] sensitive (16 pairs: the DICE latch's 8 for the master X and 8 for the slave Y) rests on one run of flow/harden/dfrq_bench.py on the schematic at typical only (master held with CLK = 1, slave with CLK = 0), which no gate or test runs and which bisects no charge | the strike harness (flow/harden/strike.py) drives the latches' pins (data, enable) only; a clocked hold state for the flip-flops is not built yet; needed for U15 too |
