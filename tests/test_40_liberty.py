@@ -1240,11 +1240,14 @@ def test_resim_expectations_come_from_the_spec():
     src = inspect.getsource(resim.measure) + inspect.getsource(resim.fill_bench)
     assert "lb." not in src and ".liberty" not in src and "parse" not in src and "lib_dir" not in src, src
     # and the measured results carry the specification's expectations
+    import flopbench
     import latchbench
+    pick = {"latch": latchbench.expected, "flop": flopbench.expected}
     for (cn, cell, pt), r in _measured().items():
-        want = latchbench.expected(cell) if r["kind"] == "latch" else resim.expected(cell)
+        want = pick.get(r["kind"], resim.expected)(cell)
         assert all(r[k] == want[k] for k in want), (cn, cell, pt)
-    src = inspect.getsource(latchbench.fill_bench) + inspect.getsource(latchbench.fill_leak)
+    src = inspect.getsource(latchbench.fill_bench) + inspect.getsource(latchbench.fill_leak) + \
+        inspect.getsource(flopbench.delay_deck) + inspect.getsource(flopbench.deck)
     assert "lb." not in src and "parse" not in src, src
 
 
