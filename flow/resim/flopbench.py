@@ -32,7 +32,7 @@ storage node) and released at RELEASE_NS:
 Every figure is an ngspice .meas (TRIG/TARG at the specification's [liberty]
 thresholds); the load is the point's index_2 on each Q.
 
-Constraint bench (constraint_items, run_items): each instance starts in
+Constraint bench (stimulus, deck, run_items, verdicts): each instance starts in
 reset as above and is judged by the specification's criterion ([flop]
 capture_settle_ns, capture_window_ns, [tolerance] output_level_margin_v):
 Q lies within the margin of its target at every time step from
@@ -66,6 +66,10 @@ when the width is below one full ramp. For a pulse width the two written
 values v = 1 and v = 0 (the clock pulses) or the clock levels 0 and 1 (the
 reset pulse) are each simulated: value + tol must pass for every one of them,
 value - tol must fail for at least one (the written width is the greatest).
+The instances of one table share a deck (largest time step TRAN_MAX_PS);
+run_items keeps each instance's verdict for the process, keyed by netlist,
+corner, criterion, value, transitions and variant, so that a damaged copy
+of a Liberty file is simulated only where its values changed.
 """
 import string
 import sys
@@ -86,7 +90,12 @@ PRIOR_LOW_NS = 4.0   # ... and falls here (when the bench wants the clock low)
 SETTLE_BEFORE_NS = 1.0  # a moved input settles this long before the edge under test starts
 T_EDGE_NS = 9.0      # the earliest reference crossing of a constraint instance
 END_NS = 1.0         # simulated past the end of the last window
-TRAN_MAX_PS = 40.0  # the constraint decks' largest time step (bisected boundaries moved by 1 ps against 10 ps)
+# The constraint decks' largest time step. On 2026-12-17 a bisection to 1 ps of
+# apron_dice_dfrq_1's setup_rising fall_constraint (typical, 0.05 ns edges)
+# and one to 8 ps of its hold_rising fall_constraint (slow, D 2 ns) found the
+# same boundary within 1 ps with 10 ps and 40 ps steps, well inside spec
+# [flop] constraint_tol_ns; 40 ps took 40 % of the time.
+TRAN_MAX_PS = 40.0
 DELAY_SETTLE_NS = 5.0   # delay bench: each window = full ramp + this
 DELAY_TMAX_PS = 5.0
 DELAY_MEAS = ["ck_dly_r", "ck_slw_r", "ck_vq_r", "ck_dly_f", "ck_slw_f", "ck_vq_f", "ck_vq_0",
