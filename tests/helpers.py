@@ -47,6 +47,47 @@ def test_dir(*parts):
     return d
 
 
+def extracted_benches(group, cells):
+    """Magic-extracted netlists of tb_<cell> for `cells` (flow/pex.py) in a
+    fresh folder run/tests/<group>/pex/tb_<cell>/, after the main build.
+    Returns the folder."""
+    import pex
+    main_build()
+    d = test_dir(group, "pex")
+    for cell in cells:
+        pex.extract(f"tb_{cell}", outdir=d / f"tb_{cell}")
+    return d
+
+
+def liberty_copies(*parts):
+    """A fresh folder run/tests/<parts> holding a copy of each characterised
+    corner's committed Liberty file."""
+    import ngspice as ng
+    d = test_dir(*parts)
+    for c in ng.corners(characterised=True):
+        shutil.copy(ROOT / c.liberty, d / Path(c.liberty).name)
+    return d
+
+
+def liberty_file(d, corner_name):
+    """The copy in folder d of corner corner_name's Liberty file."""
+    import ngspice as ng
+    return d / Path(ng.corner(corner_name).liberty).name
+
+
+def table_rows(text, span):
+    """The rows of numbers of a Liberty values(...) text at span (start, end)."""
+    import re
+    return [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', text[span[0]:span[1]])]
+
+
+def put_table_rows(text, span, rows):
+    """text with the values(...) at span replaced by rows."""
+    body = "values ( \\\n" + ", \\\n".join('            "' + ", ".join(repr(x) for x in r) + '"' for r in rows) \
+        + " \\\n          );"
+    return text[:span[0]] + body + text[span[1]:]
+
+
 def patched_build(patch):
     """Copy the crate, apply tests/damage/<patch>.patch, build it and write
     its views. Returns the copy's build folder (gds/, lef/)."""

@@ -7,14 +7,14 @@ greatest, one point just past the tolerance on each side), the latch arcs
 of the re-simulation bench and their planted faults, and the pickers on
 unequal inputs in both orders. No case re-characterises."""
 import re
-import shutil
 import sys
 from pathlib import Path
 
 import common
 import libcheck
 import ngspice as ng
-from helpers import ROOT, expect_gate_error, expect_judged_fail, main_build, test_dir
+from helpers import (ROOT, expect_gate_error, expect_judged_fail, extracted_benches, liberty_copies, liberty_file,
+                     put_table_rows, table_rows, test_dir)
 
 sys.path.insert(0, str(ROOT / "flow" / "char"))
 sys.path.insert(0, str(ROOT / "flow" / "resim"))
@@ -40,24 +40,15 @@ def _latches():
 def _pex():
     """Extracted netlists of the latch benches, once (flow/pex.py)."""
     if "pex" not in _cache:
-        main_build()
-        import pex
-        d = test_dir("latch", "pex")
-        for cell in _latches():
-            pex.extract(f"tb_{cell}", outdir=d / f"tb_{cell}")
-        _cache["pex"] = d
+        _cache["pex"] = extracted_benches("latch", _latches())
     return _cache["pex"]
 
 
 def _copies(name):
-    d = test_dir("latch", name)
-    for c in ng.corners(characterised=True):
-        shutil.copy(ROOT / c.liberty, d / Path(c.liberty).name)
-    return d
+    return liberty_copies("latch", name)
 
 
-def _lib_file(d, cn):
-    return d / Path(ng.corner(cn).liberty).name
+_lib_file = liberty_file
 
 
 def _group_span(text, cell, pin, ttype, table):
@@ -72,14 +63,8 @@ def _group_span(text, cell, pin, ttype, table):
     return v0, v1 + 2
 
 
-def _values(text, span):
-    return [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', text[span[0]:span[1]])]
-
-
-def _put(text, span, rows):
-    body = "values ( \\\n" + ", \\\n".join('            "' + ", ".join(repr(x) for x in r) + '"' for r in rows) \
-        + " \\\n          );"
-    return text[:span[0]] + body + text[span[1]:]
+_values = table_rows
+_put = put_table_rows
 
 
 def _edit_table(path, cell, pin, ttype, table, fn):

@@ -72,6 +72,7 @@ sys.path.insert(0, str(FLOW / "char"))
 import liberty as lb  # noqa: E402  (Liberty reader only)
 import ngspice as ng  # noqa: E402  (runner only)
 import flopbench  # noqa: E402  (the flip-flops' constraint bench, flow/resim/flopbench.py)
+from flopbench import full_ramp, pwl  # noqa: E402  (a ramp's length, PWL text)
 from common import ROOT, GateError, main_wrapper, require_file, run_dir, spec  # noqa: E402
 
 T_EDGE_NS = 9.0      # G's falling 50 % crossing (setup, hold); the pulse's rising crossing
@@ -90,17 +91,8 @@ def latch_pins(cell, s):
 
 
 def criterion(s):
-    p = s.get("latch")
-    if not p:
-        raise GateError("spec [latch] missing")
-    for k in ("capture_settle_ns", "capture_window_ns", "constraint_tol_ns", "constraint_slew_index_ns"):
-        if k not in p:
-            raise GateError(f"spec [latch] {k} missing")
-    return p
-
-
-def full_ramp(slew, L):
-    return slew / ((L["slew_upper_pct"] - L["slew_lower_pct"]) / 100.0)
+    """spec [latch]: the constraint criterion, tolerance and index."""
+    return flopbench.criterion(s, "latch")
 
 
 def read_tables(lib_path, cell, s):
@@ -148,13 +140,6 @@ def read_tables(lib_path, cell, s):
             out[(ttype, tname)] = ({(a, b): rows[a][b] for a in range(len(idx1)) for b in range(len(idx2))},
                                    idx1, idx2)
     return out
-
-
-def pwl(pts):
-    for (a, _), (b, _) in zip(pts, pts[1:]):
-        if b < a:
-            raise GateError(f"stimulus times go back: {pts}")
-    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in pts) + ")"
 
 
 def stimulus(ttype, tname, x, slew1, slew2, v, L, p, dv=None):

@@ -135,15 +135,16 @@ def role_pins(e):
     return {"data": e["d"], "clock": e["ck"], "reset_b": e["rb"], "output": e["q"]}
 
 
-def criterion(s=None):
-    """spec [flop]: the constraint criterion, tolerance and index."""
+def criterion(s=None, table="flop"):
+    """spec [flop] (or [latch] for the latches' check): the constraint
+    criterion, tolerance and index."""
     s = spec() if s is None else s
-    p = s.get("flop")
+    p = s.get(table)
     if not p:
-        raise GateError("spec [flop] missing")
+        raise GateError(f"spec [{table}] missing")
     for k in ("capture_settle_ns", "capture_window_ns", "constraint_tol_ns", "constraint_slew_index_ns"):
         if k not in p:
-            raise GateError(f"spec [flop] {k} missing")
+            raise GateError(f"spec [{table}] {k} missing")
     return p
 
 
@@ -255,6 +256,29 @@ def figures(r):
     return f
 
 
+def direction_problems(pins, r, where):
+    """The Liberty pins' directions against the bench's (the CDL's pins and
+    the specification's function): inputs and outputs, nothing else."""
+    dirs = {}
+    for n, g in pins.items():
+        d = [a.value for a in g.items if isinstance(a, lb.Attr) and a.name == "direction"]
+        dirs[n] = d[0] if len(d) == 1 else None
+    want = {p: "input" for p in r["inputs"]}
+    want.update({p: "output" for p in r["outputs"]})
+    if dirs != want:
+        return [f"{where}: pins {dirs}, the CDL and the specification give {want}"]
+    return []
+
+
+def state_group(cg, kind, where, what):
+    """(attributes or None, state variable or None, problems) of a cell's
+    one `kind` group (latch, ff): a count other than one is a problem."""
+    gs = cg.groups(kind)
+    if len(gs) != 1:
+        return None, None, [f"{where}: {len(gs)} {kind} groups, a {what} has one"]
+    return gs[0].attrs(), (gs[0].args[0] if gs[0].args else None), []
+
+
 def _cell_group(lib_path, cell):
     lib = lb.parse(lib_path)
     cg = lb.cells(lib).get(cell)
@@ -268,22 +292,11 @@ def form_problems(cg, r, where):
     directions, one ff group (clocked_on, next_state, clear by truth
     table), Q's function the group's first variable."""
     d, ck, rb, q = r["d"], r["ck"], r["rb"], r["q"]
-    probs = []
     pins = lb.pins(cg)
-    dirs = {}
-    for n, pg in pins.items():
-        dd = [a.value for a in pg.items if isinstance(a, lb.Attr) and a.name == "direction"]
-        dirs[n] = dd[0] if len(dd) == 1 else None
-    want = {d: "input", ck: "input", rb: "input", q: "output"}
-    if dirs != want:
-        probs.append(f"{where}: pins {dirs}, the CDL and the specification give {want}")
-    fg = cg.groups("ff")
-    var = None
-    if len(fg) != 1:
-        probs.append(f"{where}: {len(fg)} ff groups, a flip-flop has one")
-    else:
-        a = fg[0].attrs()
-        var = fg[0].args[0] if fg[0].args else None
+    probs = direction_problems(pins, r, where)
+    a, var, p2 = state_group(cg, "ff", where, "flip-flop")
+    probs += p2
+    if a is not None:
         for k, pin in (("clocked_on", ck), ("next_state", d)):
             if a.get(k) != pin:
                 probs.append(f"{where} ff group: {k} {a.get(k)!r}, the specification's flip-flop gives {pin!r}")

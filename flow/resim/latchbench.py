@@ -40,6 +40,7 @@ sys.path.insert(0, str(HERE.parent / "char"))
 import cellinfo  # noqa: E402
 import liberty as lb  # noqa: E402
 from common import GateError, require_file, spec  # noqa: E402
+from flopbench import direction_problems, state_group  # noqa: E402  (pins and directions; the state group)
 
 BENCH = HERE / "latch.sp"
 LEAK_BENCH = HERE / "latch_leak.sp"
@@ -228,25 +229,14 @@ def liberty_figures(lib_path, cell, r, L):
         raise GateError(f"{name}: cell {cell} missing")
     d, g, q = r["d"], r["g"], r["q"]
     where = f"{cell} {r['corner']}"
-    probs = []
     pins = lb.pins(cg)
-    dirs = {}
-    for n, pg in pins.items():
-        dd = [a.value for a in pg.items if isinstance(a, lb.Attr) and a.name == "direction"]
-        dirs[n] = dd[0] if len(dd) == 1 else None
-    want = {d: "input", g: "input", q: "output"}
-    if dirs != want:
-        probs.append(f"{where}: pins {dirs}, the CDL and the specification give {want}")
+    probs = direction_problems(pins, r, where)
     for p in (d, g, q):
         if p not in pins:
             raise GateError(f"{name} {cell}: pin {p} missing")
-    lg = cg.groups("latch")
-    var = None
-    if len(lg) != 1:
-        probs.append(f"{where}: {len(lg)} latch groups, a latch has one")
-    else:
-        a = lg[0].attrs()
-        var = lg[0].args[0] if lg[0].args else None
+    a, var, p2 = state_group(cg, "latch", where, "latch")
+    probs += p2
+    if a is not None:
         if a.get("enable") != g or a.get("data_in") != d:
             probs.append(f"{where} latch group: enable {a.get('enable')!r}, data_in {a.get('data_in')!r}; the "
                          f"specification's latch gives enable {g!r}, data_in {d!r}")

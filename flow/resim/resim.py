@@ -93,6 +93,7 @@ import liberty as lb  # noqa: E402  (Liberty reader only)
 import ngspice as ng  # noqa: E402  (runner only)
 import latchbench as latch  # noqa: E402  (the latches' bench, flow/resim/latchbench.py)
 import flopbench as flop  # noqa: E402  (the flip-flops' bench, flow/resim/flopbench.py)
+from flopbench import direction_problems  # noqa: E402  (pins and directions against the CDL's)
 from common import ROOT, GateError, main_wrapper, require_file, run_dir, spec  # noqa: E402
 
 BENCH = HERE / "bench.sp"
@@ -603,20 +604,6 @@ def judge_tie(lib_path, cell, r, corner_name, margin=None):
         if k in f and not ok_figure(k, f[k], b[k], rel, 0.0):
             probs.append(f"{name}: Liberty {f[k]:.6g}, bench {b[k]:.6g}")
     return probs, []
-
-
-def direction_problems(pins, r, where):
-    """The Liberty pins' directions against the bench's (the CDL's pins and
-    the specification's function): inputs and outputs, nothing else."""
-    dirs = {}
-    for n, g in pins.items():
-        d = [a.value for a in g.items if isinstance(a, lb.Attr) and a.name == "direction"]
-        dirs[n] = d[0] if len(d) == 1 else None
-    want = {p: "input" for p in r["inputs"]}
-    want.update({p: "output" for p in r["outputs"]})
-    if dirs != want:
-        return [f"{where}: pins {dirs}, the CDL and the specification give {want}"]
-    return []
 
 
 def judge(lib_path, cell, r, corner_name, margin=None):
