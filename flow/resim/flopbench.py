@@ -570,10 +570,11 @@ _cache = {}
 def run_items(cell, c, netlist, ports, e, items, L, p, margin, rdir):
     """[True if Q sits within margin of the item's target over its window],
     simulating only the items not simulated before in this process with the
-    same netlist, corner, criterion and margin (a damaged Liberty copy
-    shares the runs of the values it did not change)."""
-    ctx = (str(netlist), c.name, c.model, c.vdd, c.temp_c, p["capture_settle_ns"], p["capture_window_ns"],
-           margin, tuple(L["slew_index_ns"]), L["slew_lower_pct"], L["slew_upper_pct"])
+    same netlist (path, time and size), corner, criterion and margin (a
+    damaged Liberty copy shares the runs of the values it did not change)."""
+    st = Path(netlist).stat()
+    ctx = (str(netlist), st.st_mtime_ns, st.st_size, c.name, c.model, c.vdd, c.temp_c, p["capture_settle_ns"],
+           p["capture_window_ns"], margin, tuple(L["slew_index_ns"]), L["slew_lower_pct"], L["slew_upper_pct"])
     keys = [(ctx, it[0], round(it[1], 9), it[2], it[3], it[4]) for it in items]
     todo = [it for it, k in zip(items, keys) if k not in _cache]
     if todo:
