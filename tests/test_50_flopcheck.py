@@ -259,15 +259,22 @@ def test_flop_constraint_one_point_just_past_each_side():
     apron_dfrq_1 (typical) setup_rising fall_constraint down (value + tol
     then is not captured), apron_dice_dfrq_1 (slow) hold_rising
     rise_constraint up (value - tol then keeps the old value: not the
-    least), apron_dfrq_1 (slow) removal_rising up and recovery_rising down:
-    each verdict names that point alone."""
+    least), apron_dfrq_1 (slow) removal_rising up and recovery_rising down,
+    apron_dice_dfrq_1 (slow) CLK low pulse up (value - tol still captures
+    for both written values) and apron_dfrq_1 (typical) RESET_B low pulse
+    down (value + tol does not reset for one clock level): each verdict
+    names that point alone."""
     tol = flopbench.criterion()["constraint_tol_ns"]
     cases = [("setup_down", "apron_dfrq_1", "typical", SETUP_F, "D", (1, 0), -2, "is not captured"),
              ("hold_up", "apron_dice_dfrq_1", "slow", HOLD_R, "D", (0, 1), 2, "keeps the old value"),
              ("removal_up", "apron_dfrq_1", "slow", REMOVAL, "RESET_B", (1, 1), 2, "still leaves 0"),
-             ("recovery_down", "apron_dfrq_1", "slow", RECOVERY, "RESET_B", (0, 0), -2, "does not capture 1")]
-    for name, cell, cn, key, pin, (i, j), k, want in cases:
+             ("recovery_down", "apron_dfrq_1", "slow", RECOVERY, "RESET_B", (0, 0), -2, "does not capture 1"),
+             ("clk_low_up", "apron_dice_dfrq_1", "slow", CLK_LOW, "CLK", (1,), 2, "still captures D"),
+             ("rb_low_down", "apron_dfrq_1", "typical", RB_LOW, "RESET_B", (0,), -2, "does not reset Q")]
+    for name, cell, cn, key, pin, pt, k, want in cases:
         d = _copies(f"past_{name}")
+        i, j = (pt[0], pt[1]) if len(pt) == 2 else (0, pt[0])
+        at = f"index_1[{pt[0]}] x index_2[{pt[1]}]" if len(pt) == 2 else f"index_1[{pt[0]}]"
 
         def fn(r):
             r = [list(x) for x in r]
@@ -275,8 +282,7 @@ def test_flop_constraint_one_point_just_past_each_side():
             return r
         _edit_table(_lib_file(d, cn), cell, pin, key[1], key[2], fn)
         detail = expect_judged_fail(_cons, d, cell, cn, [key],
-                                    names=(f"{cell} {cn} pin {pin} {key[1]} {key[2]} at index_1[{i}] x index_2[{j}]",
-                                           want))
+                                    names=(f"{cell} {cn} pin {pin} {key[1]} {key[2]} at {at}", want))
         assert detail.startswith("1 constraint fail, in 1 table: "), detail
 
 
