@@ -48,7 +48,7 @@ sys.path.insert(0, str(FLOW))
 from common import ROOT, GateError, flow_home, main_wrapper, python_exe, require_file, require_tool, run, run_dir, spec, tool_env  # noqa: E402
 
 BLOCK = Path(__file__).resolve().parent
-TOOLS = ("openroad", "sta", "klayout")
+TOOLS = ("openroad", "sta", "klayout", "iverilog", "vvp")
 EPS = 1e-9
 
 
@@ -64,7 +64,7 @@ def inputs(sp=None):
         "cell_lef": ROOT / "build" / "lef" / "apron.lef",
         "cell_gds": ROOT / "build" / "gds" / "apron.gds",
         "cell_cdl": ROOT / "cdl" / "apron.cdl",
-        "verilog": BLOCK / f"{top}.v",
+        "verilog": ROOT / "tests" / "cases" / "block" / f"{top}.v",
         "sdc": BLOCK / f"{top}.sdc",
         "corners": BLOCK / "corners.tcl",
         "lyt": fh / "platforms" / "ihp-sg13g2" / "sg13g2.lyt",
@@ -312,39 +312,89 @@ def missing_cells(usage, cells):
 
 
 def required_cells(sp):
-    """The row cells the block must use: spec [library] cells less the
-    flip-flops (flop_cells), which the block cannot use until their Liberty
-    exists (the block's STA reads it): UNMET.md."""
+    """The row cells the block must use: every cell of spec [library] cells
+    (logic, tie, latch and flip-flop cells, the tap and the fills)."""
+    return list(sp["library"]["cells"])
+
+
+def cell_ties(gds, cells):
+    """{cell: {"p": [(x0, x1)], "n": [(x0, x1)]}}: the x ranges (um, cell
+    frame) of the substrate ties (p+ Activ, with pSD, outside NWell) and the
+    well ties (n+ Activ, without pSD, inside NWell) that Cont reaches, in each
+    of `cells` of the cells' GDS; a cell without ties of a kind has an empty
+    list. A cell missing from the GDS fails."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(require_file(Path(gds), "cell GDS")))
+    out = {}
+    for name in cells:
+        c = ly.cell(name)
+        if c is None:
+            raise GateError(f"cell {name} not in {gds}")
+
+        def reg(layer, dt=0):
+            return kdb.Region(c.begin_shapes_rec(ly.layer(layer, dt)))
+        act, psd, nw, cont = reg(1), reg(14), reg(31), reg(6)
+        ties = {"p": ((act & psd) - nw).merged().interacting(cont),
+                "n": ((act & nw) - psd).merged().interacting(cont)}
+        out[name] = {k: sorted((b.bbox().left * ly.dbu, b.bbox().right * ly.dbu) for b in r.each())
+                     for k, r in ties.items()}
+    return out
+
+
+def tied_cells(gds, sp, sizes):
+    """cell_ties() of every row cell but the tap and the fills that carries
+    ties of its own, with its width from the LEF (key "width")."""
     lib = sp["library"]
-    flops = set(lib.get("flop_cells", []))
-    return [c for c in lib["cells"] if c not in flops]
+    cells = [c for c in lib["cells"] if c != lib["tap_cell"] and c not in lib["fill_cells"]]
+    out = {}
+    for c, v in cell_ties(gds, cells).items():
+        if v["p"] or v["n"]:
+            out[c] = dict(v, width=sizes[c][0])
+    return out
 
 
-def not_required_note(sp):
-    """The words every "row cells not used" message ends with."""
-    flops = sp["library"].get("flop_cells", [])
-    if not flops:
-        return ""
-    return (f" (the flip-flops {' '.join(flops)} are not required: the block cannot use them until "
-            "their Liberty exists, UNMET.md)")
-
-
-def tap_rows(d, tap, tap_w):
-    """Per row: dict(row, taps, max_pitch, start_gap, end_gap, worst) in um,
-    from tap centres. The row ends count as the ends of a gap, so `worst`
-    is the longest stretch of the row between a row end or tap centre and
-    the next tap centre. A row without a tap has worst = inf."""
+def tap_rows(d, tap, tap_w, ties=None):
+    """Per row: dict(row, taps, max_pitch, start_gap, end_gap, worst) in um.
+    Tie points are the tap cells' centres and, for the cells of `ties`
+    (cell_ties(): cells that carry their own substrate and well ties, such as
+    the DICE flip-flop's guard rings), the x ranges of their ties in the row
+    (mirrored for orientations FN and S). Per kind of tie (substrate, well),
+    a stretch runs from a row end or the end of a tie to the start of the
+    next tie; `max_pitch` is the widest stretch between two ties, start_gap
+    and end_gap the ones at the row ends, and `worst` the widest of all, over
+    both kinds. Without `ties` the tie points are the tap centres alone. A
+    row without a tie of a kind has worst = inf."""
+    ties = ties or {}
     out = []
     for r in d["rows"]:
         x0, x1 = r["x"], r["x"] + r["n"] * r["step"]
-        cs = sorted(c[2] + tap_w / 2 for c in d["comps"] if c[1] == tap and abs(c[3] - r["y"]) < 1e-6)
-        if not cs:
-            out.append(dict(row=r["name"], taps=0, max_pitch=math.inf, start_gap=math.inf, end_gap=math.inf, worst=math.inf))
-            continue
-        pitches = [b - a for a, b in zip(cs, cs[1:])]
-        mp = max(pitches) if pitches else 0.0
-        sg, eg = cs[0] - x0, x1 - cs[-1]
-        out.append(dict(row=r["name"], taps=len(cs), max_pitch=mp, start_gap=sg, end_gap=eg, worst=max(mp, sg, eg)))
+        here = [c for c in d["comps"] if abs(c[3] - r["y"]) < 1e-6]
+        ntap = sum(1 for c in here if c[1] == tap)
+        res = dict(row=r["name"], taps=ntap, max_pitch=0.0, start_gap=0.0, end_gap=0.0, worst=0.0)
+        for kind in ("p", "n"):
+            iv = [(c[2] + tap_w / 2, c[2] + tap_w / 2) for c in here if c[1] == tap]
+            for name, master, x, y, orient in here:
+                if master == tap or master not in ties:
+                    continue
+                w = ties[master]["width"]
+                for a, b in ties[master][kind]:
+                    iv.append((x + a, x + b) if orient in ("N", "FS") else (x + w - b, x + w - a))
+            iv.sort()
+            if not iv:
+                res.update(max_pitch=math.inf, start_gap=math.inf, end_gap=math.inf, worst=math.inf)
+                continue
+            gaps, end = [], iv[0][1]
+            for a, b in iv[1:]:
+                gaps.append(max(0.0, a - end))
+                end = max(end, b)
+            mp = max(gaps) if gaps else 0.0
+            sg, eg = iv[0][0] - x0, x1 - end
+            res["max_pitch"] = max(res["max_pitch"], mp)
+            res["start_gap"] = max(res["start_gap"], sg)
+            res["end_gap"] = max(res["end_gap"], eg)
+            res["worst"] = max(res["worst"], mp, sg, eg)
+        out.append(res)
     return out
 
 
@@ -423,7 +473,11 @@ def drt_violations(log_text, report_path):
 
 # ---------------------------------------------------------------- STA
 
-STA_SECTIONS = ["units", "check_setup", "paths", "endpoints", "worst", "pulse", "limits"]
+STA_SECTIONS = ["units", "check_setup", "paths", "endpoints", "worst", "pulse", "skew", "limits"]
+# The lines of report_clock_skew (section skew); the skew lines give the figure.
+SKEW_LINES = (re.compile(r"^Clock \S+$"), re.compile(r"^\s*-?[\d.]+ (source|target) latency \S+ [\^v]$"),
+              re.compile(r"^\s*-?[\d.]+ CRPR$"), re.compile(r"^-+$"))
+SKEW_ROW = re.compile(r"^\s*(-?[\d.]+) (setup|hold) skew$")
 # A row of report_check_types -min_pulse_width -format end: pin, sense,
 # required width, actual width, slack, verdict.
 PULSE_ROW = re.compile(r"^(\S+) \((high|low)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)\s*$")
@@ -481,7 +535,7 @@ def parse_sta_report(text, where="STA report"):
         raise GateError(f"{where}: sections {secs} != {STA_SECTIONS}")
     bad = [l for l in lines if re.match(r"^\s*(Warning|Error|\[ERROR|\[WARNING)", l)]
     r = dict(warnings=bad, endpoints={}, logic={}, slews=[], netcaps=[], limits={}, check_setup=None,
-             units={}, corner=None, tool_worst={}, pulses=[], borrows=[])
+             units={}, corner=None, tool_worst={}, pulses=[], borrows=[], skew={})
     sec = None
     for l in lines:
         if l.startswith("APRON-SECTION "):
@@ -516,6 +570,17 @@ def parse_sta_report(text, where="STA report"):
             except (ValueError, GateError):
                 raise GateError(f"{where}: unparsable min pulse width line {l!r}")
             r["pulses"].append(dict(pin=m.group(1), sense=m.group(2), required=req, actual=act, slack=slack))
+            continue
+        if sec == "skew":
+            if not l.strip() or l in bad:
+                continue
+            m = SKEW_ROW.match(l)
+            if m:
+                if m.group(2) in r["skew"]:
+                    raise GateError(f"{where}: two {m.group(2)} skew lines")
+                r["skew"][m.group(2)] = _num(m.group(1))
+            elif not any(x.match(l) for x in SKEW_LINES):
+                raise GateError(f"{where}: unparsable clock skew line {l!r}")
             continue
         if not l.startswith("APRON "):
             continue
@@ -553,6 +618,8 @@ def parse_sta_report(text, where="STA report"):
             raise GateError(f"{where}: no APRON {k} line")
     if set(r["units"]) != {"time", "capacitance"}:
         raise GateError(f"{where}: units section lacks time or capacitance")
+    if set(r["skew"]) != {"setup", "hold"}:
+        raise GateError(f"{where}: no setup and hold clock skew lines")
     if set(r["tool_worst"]) != {"max", "min"}:
         raise GateError(f"{where}: no 'worst slack max/min' lines")
     if set(r["limits"]) != {"max_slew", "max_capacitance"}:
@@ -573,8 +640,9 @@ def sta_corner_verdict(r, sp, outputs, pulse_pins=()):
     reaching it (slack INF both ways: a tie output has no timing arc). The
     worst slacks are over every endpoint, as the tool takes them. A plain
     list of ports means that every one of them must be a timed endpoint.
-    `pulse_pins`: the latches' enable pins (latch_enable_pins()); each must
-    have a minimum pulse width check, and every check's slack must be >= 0.
+    `pulse_pins`: the latches' enable pins and the flip-flops' clock pins
+    (clock_pins()); each must have a minimum pulse width check, and every
+    check's slack must be >= 0.
     Cross-checks between the tool's own worst values and the pickers that
     disagree raise GateError."""
     if not isinstance(outputs, dict):
@@ -590,7 +658,7 @@ def sta_corner_verdict(r, sp, outputs, pulse_pins=()):
         fails.append("check_setup reports issues (unconstrained endpoint, missing delay or clock)")
     eps = set(r["endpoints"])
     if set(outputs) - eps:
-        fails.append(f"endpoints of the netlist (output ports and latch data pins) missing from the report: "
+        fails.append(f"endpoints of the netlist (output ports and register pins) missing from the report: "
                      f"{' '.join(sorted(set(outputs) - eps))}")
     if eps - set(outputs):
         fails.append(f"endpoints in the report that the netlist does not have: {' '.join(sorted(eps - set(outputs)))}")
@@ -660,7 +728,7 @@ def sta_corner_verdict(r, sp, outputs, pulse_pins=()):
             fails.append(f"min pulse width slack {pw:.4f} ns < 0 at {' '.join(at)}")
     consts = {p: r["logic"].get(p) for p, lv in outputs.items() if lv is not None}
     return dict(ok=not fails, setup=ws, hold=wh, max_slew=(pin, slew), max_cap=(net, cap), failures=fails,
-                constants=consts, pulse=pulse, slacks=dict(r["endpoints"]), latch_slack={p: v for p, v in sorted(r["endpoints"].items()) if "/" in p},
+                constants=consts, pulse=pulse, skew=dict(r["skew"]), slacks=dict(r["endpoints"]), latch_slack={p: v for p, v in sorted(r["endpoints"].items()) if "/" in p},
                 borrow=greatest_borrow(r["borrows"]))
 
 
@@ -672,9 +740,10 @@ def greatest_borrow(values):
 
 
 def _what(endpoint):
-    """How a message names an endpoint: an output port, or a latch data pin
-    ("<instance>/<pin>")."""
-    return "latch data pin" if "/" in endpoint else "output"
+    """How a message names an endpoint: an output port, or a register pin
+    ("<instance>/<pin>": a latch's or flip-flop's data pin, a flip-flop's
+    reset pin)."""
+    return "register pin" if "/" in endpoint else "output"
 
 
 def sta_verdict(reports, sp, outputs, pulse_pins=()):
@@ -729,15 +798,17 @@ def netlist(path):
 
 
 def _levels(path, sp):
-    """(outputs, latch instances, level) of the block's netlist: level(net)
-    is None | 0 | 1 (see output_levels); latch instances are [(cell, name,
-    conns)] of the cells of spec [library.latches]."""
+    """(outputs, latch instances, level, flip-flop instances) of the block's
+    netlist: level(net) is None | 0 | 1 (see output_levels); latch and
+    flip-flop instances are [(cell, name, conns)] of the cells of spec
+    [library.latches] and [library.flops]."""
     from itertools import product
     sys.path.insert(0, str(FLOW / "char"))
     import cellinfo
     import liberty as lb
     fns = sp["library"].get("functions", {})
     latches = sp["library"].get("latches", {})
+    flops = sp["library"].get("flops", {})
     ins, outs, insts = netlist(path)
     driver = {}
     dirs = {}
@@ -758,6 +829,13 @@ def _levels(path, sp):
                 if latches[cell][role] not in conns:
                     raise GateError(f"{path}: latch {name} ({cell}): {role} pin {latches[cell][role]} not connected")
             lat.append((cell, name, conns))
+    ffs = []
+    for cell, name, conns in insts:
+        if cell in flops:
+            for role in ("data", "clock", "reset_b"):
+                if flops[cell][role] not in conns:
+                    raise GateError(f"{path}: flip-flop {name} ({cell}): {role} pin {flops[cell][role]} not connected")
+            ffs.append((cell, name, conns))
     memo = {}
 
     def level(net, stack=()):
@@ -770,8 +848,8 @@ def _levels(path, sp):
         if net not in driver:
             raise GateError(f"{path}: net {net} has no driver")
         cell, name, pin, conns = driver[net]
-        if cell in latches and pin == latches[cell]["output"]:
-            # a latch output holds its stored state: no constant
+        if (cell in latches and pin == latches[cell]["output"]) or (cell in flops and pin == flops[cell]["output"]):
+            # a latch or flip-flop output holds its stored state: no constant
             memo[net] = None
             return None
         expr = fns.get(cell, {}).get(pin)
@@ -788,7 +866,7 @@ def _levels(path, sp):
         memo[net] = vals.pop() if len(vals) == 1 else None
         return memo[net]
 
-    return outs, lat, level
+    return outs, lat, level, ffs
 
 
 def output_levels(path, sp=None):
@@ -801,30 +879,37 @@ def output_levels(path, sp=None):
     of its non-constant inputs gives the same level). A net with no driver
     or two, a cell without a function, or a loop fails (GateError)."""
     sp = sp or spec()
-    outs, _, level = _levels(path, sp)
+    outs, _, level, _ = _levels(path, sp)
     return {o: level(o) for o in outs}
 
 
 def endpoint_levels(path, sp=None):
     """The timing endpoints of the block's netlist with their levels: every
-    output port (output_levels) and the data pin of every latch instance
-    (spec [library.latches]), named "<instance>/<pin>" as OpenSTA names it,
-    with the level of the net on it."""
+    output port (output_levels), the data pin of every latch instance (spec
+    [library.latches]) and the data and reset pins of every flip-flop
+    instance (spec [library.flops]: setup and hold at D, recovery and removal
+    at RESET_B), named "<instance>/<pin>" as OpenSTA names them, with the
+    level of the net on each."""
     sp = sp or spec()
-    outs, lat, level = _levels(path, sp)
+    outs, lat, level, ffs = _levels(path, sp)
     out = {o: level(o) for o in outs}
     for cell, name, conns in lat:
         d = sp["library"]["latches"][cell]["data"]
         out[f"{name}/{d}"] = level(conns[d])
+    for cell, name, conns in ffs:
+        for role in ("data", "reset_b"):
+            q = sp["library"]["flops"][cell][role]
+            out[f"{name}/{q}"] = level(conns[q])
     return out
 
 
-def latch_enable_pins(path, sp=None):
-    """["<instance>/<enable pin>"] of every latch instance of the netlist:
-    the pins whose minimum pulse width OpenSTA must check."""
+def clock_pins(path, sp=None):
+    """["<instance>/<pin>"] of every latch enable pin and flip-flop clock pin
+    of the netlist: the pins whose minimum pulse width OpenSTA must check."""
     sp = sp or spec()
-    _, lat, _ = _levels(path, sp)
-    return sorted(f"{name}/{sp['library']['latches'][cell]['enable']}" for cell, name, conns in lat)
+    _, lat, _, ffs = _levels(path, sp)
+    return sorted([f"{name}/{sp['library']['latches'][cell]['enable']}" for cell, name, conns in lat]
+                  + [f"{name}/{sp['library']['flops'][cell]['clock']}" for cell, name, conns in ffs])
 
 
 def verilog_outputs(path):
@@ -860,7 +945,7 @@ def flow_env(sp, paths):
              APRON_TAP=lib["tap_cell"], APRON_SITE=lib["site_name"],
              APRON_RAIL_W=f"{rail_width(paths['cell_lef'], lib['tap_cell']):g}",
              APRON_CELL_CDL=str(paths["cell_cdl"]), APRON_ROOT=str(ROOT),
-             APRON_SDC=str(paths["sdc"]))
+             APRON_SDC=str(paths["sdc"]), APRON_CTS_BUF=sp["block"]["cts"]["buffer"])
     return e
 
 
@@ -991,20 +1076,21 @@ def cdl_top_ports(text, top):
 
 # ---------------------------------------------------------------- the flow
 
-def placement_checks(placed, sp, sizes):
+def placement_checks(placed, sp, sizes, ties=None):
     """Figures and failures of the placed block: every row cell used, the
-    logic cell count, the tap spacing of every row. Returns (figures, fails)."""
+    logic cell count, the tie spacing of every row (tap_rows; `ties`: the
+    self-tied cells' ties, tied_cells()). Returns (figures, fails)."""
     lib = sp["library"]
     usage = cell_usage(placed)
     fig, fails = {"usage": dict(usage)}, []
     miss = missing_cells(usage, required_cells(sp))
     if miss:
-        fails.append(f"row cells not used after placement: {' '.join(miss)}{not_required_note(sp)}")
+        fails.append(f"row cells not used after placement: {' '.join(miss)}")
     nlogic = sum(usage.get(c, 0) for c in lib["logic_cells"])
     fig["logic_cells"] = nlogic
     if nlogic < sp["block"]["min_logic_cells"]:
         fails.append(f"{nlogic} logic cells < {sp['block']['min_logic_cells']}")
-    taps = tap_rows(placed, lib["tap_cell"], sizes[lib["tap_cell"]][0])
+    taps = tap_rows(placed, lib["tap_cell"], sizes[lib["tap_cell"]][0], ties)
     fig["taps"] = taps
     fig["tap_worst"] = max(t["worst"] for t in taps)
     fails += tap_failures(taps, sp["block"]["tap_pitch_um"])
@@ -1019,7 +1105,7 @@ def routed_cell_failures(routed, sp, placed_usage):
     fails = []
     miss = missing_cells(cell_usage(routed), required_cells(sp))
     if miss:
-        fails.append(f"row cells missing from the routed DEF: {' '.join(miss)}{not_required_note(sp)}")
+        fails.append(f"row cells missing from the routed DEF: {' '.join(miss)}")
     if dict(cell_usage(routed)) != placed_usage:
         fails.append("routed DEF instances differ from the placed ones")
     return fails
@@ -1070,24 +1156,99 @@ def run_rcx(rundir, env, corners, top):
     return spefs
 
 
-def run_sta(rundir, env, corners, spefs, root=None):
-    """OpenSTA per corner; returns {corner: report text}. A missing Liberty
-    or SPEF, or a non-zero exit, fails. root: the folder the corners'
-    Liberty paths are relative to (default: the repository)."""
+def run_sta(rundir, env, corners, spefs, root=None, netlist=None, sdf=None):
+    """OpenSTA per corner; returns {corner: report text}. A missing Liberty,
+    SPEF or netlist, or a non-zero exit, fails. root: the folder the
+    corners' Liberty paths are relative to (default: the repository).
+    netlist: the routed netlist (route.tcl's routed.v); default: routed.v
+    beside the first corner's SPEF. sdf: {corner: path} of the SDF files
+    to write."""
     reports = {}
     root = Path(root) if root else ROOT
+    sdf = sdf or {}
+    if netlist is None:
+        first = spefs.get(corners[0][0]) if corners else None
+        netlist = Path(first).parent / "routed.v" if first else Path(rundir) / "routed.v"
+    netlist = require_file(Path(netlist), "routed netlist")
     for name, liberty, _, _ in corners:
         require_file(root / liberty, f"Liberty of corner {name}")
         if name not in spefs:
             raise GateError(f"no SPEF for corner {name}")
         spef = require_file(spefs[name], f"SPEF of corner {name}")
-        e = dict(env, APRON_CORNER=name, APRON_SPEF=str(Path(spef).resolve()), APRON_ROOT=str(root))
+        e = dict(env, APRON_CORNER=name, APRON_SPEF=str(Path(spef).resolve()), APRON_ROOT=str(root),
+                 APRON_VERILOG=str(Path(netlist).resolve()), APRON_SDF=str(Path(sdf[name]).resolve()) if name in sdf else "")
         out = Path(rundir) / f"sta_{name}.rpt"
         p = run([require_tool("sta"), "-no_init", "-exit", str(BLOCK / "sta.tcl")], cwd=rundir, log=out, env=e)
         if p.returncode != 0:
             raise GateError(f"sta exited {p.returncode} for corner {name} (see {out})")
         reports[name] = read_report(out)
     return reports
+
+
+def wide_cells(place_log):
+    """[(instance, master, row, x, y)] of the "APRON wide cell" lines of
+    place.tcl's log: the cells placed first, at a row start (place.tcl)."""
+    out = []
+    for l in place_log.splitlines():
+        if l.startswith("APRON wide cell "):
+            m = re.fullmatch(r"APRON wide cell (\S+) (\S+) row (\S+) x (\S+) y (\S+)", l.strip())
+            if not m:
+                raise GateError(f"place.log: unparsable line {l!r}")
+            out.append((m.group(1), m.group(2), m.group(3), _num(m.group(4)), _num(m.group(5))))
+    return out
+
+
+def parse_cts(report, log_text, corners):
+    """The clock tree of cts.tcl: dict(buffers=[instances], hold=[instances],
+    skew={corner: {setup, hold}} in ns). `report` is cts_report.txt, whose two
+    lines give the count and the names of the clock tree's buffers and of the
+    hold buffers; the skew comes from the report_clock_skew blocks of the log
+    (APRON-SKEW-BEGIN/END), one per corner and kind. A missing or unparsable
+    line fails."""
+    out = dict(skew={})
+    for kind in ("cts", "hold"):
+        m = re.findall(rf"^APRON {kind} buffers (\d+)(.*)$", report, re.M)
+        if len(m) != 1:
+            raise GateError(f"CTS report: no single 'APRON {kind} buffers' line")
+        names = m[0][1].split()
+        if len(names) != int(m[0][0]):
+            raise GateError(f"CTS report: {kind} buffers: count {m[0][0]} != {len(names)} names")
+        out["buffers" if kind == "cts" else "hold"] = names
+    for c in corners:
+        out["skew"][c] = {}
+        for kind in ("setup", "hold"):
+            m = re.search(rf"^APRON-SKEW-BEGIN {c} {kind}\n(.*?)^APRON-SKEW-END {c} {kind}$", log_text, re.S | re.M)
+            if not m:
+                raise GateError(f"cts.log: no clock skew report for {c} {kind}")
+            vals = []
+            for l in m.group(1).splitlines():
+                if not l.strip():
+                    continue
+                mm = SKEW_ROW.match(l)
+                if mm and mm.group(2) == kind:
+                    vals.append(_num(mm.group(1)))
+                elif not any(x.match(l) for x in SKEW_LINES):
+                    raise GateError(f"cts.log: unparsable clock skew line {l!r}")
+            if len(vals) != 1:
+                raise GateError(f"cts.log: {len(vals)} {kind} skew lines for {c}")
+            out["skew"][c][kind] = vals[0]
+    return out
+
+
+def cts_failures(cts, placed, sp):
+    """The clock tree and the hold buffers must be instances of the
+    specification's CTS buffer (spec block.cts.buffer) in the placed DEF;
+    the clock tree must hold at least one buffer."""
+    buf = sp["block"]["cts"]["buffer"]
+    masters = {c[0]: c[1] for c in placed["comps"]}
+    fails = []
+    if not cts["buffers"]:
+        fails.append("clock tree synthesis inserted no buffer")
+    for kind, names in (("clock tree", cts["buffers"]), ("hold", cts["hold"])):
+        for n in names:
+            if masters.get(n) != buf:
+                fails.append(f"{kind} buffer {n} is {masters.get(n)}, not the specification's {buf}")
+    return fails
 
 
 def read_report(path):
@@ -1100,10 +1261,14 @@ def cores():
     return common.cores()
 
 
-def run_block(rundir=None, log=print):
+def run_block(rundir=None, log=print, lib_root=None, models=None):
     """Run the whole flow in `rundir`; returns (ok, result dict). GateError
-    when a stage cannot run or decide."""
+    when a stage cannot run or decide. lib_root: the folder that the
+    corners' Liberty paths (corners.tcl) are relative to (default: the
+    repository). models: the cells' Verilog models for the gate-level
+    simulation (default: verilog/apron.v)."""
     sp = spec()
+    lib_root = Path(lib_root).resolve() if lib_root else ROOT
     top = sp["block"]["name"]
     lib = sp["library"]
     rundir = Path(rundir).resolve() if rundir else run_dir("block")
@@ -1132,29 +1297,41 @@ def run_block(rundir=None, log=print):
         bad = corner_mismatches(corners, sp)
         if bad:
             raise GateError(f"corners.tcl differs from the spec: {'; '.join(bad)}")
-        env = flow_env(sp, paths)
+        env = dict(flow_env(sp, paths), APRON_ROOT=str(lib_root))
         sizes = lef_sizes(paths["cell_lef"])
+        ties = tied_cells(paths["cell_gds"], sp, sizes)
         outputs = endpoint_levels(paths["verilog"], sp)
-        pulse_pins = latch_enable_pins(paths["verilog"], sp)
+        pulse_pins = clock_pins(paths["verilog"], sp)
         res["constant_outputs"] = {p: v for p, v in output_levels(paths["verilog"], sp).items() if v is not None}
 
     with stage("place"):
-        for f in ("place.def", "place.odb"):
+        for f in ("place.def", "place.odb", "cts.def", "cts.odb", "cts_report.txt"):
             if (rundir / f).exists():
                 (rundir / f).unlink()
         text = openroad(BLOCK / "place.tcl", rundir, rundir / "place.log", env)
         if "APRON-PLACE-DONE" not in text:
             raise GateError("place.tcl did not finish")
-        placed = parse_def(rundir / "place.def")
-        fig, f = placement_checks(placed, sp, sizes)
+        res["wide_cells"] = wide_cells(text)
+
+    with stage("cts"):
+        text = openroad(BLOCK / "cts.tcl", rundir, rundir / "cts.log", env)
+        if "APRON-CTS-DONE" not in text:
+            raise GateError("cts.tcl did not finish")
+        res["cts"] = parse_cts(require_file(rundir / "cts_report.txt", "CTS report").read_text(), text,
+                               [c[0] for c in corners])
+        placed = parse_def(rundir / "cts.def")
+        fig, f = placement_checks(placed, sp, sizes, ties)
         res.update(fig)
         fails += f
+        fails += cts_failures(res["cts"], placed, sp)
         log(f"  place: {len(placed['comps'])} instances ({res['logic_cells']} logic), core {res['core_area_um2']:.1f} um2, "
             f"utilisation {res['util'] * 100:.1f} % (logic {res['util_logic'] * 100:.1f} %), "
-            f"widest tap stretch {res['tap_worst']:.2f} um; usage {dict(sorted(res['usage'].items()))}")
+            f"widest tie stretch {res['tap_worst']:.2f} um; usage {dict(sorted(res['usage'].items()))}")
+        log(f"  cts: {len(res['cts']['buffers'])} clock tree buffers, {len(res['cts']['hold'])} hold buffers; "
+            + ", ".join(f"{c} skew setup {v['setup']:.4f} / hold {v['hold']:.4f} ns" for c, v in res["cts"]["skew"].items()))
 
     with stage("route"):
-        for f in ("drt.rpt", "routed.def", "routed.odb", f"{top}.cdl"):
+        for f in ("drt.rpt", "routed.def", "routed.odb", "routed.v", f"{top}.cdl"):
             if (rundir / f).exists():
                 (rundir / f).unlink()
         text = openroad(BLOCK / "route.tcl", rundir, rundir / "route.log", env)
@@ -1180,13 +1357,19 @@ def run_block(rundir=None, log=print):
         spefs = run_rcx(rundir, env, corners, top)
 
     with stage("sta"):
-        reports = run_sta(rundir, env, corners, spefs)
+        routed_v = require_file(rundir / "routed.v", "routed netlist (route.tcl write_verilog)")
+        sdf_corner = sp["block"]["sim"]["corner"]
+        sdf = rundir / f"{top}_{sdf_corner}.sdf"
+        if sdf.exists():
+            sdf.unlink()
+        reports = run_sta(rundir, env, corners, spefs, root=lib_root, netlist=routed_v, sdf={sdf_corner: sdf})
         _, per = sta_verdict(reports, sp, outputs, pulse_pins)
         res["sta"] = per
         for c, v in per.items():
             fails += [f"STA {c}: {x}" for x in v["failures"]]
             log(f"  sta {c}: worst setup slack {v['setup']:.4f} ns, worst hold slack {v['hold']:.4f} ns, "
                 f"max transition {v['max_slew'][1]:.4f} ns, max net capacitance {v['max_cap'][1]:.4f} pF")
+        require_file(sdf, f"SDF of corner {sdf_corner}")
 
     with stage("merge"):
         gds = merge_gds(rundir / "routed.def", rundir, paths, top)
@@ -1210,6 +1393,14 @@ def run_block(rundir=None, log=print):
         if not r["match"]:
             fails.append(f"LVS: netlists don't match (see {r['log']})")
         log(f"  lvs: {'match' if r['match'] else 'NO MATCH'}, {len(r['devices'])} devices in the layout")
+
+    with stage("sim"):
+        import gatesim
+        s = gatesim.run_gatesim(rundir / "sim", routed_v, sdf, paths["verilog"], sp, models=models)
+        res["sim"] = s
+        fails += [f"gate-level simulation: {x}" for x in s["failures"]]
+        log(f"  sim: {s['cycles']} clock cycles after reset, {'as expected' if not s['failures'] else 'MISMATCH'}; "
+            f"Icarus SDF warnings: {len(s['sdf_warnings'])}")
 
     write_report(rundir / "block_report.txt", res, sp)
     return not fails, res
@@ -1260,7 +1451,15 @@ def figures_text(res, sp):
                  f"(logic and taps), {res['util_logic'] * 100:.1f} % (logic)")
         for t in res["taps"]:
             L.append(f"  {t['row']}: {t['taps']} taps, pitch {t['max_pitch']:.2f} um, row-end gaps {t['start_gap']:.2f} / {t['end_gap']:.2f} um")
-        L.append(f"widest tap stretch: {res['tap_worst']:.2f} um (limit {sp['block']['tap_pitch_um']:g})")
+        L.append(f"widest tie stretch: {res['tap_worst']:.2f} um (limit {sp['block']['tap_pitch_um']:g})")
+    for w in res.get("wide_cells", []):
+        L.append(f"placed first at a row start: {w[0]} ({w[1]}) in {w[2]} at ({w[3]:g}, {w[4]:g}) um")
+    if "cts" in res:
+        c = res["cts"]
+        L.append(f"clock tree ({sp['block']['cts']['buffer']}): {len(c['buffers'])} buffers: {' '.join(c['buffers'])}")
+        L.append(f"hold repair: {len(c['hold'])} buffers" + (f": {' '.join(c['hold'])}" if c["hold"] else ""))
+        for k, v in c["skew"].items():
+            L.append(f"clock skew after CTS ({k}, estimated wires): setup {v['setup']:.4f} ns, hold {v['hold']:.4f} ns")
     if res.get("constant_outputs"):
         L.append("constant outputs (tie cell through logic cells): "
                  + ", ".join(f"{p} {v}" for p, v in sorted(res["constant_outputs"].items())))
@@ -1274,11 +1473,13 @@ def figures_text(res, sp):
         L.append(f"STA {c}: worst setup {v['setup']:.4f} ns, worst hold {v['hold']:.4f} ns, max transition "
                  f"{v['max_slew'][1]:.4f} ns ({v['max_slew'][0]}), max net cap {v['max_cap'][1]:.4f} pF ({v['max_cap'][0]})")
         for p, (su, ho) in v.get("latch_slack", {}).items():
-            L.append(f"STA {c}: latch data pin {p}: setup {su:.4f} ns, hold {ho:.4f} ns")
+            L.append(f"STA {c}: register pin {p}: setup {su:.4f} ns, hold {ho:.4f} ns")
         if v.get("borrow") is not None:
             L.append(f"STA {c}: greatest time borrowed at a latch: {v['borrow']:.4f} ns")
         if v.get("pulse"):
             L.append(f"STA {c}: worst min pulse width slack {v['pulse'][1]:.4f} ns ({v['pulse'][0]})")
+        if v.get("skew"):
+            L.append(f"STA {c}: clock skew (routed, OpenRCX): setup {v['skew']['setup']:.4f} ns, hold {v['skew']['hold']:.4f} ns")
         if v.get("constants"):
             L.append(f"STA {c}: constant outputs as OpenSTA propagates them: "
                      + ", ".join(f"{p} {x}" for p, x in sorted(v["constants"].items())))
@@ -1286,6 +1487,15 @@ def figures_text(res, sp):
         L.append(f"DRC markers (merged GDS): {res['drc']}")
     if "lvs" in res:
         L.append(f"LVS: {'match' if res['lvs'] else 'no match'}, {res.get('lvs_devices')} devices in the layout")
+    if "sim" in res:
+        s = res["sim"]
+        L.append(f"gate-level simulation ({sp['block']['sim']['corner']} SDF): {s['cycles']} clock cycles after reset, "
+                 + ("every counter as expected" if not s["failures"] else "mismatch"))
+        for cname, states in sorted(s["got"].items()):
+            L.append(f"  counter {cname} ({' '.join(sp['block']['sim']['counters'][cname])}), stage N-1 first: "
+                     + " ".join("".join(str(b) for b in reversed(st)) for st in states))
+        for w in s["sdf_warnings"]:
+            L.append(f"  Icarus SDF warning: {w}")
     L += [f"FAIL: {f}" for f in res["failures"]]
     L.append("```")
     return "\n".join(L) + "\n"

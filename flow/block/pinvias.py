@@ -116,6 +116,12 @@ def route_shapes(def_text, vias, where="routed DEF"):
                 placed.append((net, tok, cur[0], cur[1]))
                 k += 1
                 continue
+            if tok == "TAPER":  # the segment keeps the default width (a net with a non-default rule: CTS)
+                k += 1
+                continue
+            if tok == "TAPERRULE":
+                k += 2
+                continue
             if tok == "+":  # a net option after the routing (USE, WEIGHT ...)
                 break
             raise GateError(f"{where}: net {net}: unknown routing token {tok!r}")

@@ -3,7 +3,7 @@
 # in the run folder, with these environment variables:
 #   APRON_TECH_LEF      the platform's tech LEF (read first)
 #   APRON_CELL_LEF      the APRON cell LEF (build/lef/apron.lef)
-#   APRON_VERILOG       the block netlist (flow/block/apron_chain.v)
+#   APRON_VERILOG       the block netlist (tests/cases/block/apron_chain.v)
 #   APRON_TOP           top module name (spec block.name)
 #   APRON_TAP_DISTANCE  tapcell -distance in um (block.py derives it from spec
 #                       block.tap_pitch_um and measures the tap spacing that results)
@@ -11,7 +11,9 @@
 #   APRON_TAP           the tap master (spec library.tap_cell)
 #   APRON_SITE          the row site (spec library.site_name)
 #   APRON_RAIL_W        the cells' rail width in um (followpins width)
-# Writes place.odb and place.def in the current folder.
+# Writes place.odb and place.def in the current folder: the design placed
+# (global and detailed placement), before clock tree synthesis; cts.tcl goes on
+# from place.odb and adds the fillers.
 
 source [file join [file dirname [info script]] env.tcl]
 
@@ -33,13 +35,14 @@ link_design $top
 # Floorplan. The core origin (6.72, 6.72) is a multiple of 3.36 um, the least
 # common multiple of the 0.48 um vertical and 0.42 um horizontal track
 # pitches, so cell pin tracks (x = k * 0.48 in cell coordinates, row height
-# 16 * 0.42) fall on routing tracks. The core is 112 sites wide (53.76 um,
-# 16 * 3.36) and 5 rows high (33.6 um); a 6.72 um margin around it holds
-# the I/O pins.
+# 16 * 0.42) fall on routing tracks. The core is 210 sites wide (100.8 um,
+# 30 * 3.36) and 9 rows high (60.48 um); a 6.72 um margin around it holds
+# the I/O pins. The width leaves 28.8 um beside each 72 um DICE flip-flop
+# in its row (see below).
 set core_llx 6.72
 set core_lly 6.72
-set core_urx [expr {$core_llx + 53.76}]
-set core_ury [expr {$core_lly + 5 * 6.72}]
+set core_urx [expr {$core_llx + 100.8}]
+set core_ury [expr {$core_lly + 9 * 6.72}]
 set die_urx  [expr {$core_urx + 6.72}]
 set die_ury  [expr {$core_ury + 6.72}]
 initialize_floorplan -site $site \
@@ -56,6 +59,48 @@ make_tracks Metal3 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal4 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal5 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 
+# Cells wider than the taps' spacing in the middle rows (2 * distance, see
+# below) cannot sit between two taps: each such instance (the DICE
+# flip-flop, 72 um) is placed first, FIXED, at the start of a row of its
+# own, rows 1, 3, 5, ... in instance name order, in the row's orientation,
+# with a tap abutting its right side (TAP_WIDE_<instance>, added after
+# tapcell, which removes the tap master's instances before it inserts its
+# own). tapcell leaves out every tap position that a placed instance
+# covers, so without that tap the rest of such a row would hold no tap. A wide cell must carry its own
+# substrate and well ties (the DICE flip-flop's guard rings): block.py
+# measures the tie spacing along each row with the ties inside the cells
+# (tap_rows), and the kit's DRC checks latch-up (LU.a, LU.b) on the merged
+# GDS.
+set db    [ord::get_db]
+set block [ord::get_db_block]
+set rows  [$block getRows]
+set tapm  [$db findMaster $tap]
+set wide {}
+set wide_taps {}
+foreach inst [$block getInsts] {
+  if {[[$inst getMaster] getWidth] > 2 * [ord::microns_to_dbu $tap_dist]} {
+    lappend wide [list [$inst getName] $inst]
+  }
+}
+set k 1
+foreach pair [lsort -index 0 $wide] {
+  set inst [lindex $pair 1]
+  if {$k >= [llength $rows]} {
+    puts "APRON-ERROR no row left for the wide cell [$inst getName]"
+    exit 2
+  }
+  set row [lindex $rows $k]
+  set origin [$row getOrigin]
+  set x [lindex $origin 0]
+  set y [lindex $origin 1]
+  $inst setOrient [$row getOrient]
+  $inst setLocation $x $y
+  $inst setPlacementStatus "FIRM"
+  lappend wide_taps [list "TAP_WIDE_[$inst getName]" [$row getOrient] [expr {$x + [[$inst getMaster] getWidth]}] $y]
+  puts "APRON wide cell [$inst getName] [[$inst getMaster] getName] row [$row getName] x [ord::dbu_to_microns $x] y [ord::dbu_to_microns $y]"
+  incr k 2
+}
+
 # Well taps. tapcell places a checkerboard: in the rows between the first and
 # the last, taps repeat every 2 * distance, the even rows starting at
 # distance and the odd rows at 2 * distance from the row start; the first and
@@ -64,6 +109,13 @@ make_tracks Metal5 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 # ties both the NWell and the substrate, so a row end needs nothing else;
 # latch-up distance (LU.a, LU.b) is checked by the kit DRC on the merged GDS.
 tapcell -tapcell_master $tap -distance $tap_dist
+foreach wt $wide_taps {
+  lassign $wt name orient x y
+  set t [odb::dbInst_create $block $tapm $name]
+  $t setOrient $orient
+  $t setLocation $x $y
+  $t setPlacementStatus "FIRM"
+}
 
 # Power: VDD and VSS rails on Metal1 follow the rows at the cells' rail
 # width (pdngen does not compare it with the cells: it is set here), and
@@ -82,7 +134,6 @@ pdngen
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density 0.6
 detailed_placement
-filler_placement $fillers
 check_placement -verbose
 
 write_db place.odb

@@ -2,10 +2,13 @@
 # Run by flow/block/block.py as `sta -no_init -exit sta.tcl`, with:
 #   APRON_ROOT     the repository (Liberty paths in corners.tcl are relative to it)
 #   APRON_CORNER   an STA corner name from corners.tcl
-#   APRON_VERILOG  the block netlist
+#   APRON_VERILOG  the routed block netlist (route.tcl's routed.v: the clock
+#                  tree's and the hold repair's buffers included)
 #   APRON_TOP      top module name
 #   APRON_SPEF     parasitics from OpenRCX of the routed block for this corner
 #   APRON_SDC      the block's constraints (flow/block/apron_chain.sdc)
+#   APRON_SDF      optional: write the corner's SDF there (write_sdf, for the
+#                  gate-level simulation of block.py)
 # Everything goes to standard output, which block.py keeps as the corner's
 # report and parses: lines starting "APRON " carry the figures, the
 # "APRON-SECTION" lines delimit the reports, "APRON-STA-END" closes a
@@ -45,7 +48,9 @@ report_checks -path_delay min_max -group_path_count 10000 -endpoint_path_count 1
 
 puts "APRON-SECTION endpoints"
 # The endpoints: every output port, then the data pin of every register
-# (the latches' D). An unconstrained endpoint shows slack INF. `logic` is
+# (the latches' D, the flip-flops' D and RESET_B: all_registers -data_pins
+# gives the pins with setup/hold or recovery/removal checks). An
+# unconstrained endpoint shows slack INF. `logic` is
 # the value OpenSTA's constant propagation gives the endpoint: 0 or 1 for
 # one that a tie cell holds (through the Liberty functions), X for one that
 # inputs or a latch drive.
@@ -74,6 +79,11 @@ puts "APRON-SECTION pulse"
 # the Liberty's min_pulse_width): one row per pin and pulse sense.
 report_check_types -min_pulse_width -format end -digits 4 -max_count 100000
 
+puts "APRON-SECTION skew"
+# The clock skew with the routed parasitics, for setup and for hold checks.
+report_clock_skew -setup -digits 4
+report_clock_skew -hold -digits 4
+
 puts "APRON-SECTION limits"
 report_check_types -max_slew -max_capacitance -max_fanout -digits 4 -verbose
 puts "APRON limit max_slew [sta::max_slew_check_limit] slack [sta::max_slew_check_slack] violations [sta::max_slew_violation_count]"
@@ -86,5 +96,10 @@ foreach pin [concat [get_pins -hierarchical *] [get_ports *]] {
 set scene [sta::cmd_scene]
 foreach net [get_nets *] {
   puts "APRON netcap [get_full_name $net] [format %.6g [expr {[$net capacitance $scene max] * 1e12}]]"
+}
+if {[info exists ::env(APRON_SDF)] && $::env(APRON_SDF) ne ""} {
+  # -include_typ: Icarus takes the typical of each min:typ:max triple
+  write_sdf -digits 4 -include_typ -no_timestamp -no_version $::env(APRON_SDF)
+  puts "APRON-SDF-WRITTEN"
 }
 puts "APRON-STA-END"

@@ -1,4 +1,15 @@
-// apron_chain: the routed block of APRON (the brief's routed block; "Storage cells, part 2" §6 adds the latches).
+// apron_chain: the routed block of APRON (the brief's routed block; "Storage cells, part 2" §6 adds the
+// latches; "Storage cells, part 3" §5 makes it a clocked design with both flip-flops).
+// Kept in tests/cases/block/ as the block's input netlist; flow/block/ runs it.
+//
+// Two 4-bit Johnson counters on the clock port clk: h0..h3 of apron_dice_dfrq_1
+// and u0..u3 of apron_dfrq_1. In each, stage k's D is stage k-1's Q and stage
+// 0's D is stage 3's Q through an apron_inv_1 (h_fb, u_fb), so that from the
+// all-zero state after reset the state (Q3 Q2 Q1 Q0) steps 0000, 0001, 0011,
+// 0111, 1111, 1110, 1100, 1000 and back: 2N = 8 states a cycle. Each Q drives
+// an output port (cnt_h0..3, cnt_u0..3). The active-low asynchronous reset
+// comes from the port rst_n through one apron_buf_1 per counter (rb_h, rb_u)
+// to the flip-flops' RESET_B.
 // Four chains of 16 logic cells between input and output ports. Chain k
 // places apron_buf_1 where (j + k) is even and apron_inv_1 where it is odd:
 // 8 of each a chain, an even number of inversions.
@@ -13,10 +24,14 @@
 // const_hi (1), and apron_tielo an apron_buf_1 that drives const_lo (0).
 // A tie output has no timing arc, so no timed path reaches these two
 // ports; flow/block/block.py requires OpenSTA to hold each at its constant.
-// 67 logic cells (64 in the chains, ck_i, two buffers after the ties).
-// Taps and fills are inserted by the flow (flow/block/place.tcl).
-module apron_chain (clk, in0, in1, in2, in3, out0, out1, out2, out3, const_hi, const_lo);
+// 83 cells before clock tree synthesis: 64 in the chains, ck_i, two buffers
+// after the ties, the two tie cells, the two latches, 8 flip-flops, the two
+// feedback inverters and the two reset buffers. The flow adds the clock
+// tree's buffers and any hold buffers (flow/block/cts.tcl), taps and fills.
+module apron_chain (clk, rst_n, in0, in1, in2, in3, out0, out1, out2, out3, const_hi, const_lo,
+                    cnt_h0, cnt_h1, cnt_h2, cnt_h3, cnt_u0, cnt_u1, cnt_u2, cnt_u3);
   input clk;
+  input rst_n;
   input in0;
   input in1;
   input in2;
@@ -27,6 +42,27 @@ module apron_chain (clk, in0, in1, in2, in3, out0, out1, out2, out3, const_hi, c
   output out3;
   output const_hi;
   output const_lo;
+  output cnt_h0;
+  output cnt_h1;
+  output cnt_h2;
+  output cnt_h3;
+  output cnt_u0;
+  output cnt_u1;
+  output cnt_u2;
+  output cnt_u3;
+  wire rst_h, rst_u, h_d0, u_d0;
+  apron_buf_1 rb_h (.A(rst_n), .Y(rst_h));
+  apron_buf_1 rb_u (.A(rst_n), .Y(rst_u));
+  apron_inv_1 h_fb (.A(cnt_h3), .Y(h_d0));
+  apron_dice_dfrq_1 h0 (.D(h_d0), .CLK(clk), .RESET_B(rst_h), .Q(cnt_h0));
+  apron_dice_dfrq_1 h1 (.D(cnt_h0), .CLK(clk), .RESET_B(rst_h), .Q(cnt_h1));
+  apron_dice_dfrq_1 h2 (.D(cnt_h1), .CLK(clk), .RESET_B(rst_h), .Q(cnt_h2));
+  apron_dice_dfrq_1 h3 (.D(cnt_h2), .CLK(clk), .RESET_B(rst_h), .Q(cnt_h3));
+  apron_inv_1 u_fb (.A(cnt_u3), .Y(u_d0));
+  apron_dfrq_1 u0 (.D(u_d0), .CLK(clk), .RESET_B(rst_u), .Q(cnt_u0));
+  apron_dfrq_1 u1 (.D(cnt_u0), .CLK(clk), .RESET_B(rst_u), .Q(cnt_u1));
+  apron_dfrq_1 u2 (.D(cnt_u1), .CLK(clk), .RESET_B(rst_u), .Q(cnt_u2));
+  apron_dfrq_1 u3 (.D(cnt_u2), .CLK(clk), .RESET_B(rst_u), .Q(cnt_u3));
   wire t_hi, t_lo;
   wire ck_g, q2, q3;
   apron_inv_1 ck_i (.A(clk), .Y(ck_g));
