@@ -310,8 +310,8 @@ def test_kinds_block():
         "    sp = common.spec()\n"
         "    rep = {c: (cases / f'sta_{c}.rpt').read_text() for c in ('typical', 'slow')}\n"
         "    rep['slow'] = rep['slow'].replace('APRON-SECTION units', 'Warning: planted\\nAPRON-SECTION units')\n"
-        "    v = block.BLOCK / f\"{sp['block']['name']}.v\"\n"
-        "    ok, per = block.sta_verdict(rep, sp, block.endpoint_levels(v, sp), block.latch_enable_pins(v, sp))\n"
+        "    v = cases / f\"{sp['block']['name']}.v\"\n"
+        "    ok, per = block.sta_verdict(rep, sp, block.endpoint_levels(v, sp), block.clock_pins(v, sp))\n"
         "    return ok, '; '.join(f'STA {c}: {f}' for c, v in per.items() for f in v['failures']) or 'no failure'\n")
     judged_fail(wrapped("block", body, d), "block", "STA slow", "Warning: planted")
     out = wrapped("block", body, d).stdout

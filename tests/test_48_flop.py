@@ -379,13 +379,11 @@ def test_flop_left_out_of_resim_and_block_by_name():
     import resim
     s = common.spec()
     assert CELL not in resim.bench_cells(s)
-    assert CELL not in block.required_cells(s) and "apron_latq_1" in block.required_cells(s)
-    note = block.not_required_note(s)
-    assert CELL in note and "UNMET.md" in note, note
-    # a placement without the latch names it, and the message names the flip-flop left out
-    usage = {c: 1 for c in block.required_cells(s) if c != "apron_latq_1"}
+    # the routed block requires every row cell, the flip-flop included
+    assert CELL in block.required_cells(s) and "apron_latq_1" in block.required_cells(s)
+    usage = {c: 1 for c in block.required_cells(s) if c != CELL}
     miss = block.missing_cells(usage, block.required_cells(s))
-    assert miss == ["apron_latq_1"], miss
+    assert miss == [CELL], miss
 
 
 def test_flop_left_out_of_the_strike_gates_by_name():

@@ -1,7 +1,9 @@
-"""Routed block apron_chain (issue section 4h): the real flow run once (its
-results are kept for the other tests of this module), the committed SDC and
-STA corners against the spec, and the block gate's parsers and verdicts on
-damaged, planted and just-past-limit inputs.
+"""Routed block apron_chain (issue section 4h; "Storage cells, part 3" §5 makes
+it a clocked design): the real flow run once (its results are kept for the
+other tests of this module), the committed SDC and STA corners against the
+spec, and the block gate's parsers and verdicts on damaged, planted and
+just-past-limit inputs: placement, clock tree, STA, the gate-level
+simulation.
 
 Planted STA reports start from tests/cases/block/sta_{typical,slow}.rpt
 (reports of flow/block/sta.tcl, see tests/cases/block/README.md) and change
@@ -25,12 +27,15 @@ import common  # noqa: E402
 STAGE = 1
 BCASES = CASES / "block"
 SP = common.spec()
-VERILOG = ROOT / "flow" / "block" / f"{SP['block']['name']}.v"
+VERILOG = BCASES / f"{SP['block']['name']}.v"
 # {endpoint: None (timed) | 0 | 1 (held by a tie cell)} of the block netlist:
-# the output ports and the latches' data pins
+# the output ports, the latches' data pins, the flip-flops' data and reset pins
 OUTPUTS = block.endpoint_levels(VERILOG, SP)
-# the latches' enable pins, each with a minimum pulse width check
-PULSE = block.latch_enable_pins(VERILOG, SP)
+# the latches' enable pins and the flip-flops' clock pins, each with a
+# minimum pulse width check
+PULSE = block.clock_pins(VERILOG, SP)
+FLOPS = [f"{c}{k}" for c in "hu" for k in range(4)]  # the counters' flip-flops (apron_chain.v)
+REGPINS = {"l2/D", "l3/D"} | {f"{f}/{p}" for f in FLOPS for p in ("D", "RESET_B")}
 
 _RUN = {}
 
@@ -118,13 +123,22 @@ def test_block_flow_passes():
     assert ok, f"block gate failed: {res['failures']}"
     lib = SP["library"]
     assert res["logic_cells"] >= SP["block"]["min_logic_cells"], res["logic_cells"]
+    assert block.required_cells(SP) == lib["cells"]
     for c in block.required_cells(SP):
         assert res["usage"].get(c, 0) >= 1, f"{c} not used"
-    # the flip-flops are not placed in this release (UNMET.md): the gate leaves them out by name
-    for c in lib.get("flop_cells", []):
-        assert c not in block.required_cells(SP) and c in block.not_required_note(SP), c
-    for c in lib["latch_cells"]:
+    for c in lib["latch_cells"] + lib["flop_cells"]:
         assert res["usage"][c] >= 1, c
+    assert res["usage"]["apron_dice_dfrq_1"] == 4 and res["usage"]["apron_dfrq_1"] == 4, res["usage"]
+    # the clock tree: the specification's buffer only, at least one
+    buf = SP["block"]["cts"]["buffer"]
+    assert res["cts"]["buffers"], res["cts"]
+    placed = {c[0]: c[1] for c in block.parse_def(res["rundir"] / "routed.def")["comps"]}
+    for n in res["cts"]["buffers"] + res["cts"]["hold"]:
+        assert placed[n] == buf, (n, placed[n])
+    # the DICE flip-flops, wider than the taps' spacing, were placed first
+    assert sorted(w[0] for w in res["wide_cells"]) == ["h0", "h1", "h2", "h3"], res["wide_cells"]
+    # the gate-level simulation counted through one full cycle of both counters
+    assert res["sim"]["ok"] and res["sim"]["cycles"] == 8 and not res["sim"]["sdf_errors"], res["sim"]
     for c in lib["tie_cells"]:
         assert res["usage"][c] >= 1, c
     assert res["constant_outputs"] == {"const_hi": 1, "const_lo": 0}, res["constant_outputs"]
@@ -135,8 +149,9 @@ def test_block_flow_passes():
     for c, v in res["sta"].items():
         assert v["ok"] and v["setup"] >= 0 and v["hold"] >= 0, (c, v)
         assert v["constants"] == {"const_hi": "1", "const_lo": "0"}, (c, v["constants"])
-        # both latches timed: finite setup and hold slack at D, a pulse width check at G
-        assert set(v["latch_slack"]) == {"l2/D", "l3/D"}, (c, v["latch_slack"])
+        # both latches and every flip-flop timed: finite setup and hold (recovery and
+        # removal at RESET_B) slack, a pulse width check at G and CLK
+        assert set(v["latch_slack"]) == REGPINS, (c, v["latch_slack"])
         assert all(math.isfinite(x) for sh in v["latch_slack"].values() for x in sh), (c, v["latch_slack"])
         assert v["pulse"] is not None and v["pulse"][1] >= 0, (c, v["pulse"])
     # the slow corner is the slower one: less setup slack
@@ -154,18 +169,27 @@ def test_block_lvs_names_nothing_on_a_match():
     assert lvs.lvsdb_mismatches(dbs[0]) == []
 
 
-def _cdl_devices():
+def _cdl_devices(combined=False):
     """{cell: number of MOS devices} of cdl/apron.cdl, read with a plain line
-    match (an M line inside a .SUBCKT)."""
-    out, cur = {}, None
+    match (an M line inside a .SUBCKT). combined: devices that share model,
+    L, gate, bulk and the pair of source/drain nets count once (parallel
+    devices, which the LVS extraction merges)."""
+    out, cur, seen = {}, None, set()
     for line in (ROOT / "cdl" / "apron.cdl").read_text().splitlines():
         t = line.split()
         if t[:1] == [".SUBCKT"]:
             cur = t[1]
             out[cur] = 0
+            seen = set()
         elif t[:1] == [".ENDS"]:
             cur = None
         elif cur and t and t[0][0] in "Mm":
+            d, g, s, b, model = t[1:6]
+            ln = [x for x in t if x.startswith("l=")]
+            key = (model, tuple(ln), g, b, frozenset((d, s)))
+            if combined and key in seen:
+                continue
+            seen.add(key)
             out[cur] += 1
     return out
 
@@ -173,15 +197,23 @@ def _cdl_devices():
 def test_block_lvs_compared_every_device():
     """The flat LVS saw every transistor of the block: per placed cell, the
     devices of its schematic (2 per inverter, 4 per buffer, 2 per tie cell,
-    none in taps and fills; 12 in apron_latq_1 and 16 in apron_dice_latq_1)."""
+    none in taps and fills; 12 in apron_latq_1 and 16 in apron_dice_latq_1;
+    the flip-flops' counts read from the same schematics, parallel devices
+    counted once as the extraction merges them)."""
     _, res = real_run()
     u = res["usage"]
     n = _cdl_devices()
+    nc = _cdl_devices(combined=True)
+    # the DICE flip-flop has parallel devices; no other cell of the block has
+    assert nc["apron_dice_dfrq_1"] < n["apron_dice_dfrq_1"], (n, nc)
+    assert all(nc[c] == n[c] for c in u if c != "apron_dice_dfrq_1"), (n, nc)
     assert (n["apron_inv_1"], n["apron_buf_1"], n["apron_tiehi"], n["apron_tielo"]) == (2, 4, 2, 2), n
     assert (n["apron_latq_1"], n["apron_dice_latq_1"]) == (12, 16), n
-    want = sum(n[c] * k for c, k in u.items())
+    assert n["apron_dfrq_1"] > 0 and n["apron_dice_dfrq_1"] > n["apron_dfrq_1"], n
+    want = sum(nc[c] * k for c, k in u.items())
     assert want == (2 * u["apron_inv_1"] + 4 * u["apron_buf_1"] + 2 * u["apron_tiehi"] + 2 * u["apron_tielo"]
-                    + 12 * u["apron_latq_1"] + 16 * u["apron_dice_latq_1"])
+                    + 12 * u["apron_latq_1"] + 16 * u["apron_dice_latq_1"]
+                    + nc["apron_dfrq_1"] * u["apron_dfrq_1"] + nc["apron_dice_dfrq_1"] * u["apron_dice_dfrq_1"])
     assert res["lvs_devices"] == want, f"{res['lvs_devices']} devices extracted, {want} expected"
 
 
@@ -215,6 +247,13 @@ def test_committed_sdc_equals_spec():
     assert len(prop) == (1 if s["clock_propagated"] else 0), prop
     # the clock port is an input port of the block netlist
     assert port in block.netlist(VERILOG)[0], port
+    # the reset port is an input of the netlist that drives the flip-flops'
+    # RESET_B (through buffers) and takes the input delay of every input but
+    # the clock: the SDC sets no false path (recovery and removal are timed)
+    rst = s["reset_port"]
+    assert rst in block.netlist(VERILOG)[0] and rst != port, rst
+    assert not re.search(r"^\s*set_false_path", code, re.M)
+    assert all(f"{f}/RESET_B" in OUTPUTS and OUTPUTS[f"{f}/RESET_B"] is None for f in FLOPS), OUTPUTS
     v, clk = one(r"^set_input_delay\s+(\S+)\s+-clock\s+(\S+)\s+\[all_inputs -no_clocks\]\s*$")
     assert float(v) == s["input_delay_ns"] and clk == s["clock_name"]
     v, clk = one(r"^set_output_delay\s+(\S+)\s+-clock\s+(\S+)\s+\[all_outputs\]\s*$")
@@ -346,7 +385,8 @@ def test_real_sta_with_an_unconstrained_output_fails():
     text = (ROOT / "flow" / "block" / "apron_chain.sdc").read_text()
     assert "[all_outputs]\n" in text
     sdc = d / "out0_free.sdc"
-    sdc.write_text(re.sub(r"^(set_output_delay .*)\[all_outputs\]$", r"\1[get_ports {out1 out2 out3}]", text, flags=re.M))
+    rest = " ".join(p for p in block.netlist(VERILOG)[1] if p != "out0")
+    sdc.write_text(re.sub(r"^(set_output_delay .*)\[all_outputs\]$", rf"\1[get_ports {{{rest}}}]", text, flags=re.M))
     paths = block.inputs(SP)
     env = block.flow_env(SP, paths)
     corners = block.parse_corners_tcl(paths["corners"].read_text())
@@ -356,7 +396,7 @@ def test_real_sta_with_an_unconstrained_output_fails():
     for c, v in per.items():
         assert not v["ok"], c
         assert any("check_setup" in f for f in v["failures"]), v["failures"]
-        assert any("unconstrained endpoints: out0" in f for f in v["failures"]), v["failures"]
+        assert "unconstrained endpoints: out0" in v["failures"], v["failures"]
 
 
 def test_real_sta_with_no_clock_on_the_latches_fails():
@@ -440,10 +480,12 @@ def test_output_levels_of_a_netlist():
   apron_inv_1 i2 (.A(n2), .Y(y2));
   apron_buf_1 b3 (.A(l), .Y(y3));"""
     assert levels(good) == {"y0": 0, "y1": 1, "y2": None, "y3": 0}
-    assert OUTPUTS == {"out0": None, "out1": None, "out2": None, "out3": None, "const_hi": 1, "const_lo": 0,
-                       "l2/D": None, "l3/D": None}, OUTPUTS
+    want = {"out0": None, "out1": None, "out2": None, "out3": None, "const_hi": 1, "const_lo": 0}
+    want.update({f"cnt_{f}": None for f in FLOPS})
+    want.update({p: None for p in REGPINS})
+    assert OUTPUTS == want, OUTPUTS
     assert block.output_levels(VERILOG, SP) == {p: v for p, v in OUTPUTS.items() if "/" not in p}
-    assert PULSE == ["l2/G", "l3/G"], PULSE
+    assert PULSE == sorted(["l2/G", "l3/G"] + [f"{f}/CLK" for f in FLOPS]), PULSE
     for name, body, word in (
             ("two", good + "\n  apron_buf_1 b9 (.A(a), .Y(y3));", "net y3 has two drivers"),
             ("none", good.replace("  apron_buf_1 b3 (.A(l), .Y(y3));", ""), "net y3 has no driver"),
@@ -455,10 +497,11 @@ def test_output_levels_of_a_netlist():
 
 
 def test_endpoint_levels_with_latches():
-    """A latch's output is never constant (it holds its state), even with a
-    tie cell on its D; its D pin is an endpoint with the level of its net,
-    and its G pin is a pulse width pin. A latch without its D or G connected
-    cannot be judged."""
+    """A latch's or flip-flop's output is never constant (it holds its
+    state), even with a tie cell on its D; its D pin (and a flip-flop's
+    RESET_B) is an endpoint with the level of its net, and its G or CLK pin
+    is a pulse width pin. A latch without its D or G connected, or a
+    flip-flop without its D, CLK or RESET_B, cannot be judged."""
     d = test_dir("block", "latch_levels")
     lat = SP["library"]["latches"]
     assert lat["apron_latq_1"] == lat["apron_dice_latq_1"] == {"data": "D", "enable": "G", "output": "Q"}, lat
@@ -466,7 +509,7 @@ def test_endpoint_levels_with_latches():
     def run(body):
         (d / "n.v").write_text("module m (a, c, y0, y1, y2);\n  input a;\n  input c;\n  output y0;\n  output y1;\n"
                                f"  output y2;\n  wire l, q0, q1;\n{body}\nendmodule\n")
-        return block.endpoint_levels(d / "n.v", SP), block.latch_enable_pins(d / "n.v", SP)
+        return block.endpoint_levels(d / "n.v", SP), block.clock_pins(d / "n.v", SP)
 
     good = """  apron_tielo t1 (.LO(l));
   apron_latq_1 k0 (.D(a), .G(c), .Q(q0));
@@ -477,9 +520,21 @@ def test_endpoint_levels_with_latches():
     levels, pulses = run(good)
     assert levels == {"y0": None, "y1": None, "y2": 0, "k0/D": None, "k1/D": 0}, levels
     assert pulses == ["k0/G", "k1/G"], pulses
+    # a flip-flop with a tie cell on D and the other on RESET_B: Q is not constant
+    flop = good.replace("  apron_buf_1 b2 (.A(l), .Y(y2));", "  apron_tiehi t2 (.HI(h));\n"
+                        "  apron_dfrq_1 f0 (.D(l), .CLK(c), .RESET_B(h), .Q(y2));").replace("wire l,", "wire h, l,")
+    (d / "n.v").write_text("module m (a, c, y0, y1, y2);\n  input a;\n  input c;\n  output y0;\n  output y1;\n"
+                           f"  output y2;\n  wire h, l, q0, q1;\n{flop}\nendmodule\n")
+    levels, pulses = block.endpoint_levels(d / "n.v", SP), block.clock_pins(d / "n.v", SP)
+    assert levels == {"y0": None, "y1": None, "y2": None, "k0/D": None, "k1/D": 0, "f0/D": 0, "f0/RESET_B": 1}, levels
+    assert pulses == ["f0/CLK", "k0/G", "k1/G"], pulses
     for name, body, word in (
             ("no_d", good.replace(".D(l), ", ""), "latch k1 (apron_dice_latq_1): data pin D not connected"),
-            ("no_g", good.replace(".G(c), .Q(q0)", ".Q(q0)"), "latch k0 (apron_latq_1): enable pin G not connected")):
+            ("no_g", good.replace(".G(c), .Q(q0)", ".Q(q0)"), "latch k0 (apron_latq_1): enable pin G not connected"),
+            ("no_ck", good.replace("  apron_buf_1 b2 (.A(l), .Y(y2));", "  apron_dfrq_1 f0 (.D(l), .RESET_B(a), .Q(y2));"),
+             "flip-flop f0 (apron_dfrq_1): clock pin CLK not connected"),
+            ("no_rst", good.replace("  apron_buf_1 b2 (.A(l), .Y(y2));", "  apron_dice_dfrq_1 f0 (.D(l), .CLK(c), .Q(y2));"),
+             "flip-flop f0 (apron_dice_dfrq_1): reset_b pin RESET_B not connected")):
         msg = expect_gate_error(run, body)
         assert word in msg, (name, msg)
 
@@ -509,7 +564,8 @@ def test_sta_constant_outputs_judged():
             "lo_hold": (plant_endpoint(t, "const_lo", hold="3.000000"),
                         "constant output const_lo: a timed path reaches it (setup inf, hold 3)"),
             "out1_held": (plant_logic(t, "out1", "0"), "output out1: OpenSTA holds it at the constant 0"),
-            "l3_held": (plant_logic(t, "l3/D", "1"), "latch data pin l3/D: OpenSTA holds it at the constant 1"),
+            "l3_held": (plant_logic(t, "l3/D", "1"), "register pin l3/D: OpenSTA holds it at the constant 1"),
+            "u2_held": (plant_logic(t, "u2/RESET_B", "0"), "register pin u2/RESET_B: OpenSTA holds it at the constant 0"),
         }
         for name, (text, want) in cases.items():
             ok, per = verdict(dict(base, **{corner: text}))
@@ -599,12 +655,12 @@ def test_def_missing_or_garbled_fails():
 
 
 def _other_cell():
-    """{row cell: another row cell of the same kind} (latch for latch, logic
-    for logic, tie for tie, fill for fill, a fill for the tap), for the
-    cells the block must use (the flip-flops are not required: UNMET.md)."""
+    """{row cell: another row cell of the same kind} (latch for latch,
+    flip-flop for flip-flop, logic for logic, tie for tie, fill for fill, a
+    fill for the tap), for every cell the block must use."""
     lib = SP["library"]
     other = {lib["tap_cell"]: lib["fill_cells"][0]}
-    for kind in ("logic_cells", "tie_cells", "latch_cells", "fill_cells"):
+    for kind in ("logic_cells", "tie_cells", "latch_cells", "flop_cells", "fill_cells"):
         cs = lib[kind]
         assert len(cs) >= 2, kind
         for i, c in enumerate(cs):
@@ -614,64 +670,73 @@ def _other_cell():
 
 
 def test_each_row_cell_missing_fails():
-    """For every row cell of the specification (the latch cells included,
-    the flip-flops not: they are not placed in this release) in turn, its
-    instances renamed to another row cell of the same kind: the placement
-    check and the routed DEF check fail and name that cell alone, and say
-    which flip-flops are left out."""
+    """For every row cell of the specification (latches and flip-flops
+    included) in turn, its instances renamed to another row cell of the same
+    kind: the placement check and the routed DEF check fail and name that
+    cell alone."""
     _, res = real_run()
-    placed = block.parse_def(res["rundir"] / "place.def")
+    placed = block.parse_def(res["rundir"] / "cts.def")
     routed = block.parse_def(res["rundir"] / "routed.def")
     sizes = block.lef_sizes(ROOT / "build" / "lef" / "apron.lef")
-    _, fails = block.placement_checks(placed, SP, sizes)
+    ties = block.tied_cells(ROOT / "build" / "gds" / "apron.gds", SP, sizes)
+    _, fails = block.placement_checks(placed, SP, sizes, ties)
     assert fails == [], fails
     assert block.routed_cell_failures(routed, SP, res["usage"]) == []
     lib = SP["library"]
-    flops = lib.get("flop_cells", [])
-    assert flops and block.required_cells(SP) == [c for c in lib["cells"] if c not in flops]
-    assert set(lib["latch_cells"]) <= set(block.required_cells(SP))
-    note = block.not_required_note(SP)
-    assert all(c in note for c in flops) and "UNMET.md" in note, note
+    assert block.required_cells(SP) == lib["cells"]
+    assert set(lib["latch_cells"] + lib["flop_cells"]) <= set(block.required_cells(SP))
     other = _other_cell()
     for cell in block.required_cells(SP):
         d = dict(placed, comps=[(n, other[cell] if m == cell else m, x, y, o) for n, m, x, y, o in placed["comps"]])
-        _, fails = block.placement_checks(d, SP, sizes)
+        _, fails = block.placement_checks(d, SP, sizes, ties)
         named = [f for f in fails if f.startswith("row cells not used")]
-        assert named == [f"row cells not used after placement: {cell}{note}"], (cell, fails)
+        assert named == [f"row cells not used after placement: {cell}"], (cell, fails)
         r = dict(routed, comps=[(n, other[cell] if m == cell else m, x, y, o) for n, m, x, y, o in routed["comps"]])
         fails = block.routed_cell_failures(r, SP, res["usage"])
-        assert fails == [f"row cells missing from the routed DEF: {cell}{note}",
+        assert fails == [f"row cells missing from the routed DEF: {cell}",
                          "routed DEF instances differ from the placed ones"], (cell, fails)
 
 
-def test_netlist_without_a_latch_cell_fails_placement():
-    """place.tcl on a copy of the block netlist whose DICE latch l3 is an
-    apron_latq_1: the placed block lacks apron_dice_latq_1, and the
-    placement check names it alone."""
-    d = test_dir("block", "no_dice")
-    text = VERILOG.read_text()
-    assert text.count("  apron_dice_latq_1 l3 (") == 1
-    v = d / VERILOG.name
-    v.write_text(text.replace("  apron_dice_latq_1 l3 (", "  apron_latq_1 l3 ("))
+def test_netlist_without_a_storage_cell_fails_placement():
+    """place.tcl and cts.tcl on copies of the block netlist: one whose DICE
+    latch l3 is an apron_latq_1, one whose DICE flip-flops h0..h3 are
+    apron_dfrq_1. The placed block lacks apron_dice_latq_1, or
+    apron_dice_dfrq_1, and the placement check names that cell alone."""
     main_build()
     paths = block.inputs(SP)
-    env = dict(block.flow_env(SP, paths), APRON_VERILOG=str(v))
-    block.openroad(ROOT / "flow" / "block" / "place.tcl", d, d / "place.log", env)
-    placed = block.parse_def(d / "place.def")
-    _, fails = block.placement_checks(placed, SP, block.lef_sizes(paths["cell_lef"]))
-    assert fails == [f"row cells not used after placement: apron_dice_latq_1{block.not_required_note(SP)}"], fails
+    text = VERILOG.read_text()
+    sizes = block.lef_sizes(paths["cell_lef"])
+    ties = block.tied_cells(paths["cell_gds"], SP, sizes)
+    cases = {"no_dice_latch": ([("  apron_dice_latq_1 l3 (", "  apron_latq_1 l3 (")], "apron_dice_latq_1"),
+             "no_dice_flop": ([(f"  apron_dice_dfrq_1 h{k} (", f"  apron_dfrq_1 h{k} (") for k in range(4)],
+                              "apron_dice_dfrq_1")}
+    for name, (edits, cell) in cases.items():
+        d = test_dir("block", name)
+        v = d / VERILOG.name
+        bad = text
+        for old, new in edits:
+            assert bad.count(old) == 1, old
+            bad = bad.replace(old, new)
+        v.write_text(bad)
+        env = dict(block.flow_env(SP, paths), APRON_VERILOG=str(v))
+        block.openroad(ROOT / "flow" / "block" / "place.tcl", d, d / "place.log", env)
+        block.openroad(ROOT / "flow" / "block" / "cts.tcl", d, d / "cts.log", env)
+        placed = block.parse_def(d / "cts.def")
+        _, fails = block.placement_checks(placed, SP, sizes, ties)
+        assert fails == [f"row cells not used after placement: {cell}"], (name, fails)
 
 
-def test_merged_gds_without_a_latch_cell_fails():
-    """A copy of the merged GDS with every instance of one latch cell taken
-    out of the top cell: the layout check names that cell."""
+def test_merged_gds_without_a_storage_cell_fails():
+    """A copy of the merged GDS with every instance of one latch or
+    flip-flop cell taken out of the top cell: the layout check names that
+    cell."""
     import klayout.db as kdb
     _, res = real_run()
     d = test_dir("block", "gds_no_latch")
     top = SP["block"]["name"]
     ports = block.cdl_top_ports((res["rundir"] / f"{top}.cdl").read_text(), top)
     block.layout_checks(res["gds"], top, ports, block.required_cells(SP))
-    for cell in SP["library"]["latch_cells"]:
+    for cell in SP["library"]["latch_cells"] + SP["library"]["flop_cells"]:
         ly = kdb.Layout()
         ly.read(str(res["gds"]))
         t = ly.cell(top)
@@ -753,9 +818,13 @@ def test_sta_case_reports_pass():
     ok, per = verdict(base_reports())
     assert ok, per
     # the case reports' own figures (tests/cases/block/sta_slow.rpt, read as text)
-    assert math.isclose(per["slow"]["setup"], 5.28074) and math.isclose(per["slow"]["hold"], 2.975732), per["slow"]
-    assert per["slow"]["latch_slack"] == {"l2/D": (6.944417, 2.975732), "l3/D": (6.847801, 3.345204)}, per["slow"]
-    assert per["slow"]["pulse"] == ("l3/G (high)", 9.1184) and per["slow"]["borrow"] == 0.0, per["slow"]
+    assert math.isclose(per["slow"]["setup"], 4.133385) and math.isclose(per["slow"]["hold"], 0.356893), per["slow"]
+    ls = per["slow"]["latch_slack"]
+    assert set(ls) == REGPINS, sorted(ls)
+    assert (ls["l2/D"], ls["l3/D"], ls["u1/D"]) == ((7.960384, 1.803363), (7.801053, 2.193651), (18.733839, 0.356893)), ls
+    assert ls["h0/RESET_B"] == (18.507957, 0.568904), ls  # recovery and removal
+    assert per["slow"]["pulse"] == ("h1/CLK (high)", 9.196) and per["slow"]["borrow"] == 0.0, per["slow"]
+    assert per["slow"]["skew"] == {"setup": 0.1847, "hold": -0.3181}, per["slow"]["skew"]
     for c in ("typical", "slow"):
         assert per[c]["constants"] == {"const_hi": "1", "const_lo": "0"}, per[c]
 
@@ -833,14 +902,16 @@ def test_sta_real_spef_missing_or_truncated_fails():
 
 def test_sta_slack_just_past_zero_one_corner_and_term_at_a_time():
     """Setup, then hold, of one endpoint of one corner at -0.001 ns fails
-    that corner alone; +0.001 ns passes; for an output port (out2) and for
-    a latch's data pin (l3/D). Neither endpoint is the corner's worst one
-    (checked), so the worst must be picked over all endpoints."""
+    that corner alone; +0.001 ns passes; for an output port (out2), a
+    latch's data pin (l3/D), a flip-flop's data pin (u2/D: setup and hold)
+    and a flip-flop's reset pin (h2/RESET_B: recovery and removal). No
+    endpoint is the corner's worst one (checked), so the worst must be
+    picked over all endpoints."""
     base = base_reports()
     for corner in ("typical", "slow"):
         other = "slow" if corner == "typical" else "typical"
         _, per0 = verdict(base)
-        for ep in ("out2", "l3/D"):
+        for ep in ("out2", "l3/D", "u2/D", "h2/RESET_B"):
             for k, term in enumerate(("setup", "hold")):
                 assert per0[corner]["slacks"][ep][k] > per0[corner][term], (corner, ep, term)
                 for value, passes in (("-0.001000", False), ("0.001000", True), ("0.000000", True)):
@@ -868,7 +939,7 @@ def test_sta_unconstrained_endpoint_fails():
     base = base_reports()
     for corner in ("typical", "slow"):
         t = base[corner]
-        missing = "endpoints of the netlist (output ports and latch data pins) missing from the report: "
+        missing = "endpoints of the netlist (output ports and register pins) missing from the report: "
         cases = {
             "check_setup": (t.replace("APRON check_setup clean", "APRON check_setup issues"), "check_setup reports"),
             "inf_setup": (plant_endpoint(t, "out2", setup="INF"), "unconstrained endpoints: out2"),
@@ -877,6 +948,9 @@ def test_sta_unconstrained_endpoint_fails():
             "latch_inf_setup": (plant_endpoint(t, "l2/D", setup="INF"), "unconstrained endpoints: l2/D"),
             "latch_inf_hold": (plant_endpoint(t, "l3/D", hold="INF"), "unconstrained endpoints: l3/D"),
             "latch_absent": (re.sub(r"^APRON endpoint l3/D .*\n", "", t, flags=re.M), missing + "l3/D"),
+            "flop_inf_hold": (plant_endpoint(t, "u2/D", hold="INF"), "unconstrained endpoints: u2/D"),
+            "reset_inf_setup": (plant_endpoint(t, "h1/RESET_B", setup="INF"), "unconstrained endpoints: h1/RESET_B"),
+            "reset_absent": (re.sub(r"^APRON endpoint h3/RESET_B .*\n", "", t, flags=re.M), missing + "h3/RESET_B"),
             "extra": (t.replace("APRON-SECTION worst", "APRON endpoint l9/D setup 50.000000 hold 50.000000 logic X\n"
                                 "APRON-SECTION worst"), "endpoints in the report that the netlist does not have: l9/D"),
         }
@@ -891,22 +965,24 @@ def test_sta_unconstrained_endpoint_fails():
 
 
 def test_sta_min_pulse_width_just_past_zero():
-    """One latch enable pin's minimum pulse width slack at -0.001 ns fails
-    that corner alone and names the pin; 0 and +0.001 ns pass. A latch
-    enable pin without a pulse width check fails naming it."""
+    """One clock pin's minimum pulse width slack (a latch's G high, a
+    flip-flop's CLK high and low) at -0.001 ns fails that corner alone and
+    names the pin; 0 and +0.001 ns pass. A clock pin without a pulse width
+    check fails naming it."""
     base = base_reports()
     for corner in ("typical", "slow"):
         other = "slow" if corner == "typical" else "typical"
         for pin in PULSE:
-            for value, passes in ((-0.001, False), (0.0, True), (0.001, True)):
-                ok, per = verdict(dict(base, **{corner: plant_pulse(base[corner], pin, value)}))
-                assert ok == passes, (corner, pin, value, per[corner]["failures"])
-                assert per[other]["ok"], (corner, pin, per[other])
-                assert per[corner]["pulse"] == (f"{pin} (high)", value), per[corner]["pulse"]
-                if not passes:
-                    assert per[corner]["failures"] == [f"min pulse width slack -0.0010 ns < 0 at {pin} (high)"], \
-                        per[corner]["failures"]
-            text = re.sub(rf"^{re.escape(pin)} \(high\).*\n", "", base[corner], flags=re.M)
+            for sense in (("high", "low") if pin.endswith("/CLK") else ("high",)):
+                for value, passes in ((-0.001, False), (0.0, True), (0.001, True)):
+                    ok, per = verdict(dict(base, **{corner: plant_pulse(base[corner], pin, value, sense)}))
+                    assert ok == passes, (corner, pin, value, per[corner]["failures"])
+                    assert per[other]["ok"], (corner, pin, per[other])
+                    assert per[corner]["pulse"] == (f"{pin} ({sense})", value), per[corner]["pulse"]
+                    if not passes:
+                        assert per[corner]["failures"] == [f"min pulse width slack -0.0010 ns < 0 at {pin} ({sense})"], \
+                            per[corner]["failures"]
+            text = re.sub(rf"^{re.escape(pin)} \((high|low)\).*\n", "", base[corner], flags=re.M)
             assert text != base[corner], pin
             ok, per = verdict(dict(base, **{corner: text}))
             assert not ok and per[other]["ok"], (corner, pin)
@@ -918,7 +994,8 @@ def test_min_pulse_width_and_borrow_picker_order():
     """The worst (least) pulse width slack and the greatest time borrowed
     are picked whatever the order of the report's rows."""
     base = base_reports()
-    a, b = PULSE
+    a, b = "l2/G", "u1/CLK"
+    assert a in PULSE and b in PULSE
     for first, second in ((a, b), (b, a)):
         t = plant_pulse(plant_pulse(base["slow"], first, 3.0), second, 5.0)
         _, per = verdict(dict(base, slow=t))
@@ -1096,3 +1173,199 @@ def test_block_gate_fails_without_a_tool():
     # cannot run: exit 2, not the judged FAIL's 1
     assert p.returncode == 2, (p.returncode, p.stdout[-500:], p.stderr[-500:])
     assert "GATE block: FAIL - cannot run:" in p.stdout and "openroad" in p.stdout, p.stdout[-500:]
+
+
+# ---------------------------------------------------------------- ties inside wide cells
+
+def test_tie_stretch_with_a_self_tied_cell():
+    """A row holding a cell with its own ties (substrate ties at x 10..16,
+    well ties at 8..14 in its frame, 72 um wide) and one tap: the widest
+    stretch runs from the cell's last well tie to the tap centre (the
+    substrate ties' stretch is 2 um shorter: each kind counts alone). At the
+    limit it passes, 1 nm more fails; mirrored (FN) the cell's ties lie at
+    its other end, and the stretch from the row start fails."""
+    lim = SP["block"]["tap_pitch_um"]
+    w = 0.96
+    ties = {"W": {"p": [(10.0, 16.0)], "n": [(8.0, 14.0)], "width": 72.0}}
+
+    def row(orient, tap_centre):
+        d = _rows_def([[]], width=tap_centre + 10.08)
+        d["comps"] = [("w0", "W", 0.0, 0.0, orient), ("t0", "apron_tap", tap_centre - w / 2, 0.0, "N")]
+        return d
+    for extra in (0.0, 0.001):
+        # the tap centre lim (+1 nm) after the last well tie; row end gap 120 - centre < lim
+        t = block.tap_rows(row("N", 14.0 + lim + extra), "apron_tap", w, ties)[0]
+        assert math.isclose(t["max_pitch"], lim + extra) and math.isclose(t["start_gap"], 10.0), t
+        fails = block.tap_failures([t], lim)
+        assert (fails == []) == (extra == 0.0), (extra, fails)
+    # mirrored: substrate ties at 56..62, well ties at 58..64; row start gaps 56 and 58 um
+    t = block.tap_rows(row("FN", 80.0), "apron_tap", w, ties)[0]
+    assert math.isclose(t["start_gap"], 58.0) and math.isclose(t["max_pitch"], 80.0 - 62.0), t
+    assert block.tap_failures([t], lim), t
+    # without the cell's ties only the tap counts
+    t = block.tap_rows(row("N", 50.0), "apron_tap", w)[0]
+    assert math.isclose(t["start_gap"], 50.0) and t["max_pitch"] == 0.0, t
+
+
+def test_cell_ties_of_the_dice_flop():
+    """The DICE flip-flop carries substrate and well ties (its guard rings)
+    spread over its width, the unhardened flip-flop and the logic cells none
+    (read from the cells' GDS)."""
+    main_build()
+    sizes = block.lef_sizes(ROOT / "build" / "lef" / "apron.lef")
+    ties = block.tied_cells(ROOT / "build" / "gds" / "apron.gds", SP, sizes)
+    assert "apron_dice_dfrq_1" in ties and "apron_dfrq_1" not in ties and "apron_inv_1" not in ties, sorted(ties)
+    t = ties["apron_dice_dfrq_1"]
+    assert t["width"] == 72.0 and t["p"] and t["n"], t
+    for kind in ("p", "n"):
+        assert all(0 <= a < b <= t["width"] for a, b in t[kind]), t
+    # a row end within the limit of the first and last ties of each kind
+    lim = SP["block"]["tap_pitch_um"]
+    assert min(a for a, _ in t["p"] + t["n"]) < lim and t["width"] - max(b for _, b in t["p"] + t["n"]) < lim, t
+
+
+# ---------------------------------------------------------------- clock tree
+
+CTS_REPORT = ("APRON cts buffers 3 clkbuf_0_clk clkbuf_1_0__f_clk clkbuf_1_1__f_clk\n"
+              "APRON hold buffers 1 hold1\n")
+CTS_LOG = "".join(f"APRON-SKEW-BEGIN {c} {k}\nClock clk\n 1.1590 source latency u3/CLK ^\n-0.9192 target latency u0/CLK ^\n"
+                  f"-0.0262 CRPR\n--------------\n 0.2137 {k} skew\n\nAPRON-SKEW-END {c} {k}\n"
+                  for c in ("typical", "slow") for k in ("setup", "hold"))
+
+
+def test_cts_report_read_and_judged():
+    """The CTS report's buffers and skews are read; a buffer of another
+    master than the specification's, in the clock tree or among the hold
+    buffers, fails naming it; no clock tree buffer fails; a garbled report
+    or skew line cannot run."""
+    corners = list(SP["sta"])
+    c = block.parse_cts(CTS_REPORT, CTS_LOG, corners)
+    assert c["buffers"] == ["clkbuf_0_clk", "clkbuf_1_0__f_clk", "clkbuf_1_1__f_clk"] and c["hold"] == ["hold1"], c
+    assert c["skew"] == {k: {"setup": 0.2137, "hold": 0.2137} for k in corners}, c
+    buf = SP["block"]["cts"]["buffer"]
+    other = "apron_inv_1"
+    comps = [(n, buf, 0.0, 0.0, "N") for n in c["buffers"] + c["hold"]]
+    assert block.cts_failures(c, dict(comps=comps), SP) == []
+    for victim in ("clkbuf_1_0__f_clk", "hold1"):
+        bad = [(n, other if n == victim else m, x, y, o) for n, m, x, y, o in comps]
+        kind = "hold" if victim == "hold1" else "clock tree"
+        assert block.cts_failures(c, dict(comps=bad), SP) == [
+            f"{kind} buffer {victim} is {other}, not the specification's {buf}"], victim
+    assert block.cts_failures(dict(c, buffers=[]), dict(comps=comps), SP) == ["clock tree synthesis inserted no buffer"]
+    for name, rep, log in (("count", CTS_REPORT.replace("buffers 3", "buffers 4"), CTS_LOG),
+                           ("no_hold", CTS_REPORT.replace("APRON hold buffers 1 hold1\n", ""), CTS_LOG),
+                           ("no_skew", CTS_REPORT, CTS_LOG.replace("APRON-SKEW-END slow hold", "APRON-SKEW-END slow")),
+                           ("garbled", CTS_REPORT, CTS_LOG.replace(" 0.2137 hold skew", " 0.2137 hold skw", 1))):
+        expect_gate_error(block.parse_cts, rep, log, corners)
+    _, res = real_run()
+    again = block.parse_cts((res["rundir"] / "cts_report.txt").read_text(), (res["rundir"] / "cts.log").read_text(),
+                            corners)
+    assert again == res["cts"]
+
+
+def test_sta_skew_section_garbled_cannot_run():
+    base = base_reports()
+    t = base["slow"]
+    for name, bad in (("garbled", re.sub(r"^(\s*\S+) setup skew$", r"\1 setup skw", t, count=1, flags=re.M)),
+                      ("missing", re.sub(r"^\s*\S+ hold skew\n", "", t, count=1, flags=re.M)),
+                      ("twice", re.sub(r"^(\s*\S+ hold skew\n)", r"\1\1", t, count=1, flags=re.M))):
+        assert bad != t, name
+        expect_gate_error(verdict, dict(base, slow=bad))
+
+
+# ---------------------------------------------------------------- gate-level simulation
+
+import gatesim  # noqa: E402
+
+# one Johnson cycle of 4 stages, stage 0 first, written out
+JOHNSON4 = [(0, 0, 0, 0), (1, 0, 0, 0), (1, 1, 0, 0), (1, 1, 1, 0), (1, 1, 1, 1), (0, 1, 1, 1), (0, 0, 1, 1),
+            (0, 0, 0, 1), (0, 0, 0, 0)]
+
+
+def test_johnson_sequence():
+    assert gatesim.johnson_sequence(4) == JOHNSON4
+    assert gatesim.johnson_sequence(2) == [(0, 0), (1, 0), (1, 1), (0, 1), (0, 0)]
+    expect_gate_error(gatesim.johnson_sequence, 0)
+
+
+def test_gatesim_real_run_counts_one_cycle():
+    """The routed netlist with the typical SDF: both counters step through
+    the written-out Johnson cycle; the SDF entries Icarus does not apply are
+    named (warnings) and none of its delay entries is left out (errors)."""
+    _, res = real_run()
+    s = res["sim"]
+    assert s["got"] == {"dice": JOHNSON4, "plain": JOHNSON4}, s["got"]
+    assert not s["failures"] and not s["sdf_errors"], s
+    print("    Icarus SDF warnings: " + "; ".join(s["sdf_warnings"]))
+
+
+def _sim(res, d, netlist=None, sdf=None, expected=None):
+    top = SP["block"]["name"]
+    corner = SP["block"]["sim"]["corner"]
+    return gatesim.run_gatesim(d, netlist or res["rundir"] / "routed.v", sdf or res["rundir"] / f"{top}_{corner}.sdf",
+                               VERILOG, SP, expected=expected)
+
+
+def test_gatesim_damaged_copies_fail_naming_the_counter():
+    """A copy of the routed netlist whose DICE counter's feedback inverter
+    h_fb reads stage 2 (cnt_h2) instead of stage 3: the counter leaves the
+    Johnson cycle at cycle 4 and the verdict names counter dice at cycle 4;
+    the other counter is not named. An expected sequence with one state of
+    the plain counter garbled (cycle 5): the verdict names counter plain at
+    cycle 5."""
+    _, res = real_run()
+    text = (res["rundir"] / "routed.v").read_text()
+    m = re.search(r"apron_inv_1 h_fb \((.*?)\);", text, re.S)
+    assert m and ".A(cnt_h3)" in m.group(1), "h_fb not found in the routed netlist"
+    d = test_dir("block", "sim_feedback")
+    bad = text.replace(m.group(0), m.group(0).replace(".A(cnt_h3)", ".A(cnt_h2)"))
+    (d / "routed.v").write_text(bad)
+    s = _sim(res, d / "run", netlist=d / "routed.v")
+    named = [f for f in s["failures"] if f.startswith("counter ")]
+    # the damaged counter, modelled here: stage 0 takes the inverse of stage 2
+    st, seq = (0, 0, 0, 0), [(0, 0, 0, 0)]
+    for _ in range(8):
+        st = (1 - st[2],) + st[:-1]
+        seq.append(st)
+    k = next(i for i, (a, b) in enumerate(zip(seq, JOHNSON4)) if a != b)
+    assert k == 4
+    assert named == [f"counter dice cycle 4: {''.join(map(str, reversed(seq[4])))} (stage 3 first), expected 1111"], s
+    garbled = {"dice": list(JOHNSON4), "plain": list(JOHNSON4)}
+    garbled["plain"][5] = (1, 1, 1, 1)
+    s = _sim(res, test_dir("block", "sim_expected"), expected=garbled)
+    assert s["failures"] == ["counter plain cycle 5: 1110 (stage 3 first), expected 1111"], s["failures"]
+
+
+def test_gatesim_without_sdf_or_netlist_cannot_run():
+    _, res = real_run()
+    d = test_dir("block", "sim_missing")
+    msg = expect_gate_error(_sim, res, d / "run", sdf=d / "absent.sdf")
+    assert "SDF" in msg, msg
+    expect_gate_error(_sim, res, d / "run", netlist=d / "absent.v")
+
+
+def test_gatesim_output_garbled_cannot_run():
+    counters = {"a": ["x0", "x1"], "b": ["y0", "y1"]}
+    good = "".join(f"APRON-SIM {k} a=00 b=00\n" for k in range(5)) + "APRON-SIM-END\n"
+    assert gatesim.parse_sim(good, counters, 5) == {"a": [(0, 0)] * 5, "b": [(0, 0)] * 5}
+    for name, bad in (("no_end", good.replace("APRON-SIM-END\n", "")),
+                      ("short", good.replace("APRON-SIM 4 a=00 b=00\n", "")),
+                      ("order", good.replace("APRON-SIM 3 ", "APRON-SIM 9 ")),
+                      ("width", good.replace("APRON-SIM 2 a=00", "APRON-SIM 2 a=000")),
+                      ("counter", good.replace("APRON-SIM 1 a=00 b=00", "APRON-SIM 1 a=00"))):
+        expect_gate_error(gatesim.parse_sim, bad, counters, 5)
+    # an X is read, and judged as a named failure by run_gatesim
+    got = gatesim.parse_sim(good.replace("APRON-SIM 2 a=00", "APRON-SIM 2 a=x0"), counters, 5)
+    assert got["a"][2] == (0, "x"), got
+
+
+def test_sdf_messages_header_and_delay_entries():
+    """Icarus's SDF lines: an error on a header line (VOLTAGE) is a warning
+    marked as such; an error on a delay entry stays an error."""
+    sdf = ["(DELAYFILE", " (VOLTAGE 3.300::3.300)", " (CELL", "    (IOPATH CLK Q (0.5::0.5) (0.4::0.4))"]
+    text = ("SDF ERROR: x.sdf:2: Chosen value not defined.\n"
+            "SDF ERROR: x.sdf:4: Unable to match ModPath CLK -> Q in tb.dut.u0\n"
+            "SDF WARNING: x.sdf:3: TIMINGCHECK not supported.\nSDF WARNING: x.sdf:3: TIMINGCHECK not supported.\n")
+    warns, errs = gatesim.sdf_messages(text, sdf)
+    assert warns == ["Chosen value not defined. (header VOLTAGE) (1x)", "TIMINGCHECK not supported. (2x)"], warns
+    assert errs == ["Unable to match ModPath CLK -> Q in tb.dut.u0 (1x)"], errs

@@ -537,6 +537,7 @@ def parse_sta_report(text, where="STA report"):
     r = dict(warnings=bad, endpoints={}, logic={}, slews=[], netcaps=[], limits={}, check_setup=None,
              units={}, corner=None, tool_worst={}, pulses=[], borrows=[], skew={})
     sec = None
+    skew_kinds = []
     for l in lines:
         if l.startswith("APRON-SECTION "):
             sec = l.split()[1]
@@ -572,13 +573,27 @@ def parse_sta_report(text, where="STA report"):
             r["pulses"].append(dict(pin=m.group(1), sense=m.group(2), required=req, actual=act, slack=slack))
             continue
         if sec == "skew":
+            # "APRON-SKEW <kind>" then report_clock_skew's lines: one skew
+            # line of that kind, or "No launch/capture paths found." (no
+            # clock reaches a register: the skew is None)
             if not l.strip() or l in bad:
                 continue
             m = SKEW_ROW.match(l)
-            if m:
-                if m.group(2) in r["skew"]:
-                    raise GateError(f"{where}: two {m.group(2)} skew lines")
+            mk = re.match(r"^APRON-SKEW (setup|hold)$", l)
+            if mk:
+                if mk.group(1) in skew_kinds:
+                    raise GateError(f"{where}: two {mk.group(1)} clock skew reports")
+                skew_kinds.append(mk.group(1))
+            elif not skew_kinds:
+                raise GateError(f"{where}: clock skew line {l!r} before APRON-SKEW")
+            elif m:
+                if m.group(2) != skew_kinds[-1] or m.group(2) in r["skew"]:
+                    raise GateError(f"{where}: unexpected clock skew line {l!r}")
                 r["skew"][m.group(2)] = _num(m.group(1))
+            elif l.strip() == "No launch/capture paths found.":
+                if skew_kinds[-1] in r["skew"]:
+                    raise GateError(f"{where}: unexpected clock skew line {l!r}")
+                r["skew"][skew_kinds[-1]] = None
             elif not any(x.match(l) for x in SKEW_LINES):
                 raise GateError(f"{where}: unparsable clock skew line {l!r}")
             continue
@@ -1479,7 +1494,9 @@ def figures_text(res, sp):
         if v.get("pulse"):
             L.append(f"STA {c}: worst min pulse width slack {v['pulse'][1]:.4f} ns ({v['pulse'][0]})")
         if v.get("skew"):
-            L.append(f"STA {c}: clock skew (routed, OpenRCX): setup {v['skew']['setup']:.4f} ns, hold {v['skew']['hold']:.4f} ns")
+            L.append(f"STA {c}: clock skew (routed, OpenRCX): "
+                     + ", ".join(f"{k} {x:.4f} ns" if x is not None else f"{k} none (no clock path)"
+                                 for k, x in sorted(v["skew"].items(), reverse=True)))
         if v.get("constants"):
             L.append(f"STA {c}: constant outputs as OpenSTA propagates them: "
                      + ", ".join(f"{p} {x}" for p, x in sorted(v["constants"].items())))

@@ -81,7 +81,9 @@ report_check_types -min_pulse_width -format end -digits 4 -max_count 100000
 
 puts "APRON-SECTION skew"
 # The clock skew with the routed parasitics, for setup and for hold checks.
+puts "APRON-SKEW setup"
 report_clock_skew -setup -digits 4
+puts "APRON-SKEW hold"
 report_clock_skew -hold -digits 4
 
 puts "APRON-SECTION limits"
