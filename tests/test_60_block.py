@@ -1369,3 +1369,29 @@ def test_sdf_messages_header_and_delay_entries():
     warns, errs = gatesim.sdf_messages(text, sdf)
     assert warns == ["Chosen value not defined. (header VOLTAGE) (1x)", "TIMINGCHECK not supported. (2x)"], warns
     assert errs == ["Unable to match ModPath CLK -> Q in tb.dut.u0 (1x)"], errs
+
+
+def test_hold_repair_inserts_the_library_buffer():
+    """cts.tcl's hold repair, on a copy of the script that asks for 1.5 ns
+    of hold margin (more than the block's worst hold slack after the clock
+    tree, so that the repair must act), run on the real run's placement:
+    it inserts hold buffers, every one the specification's buffer, and the
+    CTS check passes; the unchanged script (margin 0) inserted none."""
+    _, res = real_run()
+    assert res["cts"]["hold"] == [], res["cts"]["hold"]
+    d = test_dir("block", "hold_margin")
+    text = (ROOT / "flow" / "block" / "cts.tcl").read_text()
+    assert text.count("repair_timing -hold -hold_margin 0.0\n") == 1
+    for f in ("cts.tcl", "env.tcl", "corners.tcl"):
+        shutil.copy(ROOT / "flow" / "block" / f, d / f)
+    (d / "cts.tcl").write_text(text.replace("repair_timing -hold -hold_margin 0.0\n",
+                                            "repair_timing -hold -hold_margin 1.5\n"))
+    shutil.copy(res["rundir"] / "place.odb", d / "place.odb")
+    paths = block.inputs(SP)
+    env = block.flow_env(SP, paths)
+    log = block.openroad(d / "cts.tcl", d, d / "cts.log", env)
+    c = block.parse_cts((d / "cts_report.txt").read_text(), log, list(SP["sta"]))
+    assert c["hold"], "no hold buffer inserted with a 1.5 ns margin"
+    placed = block.parse_def(d / "cts.def")
+    assert block.cts_failures(c, placed, SP) == [], block.cts_failures(c, placed, SP)
+    print(f"    {len(c['hold'])} hold buffers with a 1.5 ns margin")

@@ -1,38 +1,51 @@
-"""Gate "block": the routed block apron_chain (the brief's routed block; "Storage cells, part 2" §6 adds the latches).
+"""Gate "block": the routed block apron_chain (the brief's routed block; "Storage cells, part 2" §6 adds the
+latches; "Storage cells, part 3" §5 makes it a clocked design with both flip-flops).
 
-A plain OpenROAD Tcl flow places and routes flow/block/apron_chain.v (67
-logic cells: four chains of 16 between input and output ports, the clock
-inverter, and the buffers of two constant outputs fed by the tie cells;
-one apron_latq_1 and one apron_dice_latq_1 in the middle of chains 2 and 3,
-their enables G on the clock port clk through the inverter) on the APRON
-rows, then:
-  place    place.tcl: floorplan on SITE apron_core, tracks, tapcell, pdngen,
-           pins, global/detailed placement, fillers, check_placement;
-           every row cell of spec library.cells but the flip-flops
-           (flop_cells, not characterised yet: UNMET.md) must be placed, and the tap
-           pitch of every row must stay within spec block.tap_pitch_um;
+A plain OpenROAD Tcl flow places, clocks and routes tests/cases/block/apron_chain.v
+(83 cells: two 4-bit Johnson counters, h0..h3 of apron_dice_dfrq_1 and
+u0..u3 of apron_dfrq_1, with their feedback inverters and the reset port
+rst_n's two buffers; four chains of 16 between input and output ports; the
+clock inverter of the latches; the buffers of two constant outputs fed by
+the tie cells; one apron_latq_1 and one apron_dice_latq_1 in the middle of
+chains 2 and 3, their enables G on the clock port clk through the inverter)
+on the APRON rows, then:
+  place    place.tcl: floorplan on SITE apron_core, tracks, the cells wider
+           than the taps' spacing placed first at row starts, tapcell,
+           pdngen, pins, global/detailed placement;
+  cts      cts.tcl: clock tree synthesis with spec block.cts.buffer, hold
+           repair with it, detailed placement, fillers, check_placement;
+           every row cell of spec library.cells must be placed, every
+           clock tree and hold buffer must be the spec's buffer, and the
+           tie spacing of every row (the tap centres and the ties inside
+           the cells that carry their own) must stay within spec
+           block.tap_pitch_um;
   route    route.tcl: global and detailed routing; 0 violations, read from
            three places that must agree (the router's count, the log's last
-           "Number of violations", the DRT report);
+           "Number of violations", the DRT report); the routed netlist;
   rcx      rcx.tcl: OpenRCX parasitics (SPEF) per STA corner;
-  sta      sta.tcl: OpenSTA per corner with flow/block/apron_chain.sdc;
-           worst setup and hold slack >= 0 at every corner over every
-           endpoint (the output ports and the latches' D pins), no
-           unconstrained endpoint, every latch's G pin with a minimum pulse
-           width check and none violated, no max transition or capacitance
-           violation. An output that a tie cell holds (output_levels(): the
-           netlist with the specification's functions) has no timed path,
-           since a tie output has no timing arc: OpenSTA must hold it at the
-           netlist's constant and report no path to it; every other
-           endpoint must be constrained and not held constant by OpenSTA;
+  sta      sta.tcl: OpenSTA per corner on the routed netlist with
+           flow/block/apron_chain.sdc; worst setup and hold slack >= 0 at
+           every corner over every endpoint (the output ports, the latches'
+           D pins, the flip-flops' D and RESET_B pins), no unconstrained
+           endpoint, every latch's G and flip-flop's CLK pin with a minimum
+           pulse width check and none violated, no max transition or
+           capacitance violation. An output that a tie cell holds
+           (output_levels(): the netlist with the specification's
+           functions) has no timed path, since a tie output has no timing
+           arc: OpenSTA must hold it at the netlist's constant and report
+           no path to it; every other endpoint must be constrained and not
+           held constant by OpenSTA. The SDF of spec block.sim.corner;
   merge    DEF to GDS with the platform's def2stream.py under KLayout;
   drc      the kit's DRC (flow/drc.py) on the merged GDS: 0 markers;
   lvs      the kit's LVS (flow/lvs.py) of the merged GDS against the
-           block netlist from write_cdl plus cdl/apron.cdl: match.
+           block netlist from write_cdl plus cdl/apron.cdl: match;
+  sim      gatesim.py: Icarus on the routed netlist with the SDF, one full
+           Johnson cycle of both counters after a reset, as the counter's
+           definition gives it.
 Everything is written to run/block/. Missing tools, files, report sections
 or unparsable lines fail the gate.
 
-usage: block.py [--rundir DIR]
+usage: block.py [--rundir DIR] [--report FILE]
 """
 import argparse
 import math

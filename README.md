@@ -177,17 +177,22 @@ decided by time (the router's passes, for example, are a count).
   the GDS pin shapes (`reports/pins.md`, remade and compared on every CI run).
   OpenROAD (after the kit's technology LEF) reads the LEF with no warning and
   lef21 reads it back.
-- **Block** (`make block`): a plain OpenROAD Tcl flow places and routes a
-  chain block that uses every row cell but the flip-flops (no Liberty yet,
-  unmet list): four chains of inverters and
+- **Block** (`make block`): a plain OpenROAD Tcl flow places, clocks and
+  routes a block (netlist `tests/cases/block/apron_chain.v`) that uses every
+  row cell: two 4-bit Johnson counters, one of apron_dice_dfrq_1 and one of
+  apron_dfrq_1, reset from the port rst_n; four chains of inverters and
   buffers, two of them through a latch (apron_latq_1, apron_dice_latq_1)
-  whose G hangs from the clock port clk through an inverter, two constant
-  outputs from the tie cells, taps and fills; OpenSTA times it at typical and
-  slow with the specification's SDC (a propagated clock on clk) and OpenRCX
-  parasitics (no unconstrained endpoint allowed; the latches' D setup and
-  hold and G pulse width judged), and the
+  whose G hangs from the clock port clk through an inverter; two constant
+  outputs from the tie cells; taps and fills. OpenROAD's
+  clock_tree_synthesis builds the clock tree with apron_buf_1 and
+  repair_timing -hold repairs hold with it; OpenSTA times the routed netlist
+  at typical and slow with the specification's SDC (a propagated clock on
+  clk) and OpenRCX parasitics (no unconstrained endpoint allowed; setup,
+  hold, recovery, removal and pulse widths judged), and the
   merged GDS from `def2stream.py` passes the kit's DRC (zero markers) and LVS
-  (`write_cdl -include_fillers` after `global_connect`). Every Via1 the router
+  (`write_cdl -include_fillers` after `global_connect`). Icarus simulates the
+  routed netlist with OpenSTA's typical SDF through one full cycle of both
+  counters after a reset. Every Via1 the router
   puts on a cell pin must lie wholly inside the pin (read from the routed
   DEF). The run's figures are `reports/block.md`, compared with a fresh run on
   every CI run. LVS of the block runs

@@ -17,7 +17,6 @@ fails only if the file cannot be read. No release is cut while it holds a row.
 | U16 | fault: a patch cutting one DICE feedback link must bring the cell's least critical charge into the specification's band around the unhardened latch's (spec [strike] link_cut_band, 0.5 to 1.5 times) | the link-cut copy (tests/damage/dice_link_cut.patch, MN0's gate moved from X1 to X3) loses the hardening (X3 upsets at 133.06 fC at typical and 104.98 fC at slow, reports/qcrit.md) but lands at 1.66 and 1.70 times the baseline (80.08 and 61.77 fC), above the band: the qcrit gate fails there; the listed misses test_link_cut_least_within_band_known_miss and test_gate_qcrit_passes_known_miss run on every CI run and show it | the copy's struck node X3 is held at 0 by one NMOS (MN3), the unhardened latch's X0 at 1 by a stack of two PMOS through the enable (MPF1, MPF2), and the copy's X3 carries more extracted wiring capacitance than the latch's X0; the band may not be widened past 1.5 ("Storage cells, part 2" §3); the other single-gate cuts, struck once on extracted copies in a study outside the gate (its script not kept), came near or above the band's upper edge, and none replaces this case: a failing case is not swapped for one that passes |
 | U19 | sequential Liberty arcs of the flip-flops (clock-to-Q, setup, hold, recovery, removal, minimum pulse width) | not characterised: apron_dfrq_1 and apron_dice_dfrq_1 are built but have no Liberty cell, and their Verilog models (verilog/apron.v) have no specify delay or timing check; the latches' arcs are in lib/*.lib | next step of "Storage cells, part 3": the flip-flops' Liberty |
 | U29 | Liberty of the flip-flops apron_dfrq_1 and apron_dice_dfrq_1 (ff group, CLK->Q and RESET_B->Q arcs, leakage, internal power) | not in lib/*.lib: flow/char/cellinfo.py liberty_cells() leaves spec flop_cells out, so the Liberty writer, libcheck's cell set and OpenSTA's cell list are the specification's cells less the flip-flops (its messages say so); flow/resim/resim.py re-simulates no flip-flop (its verdict says so); reports/cells.md gives only their area | the flip-flops' characterisation is the next step (U19) |
-| U30 | routed block: the flip-flops | flow/block/apron_chain.v uses no flip-flop; the block's "every row cell used" check (placement, routed DEF, merged GDS) excludes spec flop_cells and its message says so | the block's STA reads the Liberty files, which hold no flip-flop yet (U29) |
 | U31 | critical charge and sensitive pairs of the flip-flops apron_dfrq_1 and apron_dice_dfrq_1 | not struck: flow/harden/pairs.py (schematics) leaves spec flop_cells out and refuses one by name; flow/harden/qcrit.py strikes the cells of spec [strike] (latches) only, refuses a flip-flop there and its verdict names the flip-flop left out; [storage.apron_dfrq_1] sensitive = [] is not backed by a strike study; [storage.apron_dice_dfrq_1] sensitive (16 pairs: the DICE latch's 8 for the master X and 8 for the slave Y) rests on one run of flow/harden/dfrq_bench.py on the schematic at typical only (master held with CLK = 1, slave with CLK = 0), which no gate or test runs and which bisects no charge | the strike harness (flow/harden/strike.py) drives the latches' pins (data, enable) only; a clocked hold state for the flip-flops is not built yet; needed for U15 too |
 | U32 | apron_dice_dfrq_1 width | 150 sites (72.00 um): the generator places the N and P devices of its two DICE loops in separate x ranges so that no Metal1 stubs of different nets meet, and the loop groups at the least x that keeps every sensitive pair 5.1 um apart; the area against apron_dfrq_1 is not yet set beside a tighter floorplan | a floorplan that shares x ranges needs a router that resolves Metal1 stub conflicts, not built in this release |
 | U20 | fast corner (mos_ff, 3.6 V, -40 C) | named in spec/apron.toml, not characterised | typical and slow only in this release |

@@ -1,34 +1,50 @@
 # Routed block apron_chain (`make block`)
 
-A plain OpenROAD Tcl flow (no ORFS Makefile) that places and routes a small
-block on the APRON rows, then times it, merges its GDS and runs the kit's
-DRC and LVS on the merged GDS. `flow/block/block.py` is the gate "block";
-it writes everything to `run/block/` and a summary to
-`run/block/block_report.txt`.
+A plain OpenROAD Tcl flow (no ORFS Makefile) that places a small clocked
+block on the APRON rows, builds its clock tree, repairs hold, routes it,
+times it, merges its GDS, runs the kit's DRC and LVS on the merged GDS and
+simulates the routed netlist with SDF delays. `flow/block/block.py` is the
+gate "block"; it writes everything to `run/block/` and a summary with each
+stage's wall time (inputs, place, cts, route, rcx, sta, merge, drc, lvs,
+sim) to `run/block/block_report.txt`.
 
 | file | what it is |
 |---|---|
-| apron_chain.v | the netlist: 4 chains of 16 logic cells (32 apron_inv_1, 32 apron_buf_1) from in0..in3 to out0..out3; chain 2 passes through an apron_latq_1 (l2) and chain 3 through an apron_dice_latq_1 (l3) after its eighth cell; both latches' G on the clock port clk through one apron_inv_1 (ck_i); two constant outputs: apron_tiehi and apron_tielo, each feeding an apron_buf_1 that drives const_hi (1) and const_lo (0) |
-| apron_chain.sdc | constraints, written as source; values equal spec [block.sdc] and [block.derate]: a propagated clock clk on the port clk, input and output delays against it |
+| ../../tests/cases/block/apron_chain.v | the netlist (kept in tests/cases/block/): two 4-bit Johnson counters on the clock port clk, h0..h3 of apron_dice_dfrq_1 and u0..u3 of apron_dfrq_1, each closed by an apron_inv_1 from stage 3 to stage 0 (h_fb, u_fb), their Q on the ports cnt_h0..3 and cnt_u0..3, their RESET_B from the port rst_n through one apron_buf_1 per counter (rb_h, rb_u); 4 chains of 16 logic cells (32 apron_inv_1, 32 apron_buf_1) from in0..in3 to out0..out3; chain 2 passes through an apron_latq_1 (l2) and chain 3 through an apron_dice_latq_1 (l3) after its eighth cell; both latches' G on clk through one apron_inv_1 (ck_i); two constant outputs: apron_tiehi and apron_tielo, each feeding an apron_buf_1 that drives const_hi (1) and const_lo (0). 83 cells before CTS |
+| apron_chain.sdc | constraints, written as source; values equal spec [block.sdc] and [block.derate]: a propagated clock clk on the port clk, input and output delays against it (rst_n included: no false path) |
 | corners.tcl | STA corners: Liberty, OpenRCX rules and model index; values equal spec [sta.*] |
-| place.tcl | floorplan on SITE apron_core, tracks, tapcell, pdngen, pins, placement, fillers, check_placement |
-| route.tcl | global and detailed routing, DEF, write_cdl |
+| place.tcl | floorplan on SITE apron_core, tracks, the wide cells placed first, tapcell, pdngen, pins, placement, check_placement (place.odb, place.def) |
+| cts.tcl | both STA corners' Liberty and the SDC, the platform's wire RC; clock_tree_synthesis with the library's buffer, repair_timing -hold, detailed placement, fillers, check_placement (cts.odb, cts.def); cts_report.txt lists the clock tree's and the hold repair's buffers; the log holds the clock skew per corner |
+| route.tcl | global and detailed routing, DEF, write_cdl, write_verilog (routed.v, the netlist that STA and the simulation read) |
 | rcx.tcl | OpenRCX parasitics per STA corner (SPEF) |
-| sta.tcl | OpenSTA of one corner: every path, per-endpoint slack and constant value (output ports and latch D pins), check_setup, minimum pulse widths, limits |
+| sta.tcl | OpenSTA of one corner on routed.v: every path, per-endpoint slack and constant value (output ports, latch D pins, flip-flop D and RESET_B pins), check_setup, minimum pulse widths, clock skew, limits; at the corner of spec [block.sim] also the SDF (write_sdf -include_typ) |
+| gatesim.py | the gate-level simulation: Icarus (-gspecify, -ginterconnect) on routed.v, verilog/apron.v and the SDF; a testbench written into run/block/sim/; one full Johnson cycle of both counters after a reset, against the counter's definition |
 | block.py | the gate: runs the steps and judges them |
 
 ## Floorplan
 - Tech LEF first (`$FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_tech.lef`), then `build/lef/apron.lef`.
-- Core origin (6.72, 6.72) um, a multiple of 3.36 um; core 53.76 x 33.6 um
-  (112 sites, 5 rows), die 67.2 x 47.04 um.
+- Core origin (6.72, 6.72) um, a multiple of 3.36 um; core 100.8 x 60.48 um
+  (210 sites, 9 rows), die 114.24 x 73.92 um.
+- Wide cells first: an instance wider than the taps' spacing in the inner
+  rows (2 d, below) cannot sit between two taps. Each one (the four
+  apron_dice_dfrq_1, 72 um) is placed FIXED at the start of a row of its
+  own (rows 1, 3, 5, 7, in name order, in the row's orientation), with a tap
+  abutting its right side (TAP_WIDE_<instance>, added after tapcell, which
+  removes existing instances of the tap master and leaves out every tap
+  position that a placed instance covers). The DICE flip-flop carries its
+  own substrate and well ties (its guard rings), which block.py counts.
 - Tracks from the tech LEF pitches, offset 0: Metal1/3/5 horizontal 0.42 um,
   Metal2/4 vertical 0.48 um. Signals route on Metal1 to Metal4.
 - Taps: `tapcell -tapcell_master apron_tap -distance d` with
   d = (tap_pitch_um - tap width) / 2 = 17.52 um. tapcell's checkerboard puts
   a tap every 2 d in the inner rows (odd rows starting 2 d from the row start)
   and every d in the first and last rows, d snapped down to whole sites.
-  block.py measures each row: the longest stretch from a row end or tap centre
-  to the next tap centre must not exceed spec block.tap_pitch_um (36 um).
+  block.py measures each row: tie points are the tap centres and the x
+  ranges of the ties inside the cells that carry their own (read from the
+  cells' GDS: p+ Activ outside NWell and n+ Activ inside NWell that Cont
+  reaches; the DICE latch and the DICE flip-flop); per kind of tie, the
+  longest stretch from a row end or a tie to the next tie must not exceed
+  spec block.tap_pitch_um (36 um).
   No endcaps: the library has none, and the tap ties both the well and the
   substrate. Latch-up distance (LU.a, LU.b) is checked by the kit DRC.
 - Power: Metal1 rails along the rows at the cells' rail width (0.48 um, read
@@ -49,20 +65,71 @@ out2 and out3) and its G pin's minimum pulse width. Data reach D before
 the latch opens, so no time is borrowed in this block; the report gives
 the greatest time borrowed that OpenSTA reports all the same. The clock is
 propagated (spec block.sdc.clock_propagated): its arrival at G includes
-the driving cell, the inverter and the wires. There is no clock tree.
+the driving cell, the clock tree, the inverter and the wires.
+
+## The flip-flops, the clock tree and hold
+The two Johnson counters run on clk; from all zeros after the reset they
+step through 2N = 8 states. OpenSTA times each flip-flop's D (setup and
+hold against CLK rising) and RESET_B (recovery and removal against CLK
+rising; the reset input rst_n takes the same input delay as every data
+input, with no false path, since the testbench and any user release it in
+step with the clock), and each CLK pin's minimum pulse width (high and low).
+
+cts.tcl reads both corners' Liberty (define_corners) and the SDC, sets the
+platform's wire RC (setRC.tcl) and marks every library cell dont_use but
+spec block.cts.buffer (apron_buf_1). `clock_tree_synthesis -root_buf
+apron_buf_1 -buf_list apron_buf_1 -dont_use_dummy_load` builds a tree on
+clk and one on ck_g (the latches' inverted clock) and balances their
+latencies with delay buffers; detailed placement follows. `repair_timing
+-hold -hold_margin 0.0` then inserts the library's buffer where a hold
+check fails at either corner (estimated parasitics); `reports/block.md`
+lists the buffers it inserted (none when no hold check fails;
+tests/test_60_block.py shows, on a copy of the script with a 1.5 ns margin,
+that the repair inserts apron_buf_1 cells). The clock
+tree's buffers, the hold buffers and the clock skew (after CTS with
+estimated wires, and from the routed STA with OpenRCX parasitics) are in
+`reports/block.md`. CTS gives its clock nets a non-default rule; the DEF
+then carries TAPER segments, which flow/block/pinvias.py reads.
+
+## The gate-level simulation
+`gatesim.py` compiles the routed netlist with the cell models
+(verilog/apron.v) under `iverilog -gspecify -ginterconnect` and annotates
+the typical SDF (spec [block.sim] corner) on the block instance. rst_n is
+low for two clock periods and released at a falling edge; each counter is
+sampled at the falling edge before the first rising edge after the release
+and after each of the next 8 rising edges, and compared with the Johnson
+counter's definition (`johnson_sequence`); the verdict names the first
+differing cycle of each counter that differs. A missing SDF, netlist or
+model file, or an SDF that Icarus cannot open, cannot run. An SDF delay
+entry that Icarus cannot apply ("SDF ERROR", e.g. an IOPATH with no
+matching specify path in the model) fails the gate, since the simulation
+would then not carry the routed design's delays.
+
+What Icarus 13.0 leaves out of the SDF, as it says (listed in
+`reports/block.md`): every TIMINGCHECK entry (SETUP, HOLD, RECOVERY,
+REMOVAL, WIDTH: "TIMINGCHECK not supported", once per cell instance that
+has them: the 8 flip-flops and 2 latches), and the header's VOLTAGE and
+TEMPERATURE triples, which OpenSTA writes as min::max without a typical
+value ("Chosen value not defined"; they carry no delay). The models' own
+$setup/$hold/$width checks are not run either ("Timing checks are not
+supported" at compile time). So the simulation checks the function with
+the annotated cell and interconnect delays, not the timing checks, which
+OpenSTA judges.
 
 ## Checks of the gate
-- every row cell of spec library.cells placed at least once (the latch
-  cells included); at least spec block.min_logic_cells logic cells; tap
-  spacing per row; the rails;
+- every row cell of spec library.cells placed at least once (the latch and
+  flip-flop cells included); at least spec block.min_logic_cells logic
+  cells; tie spacing per row; the rails; every clock tree and hold buffer
+  an instance of spec block.cts.buffer, and at least one clock tree buffer;
 - detailed routing: 0 violations, from three sources that must agree (the
   router's count, the log's last "Number of violations", the DRT report);
 - STA at each corner of corners.tcl: worst setup and hold slack >= 0 over
-  every endpoint (the output ports and the latches' D pins, which must be
-  exactly the netlist's: `endpoint_levels`); every endpoint that input
-  ports or a latch drive constrained and not held constant by OpenSTA;
-  check_setup clean; every latch's G pin with a minimum pulse width check
-  (`latch_enable_pins`) and no check's slack below 0; no max transition or
+  every endpoint (the output ports, the latches' D pins and the
+  flip-flops' D and RESET_B pins, which must be exactly the netlist's:
+  `endpoint_levels`); every endpoint that input ports or a register drive
+  constrained and not held constant by OpenSTA; check_setup clean; every
+  latch's G pin and flip-flop's CLK pin with a minimum pulse width check
+  (`clock_pins`) and no check's slack below 0; no max transition or
   max capacitance violation (the tool's count and the gate's own greatest
   value over all pins and nets); no Warning or Error line;
 - the constant outputs: a tie output has no timing arc, so no timed path
@@ -74,7 +141,9 @@ the driving cell, the inverter and the wires. There is no clock tree.
   path fails, naming it;
 - the merged GDS: no warning from KLayout's DEF reader, every port labelled,
   every row cell the block must use and the routing's vias present; DRC 0
-  markers; LVS match.
+  markers; LVS match;
+- the gate-level simulation: one full Johnson cycle of both counters as
+  the counter's definition gives it, and no SDF delay entry left out.
 
 LVS is flat: the logic cells carry no well or substrate ties (the tap does),
 so in a hierarchical (deep) compare each logic cell's NMOS and PMOS bulks are
@@ -84,10 +153,12 @@ of the merged GDS: flattened, they would join the block's net names (as
 "Y|out0") and the kit's strict port check would flag the renamed ports.
 
 ## Results
-`make block` writes the run's figures (placement, taps, routing, router vias
-on pins, STA per corner: worst setup and hold slack, each latch's D setup and
-hold slack, the greatest time borrowed, the worst minimum pulse width slack;
-DRC, LVS) to `reports/block.md`, without wall times.
+`make block` writes the run's figures (placement, ties, the wide cells, the
+clock tree and hold buffers, clock skew, routing, router vias on pins, STA
+per corner: worst setup and hold slack, each register pin's slack, the
+greatest time borrowed, the worst minimum pulse width slack, clock skew;
+DRC, LVS; the simulated counter states and Icarus's SDF warnings) to
+`reports/block.md`, without wall times.
 The flow is deterministic: a run on 2 cores and one on 8 gave the same text
 (2026-12-17, the netlist before the latches joined). `tests/test_60_block.py` runs the flow on every CI run and
 requires its figures to equal the committed `reports/block.md`. Stage wall
