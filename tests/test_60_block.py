@@ -1192,12 +1192,14 @@ def test_tie_stretch_with_a_self_tied_cell():
         d = _rows_def([[]], width=tap_centre + 10.08)
         d["comps"] = [("w0", "W", 0.0, 0.0, orient), ("t0", "apron_tap", tap_centre - w / 2, 0.0, "N")]
         return d
-    for extra in (0.0, 0.001):
-        # the tap centre lim (+1 nm) after the last well tie; row end gap 120 - centre < lim
-        t = block.tap_rows(row("N", 14.0 + lim + extra), "apron_tap", w, ties)[0]
-        assert math.isclose(t["max_pitch"], lim + extra) and math.isclose(t["start_gap"], 10.0), t
-        fails = block.tap_failures([t], lim)
-        assert (fails == []) == (extra == 0.0), (extra, fails)
+    swapped = {"W": dict(ties["W"], p=ties["W"]["n"], n=ties["W"]["p"])}
+    for tt in (ties, swapped):  # the longer stretch on either kind of tie
+        for extra in (0.0, 0.001):
+            # the tap centre lim (+1 nm) after the last tie of one kind; row end gap about 10 um
+            t = block.tap_rows(row("N", 14.0 + lim + extra), "apron_tap", w, tt)[0]
+            assert math.isclose(t["max_pitch"], lim + extra) and math.isclose(t["start_gap"], 10.0), t
+            fails = block.tap_failures([t], lim)
+            assert (fails == []) == (extra == 0.0), (extra, fails)
     # mirrored: substrate ties at 56..62, well ties at 58..64; row start gaps 56 and 58 um
     t = block.tap_rows(row("FN", 80.0), "apron_tap", w, ties)[0]
     assert math.isclose(t["start_gap"], 58.0) and math.isclose(t["max_pitch"], 80.0 - 62.0), t
@@ -1336,12 +1338,21 @@ def test_gatesim_damaged_copies_fail_naming_the_counter():
     assert s["failures"] == ["counter plain cycle 5: 1110 (stage 3 first), expected 1111"], s["failures"]
 
 
-def test_gatesim_without_sdf_or_netlist_cannot_run():
+def test_gatesim_without_sdf_or_netlist_or_with_a_garbled_sdf_cannot_run():
     _, res = real_run()
     d = test_dir("block", "sim_missing")
     msg = expect_gate_error(_sim, res, d / "run", sdf=d / "absent.sdf")
     assert "SDF" in msg, msg
     expect_gate_error(_sim, res, d / "run", netlist=d / "absent.v")
+    # a truncated SDF and one with a garbled keyword: Icarus cannot parse them
+    top, corner = SP["block"]["name"], SP["block"]["sim"]["corner"]
+    text = (res["rundir"] / f"{top}_{corner}.sdf").read_text()
+    assert text.count("(IOPATH") > 10
+    (d / "cut.sdf").write_text(text[:len(text) // 2])
+    (d / "garbled.sdf").write_text(text.replace("(IOPATH", "(IOPAHT", 1))
+    for name in ("cut", "garbled"):
+        msg = expect_gate_error(_sim, res, d / f"run_{name}", sdf=d / f"{name}.sdf")
+        assert "could not read the SDF" in msg, (name, msg)
 
 
 def test_gatesim_output_garbled_cannot_run():

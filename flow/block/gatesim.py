@@ -18,7 +18,8 @@ verdict names, for each counter that differs, the first cycle that differs,
 what was read and what was expected. A missing netlist, model file or SDF,
 an SDF that Icarus cannot open, a sample that is missing or unreadable, or
 an X or Z on a counter output cannot be judged otherwise: GateError (cannot
-run) for the first three, a named failure for an X/Z state.
+run) for the first three and for an SDF that Icarus cannot parse (a syntax
+error: truncated or garbled), a named failure for an X/Z state.
 
 Icarus's SDF warnings (lines with "SDF" from vvp) are collected and reported
 (sdf_warnings), not judged: see flow/block/README.md for which entries it
@@ -179,6 +180,10 @@ def run_gatesim(rundir, netlist, sdf, source_netlist, sp, expected=None, models=
         raise GateError(f"vvp exited {p.returncode} (see {log})")
     if re.search(r"Unable to open SDF", text):
         raise GateError(f"Icarus could not open the SDF {sdf} (see {log})")
+    bad = [l.strip() for l in text.splitlines() if l.startswith("SDF ") and re.search(r"syntax error|malformed", l, re.I)]
+    if bad:
+        # a truncated or garbled SDF: Icarus stops reading it where it fails
+        raise GateError(f"Icarus could not read the SDF {sdf}: {bad[0]} (see {log})")
     warns, errors = sdf_messages(text, sdf.read_text(errors="replace").splitlines())
     got = parse_sim(text, counters, samples)
     fails = []
