@@ -1406,3 +1406,36 @@ def test_hold_repair_inserts_the_library_buffer():
     placed = block.parse_def(d / "cts.def")
     assert block.cts_failures(c, placed, SP) == [], block.cts_failures(c, placed, SP)
     print(f"    {len(c['hold'])} hold buffers with a 1.5 ns margin")
+
+
+def test_real_sta_hold_just_past_zero():
+    """OpenSTA on the routed block with a copy of the SDC that adds a hold
+    clock uncertainty of the corner's worst hold slack plus 1 ps: that
+    corner fails on hold, naming the endpoints that were the worst; with
+    1 ps less than the worst slack it passes. The other corner keeps its
+    real report. (The uncertainty moves every hold check's required time by
+    the same amount.)"""
+    _, res = real_run()
+    top = SP["block"]["name"]
+    text = (ROOT / "flow" / "block" / "apron_chain.sdc").read_text()
+    paths = block.inputs(SP)
+    env = block.flow_env(SP, paths)
+    corners = block.parse_corners_tcl(paths["corners"].read_text())
+    spefs = {c[0]: res["rundir"] / f"{top}_{c[0]}.spef" for c in corners}
+    real = {c[0]: (res["rundir"] / f"sta_{c[0]}.rpt").read_text() for c in corners}
+    for c in corners:
+        name = c[0]
+        worst = res["sta"][name]["hold"]
+        at = sorted(p for p, (_, h) in res["sta"][name]["slacks"].items() if h == worst)
+        for step, passes in ((0.001, False), (-0.001, True)):
+            u = worst + step
+            d = test_dir("block", f"hold_{name}_{'past' if not passes else 'within'}")
+            sdc = d / "hold.sdc"
+            sdc.write_text(text + f"\nset_clock_uncertainty -hold {u:.4f} [all_clocks]\n")
+            rep = block.run_sta(d, dict(env, APRON_SDC=str(sdc)), [c], spefs)
+            ok, per = verdict(dict(real, **{name: rep[name]}))
+            assert ok == passes, (name, u, per[name]["failures"])
+            assert math.isclose(per[name]["hold"], worst - u, abs_tol=2e-4), (name, per[name]["hold"], worst - u)
+            if not passes:
+                f = [x for x in per[name]["failures"] if x.startswith("hold slack")]
+                assert len(f) == 1 and all(p in f[0] for p in at), (name, f, at)

@@ -489,7 +489,7 @@ def drt_violations(log_text, report_path):
 STA_SECTIONS = ["units", "check_setup", "paths", "endpoints", "worst", "pulse", "skew", "limits"]
 # The lines of report_clock_skew (section skew); the skew lines give the figure.
 SKEW_LINES = (re.compile(r"^Clock \S+$"), re.compile(r"^\s*-?[\d.]+ (source|target) latency \S+ [\^v]$"),
-              re.compile(r"^\s*-?[\d.]+ CRPR$"), re.compile(r"^-+$"))
+              re.compile(r"^\s*-?[\d.]+ CRPR$"), re.compile(r"^\s*-?[\d.]+ clock uncertainty$"), re.compile(r"^-+$"))
 SKEW_ROW = re.compile(r"^\s*(-?[\d.]+) (setup|hold) skew$")
 # A row of report_check_types -min_pulse_width -format end: pin, sense,
 # required width, actual width, slack, verdict.
