@@ -660,8 +660,8 @@ def parse_sta_report(text, where="STA report"):
 def sta_corner_verdict(r, sp, outputs, pulse_pins=()):
     """(ok, worst setup, worst hold, failures) of one corner's parsed report.
     `outputs`: {endpoint: level} of the block's endpoints (endpoint_levels():
-    the output ports and the latches' data pins): level None for an
-    endpoint that input ports or a latch drive, which must be a constrained
+    the output ports and the registers' pins): level None for an
+    endpoint that input ports or a register drive, which must be a constrained
     endpoint (finite setup and hold slack) that OpenSTA does not hold
     constant (logic X); 0 or 1 for one that a tie cell holds through logic
     cells, which OpenSTA must hold at that value, with no timed path
@@ -697,7 +697,7 @@ def sta_corner_verdict(r, sp, outputs, pulse_pins=()):
     for p in sorted(timed):
         if r["logic"].get(p) != "X":
             fails.append(f"{_what(p)} {p}: OpenSTA holds it at the constant {r['logic'].get(p)}, "
-                         "the netlist drives it from input ports or a latch")
+                         "the netlist drives it from input ports or a register")
     for p, lv in sorted((p, lv) for p, lv in outputs.items() if lv is not None):
         if p not in r["endpoints"]:
             continue  # named above (endpoints != outputs)
@@ -710,7 +710,7 @@ def sta_corner_verdict(r, sp, outputs, pulse_pins=()):
             fails.append(f"constant {_what(p)} {p}: a timed path reaches it (setup {su:g}, hold {ho:g}), "
                          "the netlist holds it from a tie cell")
     if not timed:
-        raise GateError("nothing judged: no endpoint is driven from an input port or a latch (no timed endpoint)")
+        raise GateError("nothing judged: no endpoint is driven from an input port or a register (no timed endpoint)")
     # the worst over every endpoint, as the tool takes it (a constant output
     # has slack INF unless a timed path reaches it, which fails above)
     ws = worst_slack(v[0] for v in r["endpoints"].values())
@@ -742,7 +742,7 @@ def sta_corner_verdict(r, sp, outputs, pulse_pins=()):
                      if slew > s["max_transition_ns"] + EPS else f"max transition: {ls['violations']} violations")
     if lc["violations"] or cap > s["max_capacitance_pf"] + EPS:
         fails.append(f"max capacitance: {lc['violations']} violations, worst {cap:.4f} pF at {net}")
-    # Minimum pulse width: every latch enable pin checked, no check violated.
+    # Minimum pulse width: every latch enable and flip-flop clock pin checked, no check violated.
     pulse = None
     checked = {q["pin"] for q in r["pulses"]}
     for p in sorted(set(pulse_pins) - checked):
@@ -902,8 +902,8 @@ def output_levels(path, sp=None):
     that tie cells put on a port through logic cells, from the cells'
     functions in the specification ([library.functions]) and their pin
     directions in the CDL (*.PININFO), or None for a port whose level
-    depends on input ports or on a latch's state (a latch output of spec
-    [library.latches] is never constant; a net is constant when every value
+    depends on input ports or on a latch's or flip-flop's state (a latch or
+    flip-flop output of spec [library.latches] or [library.flops] is never constant; a net is constant when every value
     of its non-constant inputs gives the same level). A net with no driver
     or two, a cell without a function, or a loop fails (GateError)."""
     sp = sp or spec()
