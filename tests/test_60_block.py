@@ -1439,3 +1439,22 @@ def test_real_sta_hold_just_past_zero():
             if not passes:
                 f = [x for x in per[name]["failures"] if x.startswith("hold slack")]
                 assert len(f) == 1 and all(p in f[0] for p in at), (name, f, at)
+
+
+def test_cts_without_a_liberty_cell_cannot_run():
+    """cts.tcl with copies of the corners' Liberty files that lack
+    apron_dice_dfrq_1: it cannot run, naming the cell and the library."""
+    _, res = real_run()
+    d = test_dir("block", "cts_no_lib_cell")
+    for c in SP["sta"].values():
+        lib = SP["corners"][c["corner"]]["liberty"]
+        text = (ROOT / lib).read_text()
+        a = text.index("  cell (apron_dice_dfrq_1) {")
+        b = text.index("\n  cell (", a + 1)
+        (d / lib).parent.mkdir(parents=True, exist_ok=True)
+        (d / lib).write_text(text[:a] + text[b + 1:])
+    shutil.copy(res["rundir"] / "place.odb", d / "place.odb")
+    paths = block.inputs(SP)
+    env = dict(block.flow_env(SP, paths), APRON_ROOT=str(d))
+    msg = expect_gate_error(block.openroad, ROOT / "flow" / "block" / "cts.tcl", d, d / "cts.log", env)
+    assert "no cell apron_dice_dfrq_1 in the Liberty library apron_typ_3p30V_25C" in msg, msg

@@ -955,9 +955,10 @@ def openroad(script, rundir, log, env):
     """Run an OpenROAD Tcl script; a non-zero exit or an [ERROR line fails."""
     p = run([require_tool("openroad"), "-exit", "-no_init", "-no_splash", str(script)], cwd=rundir, log=log, env=env)
     text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
-    if p.returncode != 0:
-        raise GateError(f"openroad {Path(script).name} exited {p.returncode} (see {log})")
     errs = [l for l in text.splitlines() if l.startswith("[ERROR") or l.startswith("APRON-ERROR")]
+    if p.returncode != 0:
+        raise GateError(f"openroad {Path(script).name} exited {p.returncode} (see {log})"
+                        + (f": {errs[0]}" if errs else ""))
     if errs:
         raise GateError(f"openroad {Path(script).name}: {errs[0]}")
     return text
@@ -1228,7 +1229,8 @@ def wide_cells(place_log):
 
 def parse_cts(report, log_text, corners):
     """The clock tree of cts.tcl: dict(buffers=[instances], hold=[instances],
-    skew={corner: {setup, hold}} in ns). `report` is cts_report.txt, whose two
+    skew={corner: {setup, hold}} in ns, None where report_clock_skew found
+    no launch/capture path). `report` is cts_report.txt, whose two
     lines give the count and the names of the clock tree's buffers and of the
     hold buffers; the skew comes from the report_clock_skew blocks of the log
     (APRON-SKEW-BEGIN/END), one per corner and kind. A missing or unparsable
@@ -1255,6 +1257,8 @@ def parse_cts(report, log_text, corners):
                 mm = SKEW_ROW.match(l)
                 if mm and mm.group(2) == kind:
                     vals.append(_num(mm.group(1)))
+                elif l.strip() == "No launch/capture paths found.":
+                    vals.append(None)
                 elif not any(x.match(l) for x in SKEW_LINES):
                     raise GateError(f"cts.log: unparsable clock skew line {l!r}")
             if len(vals) != 1:
@@ -1356,7 +1360,7 @@ def run_block(rundir=None, log=print, lib_root=None, models=None):
             f"utilisation {res['util'] * 100:.1f} % (logic {res['util_logic'] * 100:.1f} %), "
             f"widest tie stretch {res['tap_worst']:.2f} um; usage {dict(sorted(res['usage'].items()))}")
         log(f"  cts: {len(res['cts']['buffers'])} clock tree buffers, {len(res['cts']['hold'])} hold buffers; "
-            + ", ".join(f"{c} skew setup {v['setup']:.4f} / hold {v['hold']:.4f} ns" for c, v in res["cts"]["skew"].items()))
+            + ", ".join(f"{c} skew setup {v['setup']} / hold {v['hold']} ns" for c, v in res["cts"]["skew"].items()))
 
     with stage("route"):
         for f in ("drt.rpt", "routed.def", "routed.odb", "routed.v", f"{top}.cdl"):
@@ -1487,7 +1491,9 @@ def figures_text(res, sp):
         L.append(f"clock tree ({sp['block']['cts']['buffer']}): {len(c['buffers'])} buffers: {' '.join(c['buffers'])}")
         L.append(f"hold repair: {len(c['hold'])} buffers" + (f": {' '.join(c['hold'])}" if c["hold"] else ""))
         for k, v in c["skew"].items():
-            L.append(f"clock skew after CTS ({k}, estimated wires): setup {v['setup']:.4f} ns, hold {v['hold']:.4f} ns")
+            L.append(f"clock skew after CTS ({k}, estimated wires): "
+                     + ", ".join(f"{x} {v[x]:.4f} ns" if v[x] is not None else f"{x} none (no clock path)"
+                                 for x in ("setup", "hold")))
     if res.get("constant_outputs"):
         L.append("constant outputs (tie cell through logic cells): "
                  + ", ".join(f"{p} {v}" for p, v in sorted(res["constant_outputs"].items())))

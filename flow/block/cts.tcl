@@ -37,6 +37,20 @@ foreach c $::apron_sta_corners {
   }
   read_liberty -corner [lindex $c 0] $lib
 }
+# Every master of the design needs a cell in every corner's Liberty (the
+# library is named as its file): without it CTS and the hold repair would
+# not see that instance's pins as clock sinks or timing endpoints.
+set masters {}
+foreach inst [[ord::get_db_block] getInsts] { dict set masters [[$inst getMaster] getName] 1 }
+foreach c $::apron_sta_corners {
+  set libname [file rootname [file tail [lindex $c 1]]]
+  foreach m [lsort [dict keys $masters]] {
+    if {[llength [get_lib_cells -quiet $libname/$m]] == 0} {
+      puts "APRON-ERROR no cell $m in the Liberty library $libname (corner [lindex $c 0])"
+      exit 2
+    }
+  }
+}
 read_sdc $sdc
 
 # Wire RC of the platform (per layer and per unit length of signal and
