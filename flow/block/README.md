@@ -75,7 +75,9 @@ rising; the reset input rst_n takes the same input delay as every data
 input, with no false path, since the testbench and any user release it in
 step with the clock), and each CLK pin's minimum pulse width (high and low).
 
-cts.tcl reads both corners' Liberty (define_corners) and the SDC, sets the
+cts.tcl reads both corners' Liberty (define_corners) and the SDC (every
+master of the design must have a cell in each corner's library, or the
+gate cannot run and names the cell), sets the
 platform's wire RC (setRC.tcl) and marks every library cell dont_use but
 spec block.cts.buffer (apron_buf_1). `clock_tree_synthesis -root_buf
 apron_buf_1 -buf_list apron_buf_1 -dont_use_dummy_load` builds a tree on
