@@ -190,7 +190,7 @@ def run_gatesim(rundir, netlist, sdf, source_netlist, sp, expected=None, models=
     if errors:
         # an SDF entry Icarus could not apply: the simulation is not the routed
         # design's timing
-        fails.append(f"Icarus could not apply {len(errors)} SDF entries, first: {errors[0]}")
+        fails.append(f"Icarus could not apply SDF entries ({len(errors)} distinct messages), first: {errors[0]}")
     for c, states in got.items():
         bad = [k for k, st in enumerate(states) if any(b not in (0, 1) for b in st)]
         if bad:
