@@ -1458,3 +1458,25 @@ def test_cts_without_a_liberty_cell_cannot_run():
     env = dict(block.flow_env(SP, paths), APRON_ROOT=str(d))
     msg = expect_gate_error(block.openroad, ROOT / "flow" / "block" / "cts.tcl", d, d / "cts.log", env)
     assert "no cell apron_dice_dfrq_1 in the Liberty library apron_typ_3p30V_25C" in msg, msg
+
+
+def test_gatesim_model_without_a_path_fails_naming_it():
+    """A copy of the cell models whose apron_dfrq_1 has an empty specify
+    block: Icarus cannot apply the SDF's CLK -> Q and RESET_B -> Q delays of
+    u0..u3, and the verdict names them (the simulation would not carry the
+    routed design's delays)."""
+    _, res = real_run()
+    d = test_dir("block", "sim_no_path")
+    text = (ROOT / "verilog" / "apron.v").read_text()
+    a = text.index("module apron_dfrq_1 ")
+    s, e = text.index("  specify\n", a), text.index("  endspecify\n", a)
+    assert s < e < text.index("endmodule", a) and "CLK" in text[s:e], "no specify path in apron_dfrq_1"
+    (d / "apron.v").write_text(text[:s] + "  specify\n" + text[e:])
+    top, corner = SP["block"]["name"], SP["block"]["sim"]["corner"]
+    s = gatesim.run_gatesim(d / "run", res["rundir"] / "routed.v", res["rundir"] / f"{top}_{corner}.sdf", VERILOG, SP,
+                            models=d / "apron.v")
+    assert not s["ok"] and s["failures"][0].startswith("Icarus could not apply SDF entries"), s["failures"]
+    errs = " ".join(s["sdf_errors"])
+    for k in range(4):
+        assert f"Unable to match ModPath CLK -> Q in tb.dut.u{k}" in errs, errs
+    assert "tb.dut.h" not in errs, errs
