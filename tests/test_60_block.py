@@ -818,13 +818,13 @@ def test_sta_case_reports_pass():
     ok, per = verdict(base_reports())
     assert ok, per
     # the case reports' own figures (tests/cases/block/sta_slow.rpt, read as text)
-    assert math.isclose(per["slow"]["setup"], 4.133385) and math.isclose(per["slow"]["hold"], 0.356893), per["slow"]
+    assert math.isclose(per["slow"]["setup"], 4.249944) and math.isclose(per["slow"]["hold"], 0.512626), per["slow"]
     ls = per["slow"]["latch_slack"]
     assert set(ls) == REGPINS, sorted(ls)
-    assert (ls["l2/D"], ls["l3/D"], ls["u1/D"]) == ((7.960384, 1.803363), (7.801053, 2.193651), (18.733839, 0.356893)), ls
-    assert ls["h0/RESET_B"] == (18.507957, 0.568904), ls  # recovery and removal
-    assert per["slow"]["pulse"] == ("h1/CLK (high)", 9.196) and per["slow"]["borrow"] == 0.0, per["slow"]
-    assert per["slow"]["skew"] == {"setup": 0.1847, "hold": -0.3181}, per["slow"]["skew"]
+    assert (ls["l2/D"], ls["l3/D"]) == ((7.839392, 1.969813), (7.692822, 2.341909)), ls
+    assert ls["u1/D"] == (19.1026, 0.563962) and ls["h0/RESET_B"] == (17.664211, 2.043058), ls  # RESET_B: recovery, removal
+    assert per["slow"]["pulse"] == ("h3/CLK (low)", 9.0442) and per["slow"]["borrow"] == 0.0, per["slow"]
+    assert per["slow"]["skew"] == {"setup": 0.067, "hold": -0.3077}, per["slow"]["skew"]
     for c in ("typical", "slow"):
         assert per[c]["constants"] == {"const_hi": "1", "const_lo": "0"}, per[c]
 

@@ -2,9 +2,9 @@
 latches; "Storage cells, part 3" §5 makes it a clocked design with both flip-flops).
 
 A plain OpenROAD Tcl flow places, clocks and routes tests/cases/block/apron_chain.v
-(83 cells: two 4-bit Johnson counters, h0..h3 of apron_dice_dfrq_1 and
+(86 cells: two 4-bit Johnson counters, h0..h3 of apron_dice_dfrq_1 and
 u0..u3 of apron_dfrq_1, with their feedback inverters and the reset port
-rst_n's two buffers; four chains of 16 between input and output ports; the
+rst_n's five buffers; four chains of 16 between input and output ports; the
 clock inverter of the latches; the buffers of two constant outputs fed by
 the tie cells; one apron_latq_1 and one apron_dice_latq_1 in the middle of
 chains 2 and 3, their enables G on the clock port clk through the inverter)
@@ -974,7 +974,8 @@ def flow_env(sp, paths):
              APRON_TAP=lib["tap_cell"], APRON_SITE=lib["site_name"],
              APRON_RAIL_W=f"{rail_width(paths['cell_lef'], lib['tap_cell']):g}",
              APRON_CELL_CDL=str(paths["cell_cdl"]), APRON_ROOT=str(ROOT),
-             APRON_SDC=str(paths["sdc"]), APRON_CTS_BUF=sp["block"]["cts"]["buffer"])
+             APRON_SDC=str(paths["sdc"]), APRON_CTS_BUF=sp["block"]["cts"]["buffer"],
+             APRON_CTS_MAX_FANOUT=str(sp["block"]["cts"]["max_fanout"]))
     return e
 
 

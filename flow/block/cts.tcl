@@ -5,6 +5,8 @@
 #   APRON_SDC       the block's constraints (flow/block/apron_chain.sdc)
 #   APRON_CTS_BUF   the clock tree's buffer, root buffer and hold buffer
 #                   (spec block.cts.buffer)
+#   APRON_CTS_MAX_FANOUT  the most sinks a clock tree buffer drives
+#                   (spec block.cts.max_fanout)
 #   APRON_FILLERS   filler masters, largest first (spec library.fill_cells)
 #   FLOW_HOME       the platform's wire RC (setRC.tcl) is read from there
 # Writes cts.odb and cts.def (the placed design with its clock tree, hold
@@ -20,6 +22,7 @@ source [file join [file dirname [info script]] corners.tcl]
 set root    [need_env APRON_ROOT]
 set sdc     [need_env APRON_SDC]
 set buf     [need_env APRON_CTS_BUF]
+set fanout  [need_env APRON_CTS_MAX_FANOUT]
 set fillers [need_env APRON_FILLERS]
 set fh      [need_env FLOW_HOME]
 
@@ -64,7 +67,8 @@ set before {}
 foreach inst [[ord::get_db_block] getInsts] { dict set before [$inst getName] 1 }
 
 # The clock tree with the library's buffer (the only one) as tree and root
-# buffer.
+# buffer; its H-tree stops at the design's max fanout of sinks a branch.
+set_max_fanout $fanout [current_design]
 clock_tree_synthesis -root_buf $buf -buf_list $buf -dont_use_dummy_load
 set_propagated_clock [all_clocks]
 detailed_placement

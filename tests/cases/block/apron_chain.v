@@ -8,8 +8,11 @@
 // all-zero state after reset the state (Q3 Q2 Q1 Q0) steps 0000, 0001, 0011,
 // 0111, 1111, 1110, 1100, 1000 and back: 2N = 8 states a cycle. Each Q drives
 // an output port (cnt_h0..3, cnt_u0..3). The active-low asynchronous reset
-// comes from the port rst_n through one apron_buf_1 per counter (rb_h, rb_u)
-// to the flip-flops' RESET_B.
+// comes from the port rst_n through apron_buf_1 buffers to the flip-flops'
+// RESET_B: one per DICE flip-flop (rb_h0..rb_h3: a DICE flip-flop's RESET_B
+// is about 64 fF in the Liberty, four of them on one buffer exceed the
+// specification's max_capacitance) and one for the four unhardened ones
+// (rb_u).
 // Four chains of 16 logic cells between input and output ports. Chain k
 // places apron_buf_1 where (j + k) is even and apron_inv_1 where it is odd:
 // 8 of each a chain, an even number of inversions.
@@ -24,9 +27,9 @@
 // const_hi (1), and apron_tielo an apron_buf_1 that drives const_lo (0).
 // A tie output has no timing arc, so no timed path reaches these two
 // ports; flow/block/block.py requires OpenSTA to hold each at its constant.
-// 83 cells before clock tree synthesis: 64 in the chains, ck_i, two buffers
+// 86 cells before clock tree synthesis: 64 in the chains, ck_i, two buffers
 // after the ties, the two tie cells, the two latches, 8 flip-flops, the two
-// feedback inverters and the two reset buffers. The flow adds the clock
+// feedback inverters and the five reset buffers. The flow adds the clock
 // tree's buffers and any hold buffers (flow/block/cts.tcl), taps and fills.
 module apron_chain (clk, rst_n, in0, in1, in2, in3, out0, out1, out2, out3, const_hi, const_lo,
                     cnt_h0, cnt_h1, cnt_h2, cnt_h3, cnt_u0, cnt_u1, cnt_u2, cnt_u3);
@@ -50,14 +53,17 @@ module apron_chain (clk, rst_n, in0, in1, in2, in3, out0, out1, out2, out3, cons
   output cnt_u1;
   output cnt_u2;
   output cnt_u3;
-  wire rst_h, rst_u, h_d0, u_d0;
-  apron_buf_1 rb_h (.A(rst_n), .Y(rst_h));
+  wire rst_h0, rst_h1, rst_h2, rst_h3, rst_u, h_d0, u_d0;
+  apron_buf_1 rb_h0 (.A(rst_n), .Y(rst_h0));
+  apron_buf_1 rb_h1 (.A(rst_n), .Y(rst_h1));
+  apron_buf_1 rb_h2 (.A(rst_n), .Y(rst_h2));
+  apron_buf_1 rb_h3 (.A(rst_n), .Y(rst_h3));
   apron_buf_1 rb_u (.A(rst_n), .Y(rst_u));
   apron_inv_1 h_fb (.A(cnt_h3), .Y(h_d0));
-  apron_dice_dfrq_1 h0 (.D(h_d0), .CLK(clk), .RESET_B(rst_h), .Q(cnt_h0));
-  apron_dice_dfrq_1 h1 (.D(cnt_h0), .CLK(clk), .RESET_B(rst_h), .Q(cnt_h1));
-  apron_dice_dfrq_1 h2 (.D(cnt_h1), .CLK(clk), .RESET_B(rst_h), .Q(cnt_h2));
-  apron_dice_dfrq_1 h3 (.D(cnt_h2), .CLK(clk), .RESET_B(rst_h), .Q(cnt_h3));
+  apron_dice_dfrq_1 h0 (.D(h_d0), .CLK(clk), .RESET_B(rst_h0), .Q(cnt_h0));
+  apron_dice_dfrq_1 h1 (.D(cnt_h0), .CLK(clk), .RESET_B(rst_h1), .Q(cnt_h1));
+  apron_dice_dfrq_1 h2 (.D(cnt_h1), .CLK(clk), .RESET_B(rst_h2), .Q(cnt_h2));
+  apron_dice_dfrq_1 h3 (.D(cnt_h2), .CLK(clk), .RESET_B(rst_h3), .Q(cnt_h3));
   apron_inv_1 u_fb (.A(cnt_u3), .Y(u_d0));
   apron_dfrq_1 u0 (.D(u_d0), .CLK(clk), .RESET_B(rst_u), .Q(cnt_u0));
   apron_dfrq_1 u1 (.D(cnt_u0), .CLK(clk), .RESET_B(rst_u), .Q(cnt_u1));

@@ -10,7 +10,7 @@ sim) to `run/block/block_report.txt`.
 
 | file | what it is |
 |---|---|
-| ../../tests/cases/block/apron_chain.v | the netlist (kept in tests/cases/block/): two 4-bit Johnson counters on the clock port clk, h0..h3 of apron_dice_dfrq_1 and u0..u3 of apron_dfrq_1, each closed by an apron_inv_1 from stage 3 to stage 0 (h_fb, u_fb), their Q on the ports cnt_h0..3 and cnt_u0..3, their RESET_B from the port rst_n through one apron_buf_1 per counter (rb_h, rb_u); 4 chains of 16 logic cells (32 apron_inv_1, 32 apron_buf_1) from in0..in3 to out0..out3; chain 2 passes through an apron_latq_1 (l2) and chain 3 through an apron_dice_latq_1 (l3) after its eighth cell; both latches' G on clk through one apron_inv_1 (ck_i); two constant outputs: apron_tiehi and apron_tielo, each feeding an apron_buf_1 that drives const_hi (1) and const_lo (0). 83 cells before CTS |
+| ../../tests/cases/block/apron_chain.v | the netlist (kept in tests/cases/block/): two 4-bit Johnson counters on the clock port clk, h0..h3 of apron_dice_dfrq_1 and u0..u3 of apron_dfrq_1, each closed by an apron_inv_1 from stage 3 to stage 0 (h_fb, u_fb), their Q on the ports cnt_h0..3 and cnt_u0..3, their RESET_B from the port rst_n through apron_buf_1 buffers (rb_h0..rb_h3, one per DICE flip-flop; rb_u for the four others); 4 chains of 16 logic cells (32 apron_inv_1, 32 apron_buf_1) from in0..in3 to out0..out3; chain 2 passes through an apron_latq_1 (l2) and chain 3 through an apron_dice_latq_1 (l3) after its eighth cell; both latches' G on clk through one apron_inv_1 (ck_i); two constant outputs: apron_tiehi and apron_tielo, each feeding an apron_buf_1 that drives const_hi (1) and const_lo (0). 86 cells before CTS |
 | apron_chain.sdc | constraints, written as source; values equal spec [block.sdc] and [block.derate]: a propagated clock clk on the port clk, input and output delays against it (rst_n included: no false path) |
 | corners.tcl | STA corners: Liberty, OpenRCX rules and model index; values equal spec [sta.*] |
 | place.tcl | floorplan on SITE apron_core, tracks, the wide cells placed first, tapcell, pdngen, pins, placement, check_placement (place.odb, place.def) |
@@ -79,8 +79,10 @@ cts.tcl reads both corners' Liberty (define_corners) and the SDC (every
 master of the design must have a cell in each corner's library, or the
 gate cannot run and names the cell), sets the
 platform's wire RC (setRC.tcl) and marks every library cell dont_use but
-spec block.cts.buffer (apron_buf_1). `clock_tree_synthesis -root_buf
-apron_buf_1 -buf_list apron_buf_1 -dont_use_dummy_load` builds a tree on
+spec block.cts.buffer (apron_buf_1) and sets the design's max fanout to
+spec block.cts.max_fanout (2: a DICE flip-flop's CLK is about 52 fF, and
+the H-tree stops at that many sinks a branch). `clock_tree_synthesis
+-root_buf apron_buf_1 -buf_list apron_buf_1 -dont_use_dummy_load` builds a tree on
 clk and one on ck_g (the latches' inverted clock) and balances their
 latencies with delay buffers; detailed placement follows. `repair_timing
 -hold -hold_margin 0.0` then inserts the library's buffer where a hold
