@@ -1,5 +1,5 @@
-# APRON routed block, step 1: floorplan, taps, power grid, pins, placement
-# and fillers. Run by flow/block/block.py as `openroad -exit -no_init place.tcl`
+# APRON routed block, step 1: floorplan, the wide cells, taps, power grid,
+# pins and placement. Run by flow/block/block.py as `openroad -exit -no_init place.tcl`
 # in the run folder, with these environment variables:
 #   APRON_TECH_LEF      the platform's tech LEF (read first)
 #   APRON_CELL_LEF      the APRON cell LEF (build/lef/apron.lef)
@@ -7,7 +7,6 @@
 #   APRON_TOP           top module name (spec block.name)
 #   APRON_TAP_DISTANCE  tapcell -distance in um (block.py derives it from spec
 #                       block.tap_pitch_um and measures the tap spacing that results)
-#   APRON_FILLERS       filler masters, largest first (spec library.fill_cells)
 #   APRON_TAP           the tap master (spec library.tap_cell)
 #   APRON_SITE          the row site (spec library.site_name)
 #   APRON_RAIL_W        the cells' rail width in um (followpins width)
@@ -22,7 +21,6 @@ set cell_lef [need_env APRON_CELL_LEF]
 set verilog  [need_env APRON_VERILOG]
 set top      [need_env APRON_TOP]
 set tap_dist [need_env APRON_TAP_DISTANCE]
-set fillers  [need_env APRON_FILLERS]
 set tap      [need_env APRON_TAP]
 set site     [need_env APRON_SITE]
 set rail_w   [need_env APRON_RAIL_W]
@@ -61,12 +59,13 @@ make_tracks Metal5 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 
 # Cells wider than the taps' spacing in the middle rows (2 * distance, see
 # below) cannot sit between two taps: each such instance (the DICE
-# flip-flop, 72 um) is placed first, FIXED, at the start of a row of its
-# own, rows 1, 3, 5, ... in instance name order, in the row's orientation,
-# with a tap abutting its right side (TAP_WIDE_<instance>, added after
-# tapcell, which removes the tap master's instances before it inserts its
-# own). tapcell leaves out every tap position that a placed instance
-# covers, so without that tap the rest of such a row would hold no tap. A wide cell must carry its own
+# flip-flop, 72 um) is placed first, fixed (FIRM in OpenDB, FIXED in the
+# DEF), at the start of a row of its own, rows 1, 3, 5, ... in instance
+# name order, in the row's orientation, with a tap abutting its right side
+# (TAP_WIDE_<instance>, added after tapcell, which removes the tap master's
+# instances before it inserts its own). tapcell leaves out every tap
+# position that a placed instance covers, so without that tap the rest of
+# such a row would hold no tap. A wide cell must carry its own
 # substrate and well ties (the DICE flip-flop's guard rings): block.py
 # measures the tie spacing along each row with the ties inside the cells
 # (tap_rows), and the kit's DRC checks latch-up (LU.a, LU.b) on the merged

@@ -1,4 +1,4 @@
-# APRON routed block, step 2: global and detailed routing, then the views
+# APRON routed block, step 3: global and detailed routing, then the views
 # for sign-off. Run by flow/block/block.py as `openroad -exit -no_init
 # route.tcl` in the run folder (which holds cts.odb from cts.tcl), with:
 #   APRON_TECH_LEF, APRON_CELL_LEF  as for place.tcl (for write_cdl masters)
