@@ -23,3 +23,11 @@ routed block (31 s).
 The block gate prints its own stage times: on 2026-12-17 (`make block`,
 8 cores, tools single-threaded) place 0.2 s, route 1.4 s, rcx 0.4 s, sta 0.2 s,
 merge 3.4 s, drc 18.3 s, lvs 5.5 s; 29.4 s in all.
+The clocked block ("Storage cells, part 3" §5), on 2026-12-17
+(`taskset -c 7 $PYTHON_EXE flow/block/block.py --rundir run/block_ff3`, one
+core, with the flip-flops' Liberty and models of the flip-flop Liberty work
+at wt-ffchar 56e3665): inputs 0.2 s, place 0.3 s, cts 2.4 s, route 4.8 s,
+rcx 0.4 s, sta 0.2 s, merge 2.8 s, drc 31.3 s, lvs 5.5 s, sim 0.1 s; 48.0 s
+in all. tests/test_60_block.py took 106 s on 2 cores (`taskset -c 6,7`,
+`tests/run.py -k test_60`), against 62 s for the block before the
+flip-flops on the same machine that day.
