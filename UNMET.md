@@ -26,3 +26,4 @@ fails only if the file cannot be read. No release is cut while it holds a row.
 | U27 | latch internal power of input edges without an output change (the kit's pin-level `internal_power` of D and GATE, e.g. G falling, D changing during hold) | lib/*.lib gives the latches' internal_power only on Q's two arcs (D->Q while transparent, G rising->Q), which include the input's own energy in those windows | not characterised in this release |
 | U28 | latch D load while transparent | the latches' D capacitance in lib/*.lib is the pin's own, measured during hold (G = 0); while G = 1 the D driver also charges the storage nodes through the pass devices against the loop (apron_dice_latq_1, typical: 92 fF at 0.05 ns, 107 fF at 0.2 ns input transition), which no Liberty entry gives | a charge that depends on the input transition has no place in a single pin capacitance; an input-transition-dependent model was not built in this release |
 | U33 | code written twice by this change, to be made one | `greatest()` in flow/verilog.py and flow/char/characterise.py; the latch pin-entry reader in flow/char/latch.py and flow/verilog.py (latch_entry); the preamble of check_latch and check_flop in flow/sim_logic.py; the strike steps of flow/harden/dfrq_bench.py beside flow/harden/pairs.py's study | found by the before-stop read at the end of the session, when a clean-clone CI run (about 28 minutes on 2 cores) could no longer follow a mend; the characteriser's and the constraint checker's capture benches stay apart on purpose (the check's independence) |
+| U34 | timing checks in the block's gate-level simulation | Icarus (13.0) applies the SDF's cell and interconnect delays but ignores its TIMINGCHECK entries (SETUP, HOLD, RECOVERY, REMOVAL, WIDTH: "TIMINGCHECK not supported", once per flip-flop and latch instance) and the cell models' $setup, $hold, $recovery, $removal and $width ("Timing checks are not supported"): flow/block/gatesim.py checks the counters' function with the routed delays; setup, hold, recovery, removal and pulse widths of the routed block are judged by OpenSTA alone (flow/block/sta.tcl) | not supported by the simulator; reports/block.md lists the warnings |
