@@ -16,7 +16,6 @@ fails only if the file cannot be read. No release is cut while it holds a row.
 | U16 | fault: a patch cutting one DICE feedback link must bring the cell's least critical charge into the specification's band around the unhardened latch's (spec [strike] link_cut_band, 0.5 to 1.5 times) | the link-cut copy (tests/damage/dice_link_cut.patch, MN0's gate moved from X1 to X3) loses the hardening (X3 upsets at 133.06 fC at typical and 104.98 fC at slow, reports/qcrit.md) but lands at 1.66 and 1.70 times the baseline (80.08 and 61.77 fC), above the band: the qcrit gate fails there; the listed misses test_link_cut_least_within_band_known_miss and test_gate_qcrit_passes_known_miss run on every CI run and show it | the copy's struck node X3 is held at 0 by one NMOS (MN3), the unhardened latch's X0 at 1 by a stack of two PMOS through the enable (MPF1, MPF2), and the copy's X3 carries more extracted wiring capacitance than the latch's X0; the band may not be widened past 1.5 ("Storage cells, part 2" §3); the other single-gate cuts, struck once on extracted copies in a study outside the gate (its script not kept), came near or above the band's upper edge, and none replaces this case: a failing case is not swapped for one that passes |
 | U19 | independent simulation of the flip-flops' capacitance, leakage and internal power | lib/*.lib's input capacitances, leakage_power per state, cell_leakage_power and internal_power of apron_dfrq_1 and apron_dice_dfrq_1 are compared with no separate bench: flow/resim/flopbench.py re-simulates their delay arcs (CLK->Q, RESET_B->Q) and flow/resim/constraints.py checks every constraint table, but neither measures charge or supply current | the issue's checks name the delay arcs and the constraints ("Storage cells, part 3" §2); a bench for the other entry types (as flow/resim/latch_leak.sp for the latches) is not built yet |
 | U29 | flip-flop Liberty entries not written | internal_power of the CLK edges that do not move Q (CLK falling; CLK rising with D = Q) and of D and RESET_B edges (the kit's pin-level passive power tables of sg13g2_dfrbp_1); D's load while CLK = 0 (the master transparent: D also charges the master's storage node; lib/*.lib gives D's own capacitance, measured while CLK = 1); the clear arc's figures are the greater of CLK = 0 and CLK = 1, with no `when` per clock phase | not characterised in this release, as for the latches (U27, U28) |
-| U30 | routed block: the flip-flops | flow/block/apron_chain.v uses no flip-flop; the block's "every row cell used" check (placement, routed DEF, merged GDS) excludes spec flop_cells and its message says so | the block's STA reads the Liberty files, which hold no flip-flop yet (U29) |
 | U31 | two-junction critical charges of the DICE flip-flop's sensitive pairs | not bisected: flow/harden/pairs.py (schematic) and flow/harden/qcrit.py (extracted netlist) strike every pair of apron_dice_dfrq_1 at the cap only, which decides the set of sensitive pairs that the gates judge; reports/sensitive.md and reports/qcrit.md say "not bisected" for the 16 pairs that upset | CI time: the bisection would add 12 runs for each of the 32 pair, value and corner cases that upset on the extracted netlist (384 runs, against 440 for the flip-flops' whole part of `make qcrit`), past that part's share of the CI budget (about 6 minutes on 2 cores); the DICE latch's pairs (the same loop) are bisected |
 | U32 | apron_dice_dfrq_1 width | 150 sites (72.00 um): the generator places the N and P devices of its two DICE loops in separate x ranges so that no Metal1 stubs of different nets meet, and the loop groups at the least x that keeps every sensitive pair 5.1 um apart; the area against apron_dfrq_1 is not yet set beside a tighter floorplan | a floorplan that shares x ranges needs a router that resolves Metal1 stub conflicts, not built in this release |
 | U20 | fast corner (mos_ff, 3.6 V, -40 C) | named in spec/apron.toml, not characterised | typical and slow only in this release |
@@ -25,3 +24,5 @@ fails only if the file cannot be read. No release is cut while it holds a row.
 | U23 | block LVS in deep (hierarchical) mode | the block is compared flat (every device and net; labels inside the cells removed from a copy of the merged GDS, top-level labels kept) | the logic cells carry no ties, so in deep mode their bulks become extra pins that the CDL (bulks on VDD/VSS) cannot match; flat mode merges the cells' pin labels into the block's net names, which the kit's strict port check rejects |
 | U27 | latch internal power of input edges without an output change (the kit's pin-level `internal_power` of D and GATE, e.g. G falling, D changing during hold) | lib/*.lib gives the latches' internal_power only on Q's two arcs (D->Q while transparent, G rising->Q), which include the input's own energy in those windows | not characterised in this release |
 | U28 | latch D load while transparent | the latches' D capacitance in lib/*.lib is the pin's own, measured during hold (G = 0); while G = 1 the D driver also charges the storage nodes through the pass devices against the loop (apron_dice_latq_1, typical: 92 fF at 0.05 ns, 107 fF at 0.2 ns input transition), which no Liberty entry gives | a charge that depends on the input transition has no place in a single pin capacitance; an input-transition-dependent model was not built in this release |
+| U34 | the DICE flip-flop's sensitive pairs on its schematic equal the specification's list (gate "sensitive", flow/harden/pairs.py) | at typical the schematic study finds a 17th pair, X1:P + Y1:N (the slave holding value 0, the master's X1 driven through its open pass devices), which upsets at the cap (reports/sensitive.md); it holds at the cap on the schematic at slow and on the extracted netlist at typical and slow (reports/qcrit.md), and spec [storage.apron_dice_dfrq_1] sensitive leaves it out: the gate "sensitive" fails at typical naming it; the listed miss test_flop_schematic_pairs_equal_spec_list_known_miss runs on every CI run and shows it | one list is compared with both studies and cannot equal both; it follows the extracted netlist, which carries the wiring capacitance that the schematic lacks and which the issue's done-when names; the pair's two-junction critical charge is not bisected (U31) and no mechanism has been traced; X1 and Y1 lie in different loop groups of the layout (master and slave in separate x ranges, U32), but the hardening deck spaces only listed pairs |
+| U35 | timing checks in the block's gate-level simulation | Icarus (13.0) applies the SDF's cell and interconnect delays but ignores its TIMINGCHECK entries (SETUP, HOLD, RECOVERY, REMOVAL, WIDTH: "TIMINGCHECK not supported", once per flip-flop and latch instance) and the cell models' $setup, $hold, $recovery, $removal and $width ("Timing checks are not supported"): flow/block/gatesim.py checks the counters' function with the routed delays; setup, hold, recovery, removal and pulse widths of the routed block are judged by OpenSTA alone (flow/block/sta.tcl) | not supported by the simulator; reports/block.md lists the warnings |
