@@ -31,6 +31,48 @@ storage node) and released at RELEASE_NS:
      the two (greatest()).
 Every figure is an ngspice .meas (TRIG/TARG at the specification's [liberty]
 thresholds); the load is the point's index_2 on each Q.
+Each instance has its own supply; the deck also integrates each supply's
+charge over the windows of the edges under test, for the internal energy.
+
+Capacitance, leakage and internal power (power_figures, judged by
+judge_power; the definitions the library header and the characteriser's
+docstring give):
+  capacitance bench (flow/resim/flop_cap.sp, cap_deck; one deck per
+    flip-flop and corner at the table's least input transition and load,
+    run once per process by corner_runs): a pin's rise_capacitance
+    (fall_capacitance) is the charge its source delivers over its rising
+    (falling) edge's window divided by VDD, capacitance their mean.
+    Instance k, from reset with CLK = 1, D = 0: D rises while CLK = 1 (the
+    master holds: D's own capacitance), CLK falls (the master takes D = 1),
+    CLK rises (Q rises), D falls while CLK = 1: D's and CLK's figures.
+    Instance r, 1 clocked in and CLK = 0: RESET_B falls (Q falls), then
+    rises (Q stays 0): RESET_B's figures.
+  leakage bench (flow/resim/flop_leak.sp, leak_deck): the twelve (CLK, D,
+    RESET_B, Q) states of the specification's flip-flop (leak_states:
+    every combination but RESET_B = 0 with Q = 1, since the reset forces Q
+    to 0), one instance each with its own supply, the storage nodes of
+    spec [flop.nodes.<cell>] given a .nodeset at the value the state fixes
+    (stage_values), one operating point; leakage_power is VDD times the
+    current drawn (a current below spec [tolerance] leakage_floor_a is 0,
+    one back into VDD beyond it cannot be judged), cell_leakage_power the
+    mean of the twelve. The Liberty's `when` texts are each evaluated on
+    these states: each must select exactly one, and the two sets must be
+    equal. Q and every storage node a state fixes must come out within
+    output_level_margin_v of it (power_levels); an operating point that fell
+    back to gmin or source stepping (which drops the .nodeset) cannot be
+    judged.
+  internal energy, from the delay bench's windows (full ramp +
+    DELAY_SETTLE_NS from the edge's start): VDD times the supply charge
+    over the window, less C_load VDD times Q's rise over the window when Q
+    rises, less the static power of the window's final state (the leakage
+    bench's operating point) times the window. CLK->Q rise_power: CLK
+    rising with D = 1 (final state CLK = 1, D = 1, RESET_B = 1, Q = 1);
+    fall_power: CLK rising with D = 0 (final CLK = 1, D = 0, RESET_B = 1,
+    Q = 0); RESET_B->Q fall_power: the greater (greatest()) of RESET_B
+    falling with CLK = 0 and with CLK = 1 (final states CLK, D = 1,
+    RESET_B = 0, Q = 0), as the clear arc's timing figures.
+Each figure within spec [tolerance] resim_rel of the bench's (no absolute
+floor: resim_abs_ns is for times only).
 
 Constraint bench (stimulus, deck, run_items, verdicts): each instance starts in
 reset as above and is judged by the specification's criterion ([flop]
@@ -73,6 +115,8 @@ of a Liberty file is simulated only where its values changed.
 """
 import string
 import sys
+import threading
+from itertools import product
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -84,6 +128,16 @@ import ngspice as ng  # noqa: E402  (runner only)
 from common import GateError, require_file, spec  # noqa: E402
 
 DELAY_BENCH = HERE / "flop.sp"
+CAP_BENCH = HERE / "flop_cap.sp"
+LEAK_BENCH = HERE / "flop_leak.sp"
+CAP_SETTLE_NS = 1.0     # capacitance bench: window of an edge that moves no output = full ramp + this
+CAP_GAP_NS = 1.0        # ... and the gap after a window
+MASTER_SETTLE_NS = 3.0  # ... and after CLK falls, before it rises again (the master takes D)
+# Newton iterations of the leakage operating point (ngspice's default 100);
+# a fallback to gmin or source stepping drops the .nodeset and fails.
+LEAK_ITL1 = 500
+CAP_MEAS = ["k_qd_r", "k_qc_f", "k_qc_r", "k_qd_f", "k_vq_0", "k_vq_1", "k_vq_2", "r_qr_f", "r_qr_r", "r_vq_0",
+            "r_vq_1", "r_vq_2"]
 RELEASE_NS = 0.5     # RESET_B released (every instance but recovery and removal)
 PRIOR_NS = 2.0       # the old value clocked in: CLK rises here ...
 PRIOR_LOW_NS = 4.0   # ... and falls here (when the bench wants the clock low)
@@ -202,9 +256,10 @@ def delay_deck(cell, c, netlist, ports, e, slew, cl, L, s=None):
     rb_r = [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + rf, v), (tr, v), (tr + r, 0), (tstop, 0)]
     inst = []
     for name, ckp, dp, rbp in (("c", ck_c, d_c, rb_up), ("r0", ck_r0, [(0, v)], rb_r), ("r1", ck_r1, [(0, v)], rb_r)):
-        nodes = {d: f"d_{name}", ck: f"ck_{name}", rb: f"rb_{name}", q: f"q_{name}", "VDD": "vdd", "VSS": "0"}
+        nodes = {d: f"d_{name}", ck: f"ck_{name}", rb: f"rb_{name}", q: f"q_{name}", "VDD": f"vdd_{name}", "VSS": "0"}
         dsrc = f"DC {v:g}" if len(dp) == 1 else pwl(dp)
-        inst += [f"VCK_{name} ck_{name} 0 {pwl(ckp)}", f"VD_{name} d_{name} 0 {dsrc}",
+        inst += [f"VSUP_{name} vdd_{name} 0 DC {v:g}", f"VCK_{name} ck_{name} 0 {pwl(ckp)}",
+                 f"VD_{name} d_{name} 0 {dsrc}",
                  f"VRB_{name} rb_{name} 0 {pwl(rbp)}", f"CL_{name} q_{name} 0 {cl:g}p",
                  f"X_{name} " + " ".join(nodes[p] for p in ports) + f" tb_{cell}"]
     f = dict(CELL=cell, CORNER=c.name, MODEL=c.model, TEMP=f"{c.temp_c:g}", VDD=f"{v:g}", NETLIST=str(netlist),
@@ -375,6 +430,8 @@ def judge(lib_path, cell, r, corner_name, margin=None):
     probs = levels(r, margin)
     lf, p2 = liberty_figures(lib_path, cell, r, s["liberty"])
     probs += p2
+    pp, pnotes = judge_power(lib_path, cell, r, corner_name, rel, margin)
+    probs += pp
     at = "index_1[{}] x index_2[{}]".format(*r["point"])
     for k, bv in b.items():
         if k.startswith("clock"):
@@ -394,6 +451,384 @@ def judge(lib_path, cell, r, corner_name, margin=None):
         if ok_figure(lf[f"{arc}:{entry}"], lo_v, rel, abs_ns) and ok_figure(lo_v, b[f"{arc}:{entry}"], rel, abs_ns):
             notes.append(f"{cell} {corner_name} at {at}: arc {arc} {entry}: the lesser clock level's figure would "
                          "pass (the two levels agree within tolerance)")
+    return probs, notes + pnotes
+
+
+# ---- capacitance, leakage and internal power ----------------------------------------
+
+def leak_states(e):
+    """The (clock, data, reset_b, output) states the specification's
+    flip-flop can hold, each {pin: 0/1} in that order: every combination
+    but reset_b = 0 with output = 1 (reset_b = 0 forces the output to 0)."""
+    out = []
+    for ckv, dv, rbv, qv in product((0, 1), repeat=4):
+        if rbv == 0 and qv == 1:
+            continue
+        out.append({e["ck"]: ckv, e["d"]: dv, e["rb"]: rbv, e["q"]: qv})
+    return out
+
+
+def state_name(st):
+    """A state {pin: 0/1} as a Liberty `when` text: pins joined by '&', '!' before a 0."""
+    return "&".join(p if b else f"!{p}" for p, b in st.items())
+
+
+def stage_nets(cell, netlist, s=None):
+    """[(net in the extracted netlist, stage, inverted)] of the storage nodes
+    of spec [flop.nodes.<cell>]: stage "master" or "slave", inverted for a
+    node that holds the stage's complement. Each node must name one net."""
+    import pex
+    s = spec() if s is None else s
+    nodes = s.get("flop", {}).get("nodes", {}).get(cell)
+    if not nodes:
+        raise GateError(f"{cell}: spec [flop.nodes.{cell}] names no storage node")
+    found = pex.storage_node_names(netlist, cell, list(nodes))
+    out = []
+    for n, role in nodes.items():
+        stage = role.lstrip("!")
+        if stage not in ("master", "slave"):
+            raise GateError(f"{cell}: spec [flop.nodes.{cell}] {n} = {role!r}, not master, !master, slave or !slave")
+        if len(found[n]) != 1:
+            raise GateError(f"{cell}: storage node {n} names {len(found[n])} nets in {Path(netlist).name}")
+        out.append((found[n][0], stage, role.startswith("!")))
+    return out
+
+
+def stage_values(st, e):
+    """{stage: value} a state fixes: with reset_b = 1 the slave holds Q and
+    the master D while the clock is 0, Q while it is 1; with reset_b = 0
+    the slave holds 0 and the master is not fixed."""
+    if st[e["rb"]] == 0:
+        return {"slave": 0}
+    return {"slave": st[e["q"]], "master": st[e["d"]] if st[e["ck"]] == 0 else st[e["q"]]}
+
+
+def leak_deck(cell, c, netlist, ports, e, nets, states):
+    """The leakage deck (LEAK_BENCH): one instance per state, each with its
+    own supply; .nodeset of the storage nodes the state fixes."""
+    d, ck, rb, q = e["d"], e["ck"], e["rb"], e["q"]
+    if set(ports) != {d, ck, rb, q, "VDD", "VSS"}:
+        raise GateError(f"tb_{cell}: extracted ports {ports}, the bench connects "
+                        f"{sorted([d, ck, rb, q, 'VDD', 'VSS'])}")
+    v = c.vdd
+    inst, prints = [], []
+    for k, st in enumerate(states):
+        nodes = {d: f"d{k}", ck: f"ck{k}", rb: f"rb{k}", q: f"q{k}", "VDD": f"vdd{k}", "VSS": "0"}
+        inst += [f"VSUP{k} vdd{k} 0 DC {v:g}", f"VCK{k} ck{k} 0 DC {st[ck] * v:g}",
+                 f"VD{k} d{k} 0 DC {st[d] * v:g}", f"VRB{k} rb{k} 0 DC {st[rb] * v:g}",
+                 f"XF{k} " + " ".join(nodes[p] for p in ports) + f" tb_{cell}"]
+        sv = stage_values(st, e)
+        ns = [f"v(XF{k}.{n})={(sv[stage] ^ inv) * v:g}" for n, stage, inv in nets if stage in sv]
+        if ns:
+            inst.append(".nodeset " + " ".join(ns))
+        prints += [f"let leak{k} = -i(VSUP{k})", f"let lvq{k} = v(q{k})", f"print leak{k} lvq{k}"]
+        for m, (n, stage, inv) in enumerate(nets):
+            prints += [f"let lvn{k}_{m} = v(XF{k}.{n})", f"print lvn{k}_{m}"]
+    f = dict(CELL=cell, CORNER=c.name, MODEL=c.model, TEMP=f"{c.temp_c:g}", VDD=f"{v:g}", NETLIST=str(netlist),
+             D_PIN=d, CK_PIN=ck, RB_PIN=rb, Q_PIN=q, ITL1=str(LEAK_ITL1), INSTANCES="\n".join(inst),
+             PRINTS="\n".join(prints))
+    text = require_file(LEAK_BENCH, "flip-flop leakage template").read_text()
+    try:
+        return string.Template(text).substitute(f)
+    except (KeyError, ValueError) as ex:
+        raise GateError(f"flip-flop leakage template: {ex}")
+
+
+def cap_deck(cell, c, netlist, ports, e, L):
+    """The capacitance deck (CAP_BENCH) of one flip-flop at corner c: every
+    edge at the table's least input transition, the table's least load."""
+    d, ck, rb, q = e["d"], e["ck"], e["rb"], e["q"]
+    if set(ports) != {d, ck, rb, q, "VDD", "VSS"}:
+        raise GateError(f"tb_{cell}: extracted ports {ports}, the bench connects "
+                        f"{sorted([d, ck, rb, q, 'VDD', 'VSS'])}")
+    v = c.vdd
+    slew, cl = L["slew_index_ns"][0], L["load_index_pf"][0]
+    r = full_ramp(slew, L)
+    wd = r + CAP_SETTLE_NS          # an edge that moves no output
+    wq = r + DELAY_SETTLE_NS        # an edge that moves Q
+    # instance k: reset with CLK = 1, D = 0; released; D rises, CLK falls, CLK rises (Q rises), D falls
+    t_dr = RELEASE_NS + r + SETTLE_BEFORE_NS
+    t_cf = t_dr + wd + CAP_GAP_NS
+    t_cr = t_cf + wd + MASTER_SETTLE_NS
+    t_df = t_cr + wq + CAP_GAP_NS
+    # instance r: reset with CLK = 0, D = 1; released; CLK rises and falls (1 clocked in); RESET_B falls, rises
+    t_rck = RELEASE_NS + r + SETTLE_BEFORE_NS
+    t_rf = t_rck + r + SETTLE_BEFORE_NS + r + DELAY_SETTLE_NS
+    t_rr = t_rf + wq + CAP_GAP_NS
+    tstop = max(t_df + wd, t_rr + wd) + CAP_GAP_NS
+    ck_k = [(0, v), (t_cf, v), (t_cf + r, 0), (t_cr, 0), (t_cr + r, v), (tstop, v)]
+    d_k = [(0, 0), (t_dr, 0), (t_dr + r, v), (t_df, v), (t_df + r, 0), (tstop, 0)]
+    rb_k = [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + r, v), (tstop, v)]
+    ck_r = [(0, 0), (t_rck, 0), (t_rck + r, v), (t_rck + r + DELAY_SETTLE_NS, v),
+            (t_rck + 2 * r + DELAY_SETTLE_NS, 0), (tstop, 0)]
+    rb_r = [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + r, v), (t_rf, v), (t_rf + r, 0), (t_rr, 0), (t_rr + r, v),
+            (tstop, v)]
+    inst = []
+    for name, ckp, dp, rbp in (("k", ck_k, d_k, rb_k), ("r", ck_r, [(0, v)], rb_r)):
+        nodes = {d: f"d_{name}", ck: f"ck_{name}", rb: f"rb_{name}", q: f"q_{name}", "VDD": "vdd", "VSS": "0"}
+        dsrc = f"DC {v:g}" if len(dp) == 1 else pwl(dp)
+        inst += [f"VCK_{name} ck_{name} 0 {pwl(ckp)}", f"VD_{name} d_{name} 0 {dsrc}",
+                 f"VRB_{name} rb_{name} 0 {pwl(rbp)}", f"CL_{name} q_{name} 0 {cl:g}p",
+                 f"X_{name} " + " ".join(nodes[p] for p in ports) + f" tb_{cell}"]
+    lo, hi = L["slew_lower_pct"], L["slew_upper_pct"]
+    f = dict(CELL=cell, CORNER=c.name, MODEL=c.model, TEMP=f"{c.temp_c:g}", VDD=f"{v:g}", NETLIST=str(netlist),
+             D_PIN=d, CK_PIN=ck, RB_PIN=rb, Q_PIN=q, SLEW=f"{slew:g}", CL=f"{cl:g}", RAMP=n6(r),
+             SLEW_LO_PCT=f"{lo:g}", SLEW_HI_PCT=f"{hi:g}", INSTANCES="\n".join(inst), W_D=n6(wd), W_Q=n6(wq),
+             T_REL=n6(RELEASE_NS), T_DR=n6(t_dr), T_DR_W=n6(t_dr + wd), T_CF=n6(t_cf), T_CF_W=n6(t_cf + wd),
+             T_CR=n6(t_cr), T_CR_W=n6(t_cr + wq), T_DF=n6(t_df), T_DF_W=n6(t_df + wd), T_RCK=n6(t_rck),
+             T_RF=n6(t_rf), T_RF_W=n6(t_rf + wq), T_RR=n6(t_rr), T_RR_W=n6(t_rr + wd), TSTOP=n6(tstop),
+             T_END=n6(tstop - CAP_GAP_NS / 2),
+             TMAX=f"{DELAY_TMAX_PS:g}")
+    text = require_file(CAP_BENCH, "flip-flop capacitance template").read_text()
+    try:
+        return string.Template(text).substitute(f)
+    except (KeyError, ValueError) as ex:
+        raise GateError(f"flip-flop capacitance template: {ex}")
+
+
+_corner_runs = {}
+_corner_lock = threading.Lock()
+
+
+def corner_runs(cell, c, netlist, ports, e, L, rdir):
+    """{meas: value} of the capacitance and leakage decks of one flip-flop
+    at corner c (they do not depend on the delay bench's table point), run
+    once per process for the same netlist (path, time and size), corner and
+    table indices; the points of a corner share them."""
+    st = Path(netlist).stat()
+    key = (cell, str(netlist), st.st_mtime_ns, st.st_size, c.name, c.model, c.vdd, c.temp_c,
+           tuple(L["slew_index_ns"]), tuple(L["load_index_pf"]), L["slew_lower_pct"], L["slew_upper_pct"])
+    with _corner_lock:
+        lock = _corner_runs.setdefault(key, {"lock": threading.Lock()})["lock"]
+    with lock:
+        got = _corner_runs[key]
+        if "m" in got:
+            return dict(got["m"])
+        nets = stage_nets(cell, netlist)
+        states = leak_states(e)
+        res = ng.simulate(cap_deck(cell, c, netlist, ports, e, L), Path(rdir), name="cap", raw=False)
+        miss = [k for k in CAP_MEAS if k not in res.meas]
+        if miss:
+            raise GateError(f"{cell} {c.name}: ngspice printed no result for {miss} in {rdir}")
+        lk = ng.simulate(leak_deck(cell, c, netlist, ports, e, nets, states), Path(rdir), name="leak", raw=False)
+        bad = [x.strip() for x in lk.log.splitlines() if "stepping" in x.lower()]
+        if bad:
+            raise GateError(f"{cell} {c.name}: the leakage operating point fell back to {bad[0]!r} in {rdir}, "
+                            "which drops the .nodeset of the storage nodes")
+        want = [f"{x}{k}" for k in range(len(states)) for x in ("leak", "lvq")] + \
+            [f"lvn{k}_{m}" for k in range(len(states)) for m in range(len(nets))]
+        miss = [k for k in want if k not in lk.meas]
+        if miss:
+            raise GateError(f"{cell} {c.name}: ngspice printed no result for {miss[:4]} in {rdir}")
+        m = {k: res.meas[k] for k in CAP_MEAS}
+        m.update({k: lk.meas[k] for k in want})
+        m["leak_nets"] = [(n, stage, inv) for n, stage, inv in nets]
+        got["m"] = m
+        return dict(m)
+
+
+def power_figures(r, floor):
+    """Bench figures of capacitance (pF), leakage (pW) and internal energy
+    (pJ), in Liberty units: "pin:<pin>:<entry>", "leakage:<state>",
+    "cell_leakage_power" (the mean of the states), "<related>-><q>:<power>"
+    (the clear arc's fall_power the greater of the clock levels) and each
+    clock level's as "pclock<level>:fall_power". A measurement the figures
+    need that is missing cannot be judged."""
+    m, v = r["m"], r["vdd"]
+    d, ck, rb, q = r["d"], r["ck"], r["rb"], r["q"]
+    where = f"{r.get('cell', '')} {r.get('corner', '')}".strip()
+    states = leak_states(r)
+    need = CAP_MEAS + ["ck_qs_r", "ck_qs_f", "ck_vq_0", "ck_vq_r", "ck_vq_fb", "ck_vq_f", "r0_qs", "r1_qs"] + \
+        [f"leak{k}" for k in range(len(states))]
+    miss = [k for k in need if k not in m]
+    if miss or "slew" not in r or "cl" not in r:
+        raise GateError(f"{where}: the flip-flop bench has no result for {miss or ['slew', 'cl']}")
+    f = {}
+    for pin, rise, fall in ((d, -m["k_qd_r"], m["k_qd_f"]), (ck, -m["k_qc_r"], m["k_qc_f"]),
+                            (rb, -m["r_qr_r"], m["r_qr_f"])):
+        f[f"pin:{pin}:rise_capacitance"] = rise / v * 1e12
+        f[f"pin:{pin}:fall_capacitance"] = fall / v * 1e12
+        f[f"pin:{pin}:capacitance"] = (rise + fall) / 2 / v * 1e12
+    watts = {}
+    for k, st in enumerate(states):
+        i = m[f"leak{k}"]
+        if abs(i) < floor:
+            i = 0.0
+        elif i < 0:
+            raise GateError(f"{where}: state {state_name(st)}: the bench's supply current {-i:.3g} A flows back "
+                            f"into VDD, beyond the leakage floor {floor:g} A")
+        watts[state_name(st)] = i * v
+        f[f"leakage:{state_name(st)}"] = i * v * 1e12
+    f["cell_leakage_power"] = sum(watts.values()) / len(watts) * 1e12
+
+    def p_static(ckv, dv, rbv, qv):
+        return watts[state_name({ck: ckv, d: dv, rb: rbv, q: qv})]
+    w = (full_ramp(r["slew"], spec()["liberty"]) + DELAY_SETTLE_NS) * 1e-9
+    cl = r["cl"] * 1e-12
+    # CLK rising, Q rising (final state CLK = 1, D = 1, RESET_B = 1, Q = 1): the load's charge off
+    e_r = -v * m["ck_qs_r"] - cl * v * (m["ck_vq_r"] - m["ck_vq_0"]) - p_static(1, 1, 1, 1) * w
+    # CLK rising, Q falling (final state CLK = 1, D = 0, RESET_B = 1, Q = 0)
+    e_f = -v * m["ck_qs_f"] - p_static(1, 0, 1, 0) * w
+    f[f"{ck}->{q}:rise_power"] = e_r * 1e12
+    f[f"{ck}->{q}:fall_power"] = e_f * 1e12
+    # RESET_B falling, Q falling, CLK = 0 (r0) and CLK = 1 (r1); final states RESET_B = 0, D = 1, Q = 0
+    for lvl in (0, 1):
+        f[f"pclock{lvl}:fall_power"] = (-v * m[f"r{lvl}_qs"] - p_static(lvl, 1, 0, 0) * w) * 1e12
+    f[f"{rb}->{q}:fall_power"] = greatest([f["pclock0:fall_power"], f["pclock1:fall_power"]])
+    return f
+
+
+def power_levels(r, margin):
+    """Problems of the capacitance and leakage benches' own levels against
+    the specification's flip-flop: Q in each cap-bench phase, and Q and every
+    storage node a leakage state fixes at its operating point."""
+    m, v = r["m"], r["vdd"]
+    where = f"{r['cell']} {r['corner']}"
+    ck, d, rb, q = r["ck"], r["d"], r["rb"], r["q"]
+    probs = []
+    for key, want, what in (("k_vq_0", 0.0, f"reset released with {ck} = 1, {d} = 0, before {ck} rises"),
+                            ("k_vq_1", v, f"{ck} rising with {d} = 1"),
+                            ("k_vq_2", v, f"{d} falling while {ck} = 1"),
+                            ("r_vq_0", v, f"1 clocked in, {ck} low, before {rb} falls"),
+                            ("r_vq_1", 0.0, f"{rb} falling with {ck} low"),
+                            ("r_vq_2", 0.0, f"{rb} rising again with {ck} low")):
+        if abs(m[key] - want) > margin:
+            probs.append(f"{where}: capacitance bench: after {what} the bench's {q} is {m[key]:.3f} V, the "
+                         f"specification's flip-flop gives {want:g} V")
+    nets = m.get("leak_nets", [])
+    for k, st in enumerate(leak_states(r)):
+        if abs(m[f"lvq{k}"] - st[q] * v) > margin:
+            probs.append(f"{where}: leakage state {state_name(st)}: the operating point's {q} is "
+                         f"{m[f'lvq{k}']:.3f} V")
+        sv = stage_values(st, r)
+        for j, (n, stage, inv) in enumerate(nets):
+            if stage in sv and abs(m[f"lvn{k}_{j}"] - (sv[stage] ^ inv) * v) > margin:
+                probs.append(f"{where}: leakage state {state_name(st)}: storage node {n} ({'!' if inv else ''}"
+                             f"{stage}) is {m[f'lvn{k}_{j}']:.3f} V, the state fixes {(sv[stage] ^ inv) * v:g} V")
+    return probs
+
+
+def _num(g, name, where):
+    vals = [a.value for a in g.items if isinstance(a, lb.Attr) and a.name == name]
+    if len(vals) != 1:
+        raise GateError(f"{where}: {len(vals)} '{name}' attributes, expected one")
+    try:
+        return float(vals[0])
+    except (TypeError, ValueError):
+        raise GateError(f"{where}: '{name}' is not a number: {vals[0]!r}")
+
+
+def liberty_power_figures(lib_path, cell, r, L):
+    """(figures keyed as power_figures(), problems) of a flip-flop in a
+    Liberty file: the input pins' capacitances, the leakage_power of each
+    `when` (each must select one state of leak_states(); the sets are
+    compared), cell_leakage_power, and Q's internal_power related to the
+    clock (rise_power, fall_power) and to reset_b (fall_power) at the
+    bench's table point. A missing or unreadable entry cannot be judged
+    (GateError naming cell, pin or state, and entry)."""
+    name = Path(lib_path).name
+    cg = _cell_group(lib_path, cell)
+    d, ck, rb, q = r["d"], r["ck"], r["rb"], r["q"]
+    where = f"{cell} {r['corner']}"
+    pins = lb.pins(cg)
+    f, probs = {}, []
+    for p in (d, ck, rb):
+        if p not in pins:
+            raise GateError(f"{name} {cell}: pin {p} missing")
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            f[f"pin:{p}:{k}"] = _num(pins[p], k, f"{name} {cell} pin {p}")
+    states = leak_states(r)
+    got = {}
+    for g in cg.groups("leakage_power"):
+        a = g.attrs()
+        if "when" not in a:
+            raise GateError(f"{name} {cell}: a leakage_power group without when")
+        wh = a["when"]
+        val = _num(g, "value", f"{name} {cell} leakage_power when {wh!r}")
+        try:
+            hit = [state_name(st) for st in states if lb.eval_function(wh, st)]
+        except GateError as ex:
+            probs.append(f"{where} leakage_power when {wh!r}: {ex}")
+            continue
+        if len(hit) != 1:
+            probs.append(f"{where} leakage_power when {wh!r} selects states {hit}, not one state")
+            continue
+        if hit[0] in got:
+            probs.append(f"{where} leakage_power: two groups select state {hit[0]}")
+            continue
+        got[hit[0]] = val
+    names = [state_name(st) for st in states]
+    if sorted(got) != sorted(names):
+        probs.append(f"{where} leakage_power when states {sorted(got)}, the specification's flip-flop gives "
+                     f"{sorted(names)}")
+    for k, val in got.items():
+        f[f"leakage:{k}"] = val
+    f["cell_leakage_power"] = _num(cg, "cell_leakage_power", f"{name} {cell}")
+    if q not in pins:
+        raise GateError(f"{name} {cell}: pin {q} missing")
+    i, j = r["point"]
+    for rel, keys in ((ck, ("rise_power", "fall_power")), (rb, ("fall_power",))):
+        arc = f"{rel}->{q}"
+        gs = [g for g in pins[q].groups("internal_power") if g.attrs().get("related_pin") == rel]
+        if len(gs) != 1:
+            raise GateError(f"{name} {cell} pin {q}: {len(gs)} internal_power groups related to {rel}, expected one")
+        for k in keys:
+            ts = gs[0].groups(k)
+            if len(ts) != 1:
+                raise GateError(f"{name} {cell} internal_power {arc}: {len(ts)} {k} tables")
+            try:
+                t = lb.table(ts[0])
+                val = t.at(i, j)
+            except (GateError, ValueError, IndexError) as ex:
+                raise GateError(f"{name} {cell} internal_power {arc} {k}: {ex}")
+            if t.index_1 != L["slew_index_ns"] or t.index_2 != L["load_index_pf"]:
+                probs.append(f"{where} internal_power {arc} {k}: indices {t.index_1} x {t.index_2} differ from the "
+                             "specification's")
+            f[f"{arc}:{k}"] = val
+        if rel == rb and gs[0].groups("rise_power"):
+            probs.append(f"{where} internal_power {arc}: a rise_power table, the clear arc only makes {q} fall")
+    return f, probs
+
+
+def power_name(key):
+    """How a power/capacitance/leakage figure is named in a verdict."""
+    if key.startswith("pin:"):
+        _, p, k = key.split(":")
+        return f"pin {p} {k}"
+    if key.startswith("leakage:"):
+        return f"leakage_power when {key[len('leakage:'):]}"
+    if ":" in key:
+        arc, k = key.split(":")
+        return f"internal_power {arc} {k}"
+    return key
+
+
+def judge_power(lib_path, cell, r, corner_name, rel, margin):
+    """(problems, notes) of one flip-flop's capacitances, leakage and
+    internal power at one corner and point; each figure within rel of the
+    bench's."""
+    floor = float(spec()["tolerance"]["leakage_floor_a"])
+    r = dict(r, cell=cell, corner=corner_name)
+    b = power_figures(r, floor)
+    probs = power_levels(r, margin)
+    lf, p2 = liberty_power_figures(lib_path, cell, r, spec()["liberty"])
+    probs += p2
+    at = "index_1[{}] x index_2[{}]".format(*r["point"])
+    for k, bv in b.items():
+        if k.startswith("pclock") or k not in lf:
+            continue   # a clock level's own figure; a missing state: reported above
+        if not ok_figure(lf[k], bv, rel, 0.0):
+            where = f" at {at}" if "_power" in k and not k.startswith("leakage") and k != "cell_leakage_power" else ""
+            probs.append(f"{cell} {corner_name} {power_name(k)}{where}: Liberty {lf[k]:.6g}, bench {bv:.6g}")
+    notes = []
+    for p in (r["d"], r["ck"], r["rb"]):
+        ka, kc = f"pin:{p}:rise_capacitance", f"pin:{p}:fall_capacitance"
+        if ok_figure(lf[kc], b[ka], rel, 0.0) and ok_figure(lf[ka], b[kc], rel, 0.0):
+            notes.append(f"{cell} {corner_name}: a swap of pin {p} rise_capacitance/fall_capacitance would pass")
+    arc = f"{r['ck']}->{r['q']}"
+    if ok_figure(lf[f"{arc}:fall_power"], b[f"{arc}:rise_power"], rel, 0.0) and \
+            ok_figure(lf[f"{arc}:rise_power"], b[f"{arc}:fall_power"], rel, 0.0):
+        notes.append(f"{cell} {corner_name} at {at}: a swap of internal_power {arc} rise_power/fall_power would pass")
     return probs, notes
 
 

@@ -52,7 +52,10 @@ the separate gate flow/resim/constraints.py.
 Flip-flop cells (spec flop_cells) get their own bench, flow/resim/flop.sp,
 filled and judged by flow/resim/flopbench.py (its docstring: CLK rising->Q
 rise and fall, and RESET_B falling->Q fall, the clear arc, at the same
-table points; expectations from spec [library.flops] and [flop]). Their
+table points, with their internal energy; expectations from spec
+[library.flops] and [flop]), and per corner the benches
+flow/resim/flop_cap.sp (input capacitances) and flow/resim/flop_leak.sp
+(leakage of the twelve states the specification's flip-flop can hold). Their
 setup, hold, recovery, removal and pulse widths are checked by
 flow/resim/constraints.py.
 
@@ -280,7 +283,7 @@ MEAS = {"logic": ["dly_a", "slw_a", "qs_a", "is_a", "qi_a", "vout_a", "e_a", "ci
                   "dly_b", "slw_b", "qs_b", "is_b", "qi_b", "vout_b", "e_b", "cin_b"],
         "tie": ["is_t", "vout_t"],
         "latch": latch.MEAS,
-        "flop": flop.DELAY_MEAS}
+        "flop": flop.DELAY_MEAS + ["ck_qs_r", "ck_qs_f", "ck_vq_fb", "r0_qs", "r1_qs"]}
 
 
 def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=None):
@@ -320,9 +323,12 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=Non
                 for i, j in POINTS[c.name]:
                     if not (0 <= i < len(L["slew_index_ns"]) and 0 <= j < len(L["load_index_pf"])):
                         raise GateError(f"resim point ({i}, {j}) of {c.name} is outside the specification's table")
-                    deck = flop.delay_deck(cell, c, netlist, ports, e, L["slew_index_ns"][i], L["load_index_pf"][j], L)
-                    jobs.append(((c.name, cell, (i, j)), deck, rroot / c.name / cell / f"p{i}{j}",
-                                 dict(e, point=(i, j), vdd=c.vdd)))
+                    slew, cl = L["slew_index_ns"][i], L["load_index_pf"][j]
+                    deck = flop.delay_deck(cell, c, netlist, ports, e, slew, cl, L)
+                    # the capacitance and leakage decks: once per flip-flop and corner (flop.corner_runs)
+                    per_corner = (cell, c, netlist, ports, e, L, rroot / c.name / cell / "corner")
+                    jobs.append(((c.name, cell, (i, j)), (deck, per_corner), rroot / c.name / cell / f"p{i}{j}",
+                                 dict(e, point=(i, j), vdd=c.vdd, slew=slew, cl=cl)))
                 continue
             if e["kind"] == "latch":
                 nn = latch.node_nets(cell, netlist, e)
@@ -349,6 +355,10 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=Non
             lk = ng.simulate(deck[1], rd, name="leak", raw=False)
             res.meas.update(lk.meas)
             want = MEAS["latch"] + [f"{x}{k}" for k in range(len(r["states"])) for x in ("leak", "lvq")]
+        elif r["kind"] == "flop":
+            res = ng.simulate(deck[0], rd, name="bench", raw=False)
+            res.meas.update(flop.corner_runs(*deck[1]))
+            want = MEAS["flop"] + flop.CAP_MEAS
         else:
             res = ng.simulate(deck, rd, name="bench", raw=False)
             want = MEAS[r["kind"]]
@@ -684,7 +694,8 @@ def check(lib_dir=None, pex_dir=None, corner_names=None, rundir=None, measured=N
                 "same points, leakage per state")
     if s["library"].get("flop_cells"):
         pts += (f"; flip-flop cells {', '.join(s['library']['flop_cells'])}: CLK rising->Q rise and fall, RESET_B "
-                "falling->Q (clear) at the same points")
+                "falling->Q (clear) at the same points, with their internal power; input capacitances, leakage "
+                "per state")
     return True, f"{n} benches (cell, corner, table point) agree with Liberty and the specification ({pts})" + \
         (f"; note: {'; '.join(notes)}" if notes else "")
 
