@@ -13,12 +13,23 @@ caught naming the cell and table. The damaged copies are judged against
 the same simulations where their values did not change
 (flopbench.run_items keeps each simulated instance's result for the
 process). The pickers are tested on unequal inputs in both orders. No case
-re-characterises."""
+re-characterises.
+
+The same bench judges the flip-flops' input capacitances, leakage_power per
+state, cell_leakage_power and internal_power (flopbench.judge_power):
+copies with a capacitance doubled, a state's leakage doubled, two states'
+values swapped, cell_leakage_power the greatest state, CLK->Q rise_power
+doubled, rise_power and fall_power swapped, and the clear arc's fall_power
+the lesser clock level are each named by cell, pin or state, and entry;
+one entry of each kind just past the tolerance on each side; garbled or
+missing entries cannot run. A swap of rise_capacitance and
+fall_capacitance is a listed miss (UNMET.md U19)."""
 import re
 import sys
 
 import common
 import ngspice as ng
+from run import known_miss  # noqa: E402
 from helpers import (ROOT, expect_gate_error, expect_judged_fail, extracted_benches, liberty_copies, liberty_file,
                      put_table_rows, table_rows, test_dir)
 
@@ -567,3 +578,320 @@ def test_kinds_flop_constraints():
             "cells=['apron_dfrq_1'], tables=[('data', 'setup_rising', 'rise_constraint')])\n"
             % (str(ROOT / "flow" / "resim"), str(c), str(_pex()), str(d / "run")))
     judged_fail(wrapped("constraints", body, d), "constraints", "apron_dfrq_1 slow pin D setup_rising rise_constraint")
+
+
+# ---- capacitance, leakage and internal power --------------------------------------------------
+
+def _rows_edit(text, v, i, j, f):
+    """text with number j of row i of the values(...) starting at v set to f(old)."""
+    rows = list(re.finditer(r'"([^"]*)"', text[v:]))
+    nums = [x.strip() for x in rows[i].group(1).split(",")]
+    nums[j] = repr(f(float(nums[j])))
+    s0, s1 = v + rows[i].start(1), v + rows[i].end(1)
+    return text[:s0] + ", ".join(nums) + text[s1:]
+
+
+def _power_edit(cell, rel, k, f, i, j):
+    """Edit point (i, j) of table k of Q's internal_power group related to rel."""
+    def fn(text):
+        a, b = _cell_span(text, cell)
+        g = text.index("    pin (Q) {", a, b)
+        while True:
+            g = text.index("      internal_power () {", g + 1, b)
+            if f'related_pin : "{rel}";' in text[g:g + 120]:
+                break
+        v = text.index("values (", text.index(f"{k} (", g))
+        return _rows_edit(text, v, i, j, f)
+    return fn
+
+
+def _pin_attr(cell, pin, k, f):
+    """Set attribute k of input pin `pin` to f(old)."""
+    def fn(text):
+        a, b = _cell_span(text, cell)
+        p = text.index(f"    pin ({pin}) {{", a, b)
+        m = re.compile(rf"\n      {k} : ([^;]*);").search(text, p, b)
+        return text[:m.start(1)] + repr(f(float(m.group(1)))) + text[m.end(1):]
+    return fn
+
+
+def _leak_edit(cell, when, f):
+    """Set the value of the leakage_power group with `when` to f(old)."""
+    def fn(text):
+        a, b = _cell_span(text, cell)
+        w = text.index(f'when : "{when}";', a, b)
+        g = text.rindex("leakage_power () {", a, w)
+        m = re.compile(r"value : ([^;]*);").search(text, g, w)
+        return text[:m.start(1)] + repr(f(float(m.group(1)))) + text[m.end(1):]
+    return fn
+
+
+def _cell_leak(cell, f):
+    def fn(text):
+        a, b = _cell_span(text, cell)
+        m = re.compile(r"cell_leakage_power : ([^;]*);").search(text, a, b)
+        return text[:m.start(1)] + repr(f(float(m.group(1)))) + text[m.end(1):]
+    return fn
+
+
+def _bench(cn, cell, pt):
+    r = _measured()[(cn, cell, pt)]
+    floor = float(_spec()["tolerance"]["leakage_floor_a"])
+    return r, flopbench.power_figures(dict(r, cell=cell, corner=cn), floor)
+
+
+def _judged(name, cn, cell, pt, fn):
+    d = _copies(f"pow_{name}")
+    p = _lib_file(d, cn)
+    text = p.read_text()
+    new = fn(text)
+    assert new != text, name
+    p.write_text(new)
+    r = _measured()[(cn, cell, pt)]
+    probs, _ = flopbench.judge(p, cell, r, cn)
+    probs2, _ = resim.judge(p, cell, r, cn)
+    assert probs2 == probs, (name, probs2)
+    return p, probs
+
+
+def test_flop_power_entries_judged():
+    """Every flip-flop, corner and resim point: the bench gives each input
+    pin's capacitance, rise_capacitance and fall_capacitance, the twelve
+    leakage states of the specification's flip-flop (reset_b = 0 forces
+    Q = 0), cell_leakage_power, and internal power of CLK->Q (rise, fall)
+    and RESET_B->Q (fall), and the committed files agree within resim_rel
+    (test_flop_resim_arcs_pass judges them; here the bench's own figures
+    are checked for what they must be)."""
+    for (cn, cell, pt), r in sorted(_measured().items()):
+        _, b = _bench(cn, cell, pt)
+        e = flopbench.expected(cell)
+        for p in (e["d"], e["ck"], e["rb"]):
+            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                assert b[f"pin:{p}:{k}"] > 0, (cn, cell, p, k, b)
+        leak = [k for k in b if k.startswith("leakage:")]
+        assert len(leak) == 12, leak
+        assert all(f"!{e['rb']}&{e['q']}" not in k for k in leak), leak
+        assert abs(b["cell_leakage_power"] - sum(b[k] for k in leak) / 12) <= 1e-9 * b["cell_leakage_power"]
+        for k in ("CLK->Q:rise_power", "CLK->Q:fall_power", "RESET_B->Q:fall_power"):
+            assert k in b, (k, b)
+        probs, _ = flopbench.judge(ROOT / ng.corner(cn).liberty, cell, r, cn)
+        assert probs == [], (cn, cell, pt, probs)
+
+
+def test_flop_leak_states_from_the_spec():
+    """The twelve leakage states come from the specification's flip-flop,
+    not from the Liberty's `when` list: a copy whose `when` names a state the
+    flip-flop cannot hold (RESET_B = 0 with Q = 1) is named; a copy missing
+    one state's group is named by the set comparison."""
+    e = flopbench.expected("apron_dfrq_1")
+    st = flopbench.leak_states(e)
+    assert len(st) == 12 and len({flopbench.state_name(x) for x in st}) == 12
+    assert not [x for x in st if x[e["rb"]] == 0 and x[e["q"]] == 1]
+    assert list(st[0]) == [e["ck"], e["d"], e["rb"], e["q"]]
+    _, probs = _judged("when_bad", "typical", "apron_dfrq_1", (1, 1),
+                       _sub("apron_dfrq_1", 'when : "CLK&D&!RESET_B&!Q";', 'when : "CLK&D&!RESET_B&Q";'))
+    assert any("apron_dfrq_1 typical leakage_power when 'CLK&D&!RESET_B&Q' selects states []" in x for x in probs), \
+        probs
+
+    def drop(text):
+        a, b = _cell_span(text, "apron_dice_dfrq_1")
+        w = text.index('when : "!CLK&D&RESET_B&Q";', a, b)
+        g = text.rindex("    leakage_power () {", a, w)
+        end = text.index("    }\n", w) + len("    }\n")
+        return text[:g] + text[end:]
+    _, probs = _judged("when_missing", "slow", "apron_dice_dfrq_1", (1, 1), drop)
+    assert any("apron_dice_dfrq_1 slow leakage_power when states" in x and "!CLK&D&RESET_B&Q" in x
+               for x in probs), probs
+
+
+def test_flop_power_faults_named():
+    """Planted faults in copies of the committed files, each named by the
+    bench with cell, pin or state, and entry: a capacitance times 2 (one
+    pin of each flip-flop); one leakage state's value times 2; two states'
+    values swapped (states whose values differ); cell_leakage_power written
+    as the greatest state instead of the mean; CLK->Q rise_power times 2;
+    CLK->Q rise_power and fall_power swapped; the clear arc's fall_power the
+    lesser clock level's energy (the least for the greatest)."""
+    i, j = 1, 1
+    at = f"at index_1[{i}] x index_2[{j}]"
+    _, bd = _bench("typical", "apron_dfrq_1", (i, j))
+    _, bx = _bench("typical", "apron_dice_dfrq_1", (i, j))
+    lib_t = _lib_file(_copies("pow_read"), "typical").read_text()
+    import liberty as lb
+    leak_d = lb.leakage_by_state(lb.cells(lb.parse_text(lib_t))["apron_dfrq_1"])
+    s_a, s_b = "!CLK&D&!RESET_B&!Q", "!CLK&D&RESET_B&!Q"
+    assert abs(leak_d[s_a] - leak_d[s_b]) > 0.2 * max(leak_d[s_a], leak_d[s_b]), leak_d
+    greatest = max(v for k, v in bx.items() if k.startswith("leakage:"))
+    rp, fp = bd["CLK->Q:rise_power"], bd["CLK->Q:fall_power"]
+    assert abs(rp - fp) > 0.2 * max(rp, fp), (rp, fp)
+    lesser = min(bx["pclock0:fall_power"], bx["pclock1:fall_power"])
+    assert lesser < 0.9 * bx["RESET_B->Q:fall_power"], bx
+
+    def swap_states(text):
+        text = _leak_edit("apron_dfrq_1", s_a, lambda _: leak_d[s_b])(text)
+        return _leak_edit("apron_dfrq_1", s_b, lambda _: leak_d[s_a])(text)
+
+    def swap_power(text):
+        text = _power_edit("apron_dfrq_1", "CLK", "rise_power", lambda _: fp, i, j)(text)
+        return _power_edit("apron_dfrq_1", "CLK", "fall_power", lambda _: rp, i, j)(text)
+    cases = [
+        ("cap_x2_d", "apron_dfrq_1", _pin_attr("apron_dfrq_1", "CLK", "capacitance", lambda x: 2 * x),
+         ["apron_dfrq_1 typical pin CLK capacitance:"]),
+        ("cap_x2_x", "apron_dice_dfrq_1", _pin_attr("apron_dice_dfrq_1", "RESET_B", "fall_capacitance",
+                                                    lambda x: 2 * x),
+         ["apron_dice_dfrq_1 typical pin RESET_B fall_capacitance:"]),
+        ("cap_x2_dd", "apron_dfrq_1", _pin_attr("apron_dfrq_1", "D", "rise_capacitance", lambda x: 2 * x),
+         ["apron_dfrq_1 typical pin D rise_capacitance:"]),
+        ("leak_x2", "apron_dice_dfrq_1", _leak_edit("apron_dice_dfrq_1", "CLK&!D&RESET_B&Q", lambda x: 2 * x),
+         ["apron_dice_dfrq_1 typical leakage_power when CLK&!D&RESET_B&Q:"]),
+        ("leak_swap", "apron_dfrq_1", swap_states,
+         [f"apron_dfrq_1 typical leakage_power when {s_a}:", f"apron_dfrq_1 typical leakage_power when {s_b}:"]),
+        ("cell_leak_greatest", "apron_dice_dfrq_1", _cell_leak("apron_dice_dfrq_1", lambda _: greatest),
+         ["apron_dice_dfrq_1 typical cell_leakage_power:"]),
+        ("power_x2", "apron_dfrq_1", _power_edit("apron_dfrq_1", "CLK", "rise_power", lambda x: 2 * x, i, j),
+         [f"apron_dfrq_1 typical internal_power CLK->Q rise_power {at}:"]),
+        ("power_swap", "apron_dfrq_1", swap_power,
+         [f"apron_dfrq_1 typical internal_power CLK->Q rise_power {at}:",
+          f"apron_dfrq_1 typical internal_power CLK->Q fall_power {at}:"]),
+        ("clear_power_least", "apron_dice_dfrq_1",
+         _power_edit("apron_dice_dfrq_1", "RESET_B", "fall_power", lambda _: lesser, i, j),
+         [f"apron_dice_dfrq_1 typical internal_power RESET_B->Q fall_power {at}:"])]
+    for name, cell, fn, wants in cases:
+        _, probs = _judged(name, "typical", cell, (i, j), fn)
+        for w in wants:
+            assert any(w in x for x in probs), (name, w, probs)
+        assert len(probs) == len(wants), (name, probs)
+
+
+def test_flop_power_just_past_the_tolerance_each_side():
+    """One entry of one flip-flop at one corner set just past the tolerance
+    on each side of the bench's figure (the rest of the file kept): pin D's
+    capacitance of apron_dfrq_1 (slow), state CLK&D&RESET_B&Q's leakage of
+    apron_dice_dfrq_1 (typical) and the clear arc's fall_power of
+    apron_dfrq_1 (typical, index_1[1] x index_2[1]), each at bench x (1 +/-
+    resim_rel x 1.002): the judge names that entry alone; x (1 +/- resim_rel
+    x 0.998) passes."""
+    rel = _spec()["tolerance"]["resim_rel"]
+    i, j = 1, 1
+    for cell, cn, key, edit, want in (
+            ("apron_dfrq_1", "slow", "pin:D:capacitance",
+             lambda v: _pin_attr("apron_dfrq_1", "D", "capacitance", lambda _: v),
+             "apron_dfrq_1 slow pin D capacitance:"),
+            ("apron_dice_dfrq_1", "typical", "leakage:CLK&D&RESET_B&Q",
+             lambda v: _leak_edit("apron_dice_dfrq_1", "CLK&D&RESET_B&Q", lambda _: v),
+             "apron_dice_dfrq_1 typical leakage_power when CLK&D&RESET_B&Q:"),
+            ("apron_dfrq_1", "typical", "RESET_B->Q:fall_power",
+             lambda v: _power_edit("apron_dfrq_1", "RESET_B", "fall_power", lambda _: v, i, j),
+             f"apron_dfrq_1 typical internal_power RESET_B->Q fall_power at index_1[{i}] x index_2[{j}]:")):
+        _, b = _bench(cn, cell, (i, j))
+        bv = b[key]
+        for name, k, bad in (("up", 1.002, True), ("down", -1.002, True), ("up_in", 0.998, False),
+                             ("down_in", -0.998, False)):
+            _, probs = _judged(f"past_{cell}_{key.replace(':', '_').replace('&', '_')}_{name}", cn, cell, (i, j),
+                               edit(bv * (1 + k * rel)))
+            if bad:
+                assert len(probs) == 1 and want in probs[0], (cell, key, name, probs)
+            else:
+                assert probs == [], (cell, key, name, probs)
+
+
+def test_flop_power_cannot_run_on_broken_entries():
+    """A garbled capacitance, a garbled leakage value, a missing
+    cell_leakage_power, a missing RESET_B internal_power group and a
+    garbled internal_power table cannot be judged (GateError naming cell,
+    pin or state, and entry); so cannot a bench result without its
+    capacitance measurements."""
+    i, j = 1, 1
+    r = _measured()[("typical", "apron_dfrq_1", (i, j))]
+    cases = [("cap_garbled", _sub("apron_dfrq_1", "      capacitance : ", "      capacitance : x", "    pin (CLK) {"),
+              ["apron_dfrq_1", "pin CLK", "capacitance"]),
+             ("leak_garbled", _sub("apron_dfrq_1", "value : ", "value : x", 'when : "!CLK&D&RESET_B&!Q";'),
+              ["apron_dfrq_1", "leakage_power when '!CLK&D&RESET_B&Q'", "value"]),
+             ("cell_leak_missing", _sub("apron_dfrq_1", "cell_leakage_power :", "cell_leakage_powe :"),
+              ["apron_dfrq_1", "cell_leakage_power"]),
+             ("power_missing", lambda t: _sub("apron_dfrq_1", 'related_pin : "RESET_B";', 'related_pin : "X";',
+                                              "      internal_power () {")(t),
+              ["apron_dfrq_1", "internal_power", "RESET_B"]),
+             ("power_garbled", _power_edit("apron_dfrq_1", "CLK", "fall_power", lambda x: x, 0, 0),
+              ["apron_dfrq_1", "CLK->Q", "fall_power"])]
+    for name, fn, wants in cases:
+        d = _copies(f"pow_broken_{name}")
+        p = _lib_file(d, "typical")
+        text = p.read_text()
+        new = fn(text)
+        if name == "power_garbled":
+            a, b = _cell_span(new, "apron_dfrq_1")
+            g = new.index('related_pin : "CLK";', new.index("      internal_power () {", a, b))
+            v = new.index("values (", new.index("fall_power (", g))
+            k = new.index('"', v)
+            new = new[:k + 1] + "0.1, " + new[k + 1:]   # one number too many in the first row
+        assert new != text, name
+        p.write_text(new)
+        msg = expect_gate_error(flopbench.judge, p, "apron_dfrq_1", r, "typical")
+        assert all(w in msg for w in wants), (name, msg)
+    m = dict(r["m"])
+    del m["k_qc_r"]
+    msg = expect_gate_error(flopbench.judge, ROOT / ng.corner("typical").liberty, "apron_dfrq_1", dict(r, m=m),
+                            "typical")
+    assert "apron_dfrq_1" in msg and "k_qc_r" in msg, msg
+
+
+def _synthetic(p0, p1, leaks):
+    """A bench result with the clear arc's supply charges giving energies p0
+    (CLK = 0) and p1 (CLK = 1) pJ and the given twelve leakage currents (A)."""
+    e = flopbench.expected("apron_dfrq_1")
+    v = 3.0
+    m = {k: 1e-15 for k in flopbench.CAP_MEAS}
+    m.update({"ck_qs_r": -1e-13, "ck_qs_f": -1e-13, "ck_vq_0": 0.0, "ck_vq_r": v, "ck_vq_fb": v, "ck_vq_f": 0.0,
+              "r0_qs": -p0 * 1e-12 / v, "r1_qs": -p1 * 1e-12 / v})
+    for k, x in enumerate(leaks):
+        m[f"leak{k}"] = x
+    return dict(e, m=m, vdd=v, slew=0.2, cl=0.01, point=(1, 1), cell="apron_dfrq_1", corner="typical")
+
+
+def test_flop_power_greatest_and_mean_on_unequal_inputs_both_orders():
+    """The clear arc's fall_power is the greater of the two clock levels'
+    energies, in both orders; cell_leakage_power is the mean of the twelve
+    states (not the greatest or the least), for a list and its reverse."""
+    leaks = [1e-12 * (k + 1) for k in range(12)]
+    for p0, p1 in ((0.5, 0.3), (0.3, 0.5)):
+        f = flopbench.power_figures(_synthetic(p0, p1, [0.0] * 12), 1e-15)
+        assert abs(f["RESET_B->Q:fall_power"] - 0.5) < 1e-9, f
+        assert abs(f["pclock0:fall_power"] - p0) < 1e-9 and abs(f["pclock1:fall_power"] - p1) < 1e-9, f
+    for ls in (leaks, leaks[::-1]):
+        f = flopbench.power_figures(_synthetic(0.1, 0.1, ls), 1e-15)
+        assert abs(f["cell_leakage_power"] - 6.5e-12 * 3.0 * 1e12) < 1e-9, f
+    msg = expect_gate_error(flopbench.power_figures, _synthetic(0.1, 0.1, [-1e-12] + [0.0] * 11), 1e-15)
+    assert "flows back into VDD" in msg, msg
+
+
+@known_miss("U19: the flip-flops' rise_capacitance and fall_capacitance differ by at most 4.3 % on every pin "
+            "(apron_dice_dfrq_1 CLK, slow), inside the specification's resim_rel (5 %), so a swap of the two "
+            "stays within tolerance")
+def test_flop_swap_rise_fall_capacitance_known_miss():
+    """rise_capacitance and fall_capacitance swapped on each input pin of
+    each flip-flop, per corner: the judge must name the pin's entry."""
+    import liberty as lb
+    for cn in ("typical", "slow"):
+        for cell in _flops():
+            e = flopbench.expected(cell)
+            for pin in (e["d"], e["ck"], e["rb"]):
+                d = _copies(f"pow_swapcap_{cn}_{cell}_{pin}")
+                p = _lib_file(d, cn)
+                pa = lb.pins(lb.cells(lb.parse(p))[cell])[pin].attrs()
+                rc, fc = float(pa["rise_capacitance"]), float(pa["fall_capacitance"])
+                text = _pin_attr(cell, pin, "rise_capacitance", lambda _: fc)(p.read_text())
+                p.write_text(_pin_attr(cell, pin, "fall_capacitance", lambda _: rc)(text))
+                r = _measured()[(cn, cell, resim.POINTS[cn][0])]
+                probs, _ = flopbench.judge(p, cell, r, cn)
+                assert any(f"{cell} {cn} pin {pin} " in x for x in probs), (cn, cell, pin, probs)
+
+
+def test_flop_power_bench_reads_no_liberty():
+    """The capacitance and leakage decks and the bench's power figures read
+    no Liberty file: their sources hold no Liberty reader call."""
+    import inspect
+    src = "".join(inspect.getsource(f) for f in (flopbench.cap_deck, flopbench.leak_deck, flopbench.corner_runs,
+                                                  flopbench.power_figures, flopbench.leak_states,
+                                                  flopbench.stage_nets, flopbench.stage_values))
+    assert "lb." not in src and "parse" not in src and "liberty_" not in src, src

@@ -14,7 +14,7 @@ fails only if the file cannot be read. No release is cut while it holds a row.
 | U09 | cell: SRPL cross-coupled restore stage | not built | later issue |
 | U10 | drives (toward 12-20 cells in all) | twelve cells: inv_1, buf_1, tiehi, tielo, latq_1, dice_latq_1, dfrq_1, dice_dfrq_1, tap, fill_1/2/4; one drive each | later issues |
 | U16 | fault: a patch cutting one DICE feedback link must bring the cell's least critical charge into the specification's band around the unhardened latch's (spec [strike] link_cut_band, 0.5 to 1.5 times) | the link-cut copy (tests/damage/dice_link_cut.patch, MN0's gate moved from X1 to X3) loses the hardening (X3 upsets at 133.06 fC at typical and 104.98 fC at slow, reports/qcrit.md) but lands at 1.66 and 1.70 times the baseline (80.08 and 61.77 fC), above the band: the qcrit gate fails there; the listed misses test_link_cut_least_within_band_known_miss and test_gate_qcrit_passes_known_miss run on every CI run and show it | the copy's struck node X3 is held at 0 by one NMOS (MN3), the unhardened latch's X0 at 1 by a stack of two PMOS through the enable (MPF1, MPF2), and the copy's X3 carries more extracted wiring capacitance than the latch's X0; the band may not be widened past 1.5 ("Storage cells, part 2" §3); the other single-gate cuts, struck once on extracted copies in a study outside the gate (its script not kept), came near or above the band's upper edge, and none replaces this case: a failing case is not swapped for one that passes |
-| U19 | independent simulation of the flip-flops' capacitance, leakage and internal power | lib/*.lib's input capacitances, leakage_power per state, cell_leakage_power and internal_power of apron_dfrq_1 and apron_dice_dfrq_1 are compared with no separate bench: flow/resim/flopbench.py re-simulates their delay arcs (CLK->Q, RESET_B->Q) and flow/resim/constraints.py checks every constraint table, but neither measures charge or supply current | the issue's checks name the delay arcs and the constraints ("Storage cells, part 3" §2); a bench for the other entry types (as flow/resim/latch_leak.sp for the latches) is not built yet |
+| U19 | re-simulation power to tell the flip-flops' rise_capacitance from fall_capacitance | flow/resim/flopbench.py judges every input capacitance, leakage_power state, cell_leakage_power and internal_power entry of apron_dfrq_1 and apron_dice_dfrq_1 within resim_rel, but a swap of a pin's rise_capacitance and fall_capacitance passes it; the listed miss test_flop_swap_rise_fall_capacitance_known_miss runs on every CI run and shows it | on the bench the two values of each pin differ by at most 4.3 % (apron_dice_dfrq_1 CLK, slow; the others 0.1 to 2.1 %), inside the specification's resim_rel of 5 %, which is not narrowed for this; CLK->Q rise/fall power and the clear arc's clock levels are separated |
 | U29 | flip-flop Liberty entries not written | internal_power of the CLK edges that do not move Q (CLK falling; CLK rising with D = Q) and of D and RESET_B edges (the kit's pin-level passive power tables of sg13g2_dfrbp_1); D's load while CLK = 0 (the master transparent: D also charges the master's storage node; lib/*.lib gives D's own capacitance, measured while CLK = 1); the clear arc's figures are the greater of CLK = 0 and CLK = 1, with no `when` per clock phase | not characterised in this release, as for the latches (U27, U28) |
 | U30 | routed block: the flip-flops | flow/block/apron_chain.v uses no flip-flop; the block's "every row cell used" check (placement, routed DEF, merged GDS) excludes spec flop_cells and its message says so | the block's STA reads the Liberty files, which hold no flip-flop yet (U29) |
 | U31 | two-junction critical charges of the DICE flip-flop's sensitive pairs | not bisected: flow/harden/pairs.py (schematic) and flow/harden/qcrit.py (extracted netlist) strike every pair of apron_dice_dfrq_1 at the cap only, which decides the set of sensitive pairs that the gates judge; reports/sensitive.md and reports/qcrit.md say "not bisected" for the 16 pairs that upset | CI time: the bisection would add 12 runs for each of the 32 pair, value and corner cases that upset on the extracted netlist (384 runs, against 440 for the flip-flops' whole part of `make qcrit`), past that part's share of the CI budget (about 6 minutes on 2 cores); the DICE latch's pairs (the same loop) are bisected |
