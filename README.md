@@ -170,8 +170,15 @@ decided by time (the router's passes, for example, are a count).
   `constraint_tol_ns`; planted copies (a factor of 2, setup and hold,
   rise and fall, recovery and removal swapped, the pulse width of the
   smaller written value, one point just past each side) fail naming the
-  cell and table. Their capacitance, leakage and internal power have no
-  separate bench yet (unmet list).
+  cell and table. The same bench judges their input capacitances (D's
+  while CLK = 1), the leakage of the twelve (CLK, D, RESET_B, Q) states of
+  the specification's flip-flop, cell_leakage_power (the mean) and the
+  internal power of CLK->Q and of the clear arc (`flow/resim/flop_cap.sp`,
+  `flow/resim/flop_leak.sp`) within 5 %; planted copies (a capacitance or
+  a state's leakage doubled, two states swapped, the greatest state for
+  the mean, internal power doubled or rise and fall swapped, the clear
+  arc's lesser clock level) fail naming cell, pin or state, and entry. A
+  swap of rise and fall capacitance stays within 5 % (unmet list).
 - **Verilog** (`make verilog`): the specify delays come from the Liberty file
   and a test compares them; the tie and latch models come from the
   specification's functions, the latches with (D => Q) and (posedge G => Q)
