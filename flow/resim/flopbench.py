@@ -133,6 +133,10 @@ LEAK_BENCH = HERE / "flop_leak.sp"
 CAP_SETTLE_NS = 1.0     # capacitance bench: window of an edge that moves no output = full ramp + this
 CAP_GAP_NS = 1.0        # ... and the gap after a window
 MASTER_SETTLE_NS = 3.0  # ... and after CLK falls, before it rises again (the master takes D)
+# The capacitance deck's largest time step. On 2026-12-17 apron_dice_dfrq_1's
+# deck at slow gave every charge within 0.2 % of the same deck at 5 ps (the
+# delay bench's step), in a third of the time.
+CAP_TMAX_PS = 20.0
 # Newton iterations of the leakage operating point (ngspice's default 100);
 # a fallback to gmin or source stepping drops the .nodeset and fails.
 LEAK_ITL1 = 500
@@ -578,7 +582,7 @@ def cap_deck(cell, c, netlist, ports, e, L):
              T_CR=n6(t_cr), T_CR_W=n6(t_cr + wq), T_DF=n6(t_df), T_DF_W=n6(t_df + wd), T_RCK=n6(t_rck),
              T_RF=n6(t_rf), T_RF_W=n6(t_rf + wq), T_RR=n6(t_rr), T_RR_W=n6(t_rr + wd), TSTOP=n6(tstop),
              T_END=n6(tstop - CAP_GAP_NS / 2),
-             TMAX=f"{DELAY_TMAX_PS:g}")
+             TMAX=f"{CAP_TMAX_PS:g}")
     text = require_file(CAP_BENCH, "flip-flop capacitance template").read_text()
     try:
         return string.Template(text).substitute(f)
