@@ -822,7 +822,7 @@ def judge_power(lib_path, cell, r, corner_name, rel, margin):
         if k.startswith("pclock") or k not in lf:
             continue   # a clock level's own figure; a missing state: reported above
         if not ok_figure(lf[k], bv, rel, 0.0):
-            where = f" at {at}" if "_power" in k and not k.startswith("leakage") and k != "cell_leakage_power" else ""
+            where = f" at {at}" if "->" in k else ""   # an internal_power table: its point
             probs.append(f"{cell} {corner_name} {power_name(k)}{where}: Liberty {lf[k]:.6g}, bench {bv:.6g}")
     notes = []
     for p in (r["d"], r["ck"], r["rb"]):
