@@ -141,7 +141,10 @@ MPQ Q S0 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 
 * DICE D flip-flop with active-low asynchronous reset ("Storage cells, part 3"
 * §1): Q takes D at the rising edge of CLK; RESET_B = 0 forces Q = 0 at once.
-* Inverters: CKB = !CLK, DB = !D, R = !RESET_B.
+* Input stage: DB = !D, R = !RESET_B (inverters) and CKB = NOR2(CLK, R) =
+* !CLK & RESET_B (MNCK, MNCR in parallel to VSS; MPCR, MPCK in series from
+* VDD, CLK's next to CKB): the master's pass transistors are on only while
+* CLK = 0 and RESET_B = 1.
 * Master: a DICE loop X0..X3 as in apron_dice_latq_1 (MPi pulls Xi up, gate
 * X(i-1); MNi pulls Xi down, gate X(i+1)), written while CLK = 0 by NMOS pass
 * transistors gated by CKB: D into X0 and X2, DB into X1 and X3.
@@ -155,11 +158,19 @@ MPQ Q S0 VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 * Reset to the 0 state (X0 = X2 = Y0 = Y2 = 0, X1 = X3 = Y1 = Y3 = 1): an NMOS
 * gated by R from each of X0, X2, Y0, Y2 to VSS and a PMOS gated by RESET_B
 * from VDD to each of X1, X3, Y1, Y3. Every node that must change has its own
-* reset device; released (RESET_B = 1), every reset device is off.
+* reset device; released (RESET_B = 1), every reset device is off. While reset
+* is held CKB = 0, so the master's pass transistors are off and D does not
+* fight the reset devices in either clock phase; with CLK = 1 the slave's pass
+* transistors write A = !X1 = 0 into Y0 and Y2 and AB = !X0 = 1 into Y1 and Y3,
+* the values reset forces there. The supply current of each of the twelve
+* leakage states (CLK, D, RESET_B, Q) is a leakage current (flow/char/flop.py,
+* reports/cells.md).
 .SUBCKT apron_dice_dfrq_1 Q D CLK RESET_B VDD VSS
 *.PININFO D:I CLK:I RESET_B:I Q:O VDD:B VSS:B
 MNCK CKB CLK VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
-MPCK CKB CLK VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MNCR CKB R VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MPCR PCK R VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
+MPCK CKB CLK PCK VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 MND DB D VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
 MPD DB D VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1
 MNRB R RESET_B VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1

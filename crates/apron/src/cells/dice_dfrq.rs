@@ -5,8 +5,9 @@
 //! inverters in parallel, and two pass transistors in parallel on each slave
 //! node: with one, the buffers cannot overwrite the slave), Q = !Y1,
 //! and a reset device on every DICE node (NMOS gated by R = !RESET_B on
-//! X0, X2, Y0, Y2; PMOS gated by RESET_B on X1, X3, Y1, Y3). Circuit:
-//! cdl/apron.cdl.
+//! X0, X2, Y0, Y2; PMOS gated by RESET_B on X1, X3, Y1, Y3). The master's
+//! pass gate is CKB = NOR2(CLK, R), so that it is off while reset is held
+//! and the reset devices never fight D. Circuit: cdl/apron.cdl.
 //!
 //! Floorplan: each DICE loop is laid out as in apron_dice_latq_1: storage
 //! pair A (nodes 0, 1) and pair B (nodes 2, 3) each have a closed p+ ring
@@ -211,7 +212,16 @@ pub fn build() -> (Cell, Vec<Term>) {
     let ys = ["Y0", "Y1", "Y2", "Y3"];
     let master = loop_groups(xs, "CKB", "D", "DB", "R", "RESET_B", false);
     let slave = loop_groups(ys, "CLK", "A", "AB", "R", "RESET_B", true);
-    let inv_in = inverters("CKB", "CLK", "DB", "D");
+    // The input stage: DB = !D and CKB = NOR2(CLK, R) = !CLK & RESET_B (two
+    // NMOS in parallel, two PMOS in series with CLK's next to CKB), so that
+    // the master's pass transistors are off while reset is held.
+    let inv_in = {
+        use SC::{Dx, D, G};
+        [
+            Group { row: Row::N, ringed: false, stacks: vec![vec![D("DB"), G("D"), D("VSS"), G("CLK"), D("CKB"), G("R"), D("VSS")]] },
+            Group { row: Row::P, ringed: false, stacks: vec![vec![D("DB"), G("D"), D("VDD"), G("R"), Dx("PCK"), G("CLK"), D("CKB")]] },
+        ]
+    };
     // The master's buffers: each two inverters in parallel (A = !X1, AB = !X0).
     let inv_buf = {
         use SC::{D, G};
@@ -224,7 +234,7 @@ pub fn build() -> (Cell, Vec<Term>) {
     let mut pk = Packer { used: vec![] };
     let mut at: Vec<(&Group, i64)> = vec![];
     // Pins: pads on vertical tracks at horizontal tracks 13 and 14, clear
-    // of every device column. D and CLK left of the input inverters,
+    // of every device column. D and CLK left of the input stage,
     // RESET_B and Q right of the output inverters.
     let pins = [("D", Dir::Input), ("CLK", Dir::Input), ("RESET_B", Dir::Input), ("Q", Dir::Output)];
     let clear = LANDING_HALF + M1_B.value + STUB_W / 2 + 100;

@@ -11,8 +11,9 @@ spaced sensitive junctions), the unhardened D flip-flop with asynchronous
 reset `apron_dfrq_1` (positive edge, active-low RESET_B, output Q; a
 master-slave flip-flop with no rings and no spacing) and the DICE D
 flip-flop with reset `apron_dice_dfrq_1` (a DICE master and a DICE slave,
-a reset device on every DICE node, guard rings, spaced sensitive
-junctions), `apron_tap` and
+a reset device on every DICE node, the master's pass transistors gated by
+CKB = NOR2(CLK, !RESET_B) so that they are off while reset is held, guard
+rings, spaced sensitive junctions), `apron_tap` and
 `apron_fill_1/2/4`. Both latches have Liberty arcs, a critical charge per
 storage node on their extracted netlists, and a place in the routed block.
 The flip-flops pass DRC, LVS, the hardening deck, the extraction
@@ -271,7 +272,7 @@ and Liberty files that hold it.
 | apron_latq_1 | 6.24 × 6.72 | 41.9328 |
 | apron_dice_latq_1 | 13.44 × 6.72 | 90.3168 |
 | apron_dfrq_1 | 12.96 × 6.72 | 87.0912 |
-| apron_dice_dfrq_1 | 72.00 × 6.72 | 483.8400 |
+| apron_dice_dfrq_1 | 73.44 × 6.72 | 493.5168 |
 | apron_tap | 0.96 × 6.72 | 6.4512 |
 | apron_fill_1 | 0.48 × 6.72 | 3.2256 |
 | apron_fill_2 | 0.96 × 6.72 | 6.4512 |

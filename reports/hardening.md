@@ -84,33 +84,33 @@ Storage nodes: X0, X1, X2, X3, Y0, Y1, Y2, Y3. Storage pairs: X0,X1; X2,X3; Y0,Y
 
 | pair | ring | devices | closed | least width um | rail | contacts on rail bar | widest contact gap um | devices outside | other pairs' devices inside | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X0,X1 | p+ | 5 | yes | 0.150 | VSS | 13 | 0.480 (from the bar end at x = 12.480 to the contact at x = 12.720 um, doubled) | 0 | none | pass |
-| X0,X1 | n+ | 3 | yes | 0.150 | VDD | 9 | 0.480 (from the bar end at x = 8.160 to the contact at x = 8.400 um, doubled) | 0 | none | pass |
-| X2,X3 | p+ | 5 | yes | 0.150 | VSS | 13 | 0.480 (from the bar end at x = 23.040 to the contact at x = 23.280 um, doubled) | 0 | none | pass |
-| X2,X3 | n+ | 3 | yes | 0.150 | VDD | 9 | 0.480 (from the bar end at x = 18.720 to the contact at x = 18.960 um, doubled) | 0 | none | pass |
-| Y0,Y1 | p+ | 7 | yes | 0.150 | VSS | 16 | 0.480 (from the bar end at x = 43.200 to the contact at x = 43.440 um, doubled) | 0 | none | pass |
-| Y0,Y1 | n+ | 3 | yes | 0.150 | VDD | 9 | 0.480 (from the bar end at x = 38.880 to the contact at x = 39.120 um, doubled) | 0 | none | pass |
-| Y2,Y3 | p+ | 7 | yes | 0.150 | VSS | 17 | 0.480 (from the bar end at x = 55.200 to the contact at x = 55.440 um, doubled) | 0 | none | pass |
-| Y2,Y3 | n+ | 3 | yes | 0.150 | VDD | 9 | 0.480 (from the bar end at x = 50.880 to the contact at x = 51.120 um, doubled) | 0 | none | pass |
+| X0,X1 | p+ | 5 | yes | 0.150 | VSS | 13 | 0.480 (from the bar end at x = 14.400 to the contact at x = 14.640 um, doubled) | 0 | none | pass |
+| X0,X1 | n+ | 3 | yes | 0.150 | VDD | 9 | 0.480 (from the bar end at x = 10.080 to the contact at x = 10.320 um, doubled) | 0 | none | pass |
+| X2,X3 | p+ | 5 | yes | 0.150 | VSS | 13 | 0.480 (from the bar end at x = 24.960 to the contact at x = 25.200 um, doubled) | 0 | none | pass |
+| X2,X3 | n+ | 3 | yes | 0.150 | VDD | 9 | 0.480 (from the bar end at x = 20.640 to the contact at x = 20.880 um, doubled) | 0 | none | pass |
+| Y0,Y1 | p+ | 7 | yes | 0.150 | VSS | 17 | 0.480 (from the bar end at x = 44.640 to the contact at x = 44.880 um, doubled) | 0 | none | pass |
+| Y0,Y1 | n+ | 3 | yes | 0.150 | VDD | 9 | 0.480 (from the bar end at x = 40.320 to the contact at x = 40.560 um, doubled) | 0 | none | pass |
+| Y2,Y3 | p+ | 7 | yes | 0.150 | VSS | 16 | 0.480 (from the bar end at x = 57.120 to the contact at x = 57.360 um, doubled) | 0 | none | pass |
+| Y2,Y3 | n+ | 3 | yes | 0.150 | VDD | 9 | 0.480 (from the bar end at x = 52.800 to the contact at x = 53.040 um, doubled) | 0 | none | pass |
 
 | node | kind | diffusions | where (um) | ring | inside the ring | verdict |
 |---|---|---|---|---|---|---|
-| X0 | N | 2 | (13.270, 0.580)-(13.610, 1.580); (14.890, 0.580)-(15.270, 1.580) | X0,X1 p+ | 2 | pass |
-| X0 | P | 1 | (9.060, 4.140)-(9.400, 6.140) | X0,X1 n+ | 1 | pass |
-| X1 | N | 1 | (17.060, 0.580)-(17.440, 1.580) | X0,X1 p+ | 1 | pass |
-| X1 | P | 1 | (10.680, 4.140)-(11.060, 6.140) | X0,X1 n+ | 1 | pass |
-| X2 | N | 2 | (24.650, 0.580)-(25.030, 1.580); (26.310, 0.580)-(26.650, 1.580) | X2,X3 p+ | 2 | pass |
-| X2 | P | 1 | (19.650, 4.140)-(19.990, 6.140) | X2,X3 n+ | 1 | pass |
-| X3 | N | 1 | (27.650, 0.580)-(28.030, 1.580) | X2,X3 p+ | 1 | pass |
-| X3 | P | 1 | (21.270, 4.140)-(21.650, 6.140) | X2,X3 n+ | 1 | pass |
-| Y0 | N | 3 | (43.730, 0.580)-(44.070, 1.580); (45.350, 0.580)-(45.730, 1.580); (47.010, 0.580)-(47.350, 1.580) | Y0,Y1 p+ | 3 | pass |
-| Y0 | P | 1 | (39.520, 4.140)-(39.860, 6.140) | Y0,Y1 n+ | 1 | pass |
-| Y1 | N | 2 | (47.560, 0.580)-(47.900, 1.580); (49.180, 0.580)-(49.560, 1.580) | Y0,Y1 p+ | 2 | pass |
-| Y1 | P | 1 | (41.140, 4.140)-(41.520, 6.140) | Y0,Y1 n+ | 1 | pass |
-| Y2 | N | 3 | (55.980, 0.580)-(56.320, 1.580); (57.600, 0.580)-(57.980, 1.580); (59.260, 0.580)-(59.600, 1.580) | Y2,Y3 p+ | 3 | pass |
-| Y2 | P | 1 | (51.770, 4.140)-(52.110, 6.140) | Y2,Y3 n+ | 1 | pass |
-| Y3 | N | 2 | (60.600, 0.580)-(60.980, 1.580); (62.260, 0.580)-(62.600, 1.580) | Y2,Y3 p+ | 2 | pass |
-| Y3 | P | 1 | (53.390, 4.140)-(53.770, 6.140) | Y2,Y3 n+ | 1 | pass |
+| X0 | N | 2 | (14.930, 0.580)-(15.270, 1.580); (16.550, 0.580)-(16.930, 1.580) | X0,X1 p+ | 2 | pass |
+| X0 | P | 1 | (10.720, 4.140)-(11.060, 6.140) | X0,X1 n+ | 1 | pass |
+| X1 | N | 1 | (18.720, 0.580)-(19.100, 1.580) | X0,X1 p+ | 1 | pass |
+| X1 | P | 1 | (12.340, 4.140)-(12.720, 6.140) | X0,X1 n+ | 1 | pass |
+| X2 | N | 2 | (26.310, 0.580)-(26.690, 1.580); (27.970, 0.580)-(28.310, 1.580) | X2,X3 p+ | 2 | pass |
+| X2 | P | 1 | (21.310, 4.140)-(21.650, 6.140) | X2,X3 n+ | 1 | pass |
+| X3 | N | 1 | (29.310, 0.580)-(29.690, 1.580) | X2,X3 p+ | 1 | pass |
+| X3 | P | 1 | (22.930, 4.140)-(23.310, 6.140) | X2,X3 n+ | 1 | pass |
+| Y0 | N | 3 | (45.390, 0.580)-(45.730, 1.580); (47.010, 0.580)-(47.390, 1.580); (48.670, 0.580)-(49.010, 1.580) | Y0,Y1 p+ | 3 | pass |
+| Y0 | P | 1 | (41.180, 4.140)-(41.520, 6.140) | Y0,Y1 n+ | 1 | pass |
+| Y1 | N | 2 | (49.220, 0.580)-(49.560, 1.580); (50.840, 0.580)-(51.220, 1.580) | Y0,Y1 p+ | 2 | pass |
+| Y1 | P | 1 | (42.800, 4.140)-(43.180, 6.140) | Y0,Y1 n+ | 1 | pass |
+| Y2 | N | 3 | (57.640, 0.580)-(57.980, 1.580); (59.260, 0.580)-(59.640, 1.580); (60.920, 0.580)-(61.260, 1.580) | Y2,Y3 p+ | 3 | pass |
+| Y2 | P | 1 | (53.430, 4.140)-(53.770, 6.140) | Y2,Y3 n+ | 1 | pass |
+| Y3 | N | 2 | (62.260, 0.580)-(62.640, 1.580); (63.920, 0.580)-(64.260, 1.580) | Y2,Y3 p+ | 2 | pass |
+| Y3 | P | 1 | (55.050, 4.140)-(55.430, 6.140) | Y2,Y3 n+ | 1 | pass |
 
 | sensitive pair | least spacing um | min um | verdict |
 |---|---|---|---|
@@ -131,6 +131,6 @@ Storage nodes: X0, X1, X2, X3, Y0, Y1, Y2, Y3. Storage pairs: X0,X1; X2,X3; Y0,Y
 | Y1:P Y3:P | 11.870 | 5 | pass |
 | Y2:P Y3:N | 8.868 | 5 | pass |
 
-Gates: 52 merged GatPoly shapes cross Activ, 0 not a rectangle.
+Gates: 54 merged GatPoly shapes cross Activ, 0 not a rectangle.
 
 Findings: 0.
