@@ -11,9 +11,11 @@ Storage nodes: spec [flop.nodes] gives, for each node of spec
 stage's value, which is D's after a capture) or "!master" / "!slave" (its
 complement). In a steady state (CLK, D, RESET_B, Q) with RESET_B = 1 the
 slave holds Q, and the master holds D while CLK = 0 (transparent) and Q
-while CLK = 1; with RESET_B = 0 the slave holds 0 (the master is forced
-too, against D while CLK = 0, so it is left to the solver). Decks give the
-storage nodes a .nodeset at these values, as the latches' decks do.
+while CLK = 1; with RESET_B = 0 the slave holds 0, and the master holds 0
+in the cells of spec [flop] master_reset_cells (their reset forces the
+master in both clock phases); in the others it is left to the solver
+(apron_dfrq_1's master follows D while CLK = 0). Decks give the storage
+nodes a .nodeset at these values, as the latches' decks do.
 
 Benches (every deck from this module; waveforms measured with
 flow/char/measure.py; RESET_B = 1 unless said):
@@ -38,9 +40,7 @@ flow/char/measure.py; RESET_B = 1 unless said):
     in a second instance, with CLK = 1, one pair per load; RESET_B falls at
     the table's transition: Q falls (cell_fall, fall_transition,
     fall_power of the clear arc, energy as above with the final state's
-    static power: in apron_dice_dfrq_1 reset with CLK = 0 and D = 1 draws
-    a contention current, see reports/cells.md); then RESET_B rises (Q
-    stays 0). Each figure written is the greater of the two clock phases
+    static power); then RESET_B rises (Q stays 0). Each figure written is the greater of the two clock phases
     (greatest()).
     RESET_B's fall_capacitance is the charge of its source over its falling
     window, its rise_capacitance over its rising edge (one full ramp +
@@ -48,8 +48,8 @@ flow/char/measure.py; RESET_B = 1 unless said):
   * Leakage per state (leak_deck): the twelve states (CLK, D, RESET_B, Q)
     of the kit's sg13g2_dfrbpq_1 (RESET_B = 0 forces Q = 0), one
     operating point each with the .nodeset above; Q, and every storage
-    node the state fixes (all with RESET_B = 1, the slave's with
-    RESET_B = 0), must come out within output_level_margin_v of the state's
+    node the state fixes (all with RESET_B = 1; with RESET_B = 0 the
+    slave's, and the master's in a cell of master_reset_cells), must come out within output_level_margin_v of the state's
     value. VDD times the current drawn from VDD (below spec [tolerance]
     leakage_floor_a: 0). cell_leakage_power is the mean of the twelve.
   * Constraints (constraint_deck, bisection): the capture criterion of
@@ -214,20 +214,28 @@ def stage_nodes(cell, netlist, s=None):
     return out
 
 
-def stage_values(st):
+def resets_master(cell, s=None):
+    """True if spec [flop] master_reset_cells names the cell: its reset
+    forces the master to 0 in both clock phases."""
+    s = spec() if s is None else s
+    return cell in s.get("flop", {}).get("master_reset_cells", [])
+
+
+def stage_values(st, master_reset=False):
     """{"master": 0|1|None, "slave": 0|1} of a steady state (clk, d, rb, q):
     the slave holds Q; the master D while CLK = 0, Q while CLK = 1; under
-    reset (rb = 0) the slave holds 0 and the master is left to the solver
-    (None)."""
+    reset (rb = 0) the slave holds 0 and the master holds 0 in a cell whose
+    reset forces the master (master_reset, spec [flop] master_reset_cells),
+    else it is left to the solver (None)."""
     clk, d, rb, q = st
     if rb == 0:
-        return {"master": None, "slave": 0}
+        return {"master": 0 if master_reset else None, "slave": 0}
     return {"master": d if clk == 0 else q, "slave": q}
 
 
-def nodeset(j, nets, st, v):
-    """The .nodeset line of instance j in steady state st (empty: none)."""
-    sv = stage_values(st)
+def nodeset(j, nets, st, v, cell):
+    """The .nodeset line of instance j of `cell` in steady state st (empty: none)."""
+    sv = stage_values(st, resets_master(cell))
     parts = [f"v(X{j}.{n})={(sv[stg] ^ inv) * v:g}" for n, stg, inv in nets if sv[stg] is not None]
     return ".nodeset " + " ".join(parts) if parts else ""
 
@@ -267,7 +275,7 @@ def ckq_deck(cell, c, netlist, ports, pins, slew, loads, L, nets):
         nodes = {"VSS": "0", "VDD": f"vdd{j}", ck: f"ck{j}", d: f"d{j}", rb: f"rb{j}", q: f"q{j}"}
         lines += [f"Vdd{j} vdd{j} 0 DC {v:g}", f"Vrb{j} rb{j} 0 DC {v:g}", f"Vck{j} ck{j} 0 {cw}",
                   f"Vd{j} d{j} 0 {dw}", f"Cl{j} q{j} 0 {cl:g}p", latch.instance(cell, ports, j, nodes),
-                  nodeset(j, nets, (1, 0, 1, 0), v)]
+                  nodeset(j, nets, (1, 0, 1, 0), v, cell)]
         saves += [f"v(ck{j})", f"v(q{j})", f"i(Vdd{j})", f"i(Vck{j})", f"i(Vd{j})"]
     lines += [f".option reltol={RELTOL:g} method=gear itl1={OP_ITL1}", f".tran 10p {t['tstop']:.6g}n 0 {TMAX_PS:g}p",
               ".save " + " ".join(saves), ".end", ""]
@@ -324,7 +332,7 @@ def clear_deck(cell, c, netlist, ports, pins, slew, loads, L, nets):
             nodes = {"VSS": "0", "VDD": f"vdd{k}", ck: f"ck{k}", d: f"d{k}", rb: f"rb{k}", q: f"q{k}"}
             lines += [f"Vdd{k} vdd{k} 0 DC {v:g}", f"Vck{k} ck{k} 0 DC {ph * v:g}", f"Vd{k} d{k} 0 DC {v:g}",
                       f"Vrb{k} rb{k} 0 {rw}", f"Cl{k} q{k} 0 {cl:g}p", latch.instance(cell, ports, k, nodes),
-                      nodeset(k, nets, (ph, 1, 1, 1), v)]
+                      nodeset(k, nets, (ph, 1, 1, 1), v, cell)]
             saves += [f"v(rb{k})", f"v(q{k})", f"i(Vdd{k})", f"i(Vrb{k})"]
     lines += [f".option reltol={RELTOL:g} method=gear itl1={OP_ITL1}", f".tran 10p {tstop:.6g}n 0 {TMAX_PS:g}p",
               ".save " + " ".join(saves), ".end", ""]
@@ -399,7 +407,7 @@ def leak_deck(cell, c, netlist, ports, pins, nets):
         ckv, dv, rbv, _ = st
         nodes = {"VSS": "0", "VDD": f"vdd{j}", ck: f"ck{j}", d: f"d{j}", rb: f"rb{j}", q: f"q{j}"}
         lines += [f"Vdd{j} vdd{j} 0 DC {v:g}", f"Vck{j} ck{j} 0 DC {ckv * v:g}", f"Vd{j} d{j} 0 DC {dv * v:g}",
-                  f"Vrb{j} rb{j} 0 DC {rbv * v:g}", latch.instance(cell, ports, j, nodes), nodeset(j, nets, st, v)]
+                  f"Vrb{j} rb{j} 0 DC {rbv * v:g}", latch.instance(cell, ports, j, nodes), nodeset(j, nets, st, v, cell)]
         saves += [f"v(q{j})", f"i(Vdd{j})"] + [f"v(X{j}.{n})" for n, _, _ in nets]
     lines += [f".option itl1={OP_ITL1}", ".op", ".save " + " ".join(saves), ".end", ""]
     return "\n".join(lines)
@@ -410,12 +418,13 @@ def run_leak(job):
     nets = stage_nodes(cell, netlist)
     raw = simulate(leak_deck(cell, c, netlist, ports, pins, nets), rdir, "leak")
     out = []
+    mr = resets_master(cell)
     for j, st in enumerate(states()):
         where = f"{cell} {c.name}: leakage state {when_text(pins, st)}"
         vq = float(ng.vec(raw, f"v(q{j})")[0])
         if abs(vq - st[3] * c.vdd) > margin:
             raise GateError(f"{where}: Q at {vq:.3f} V")
-        sv = stage_values(st)
+        sv = stage_values(st, mr)
         for n, stg, inv in nets:
             if sv[stg] is None:
                 continue
@@ -508,7 +517,7 @@ def constraint_deck(cell, c, netlist, ports, pins, items, L, p, nets):
         nodes = {"VSS": "0", "VDD": "vdd", ck: f"ck{j}", d: f"d{j}", rb: f"rb{j}", q: f"q{j}"}
         lines += [f"V{key}{j} {key}{j} 0 {latch.pwl(w[key]) if len(w[key]) > 1 else f'DC {w[key][0][1]:g}'}"
                   for key in ("ck", "d", "rb")]
-        lines += [latch.instance(cell, ports, j, nodes), nodeset(j, nets, start, v)]
+        lines += [latch.instance(cell, ports, j, nodes), nodeset(j, nets, start, v, cell)]
         saves.append(f"v(q{j})")
     lines += [f".option reltol={RELTOL_CONSTRAINT:g} method=gear itl1={OP_ITL1}",
               f".tran {CONSTRAINT_TSTEP_PS:g}p {tstop + GAP_NS:.6g}n", ".save " + " ".join(saves), ".end", ""]
