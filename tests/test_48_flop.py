@@ -77,7 +77,8 @@ def _model(d, edit, name="apron.v"):
 
 def test_flop_in_the_specification():
     """apron_dfrq_1 is a library cell, a flip-flop with its pins, and a
-    storage cell with four nodes and no pair or sensitive pair; its CDL
+    storage cell with four nodes (two the master's, two the slave's) and no
+    pair or sensitive pair; its CDL
     ports follow the latches' convention (output, data, clock, reset, then
     the rails)."""
     s = common.spec()
@@ -85,7 +86,8 @@ def test_flop_in_the_specification():
     assert CELL in lib["cells"] and CELL in _flops() and "apron_dice_dfrq_1" in _flops()
     assert lib["flops"][CELL] == {"data": "D", "clock": "CLK", "reset_b": "RESET_B", "output": "Q"}
     st = s["storage"][CELL]
-    assert st == {"nodes": ["M0", "M1", "S0", "S1"], "pairs": [], "sensitive": []}, st
+    assert st == {"nodes": ["M0", "M1", "S0", "S1"], "master": ["M0", "M1"], "slave": ["S0", "S1"],
+                  "pairs": [], "sensitive": []}, st
     assert lvs.verilog_ports(V, CELL) == ["Q", "D", "CLK", "RESET_B"]
     assert verilog.flop_entry(CELL) == lib["flops"][CELL]
 

@@ -18,7 +18,8 @@
 //! junction pair of the loop min_spacing_um (+ SPACING_MARGIN) apart: the
 //! drain diffusions are taken as their contact column +- (Cnt.a/2 + Cnt.f),
 //! and an N-P pair, whose diffusions are 2.56 um apart in y, needs 4.30 um
-//! in x. The groups and the unringed inverters are packed into the two rows
+//! in x. The groups and the unringed gates (the input stage, the buffers and the
+//! output inverters) are packed into the two rows
 //! (a group goes to the first free place at or right of its least x). The
 //! pins sit right of every device. Every net runs on one Metal2 trunk; its
 //! track is the first of a fixed preference list on which none of its

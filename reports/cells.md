@@ -17,7 +17,7 @@ interpolated bilinearly to it. APRON rows are 6.72 µm tall and run at 3.3 V
 | apron_latq_1 | 41.9328 | G→Q 337.7 / 279.2; D→Q 263.5 / 273.2 | G→Q 485.7 / 413.9; D→Q 382.1 / 386.5 | D 3.09, G 16.01 | 3.911 | sg13g2_dlhq_1 | 30.8448 | GATE→Q 238.2 / 244.8; D→Q 263.6 / 237.9 | D 2.28, GATE 2.28 | 368.537 |
 | apron_dice_latq_1 | 90.3168 | G→Q 629.4 / 365.3; D→Q 644.9 / 405.1 | G→Q 934.6 / 497.9; D→Q 970.0 / 545.5 | D 15.70, G 11.12 | 5.981 | sg13g2_dlhq_1 | 30.8448 | GATE→Q 238.2 / 244.8; D→Q 263.6 / 237.9 | D 2.28, GATE 2.28 | 368.537 |
 | apron_dfrq_1 | 87.0912 | CLK→Q 289.9 / 348.6 | CLK→Q 421.8 / 517.8 | D 3.00, CLK 30.77, RESET_B 19.12 | 7.562 | sg13g2_dfrbp_1 | 52.6176 | CLK→Q 283.7 / 262.4 | D 1.55, CLK 2.80, RESET_B 5.13 | 567.010 |
-| apron_dice_dfrq_1 | 483.8400 | CLK→Q 325.2 / 321.7 | CLK→Q 463.5 / 468.2 | D 23.24, CLK 54.45, RESET_B 65.01 | 121455000.000 | sg13g2_dfrbp_1 | 52.6176 | CLK→Q 283.7 / 262.4 | D 1.55, CLK 2.80, RESET_B 5.13 | 567.010 |
+| apron_dice_dfrq_1 | 493.5168 | CLK→Q 314.1 / 324.6 | CLK→Q 447.2 / 472.5 | D 19.61, CLK 52.10, RESET_B 54.44 | 18.712 | sg13g2_dfrbp_1 | 52.6176 | CLK→Q 283.7 / 262.4 | D 1.55, CLK 2.80, RESET_B 5.13 | 567.010 |
 | apron_tap | 6.4512 | – | – | – | – | – (the kit has no tap cell) | – | – | – | – |
 | apron_fill_1 | 3.2256 | – | – | – | – | sg13g2_fill_1 | 1.8144 | – | – | 0.000 |
 | apron_fill_2 | 6.4512 | – | – | – | – | sg13g2_fill_2 | 3.6288 | – | – | 0.000 |
@@ -51,8 +51,8 @@ the clear arc's cell_fall at the delay point.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | apron_dfrq_1 | typical | 121.1 / 33.2 | -43.0 / 5.9 | 82.0 | -68.4 | 238.3 / 189.5 | 248.0 | 567.7 | sg13g2_dfrbp_1 | 117.9 / 118.2 | -61.3 / -35.4 |
 | apron_dfrq_1 | slow | 169.9 / 43.0 | -72.3 / 15.6 | 101.6 | -97.7 | 365.2 / 287.1 | 365.2 | 837.8 | sg13g2_dfrbp_1 | 117.9 / 118.2 | -61.3 / -35.4 |
-| apron_dice_dfrq_1 | typical | 550.8 / 209.0 | -550.8 / -209.0 | 570.3 | -566.4 | 150.4 / 599.6 | 375.0 | 673.2 | sg13g2_dfrbp_1 | 117.9 / 118.2 | -61.3 / -35.4 |
-| apron_dice_dfrq_1 | slow | 863.3 / 287.1 | -873.0 / -287.1 | 863.3 | -849.6 | 209.0 / 951.2 | 570.3 | 990.3 | sg13g2_dfrbp_1 | 117.9 / 118.2 | -61.3 / -35.4 |
+| apron_dice_dfrq_1 | typical | 550.8 / 218.8 | -550.8 / -218.8 | 1087.9 | -1074.2 | 150.4 / 843.8 | 394.5 | 695.5 | sg13g2_dfrbp_1 | 117.9 / 118.2 | -61.3 / -35.4 |
+| apron_dice_dfrq_1 | slow | 853.5 / 306.6 | -863.3 / -306.6 | 1683.6 | -1679.7 | 218.8 / 1361.3 | 599.6 | 1017.7 | sg13g2_dfrbp_1 | 117.9 / 118.2 | -61.3 / -35.4 |
 
 DICE flip-flop against the unhardened flip-flop (typical; delays and energies at 0.2 ns / 0.01 pF,
 constraints at 0.05 ns; the ratio is apron_dice_dfrq_1 / apron_dfrq_1); the kit's sg13g2_dfrbp_1 (1.2 V thin oxide,
@@ -60,20 +60,20 @@ interpolated) beside them for area and CLK→Q only, as context:
 
 | figure | apron_dfrq_1 | apron_dice_dfrq_1 | ratio | sg13g2_dfrbp_1 (kit) |
 |---|---|---|---|---|
-| area µm² | 87.0912 | 483.8400 | 5.556 | 52.6176 |
-| CLK→Q rise ps | 289.9 | 325.2 | 1.12 | 283.7 |
-| CLK→Q fall ps | 348.6 | 321.7 | 0.92 | 262.4 |
+| area µm² | 87.0912 | 493.5168 | 5.667 | 52.6176 |
+| CLK→Q rise ps | 289.9 | 314.1 | 1.08 | 283.7 |
+| CLK→Q fall ps | 348.6 | 324.6 | 0.93 | 262.4 |
 | setup, D rising, ps | 121.1 | 550.8 | 4.55 | – |
-| setup, D falling, ps | 33.2 | 209.0 | 6.29 | – |
+| setup, D falling, ps | 33.2 | 218.8 | 6.59 | – |
 | hold, D rising, ps | -43.0 | -550.8 | – | – |
-| hold, D falling, ps | 5.9 | -209.0 | – | – |
-| energy per CLK rising edge, Q rising, pJ | 0.2036 | 0.9571 | 4.70 | – |
-| energy per CLK rising edge, Q falling, pJ | 0.3340 | 1.0879 | 3.26 | – |
-| leakage pW (mean of the states) | 7.562 | 121455000.000 | 16062140.53 | – |
+| hold, D falling, ps | 5.9 | -218.8 | – | – |
+| energy per CLK rising edge, Q rising, pJ | 0.2036 | 1.0329 | 5.07 | – |
+| energy per CLK rising edge, Q falling, pJ | 0.3340 | 1.1242 | 3.37 | – |
+| leakage pW (mean of the states) | 7.562 | 18.712 | 2.47 | – |
 | least critical charge fC | not measured yet | not measured yet | – | – |
 
 A ratio is left out (–) where the unhardened figure is not above 0 or the DICE figure is negative. The least critical charge is not measured yet: reports/qcrit.md has no row of apron_dfrq_1 or apron_dice_dfrq_1.
 
-Leakage of the state !CLK&D&!RESET_B&!Q (reset held while CLK = 0 and D = 1), typical: apron_dice_dfrq_1 1.45746e+09 pW, apron_dfrq_1 4.10851 pW. In apron_dice_dfrq_1 the reset devices hold the master's nodes against the pass transistors that write D while CLK = 0, a path from VDD to VSS in that state; the mean over the states carries it.
+Leakage of the state !CLK&D&!RESET_B&!Q (reset held while CLK = 0 and D = 1), typical: apron_dice_dfrq_1 15.699 pW, apron_dfrq_1 4.10851 pW. In apron_dice_dfrq_1 the master's pass transistors are gated by CKB = NOR2(CLK, !RESET_B), so they are off while reset is held and D does not drive the master against its reset devices in this state.
 
 DICE latch area against the unhardened latch (LEF sizes): apron_dice_latq_1 13.44 µm wide, 90.3168 µm²; apron_latq_1 6.24 µm wide, 41.9328 µm²; ratio 2.154.
