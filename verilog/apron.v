@@ -158,17 +158,17 @@ module apron_dice_dfrq_1 (Q, D, CLK, RESET_B);
   always @(posedge CLK or negedge RESET_B) if (!RESET_B) Q <= 1'b0; else Q <= D;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.325, 0.322);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.673, 0.673);
-    $setup(posedge D, posedge CLK, 1.918);
-    $setup(negedge D, posedge CLK, 1.430);
+    (posedge CLK => (Q +: D)) = (0.314, 0.325);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.696, 0.696);
+    $setup(posedge D, posedge CLK, 1.947);
+    $setup(negedge D, posedge CLK, 1.518);
     $hold(posedge CLK, posedge D, 0.000);
     $hold(posedge CLK, negedge D, 0.000);
-    $recovery(posedge RESET_B, posedge CLK, 1.273);
+    $recovery(posedge RESET_B, posedge CLK, 1.908);
     $removal(posedge RESET_B, posedge CLK, 0.000);
     $width(posedge CLK, 1.205);
-    $width(negedge CLK, 1.488);
-    $width(negedge RESET_B, 1.303);
+    $width(negedge CLK, 1.928);
+    $width(negedge RESET_B, 1.469);
   endspecify
 
 endmodule

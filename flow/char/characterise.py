@@ -60,7 +60,7 @@ tap | cell | tap, flat, with the model default pre_layout=1):
     diode-connected NMOS holds its gate node at VSS; apron_tielo the
     reverse), so the current is the solver's residue (a few 1e-19 to
     1e-17 A on 2026-12-17) and is written as 0 by the floor above.
-  * area: LEF SIZE width x height.
+  * area: LEF SIZE width x height, in full (not rounded to six digits).
   * default_max_transition and each input pin's max_transition,
     default_max_capacitance and each output pin's max_capacitance: the
     specification's [liberty] max_transition_ns and max_capacitance_pf.
@@ -497,7 +497,9 @@ def write_liberty(path, c, s, data, sizes, ver):
         if abs(h - lib["row_height_um"]) > 1e-9:
             raise GateError(f"LEF height of {cell} is {h}, not the row height {lib['row_height_um']}")
         o.append(f"  cell ({cell}) {{")
-        o.append(f"    area : {fmt(w * h)};")
+        # the LEF's area in full (sizes are whole nm: six decimals are exact);
+        # fmt's six significant digits rounded 493.5168 to 493.517
+        o.append(f"    area : {round(w * h, 6):.12g};")
         if roles[cell] in ("tap", "fill"):
             o += ["    dont_touch : true;", "    dont_use : true;"]
             if roles[cell] == "fill":
