@@ -213,6 +213,90 @@ def test_flop_leakage_states():
         assert all(v >= 0 for v in st.values())
 
 
+# Bound on the DICE flip-flop's supply current under reset: the leakage of its
+# twelve states on the extracted netlist is 4-8 pA at typical and 0.3-0.6 nA at
+# slow, the fight of its former clock inverter (CKB = !CLK, the master's pass
+# transistors writing D = 1 against the reset devices while CLK = 0) 0.44 mA
+# at typical and 0.26 mA at slow: the bound lies 1000 times below the fight.
+# This test's own transient on the schematic read 1.1-1.3 nA at typical and
+# 1.9-2.2 nA at slow (its mean over 28-30 ns, the nodes still settling).
+DICE_FF = "apron_dice_dfrq_1"
+RESET_I_MAX_A = 1e-7
+
+
+def _reset_currents(cdl_text, d):
+    """{corner: {state: A}} of the DICE flip-flop's schematic under reset: a
+    transient per corner with one instance per (CLK, D), each with its own
+    VDD source; CLK and D held, RESET_B high, then low from 1 ns; the mean
+    VDD current over the last 2 ns of 30 ns (no .nodeset: the operating
+    point at RESET_B = 1 is the solver's, and reset must win from it)."""
+    sys.path.insert(0, str(ROOT / "tests" / "cases" / "sim"))
+    import schematic
+    d.mkdir(parents=True, exist_ok=True)
+    cdl = d / "apron.cdl"
+    cdl.write_text(cdl_text)
+    bench = d / f"tb_{DICE_FF}.spice"
+    bench.write_text(schematic.bench_text(DICE_FF, cdl=cdl))
+    dp, ck, rb, q = _pins(DICE_FF)
+    ports = schematic.bench_text(DICE_FF, cdl=cdl).splitlines()[0].split()[2:]
+    out = {}
+    for c in _corners():
+        v = c.vdd
+        lines = [ng.header(c, f"DICE flip-flop supply current under reset ({c.name})"), f".include {bench}"]
+        states = [(ckv, dv) for ckv in (0, 1) for dv in (0, 1)]
+        for j, (ckv, dv) in enumerate(states):
+            nodes = {"VSS": "0", "VDD": f"vdd{j}", ck: f"ck{j}", dp: f"d{j}", rb: f"rb{j}", q: f"q{j}"}
+            lines += [f"Vdd{j} vdd{j} 0 DC {v:g}", f"Vck{j} ck{j} 0 DC {ckv * v:g}", f"Vd{j} d{j} 0 DC {dv * v:g}",
+                      f"Vrb{j} rb{j} 0 PWL(0 {v:g} 1n {v:g} 1.1n 0)",
+                      f"X{j} " + " ".join(nodes[p] for p in ports) + f" tb_{DICE_FF}",
+                      f".meas tran i{j} AVG i(Vdd{j}) FROM=28n TO=30n",
+                      f".meas tran q{j} AVG v(q{j}) FROM=28n TO=30n"]
+        lines += [".option method=gear", ".tran 10p 30n", ".end", ""]
+        r = ng.simulate("\n".join(lines), d / c.name, name="reset", raw=False)
+        out[c.name] = {}
+        for j, (ckv, dv) in enumerate(states):
+            assert abs(r.meas[f"q{j}"]) < 0.05 * v, (c.name, ckv, dv, r.meas[f"q{j}"])
+            st = flop.when_text(_pins(DICE_FF), (ckv, dv, 0, 0))
+            out[c.name][st] = -r.meas[f"i{j}"]
+    return out
+
+
+def test_dice_flop_reset_draws_leakage_only():
+    """The DICE flip-flop under reset, on its schematic (cdl/apron.cdl) by a
+    transient of its own (not the characteriser's operating point): in each
+    of the four reset states and at each corner the supply current is below
+    RESET_I_MAX_A, and so is each reset state's leakage_power / VDD in the
+    committed Liberty. A copy of the schematic with the former clock
+    inverter (CKB = !CLK: MNCR and MPCR taken out, MPCK's source on VDD)
+    exceeds it in the state !CLK&D&!RESET_B&!Q alone, at each corner."""
+    d = test_dir("ffchar", "dice_reset")
+    text = (ROOT / "cdl" / "apron.cdl").read_text()
+    got = _reset_currents(text, d / "fixed")
+    for cn, per in got.items():
+        for st, i in per.items():
+            assert abs(i) < RESET_I_MAX_A, (cn, st, i)
+            print(f"    {cn} {st}: {i:.3e} A")
+    for (cn, cell), (_, cg) in _cells().items():
+        if cell != DICE_FF:
+            continue
+        vdd = ng.corner(cn).vdd
+        import characterise
+        unit = characterise.units(_spec())["power"]
+        for st, w in lb.leakage_by_state(cg).items():
+            if "!RESET_B" in st:
+                assert w * unit / vdd < RESET_I_MAX_A, (cn, st, w)
+    old = text.replace("MNCR CKB R VSS VSS sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1\n", "")
+    old = old.replace("MPCR PCK R VDD VDD sg13_hv_pmos m=1 w=2.0u l=0.45u ng=1\n", "")
+    old = old.replace("MPCK CKB CLK PCK VDD sg13_hv_pmos", "MPCK CKB CLK VDD VDD sg13_hv_pmos")
+    import re
+    assert old.count("MPCK CKB CLK VDD VDD") == 1 and not re.search(r"^MNCR |^MPCR ", old, re.M)
+    bad = _reset_currents(old, d / "inverter")
+    for cn, per in bad.items():
+        over = sorted(st for st, i in per.items() if abs(i) >= RESET_I_MAX_A)
+        assert over == ["!CLK&D&!RESET_B&!Q"], (cn, per)
+        print(f"    former inverter, {cn}: {over[0]} draws {per[over[0]]:.3e} A")
+
+
 def test_flop_internal_power():
     """Q's internal_power from CLK (rise_power, fall_power) and from RESET_B
     (fall_power: Q falls on a clear) on the energy grid; CLK's energies
@@ -370,6 +454,10 @@ def test_flop_storage_stages_from_the_spec():
     assert flop.stage_values((1, 1, 1, 0)) == {"master": 0, "slave": 0}
     assert flop.stage_values((1, 0, 1, 1)) == {"master": 1, "slave": 1}
     assert flop.stage_values((0, 1, 0, 0)) == {"master": None, "slave": 0}
+    assert flop.stage_values((0, 1, 0, 0), True) == {"master": 0, "slave": 0}
+    assert flop.stage_values((1, 0, 0, 0), True) == {"master": 0, "slave": 0}
+    assert flop.stage_values((0, 1, 1, 0), True) == {"master": 1, "slave": 0}
+    assert flop.resets_master("apron_dice_dfrq_1", s) and not flop.resets_master("apron_dfrq_1", s)
     net = ROOT / "run" / "pex" / "tb_apron_dfrq_1" / "tb_apron_dfrq_1_pex.spice"
     if not net.is_file():
         import pex
