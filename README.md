@@ -258,7 +258,9 @@ prints on every run.
 
 Sizes from the committed LEF (`lef/apron.lef`, written by `apron build`);
 delays and input capacitance from the committed Liberty files, made by
-`make views` on 2026-12-17 (commit abafd8b). `reports/cells.md` holds the
+`make views` on 2026-12-17 (commit abafd8b; apron_dice_dfrq_1's entries
+remade by `make lib` after its CKB became NOR2(CLK, !RESET_B), every other
+cell's entries unchanged by that run). `reports/cells.md` holds the
 full table beside the kit's cells and is remade on every CI run;
 `tests/test_85_docs.py` compares every figure below with the committed LEF
 and Liberty files that hold it.
