@@ -26,3 +26,4 @@ fails only if the file cannot be read. No release is cut while it holds a row.
 | U23 | block LVS in deep (hierarchical) mode | the block is compared flat (every device and net; labels inside the cells removed from a copy of the merged GDS, top-level labels kept) | the logic cells carry no ties, so in deep mode their bulks become extra pins that the CDL (bulks on VDD/VSS) cannot match; flat mode merges the cells' pin labels into the block's net names, which the kit's strict port check rejects |
 | U27 | latch internal power of input edges without an output change (the kit's pin-level `internal_power` of D and GATE, e.g. G falling, D changing during hold) | lib/*.lib gives the latches' internal_power only on Q's two arcs (D->Q while transparent, G rising->Q), which include the input's own energy in those windows | not characterised in this release |
 | U28 | latch D load while transparent | the latches' D capacitance in lib/*.lib is the pin's own, measured during hold (G = 0); while G = 1 the D driver also charges the storage nodes through the pass devices against the loop (apron_dice_latq_1, typical: 92 fF at 0.05 ns, 107 fF at 0.2 ns input transition), which no Liberty entry gives | a charge that depends on the input transition has no place in a single pin capacitance; an input-transition-dependent model was not built in this release |
+| U34 | the DICE flip-flop's sensitive pairs on its schematic equal the specification's list (gate "sensitive", flow/harden/pairs.py) | at typical the schematic study finds a 17th pair, X1:P + Y1:N (the slave holding value 0, the master's X1 driven through its open pass devices), which upsets at the cap (reports/sensitive.md); it holds at the cap on the schematic at slow and on the extracted netlist at typical and slow (reports/qcrit.md), and spec [storage.apron_dice_dfrq_1] sensitive leaves it out: the gate "sensitive" fails at typical naming it; the listed miss test_flop_schematic_pairs_equal_spec_list_known_miss runs on every CI run and shows it | one list is compared with both studies and cannot equal both; it follows the extracted netlist, which carries the wiring capacitance that the schematic lacks and which the issue's done-when names; the pair's two-junction critical charge is not bisected (U31) and no mechanism has been traced; X1 and Y1 lie in different loop groups of the layout (master and slave in separate x ranges, U32), but the hardening deck spaces only listed pairs |
