@@ -211,30 +211,34 @@ def flop_figures(lib, cell, pins, x, y, xc, exact):
     return out
 
 
-def qcrit_least(cell, path=None):
+def qcrit_least(cell, path=None, bound=False):
     """The least critical charge (fC) of a cell over its storage nodes,
     stored values and corners in reports/qcrit.md, or None when the report
-    has no row of the cell. A "> cap" entry counts as the cap; a row whose
-    figure cannot be read cannot be reported (GateError)."""
+    has no row of the cell. The node table's rows have 7 columns (cell,
+    node, stored value, node level, junction, typical, slow) or 8 (a hold
+    state after the node, as the report gives every cell now); the figures
+    are the last two. A "> cap" entry counts as the cap; a row whose figure
+    cannot be read cannot be reported (GateError). With bound=True:
+    (least, True if the least is a "> cap" entry, i.e. a lower bound)."""
     p = Path(path) if path else QCRIT
     if not p.is_file():
         raise GateError(f"critical-charge report missing: {p}")
     vals = []
     for line in p.read_text().splitlines():
         c = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(c) == 7 and c[0] == cell:
-            for x in c[5:7]:
+        if len(c) in (7, 8) and c[0] == cell:
+            for x in c[-2:]:
                 try:
-                    vals.append(float(x.lstrip("> ").strip()))
+                    vals.append((float(x.lstrip("> ").strip()), x.startswith(">")))
                 except ValueError:
                     raise GateError(f"{p.name}: {cell} row has the figure {x!r}")
     if not vals:
-        return None
+        return (None, False) if bound else None
     least = vals[0]
     for v in vals[1:]:
-        if v < least:
+        if v[0] < least[0] or (v[0] == least[0] and not v[1]):
             least = v
-    return least
+    return least if bound else least[0]
 
 
 def lef_areas(path=None):
@@ -422,7 +426,7 @@ def comparison(byname, sizes, x, y, xf, typ_lib):
     """Lines of the DICE flip-flop against the unhardened one (issue 8 §4)."""
     (td, sd, k, kf), (tp, sp, _, _) = byname[DICE_FF], byname[PLAIN_FF]
     f = lambda v, m=1e3, n=1: "–" if v is None else f"{v * m:.{n}f}"  # noqa: E731
-    qd, qp = qcrit_least(DICE_FF), qcrit_least(PLAIN_FF)
+    (qd, qd_b), (qp, qp_b) = qcrit_least(DICE_FF, bound=True), qcrit_least(PLAIN_FF, bound=True)
     rows = [f"DICE flip-flop against the unhardened flip-flop (typical; delays and energies at {x} ns / {y} pF,",
             f"constraints at {xf} ns; the ratio is {DICE_FF} / {PLAIN_FF}); the kit's {k} (1.2 V thin oxide,",
             "interpolated) beside them for area and CLK→Q only, as context:", "",
@@ -445,9 +449,16 @@ def comparison(byname, sizes, x, y, xf, typ_lib):
         note = ("The least critical charge is not measured yet: reports/qcrit.md has no row of "
                 + " or ".join(c for c, q in ((PLAIN_FF, qp), (DICE_FF, qd)) if q is None) + ".")
     else:
-        rows.append(f"| least critical charge fC (reports/qcrit.md, both corners) | {qp:.2f} | {qd:.2f} | "
-                    f"{ratio_text(qd, qp)} | – |")
-        note = "The least critical charge is the least over the nodes, values and corners of reports/qcrit.md."
+        # a "> cap" least is a lower bound: so are its figure and the ratio over an exact unhardened figure
+        r = ratio_text(qd, qp)
+        if qd_b and not qp_b and r != "–":
+            r = "> " + r
+        elif qp_b:
+            r = "–"
+        rows.append(f"| least critical charge fC (reports/qcrit.md, both corners) | {'> ' if qp_b else ''}{qp:.2f} | "
+                    f"{'> ' if qd_b else ''}{qd:.2f} | {r} | – |")
+        note = ("The least critical charge is the least over the nodes, values and corners of reports/qcrit.md; "
+                "\"> x\" where no node upsets at the strike cap x, a lower bound.")
     st = CONTENTION_STATE
     lk = {cell: L.leakage_by_state(L.cells(lib_)[cell]) for cell, lib_ in ((DICE_FF, typ_lib), (PLAIN_FF, typ_lib))}
     if any(st not in v for v in lk.values()):

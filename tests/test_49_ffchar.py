@@ -729,6 +729,15 @@ def test_report_pickers_both_orders():
     p = d / "big.md"
     p.write_text(head + "| apron_x | N0 | 0 | 0 | N0:P | > 1000 | > 1000 |\n")
     assert report.qcrit_least("apron_x", p) == 1000.0
+    assert report.qcrit_least("apron_x", p, bound=True) == (1000.0, True)
+    # the report's current form: a hold-state column after the node (8 columns)
+    head8 = ("| cell | node | hold state | stored value | node level | junction | typical | slow |\n"
+             "|---|---|---|---|---|---|---|---|\n")
+    for k, (a, b) in enumerate(((12.5, 30.0), (30.0, 12.5))):
+        p = d / f"h{k}.md"
+        p.write_text(head8 + f"| apron_x | N0 | master (CLK = 1) | 0 | 0 | N0:P | {a} | > 1000 |\n"
+                     f"| apron_x | N1 | slave (CLK = 0) | 1 | 1 | N1:N | 40.0 | {b} |\n")
+        assert report.qcrit_least("apron_x", p, bound=True) == (12.5, False), k
     p = d / "bad.md"
     p.write_text(head + "| apron_x | N0 | 0 | 0 | N0:P | lots | 2.0 |\n")
     assert "apron_x" in expect_gate_error(report.qcrit_least, "apron_x", p)

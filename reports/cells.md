@@ -70,9 +70,9 @@ interpolated) beside them for area and CLK→Q only, as context:
 | energy per CLK rising edge, Q rising, pJ | 0.2036 | 1.0329 | 5.07 | – |
 | energy per CLK rising edge, Q falling, pJ | 0.3340 | 1.1242 | 3.37 | – |
 | leakage pW (mean of the states) | 7.562 | 18.712 | 2.47 | – |
-| least critical charge fC | not measured yet | not measured yet | – | – |
+| least critical charge fC (reports/qcrit.md, both corners) | 63.72 | > 1000.00 | > 15.69 | – |
 
-A ratio is left out (–) where the unhardened figure is not above 0 or the DICE figure is negative. The least critical charge is not measured yet: reports/qcrit.md has no row of apron_dfrq_1 or apron_dice_dfrq_1.
+A ratio is left out (–) where the unhardened figure is not above 0 or the DICE figure is negative. The least critical charge is the least over the nodes, values and corners of reports/qcrit.md; "> x" where no node upsets at the strike cap x, a lower bound.
 
 Leakage of the state !CLK&D&!RESET_B&!Q (reset held while CLK = 0 and D = 1), typical: apron_dice_dfrq_1 15.699 pW, apron_dfrq_1 4.10851 pW. In apron_dice_dfrq_1 the master's pass transistors are gated by CKB = NOR2(CLK, !RESET_B), so they are off while reset is held and D does not drive the master against its reset devices in this state.
 
