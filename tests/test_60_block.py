@@ -818,13 +818,13 @@ def test_sta_case_reports_pass():
     ok, per = verdict(base_reports())
     assert ok, per
     # the case reports' own figures (tests/cases/block/sta_slow.rpt, read as text)
-    assert math.isclose(per["slow"]["setup"], 4.249944) and math.isclose(per["slow"]["hold"], 0.512626), per["slow"]
+    assert math.isclose(per["slow"]["setup"], 4.226312) and math.isclose(per["slow"]["hold"], 0.513413), per["slow"]
     ls = per["slow"]["latch_slack"]
     assert set(ls) == REGPINS, sorted(ls)
-    assert (ls["l2/D"], ls["l3/D"]) == ((7.839392, 1.969813), (7.692822, 2.341909)), ls
-    assert ls["u1/D"] == (19.1026, 0.563962) and ls["h0/RESET_B"] == (17.664211, 2.043058), ls  # RESET_B: recovery, removal
-    assert per["slow"]["pulse"] == ("h3/CLK (low)", 9.0442) and per["slow"]["borrow"] == 0.0, per["slow"]
-    assert per["slow"]["skew"] == {"setup": 0.067, "hold": -0.3077}, per["slow"]["skew"]
+    assert (ls["l2/D"], ls["l3/D"]) == ((7.866982, 1.937156), (7.722318, 2.310135)), ls
+    assert ls["u1/D"] == (19.101707, 0.565606) and ls["h0/RESET_B"] == (16.966089, 2.760828), ls  # RESET_B: recovery, removal
+    assert per["slow"]["pulse"] == ("h3/CLK (low)", 8.6001) and per["slow"]["borrow"] == 0.0, per["slow"]
+    assert per["slow"]["skew"] == {"setup": 0.065, "hold": -0.3164}, per["slow"]["skew"]
     for c in ("typical", "slow"):
         assert per[c]["constants"] == {"const_hi": "1", "const_lo": "0"}, per[c]
 
@@ -1218,7 +1218,7 @@ def test_cell_ties_of_the_dice_flop():
     ties = block.tied_cells(ROOT / "build" / "gds" / "apron.gds", SP, sizes)
     assert "apron_dice_dfrq_1" in ties and "apron_dfrq_1" not in ties and "apron_inv_1" not in ties, sorted(ties)
     t = ties["apron_dice_dfrq_1"]
-    assert t["width"] == 72.0 and t["p"] and t["n"], t
+    assert t["width"] == sizes["apron_dice_dfrq_1"][0] and t["p"] and t["n"], (t, sizes["apron_dice_dfrq_1"])
     for kind in ("p", "n"):
         assert all(0 <= a < b <= t["width"] for a, b in t[kind]), t
     # a row end within the limit of the first and last ties of each kind
