@@ -57,7 +57,9 @@ DICE_FF, PLAIN_FF = "apron_dice_dfrq_1", "apron_dfrq_1"
 FLOP_CONSTRAINT_NS = 0.05   # D (or RESET_B) and CLK transition of the flip-flops' constraint figures
 KIT_FLOP_PINS = ("D", "CLK", "RESET_B", "Q")
 QCRIT = ROOT / "reports" / "qcrit.md"
-# The flip-flop state whose leakage the report names (reset with CLK = 0, D = 1).
+# The flip-flop state whose leakage the report names (reset with CLK = 0, D = 1:
+# the state in which D would fight the reset devices if the master's pass
+# transistors were on).
 CONTENTION_STATE = "!CLK&D&!RESET_B&!Q"
 LEF = ROOT / "lef" / "apron.lef"
 
@@ -485,9 +487,9 @@ def comparison(byname, sizes, x, y, xf, typ_lib):
                    "negative. " + note,
                    "",
                    f"Leakage of the state {st} (reset held while CLK = 0 and D = 1), typical: {DICE_FF} "
-                   f"{lk[DICE_FF][st]:.6g} pW, {PLAIN_FF} {lk[PLAIN_FF][st]:.6g} pW. In {DICE_FF} the reset devices "
-                   "hold the master's nodes against the pass transistors that write D while CLK = 0, a path from VDD "
-                   "to VSS in that state; the mean over the states carries it.", ""]
+                   f"{lk[DICE_FF][st]:.6g} pW, {PLAIN_FF} {lk[PLAIN_FF][st]:.6g} pW. In {DICE_FF} the master's pass "
+                   "transistors are gated by CKB = NOR2(CLK, !RESET_B), so they are off while reset is held and D "
+                   "does not drive the master against its reset devices in this state.", ""]
 
 
 def main():

@@ -75,6 +75,6 @@ interpolated) beside them for area and CLK→Q only, as context:
 
 A ratio is left out (–) where the unhardened figure is not above 0 or the DICE figure is negative. The least critical charge is the least over the storage nodes, stored values and hold states of reports/qcrit.md at that corner; "> 1000" is the cap that no node upsets at, so its ratio is a lower bound.
 
-Leakage of the state !CLK&D&!RESET_B&!Q (reset held while CLK = 0 and D = 1), typical: apron_dice_dfrq_1 15.699 pW, apron_dfrq_1 4.10851 pW. In apron_dice_dfrq_1 the reset devices hold the master's nodes against the pass transistors that write D while CLK = 0, a path from VDD to VSS in that state; the mean over the states carries it.
+Leakage of the state !CLK&D&!RESET_B&!Q (reset held while CLK = 0 and D = 1), typical: apron_dice_dfrq_1 15.699 pW, apron_dfrq_1 4.10851 pW. In apron_dice_dfrq_1 the master's pass transistors are gated by CKB = NOR2(CLK, !RESET_B), so they are off while reset is held and D does not drive the master against its reset devices in this state.
 
 DICE latch area against the unhardened latch (LEF sizes): apron_dice_latq_1 13.44 µm wide, 90.3168 µm²; apron_latq_1 6.24 µm wide, 41.9328 µm²; ratio 2.154.
