@@ -725,7 +725,10 @@ def test_flop_power_faults_named():
     rp, fp = bd["CLK->Q:rise_power"], bd["CLK->Q:fall_power"]
     assert abs(rp - fp) > 0.2 * max(rp, fp), (rp, fp)
     lesser = min(bx["pclock0:fall_power"], bx["pclock1:fall_power"])
-    assert lesser < 0.9 * bx["RESET_B->Q:fall_power"], bx
+    # the lesser level must lie past the tolerance with room to spare, so that writing it is a fault the
+    # bench can see (apron_dice_dfrq_1, typical: 0.908 times the greater since its NOR2 clock gate)
+    rel = float(_spec()["tolerance"]["resim_rel"])
+    assert lesser < (1 - 1.5 * rel) * bx["RESET_B->Q:fall_power"], (rel, bx)
 
     def swap_states(text):
         text = _leak_edit("apron_dfrq_1", s_a, lambda _: leak_d[s_b])(text)

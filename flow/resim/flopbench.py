@@ -143,10 +143,14 @@ LEAK_ITL1 = 500
 CAP_MEAS = ["k_qd_r", "k_qc_f", "k_qc_r", "k_qd_f", "k_vq_0", "k_vq_1", "k_vq_2", "r_qr_f", "r_qr_r", "r_vq_0",
             "r_vq_1", "r_vq_2"]
 RELEASE_NS = 0.5     # RESET_B released (every instance but recovery and removal)
-PRIOR_NS = 2.0       # the old value clocked in: CLK rises here ...
-PRIOR_LOW_NS = 4.0   # ... and falls here (when the bench wants the clock low)
+# The old value clocked in: CLK rises here (3.4 ns after RESET_B's release
+# ends: apron_dice_dfrq_1's master takes D only once its NOR2 clock gate
+# sees RESET_B high, which took up to 1.7 ns at slow on 2026-12-17; a
+# first edge 1.4 ns after the release left its Q at 0) ...
+PRIOR_NS = 4.0
+PRIOR_LOW_NS = 6.0   # ... and falls here (when the bench wants the clock low)
 SETTLE_BEFORE_NS = 1.0  # a moved input settles this long before the edge under test starts
-T_EDGE_NS = 9.0      # the earliest reference crossing of a constraint instance
+T_EDGE_NS = 11.0     # the earliest reference crossing of a constraint instance
 END_NS = 1.0         # simulated past the end of the last window
 # The constraint decks' largest time step. On 2026-12-17 a bisection to 1 ps of
 # apron_dice_dfrq_1's setup_rising fall_constraint (typical, 0.05 ns edges)
@@ -498,12 +502,21 @@ def stage_nets(cell, netlist, s=None):
     return out
 
 
-def stage_values(st, e):
+def master_reset(cell, s=None):
+    """True if spec [flop] master_reset_cells names the cell: its reset
+    forces the master to 0 whatever the clock (apron_dice_dfrq_1: the
+    master's pass transistors are off while reset is held)."""
+    s = spec() if s is None else s
+    return cell in s.get("flop", {}).get("master_reset_cells", [])
+
+
+def stage_values(st, e, cell):
     """{stage: value} a state fixes: with reset_b = 1 the slave holds Q and
     the master D while the clock is 0, Q while it is 1; with reset_b = 0
-    the slave holds 0 and the master is not fixed."""
+    the slave holds 0, and the master 0 in a cell of spec [flop]
+    master_reset_cells (master_reset()), else it is not fixed."""
     if st[e["rb"]] == 0:
-        return {"slave": 0}
+        return {"slave": 0, "master": 0} if master_reset(cell) else {"slave": 0}
     return {"slave": st[e["q"]], "master": st[e["d"]] if st[e["ck"]] == 0 else st[e["q"]]}
 
 
@@ -521,7 +534,7 @@ def leak_deck(cell, c, netlist, ports, e, nets, states):
         inst += [f"VSUP{k} vdd{k} 0 DC {v:g}", f"VCK{k} ck{k} 0 DC {st[ck] * v:g}",
                  f"VD{k} d{k} 0 DC {st[d] * v:g}", f"VRB{k} rb{k} 0 DC {st[rb] * v:g}",
                  f"XF{k} " + " ".join(nodes[p] for p in ports) + f" tb_{cell}"]
-        sv = stage_values(st, e)
+        sv = stage_values(st, e, cell)
         ns = [f"v(XF{k}.{n})={(sv[stage] ^ inv) * v:g}" for n, stage, inv in nets if stage in sv]
         if ns:
             inst.append(".nodeset " + " ".join(ns))
@@ -556,7 +569,7 @@ def cap_deck(cell, c, netlist, ports, e, L):
     t_cr = t_cf + wd + MASTER_SETTLE_NS
     t_df = t_cr + wq + CAP_GAP_NS
     # instance r: reset with CLK = 0, D = 1; released; CLK rises and falls (1 clocked in); RESET_B falls, rises
-    t_rck = RELEASE_NS + r + SETTLE_BEFORE_NS
+    t_rck = PRIOR_NS
     t_rf = t_rck + r + SETTLE_BEFORE_NS + r + DELAY_SETTLE_NS
     t_rr = t_rf + wq + CAP_GAP_NS
     tstop = max(t_df + wd, t_rr + wd) + CAP_GAP_NS
@@ -704,7 +717,7 @@ def power_levels(r, margin):
         if abs(m[f"lvq{k}"] - st[q] * v) > margin:
             probs.append(f"{where}: leakage state {state_name(st)}: the operating point's {q} is "
                          f"{m[f'lvq{k}']:.3f} V")
-        sv = stage_values(st, r)
+        sv = stage_values(st, r, r["cell"])
         for j, (n, stage, inv) in enumerate(nets):
             if stage in sv and abs(m[f"lvn{k}_{j}"] - (sv[stage] ^ inv) * v) > margin:
                 probs.append(f"{where}: leakage state {state_name(st)}: storage node {n} ({'!' if inv else ''}"
