@@ -19,9 +19,12 @@ storage node on their extracted netlists, and a place in the routed block.
 The flip-flops pass DRC, LVS, the hardening deck, the extraction
 simulation against their Verilog models, the not-a-kit-cell check and the
 LEF checks, and have Liberty arcs (typical and slow), whose delay arcs are
-re-simulated and whose constraints are checked by separate benches; their
-place in the routed block and their critical charge come next (see the unmet
-list).
+re-simulated and whose capacitance, leakage, internal power and
+constraints are checked by separate benches, a critical charge per storage
+node in both clock phases on their extracted netlists (`reports/qcrit.md`),
+the DICE flip-flop set beside the unhardened one in `reports/cells.md`, and
+a place in the clocked, routed block (two Johnson counters). What is not
+met is on the unmet list.
 
 ## The two commands
 

@@ -14,6 +14,7 @@ KLayout 0.30.8, Magic 8.3.629, ngspice 45, OpenROAD 26Q2).
 | 2026-12-17 | c258f25 | `APRON_JOBS=2 CARGO_BUILD_JOBS=2 $PYTHON_EXE tests/run.py` in the work tree (no taskset; other jobs shared the machine) | 8 | 2 | 356 passed, 2 listed misses | 1470 s | the latches' Liberty; stage 2 (the latch constraint check, its planted copies, the latch re-simulation, the hardening deck) 195 s more, 1666 s in all. The characterisation inside stage 1 took 776 s: 20 transient and 8 operating-point runs for the logic and tie cells and 304 latch runs (20 bisections of 13 runs, 40 delay transients, 4 leakage operating points) on 2 workers |
 | 2026-12-17 | 56c0d26 | `bash .ci/run` in a clean clone, empty HOME, `taskset -c 0,1` | 2 | 2 | 390 passed, 4 listed misses | 1551 s | "Storage cells, part 2": the latches' Liberty (characterised in stage 1), the routed block with the latches, the qcrit gate (stage 2); stage 2 368 s, 1919 s in all; 1934 s with the cargo download and build |
 | 2026-12-17 | 35a6e65 | `bash .ci/run` in a clean clone, empty HOME, `taskset -c 2,3` | 2 | 2 | 413 passed, 4 listed misses | 1208 s | both flip-flop cells added ("Storage cells, part 3", begun); stage 2 372 s, 1580 s in all; 1592 s with the cargo download and build; another clean-clone CI ran on cores 0 and 1 at the same time |
+| 2026-12-17 | 86e5552 | `bash .ci/run` in a clean clone, empty HOME, `taskset -c 5,6` | 2 | 2 | 485 passed, 6 listed misses | 2013 s | "Storage cells, part 3": the flip-flops' Liberty, its checks, critical charge and the clocked block (before the DICE flip-flop's NOR2 clock gate); stage 2 771 s, 2784 s in all, 2794 s with the cargo download and build; other jobs (a second clean-clone CI, test runs) used the machine's other cores throughout |
 
 The slowest tests of the first run: the M1.b damage copy with its first
 patched build (76 s, including the copy's dependency compile), the DRC of
