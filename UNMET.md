@@ -26,3 +26,4 @@ fails only if the file cannot be read. No release is cut while it holds a row.
 | U28 | latch D load while transparent | the latches' D capacitance in lib/*.lib is the pin's own, measured during hold (G = 0); while G = 1 the D driver also charges the storage nodes through the pass devices against the loop (apron_dice_latq_1, typical: 92 fF at 0.05 ns, 107 fF at 0.2 ns input transition), which no Liberty entry gives | a charge that depends on the input transition has no place in a single pin capacitance; an input-transition-dependent model was not built in this release |
 | U34 | the DICE flip-flop's sensitive pairs on its schematic equal the specification's list (gate "sensitive", flow/harden/pairs.py) | at typical the schematic study finds a 17th pair, X1:P + Y1:N (the slave holding value 0, the master's X1 driven through its open pass devices), which upsets at the cap (reports/sensitive.md); it holds at the cap on the schematic at slow and on the extracted netlist at typical and slow (reports/qcrit.md), and spec [storage.apron_dice_dfrq_1] sensitive leaves it out: the gate "sensitive" fails at typical naming it; the listed miss test_flop_schematic_pairs_equal_spec_list_known_miss runs on every CI run and shows it | one list is compared with both studies and cannot equal both; it follows the extracted netlist, which carries the wiring capacitance that the schematic lacks and which the issue's done-when names; the pair's two-junction critical charge is not bisected (U31) and no mechanism has been traced; X1 and Y1 lie in different loop groups of the layout (master and slave in separate x ranges, U32), but the hardening deck spaces only listed pairs |
 | U35 | timing checks in the block's gate-level simulation | Icarus (13.0) applies the SDF's cell and interconnect delays but ignores its TIMINGCHECK entries (SETUP, HOLD, RECOVERY, REMOVAL, WIDTH: "TIMINGCHECK not supported", once per flip-flop and latch instance) and the cell models' $setup, $hold, $recovery, $removal and $width ("Timing checks are not supported"): flow/block/gatesim.py checks the counters' function with the routed delays; setup, hold, recovery, removal and pulse widths of the routed block are judged by OpenSTA alone (flow/block/sta.tcl) | not supported by the simulator; reports/block.md lists the warnings |
+| U36 | code written twice by this change, to be made one | flow/resim/flopbench.py power_name() repeats flow/resim/latchbench.py name_of() (the same parsing of a figure's key into the words of a verdict; they differ only in the word for an arc: "internal_power" against "arc") | found by the before-stop read after the last clean-clone CI run (2d12cdb, about 44 minutes on 2 cores), when no further run could follow a mend before the session's end |
