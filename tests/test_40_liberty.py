@@ -26,6 +26,7 @@ import latchbench  # noqa: E402
 import liberty as lb  # noqa: E402
 import measure as ms  # noqa: E402
 import resim  # noqa: E402
+import capbench  # noqa: E402  (flow/resim/capbench.py)
 
 STAGE = 1
 
@@ -1088,17 +1089,22 @@ def test_resim_every_point_catches_a_doubled_delay():
 def test_resim_tolerance_just_past_each_side():
     """Liberty value set to bench x (1 +- 0.051) fails, x (1 +- 0.049)
     passes, for a delay, an energy, an input capacitance (rise_capacitance
-    of pin A) and a leakage state, per corner; only that corner and cell
-    off, the rest exact as committed. A failure names cell, corner and the
-    entry (arc, pin or state)."""
+    of pin A, against the capacitance bench's greatest rising edge) and a
+    leakage state, per corner; only that corner and cell off, the rest
+    exact as committed. A failure names cell, corner and the entry (arc,
+    pin or state)."""
     meas = _measured()
+    margin = _spec()["tolerance"]["output_level_margin_v"]
     for cn in ("typical", "slow"):
         r = meas[(cn, "apron_inv_1", resim.POINTS[cn][0])]
         b = resim.figures(r)
+        figs, _ = capbench.figures(dict(meas[(cn, "apron_inv_1", resim.PIN_CAP)], cell="apron_inv_1", corner=cn),
+                                   margin)
+        b["rise_capacitance"] = capbench.greatest_state(figs["A"]["rise"])[1]
         for what, key, name in ((("table", "cell_rise", TIMING), "cell_rise", "arc A->Y cell_rise at"),
                                 (("table", "rise_power", POWER), "rise_power", "arc A->Y rise_power at"),
                                 (("attr", "rise_capacitance", {"pin": "A"}), "rise_capacitance",
-                                 "pin A rise_capacitance at"),
+                                 "pin A rise_capacitance: Liberty"),
                                 (("attr", "value", {"when": "A"}), "leakage:A", "leakage_power when A at")):
             for k, expect in ((1.051, False), (0.949, False), (1.049, True), (0.951, True)):
                 d = _resim_plant(f"rt_{cn}_{key}_{k}".replace(":", "_"), cn, "apron_inv_1", what,
@@ -1106,7 +1112,8 @@ def test_resim_tolerance_just_past_each_side():
                 ok, detail = resim.check(lib_dir=d, measured=meas)
                 assert ok == expect, (cn, key, k, detail)
                 if not expect:
-                    # a pin's or state's one value is judged at each of the corner's points
+                    # a state's one value is judged at each of the corner's points, a pin's by the
+                    # capacitance bench once
                     probs = detail.split(": ", 1)[1].split("; ")
                     assert probs and all(x.startswith(f"apron_inv_1 {cn} {name}") for x in probs), (cn, key, k, detail)
 
@@ -1256,6 +1263,10 @@ def test_resim_expectations_come_from_the_spec():
     src += "".join(inspect.getsource(f) for f in (resim.grid_deck, resim.edge_times, latchbench.grid_deck,
                                                   latchbench.bench_times, flopbench.grid_deck, flopbench.grid_stimuli,
                                                   flopbench.delay_stimuli, gridbench.fill, gridbench.load_groups))
+    # and the capacitance benches (tests/test_41_pincap.py runs them with every Liberty read refused)
+    src += "".join(inspect.getsource(f) for f in (capbench.deck, capbench.plan, capbench.edges,
+                                                  capbench.source_points, capbench.stimulus_text,
+                                                  capbench.simulate, capbench.run_pin))
     assert "lb." not in src and "parse" not in src and "lib_dir" not in src, src
 
 
@@ -1346,11 +1357,11 @@ def _swap_pin_attrs(path, cell, pin, a, b):
     _edit_attr(path, cell, b, lambda x: va, pin=pin)
 
 
-@known_miss("U22", "rise_capacitance and fall_capacitance are equal within 0.03 % by the physics of these cells, "
+@known_miss("U22", "rise_capacitance and fall_capacitance are equal within 0.3 % by the physics of these cells, "
             "so the bench cannot tell a swap of the two",
             r"^apron_inv_1 typical pin A: rise_capacitance and fall_capacitance swapped, the gate passes: .*"
-            r"apron_inv_1 typical at index_1\[\d\] x index_2\[\d\]: a swap of rise_capacitance/fall_capacitance "
-            r"would pass \(values equal within tolerance\)")
+            r"apron_inv_1 typical pin A: a swap of rise_capacitance/fall_capacitance would pass \(values equal "
+            r"within tolerance\)")
 def test_resim_swap_rise_fall_capacitance_known_miss():
     """rise_capacitance and fall_capacitance of pin A swapped, per cell and
     corner: the gate must fail naming the pin's entry."""
@@ -1479,7 +1490,7 @@ def test_resim_shares_no_measurement_code():
             names.add(node.module)
     assert not names & {"characterise", "measure"}, names
     bench = (ROOT / "flow" / "resim" / "bench.sp").read_text()
-    assert len(re.findall(r"^\.meas tran ", bench, re.M)) >= 16
+    assert len(re.findall(r"^\.meas tran ", bench, re.M)) >= 12
     assert "read_raw" not in src and "numpy" not in src
 
 
@@ -1659,27 +1670,42 @@ def test_resim_grid_agrees_with_the_point_benches():
 
 def test_case_c03_liberty_load_columns_fails_resim():
     """Case c-03 (../shared/cases/c-03-liberty-load-columns, committed copy
-    tests/fixtures): the committed Liberty files with the load columns
-    index_2[2] and index_2[3] swapped in every delay and transition table
-    of apron_inv_1 and apron_buf_1. The re-simulation gate, judging them
-    against this run's benches (no new simulation), is a judged FAIL naming
-    each cell, corner, arc and table and every swapped point, and nothing
-    else."""
+    tests/fixtures): the committed Liberty files of ec04641 with the load
+    columns index_2[2] and index_2[3] swapped in every delay and transition
+    table of apron_inv_1 and apron_buf_1. The re-simulation gate, judging
+    them against this run's benches (no new simulation), is a judged FAIL
+    naming each cell, corner, arc and table and every swapped point, and
+    nothing else but input pin capacitances: the case's files hold the pin
+    capacitances of ec04641, each taken in one state, which the capacitance
+    benches judge against the greatest over every state (each such problem
+    names a latch's or flip-flop's pin and entry; the inverter's and the
+    buffer's have one state per edge and pass)."""
     d = case_dir(C03)
     assert sorted(p.name for p in d.glob("*.lib")) == sorted(Path(c.liberty).name for c in _corners())
-    ok, detail = resim.check(lib_dir=d, measured=_measured())
+    meas = _measured()
+    ok, detail = resim.check(lib_dir=d, measured=meas)
     assert ok is False, detail
-    probs = _problems(detail)
+    probs, caps = [], []
+    for (cn, cell, pt), r in meas.items():
+        p, _ = resim.judge(d / Path(ng.corner(cn).liberty).name, cell, r, cn)
+        out = caps if pt == resim.PIN_CAP else probs
+        out += [x for x in p if x not in out]
     want = [(cell, c.name, t) for c in _corners() for cell in ("apron_inv_1", "apron_buf_1")
             for t in gridbench.TIME_TABLES]
-    assert len(probs) == len(want), detail
+    assert len(probs) == len(want), probs
     for cell, cn, t in want:
         g = _group(probs, cell, cn, "A", "Y", t)
-        assert g, (cell, cn, t, detail[:2000])
+        assert g, (cell, cn, t, probs)
         assert _named_points(g) == {(i, j) for i in range(5) for j in (2, 3)}, g
         for i in range(5):
             assert _pt(i, 2) in g and _pt(i, 3) in g, g
-    print(f"    {detail[:300]} ...")
+    seq = list(_spec()["library"].get("latch_cells", [])) + list(_spec()["library"].get("flop_cells", []))
+    pat = re.compile(r"^(\S+) (typical|slow) pin \S+ (rise_capacitance|fall_capacitance|capacitance): Liberty ")
+    for x in caps:
+        m = pat.match(x)
+        assert m and m.group(1) in seq, x
+    print(f"    {len(probs)} grid tables named, e.g. {probs[0][:200]} ...; and {len(caps)} pin capacitances of "
+          f"ec04641 below the greatest over the states")
 
 
 def test_resim_grid_load_columns_swapped_per_kind():

@@ -303,10 +303,10 @@ def _latch_only(m, bench=None):
 
 def test_resim_latch_arcs_pass():
     """The separate bench re-simulates both latches' D->Q and G->Q arcs,
-    input capacitance, internal energy and leakage states at typical, and
-    every point of both arcs' delay and transition tables (the grid
-    benches); the committed file agrees within the specification's
-    tolerances."""
+    internal energy and leakage states at typical, every point of both
+    arcs' delay and transition tables (the grid benches), and both input
+    pins' capacitance in each of the six states (the capacitance benches);
+    the committed file agrees within the specification's tolerances."""
     m = _latch_only(_measured())
     assert len(m) == len(_latches()) * len(resim.POINTS["typical"]), sorted(m)
     for (cn, cell, pt), r in m.items():
@@ -322,10 +322,20 @@ def test_resim_latch_arcs_pass():
                                                                                    "rise_transition",
                                                                                    "fall_transition")), sorted(figs)
         assert all(len(v) == 25 for v in figs.values()), cell
+    c = _latch_only(_measured(), resim.PIN_CAP)
+    assert sorted(c) == sorted(("typical", cell, resim.PIN_CAP) for cell in _latches()), sorted(c)
+    for (cn, cell, _), r in c.items():
+        assert sorted(r["pins"]) == ["D", "G"] and all(len(p["edges"]) == 6 for p in r["pins"].values()), cell
+        probs, _ = resim.judge(ROOT / ng.corner(cn).liberty, cell, r, cn)
+        assert probs == [], (cell, probs)
 
 
 def _judge_copy(d, cell, pt=(1, 1)):
+    """The problems of the typical copy in d: the latch's point bench at pt,
+    or (pt resim.PIN_CAP) its capacitance bench."""
     r = _measured()[("typical", cell, pt)]
+    if pt == resim.PIN_CAP:
+        return resim.judge(_lib_file(d, "typical"), cell, r, "typical")[0]
     return latchbench.judge(_lib_file(d, "typical"), cell, r, "typical")[0]
 
 
@@ -334,7 +344,8 @@ def test_resim_latch_faults_named():
     latch bench: G->Q cell_rise doubled at the bench point, D->Q
     cell_fall halved, the latch group's enable and data_in exchanged,
     D->Q's timing_sense negative_unate, G->Q's timing_type falling_edge, one
-    leakage state doubled, G's rise_capacitance doubled."""
+    leakage state doubled, G's rise_capacitance doubled (named by the
+    capacitance bench with the state of its greatest rising edge)."""
     i, j = 1, 1
 
     def table_edit(cell, rel, k, f):
@@ -389,8 +400,11 @@ def test_resim_latch_faults_named():
             p.write_text(text[:v + 19] + repr(2 * x) + text[e:])
         else:
             p.write_text(fn(p.read_text()))
-        probs = _judge_copy(d, c)
+        probs = _judge_copy(d, c, resim.PIN_CAP if name == "gcap" else (1, 1))
         assert probs and any(want in x and c in x for x in probs), (name, probs)
+        if name == "gcap":
+            assert any(f"{c} typical {want}: Liberty" in x and "bench greatest" in x and "(state " in x
+                       for x in probs), probs
         # the resim gate itself fails on the copy, naming the same
         ok, detail = resim.check(lib_dir=d, corner_names=["typical"], measured=_measured())
         assert not ok and want in detail, (name, detail)

@@ -15,15 +15,17 @@ the same simulations where their values did not change
 process). The pickers are tested on unequal inputs in both orders. No case
 re-characterises.
 
-The same bench judges the flip-flops' input capacitances, leakage_power per
-state, cell_leakage_power and internal_power (flopbench.judge_power):
-copies with a capacitance doubled, a state's leakage doubled, two states'
-values swapped, cell_leakage_power the greatest state, CLK->Q rise_power
-doubled, rise_power and fall_power swapped, and the clear arc's fall_power
-the lesser clock level are each named by cell, pin or state, and entry;
-one entry of each kind just past the tolerance on each side; garbled or
-missing entries cannot run. A swap of rise_capacitance and
-fall_capacitance is a listed miss (UNMET.md U19)."""
+The same bench judges the flip-flops' leakage_power per state,
+cell_leakage_power and internal_power (flopbench.judge_power), and the
+capacitance bench (flow/resim/capbench.py) their input capacitances in
+each of the twelve states: copies with a capacitance doubled, a state's
+leakage doubled, two states' values swapped, cell_leakage_power the
+greatest state, CLK->Q rise_power doubled, rise_power and fall_power
+swapped, and the clear arc's fall_power the lesser clock level are each
+named by cell, pin or state, and entry; one entry of each kind just past
+the tolerance on each side; garbled or missing entries cannot run. A swap
+of rise_capacitance and fall_capacitance is a listed miss (UNMET.md
+U19)."""
 import re
 import sys
 
@@ -35,6 +37,7 @@ from helpers import (ROOT, expect_gate_error, expect_judged_fail, extracted_benc
 
 sys.path.insert(0, str(ROOT / "flow" / "char"))
 sys.path.insert(0, str(ROOT / "flow" / "resim"))
+import capbench  # noqa: E402
 import constraints  # noqa: E402
 import flopbench  # noqa: E402
 import resim  # noqa: E402
@@ -391,7 +394,12 @@ def test_flop_clear_arc_is_the_greater_clock_level_both_orders():
 def _measured():
     """The flip-flops' point benches of the re-simulation gate's
     measurement (helpers.resim_measured(): once per test run, shared)."""
-    return {k: v for k, v in resim_measured().items() if k[1] in _flops() and v.get("bench") != "grid"}
+    return {k: v for k, v in resim_measured().items() if k[1] in _flops() and v.get("bench") is None}
+
+
+def _caps():
+    """The flip-flops' capacitance benches of the same measurement."""
+    return {k: v for k, v in resim_measured().items() if k[1] in _flops() and v.get("bench") == resim.PIN_CAP}
 
 
 def _grids():
@@ -689,12 +697,17 @@ def _bench(cn, cell, pt):
 
 
 def _judged(name, cn, cell, pt, fn):
+    """(copy, problems) of a copy of the committed files edited by fn,
+    judged by the point bench at pt, or (pt resim.PIN_CAP) by the
+    capacitance bench."""
     d = _copies(f"pow_{name}")
     p = _lib_file(d, cn)
     text = p.read_text()
     new = fn(text)
     assert new != text, name
     p.write_text(new)
+    if pt == resim.PIN_CAP:
+        return p, resim.judge(p, cell, _caps()[(cn, cell, pt)], cn)[0]
     r = _measured()[(cn, cell, pt)]
     probs, _ = flopbench.judge(p, cell, r, cn)
     probs2, _ = resim.judge(p, cell, r, cn)
@@ -702,20 +715,43 @@ def _judged(name, cn, cell, pt, fn):
     return p, probs
 
 
+def _cap_bench(cn, cell):
+    """{pin: {"rise": greatest pF, "fall": greatest pF}} of a flip-flop's
+    capacitance bench."""
+    margin = _spec()["tolerance"]["output_level_margin_v"]
+    figs, _ = capbench.figures(dict(_caps()[(cn, cell, resim.PIN_CAP)], cell=cell, corner=cn), margin)
+    return {p: {dr: capbench.greatest_state(f[dr])[1] for dr in f} for p, f in figs.items()}
+
+
 def test_flop_power_entries_judged():
-    """Every flip-flop, corner and resim point: the bench gives each input
-    pin's capacitance, rise_capacitance and fall_capacitance, the twelve
+    """Every flip-flop, corner and resim point: the bench gives the twelve
     leakage states of the specification's flip-flop (reset_b = 0 forces
     Q = 0), cell_leakage_power, and internal power of CLK->Q (rise, fall)
     and RESET_B->Q (fall), and the committed files agree within resim_rel
     (test_flop_resim_arcs_pass judges them; here the bench's own figures
-    are checked for what they must be)."""
+    are checked for what they must be). Every flip-flop and corner: the
+    capacitance bench gives each input pin a positive figure in each of
+    the twelve states (a rising edge where the pin is 0, a falling one
+    where it is 1), and the committed files agree with the greatest."""
+    margin = _spec()["tolerance"]["output_level_margin_v"]
+    caps = _caps()
+    assert sorted(caps) == sorted((c.name, cell, resim.PIN_CAP) for c in ng.corners(characterised=True)
+                                  for cell in _flops()), sorted(caps)
+    for (cn, cell, _), r in sorted(caps.items()):
+        e = flopbench.expected(cell)
+        figs, probs = capbench.figures(dict(r, cell=cell, corner=cn), margin)
+        assert probs == [] and sorted(figs) == sorted((e["d"], e["ck"], e["rb"])), (cn, cell, sorted(figs), probs)
+        for p, f in figs.items():
+            # RESET_B is 0 in four states (Q = 0), D and CLK in six
+            assert (len(f["rise"]), len(f["fall"])) == ((4, 8) if p == e["rb"] else (6, 6)), (cn, cell, p, f)
+            assert all(v > 0 for dr in f for _, v in f[dr]), (cn, cell, p, f)
+            assert all(f"!{p}" in st.split("&") for st, _ in f["rise"]), (cn, cell, p, f)
+            assert all(p in st.split("&") for st, _ in f["fall"]), (cn, cell, p, f)
+        probs, _ = resim.judge(ROOT / ng.corner(cn).liberty, cell, r, cn)
+        assert probs == [], (cn, cell, probs)
     for (cn, cell, pt), r in sorted(_measured().items()):
         _, b = _bench(cn, cell, pt)
         e = flopbench.expected(cell)
-        for p in (e["d"], e["ck"], e["rb"]):
-            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                assert b[f"pin:{p}:{k}"] > 0, (cn, cell, p, k, b)
         leak = [k for k in b if k.startswith("leakage:")]
         assert len(leak) == 12, leak
         assert all(f"!{e['rb']}&{e['q']}" not in k for k in leak), leak
@@ -755,7 +791,8 @@ def test_flop_leak_states_from_the_spec():
 def test_flop_power_faults_named():
     """Planted faults in copies of the committed files, each named by the
     bench with cell, pin or state, and entry: a capacitance times 2 (one
-    pin of each flip-flop); one leakage state's value times 2; two states'
+    pin of each flip-flop, named by the capacitance bench with the state of
+    the greatest); one leakage state's value times 2; two states'
     values swapped (states whose values differ); cell_leakage_power written
     as the greatest state instead of the mean; CLK->Q rise_power times 2;
     CLK->Q rise_power and fall_power swapped; the clear arc's fall_power the
@@ -787,12 +824,12 @@ def test_flop_power_faults_named():
         return _power_edit("apron_dfrq_1", "CLK", "fall_power", lambda _: rp, i, j)(text)
     cases = [
         ("cap_x2_d", "apron_dfrq_1", _pin_attr("apron_dfrq_1", "CLK", "capacitance", lambda x: 2 * x),
-         ["apron_dfrq_1 typical pin CLK capacitance:"]),
+         ["apron_dfrq_1 typical pin CLK capacitance: Liberty"]),
         ("cap_x2_x", "apron_dice_dfrq_1", _pin_attr("apron_dice_dfrq_1", "RESET_B", "fall_capacitance",
                                                     lambda x: 2 * x),
-         ["apron_dice_dfrq_1 typical pin RESET_B fall_capacitance:"]),
+         ["apron_dice_dfrq_1 typical pin RESET_B fall_capacitance: Liberty"]),
         ("cap_x2_dd", "apron_dfrq_1", _pin_attr("apron_dfrq_1", "D", "rise_capacitance", lambda x: 2 * x),
-         ["apron_dfrq_1 typical pin D rise_capacitance:"]),
+         ["apron_dfrq_1 typical pin D rise_capacitance: Liberty"]),
         ("leak_x2", "apron_dice_dfrq_1", _leak_edit("apron_dice_dfrq_1", "CLK&!D&RESET_B&Q", lambda x: 2 * x),
          ["apron_dice_dfrq_1 typical leakage_power when CLK&!D&RESET_B&Q:"]),
         ("leak_swap", "apron_dfrq_1", swap_states,
@@ -808,16 +845,19 @@ def test_flop_power_faults_named():
          _power_edit("apron_dice_dfrq_1", "RESET_B", "fall_power", lambda _: lesser, i, j),
          [f"apron_dice_dfrq_1 typical internal_power RESET_B->Q fall_power {at}:"])]
     for name, cell, fn, wants in cases:
-        _, probs = _judged(name, "typical", cell, (i, j), fn)
+        _, probs = _judged(name, "typical", cell, resim.PIN_CAP if name.startswith("cap_") else (i, j), fn)
         for w in wants:
             assert any(w in x for x in probs), (name, w, probs)
+            if "_capacitance:" in w:
+                assert any(w in x and "bench greatest" in x and "(state " in x for x in probs), (name, probs)
         assert len(probs) == len(wants), (name, probs)
 
 
 def test_flop_power_just_past_the_tolerance_each_side():
     """One entry of one flip-flop at one corner set just past the tolerance
     on each side of the bench's figure (the rest of the file kept): pin D's
-    capacitance of apron_dfrq_1 (slow), state CLK&D&RESET_B&Q's leakage of
+    capacitance of apron_dfrq_1 (slow; the mean of the capacitance bench's
+    greatest rise and fall), state CLK&D&RESET_B&Q's leakage of
     apron_dice_dfrq_1 (typical) and the clear arc's fall_power of
     apron_dfrq_1 (typical, index_1[1] x index_2[1]), each at bench x (1 +/-
     resim_rel x 1.002): the judge names that entry alone; x (1 +/- resim_rel
@@ -827,18 +867,21 @@ def test_flop_power_just_past_the_tolerance_each_side():
     for cell, cn, key, edit, want in (
             ("apron_dfrq_1", "slow", "pin:D:capacitance",
              lambda v: _pin_attr("apron_dfrq_1", "D", "capacitance", lambda _: v),
-             "apron_dfrq_1 slow pin D capacitance:"),
+             "apron_dfrq_1 slow pin D capacitance: Liberty"),
             ("apron_dice_dfrq_1", "typical", "leakage:CLK&D&RESET_B&Q",
              lambda v: _leak_edit("apron_dice_dfrq_1", "CLK&D&RESET_B&Q", lambda _: v),
              "apron_dice_dfrq_1 typical leakage_power when CLK&D&RESET_B&Q:"),
             ("apron_dfrq_1", "typical", "RESET_B->Q:fall_power",
              lambda v: _power_edit("apron_dfrq_1", "RESET_B", "fall_power", lambda _: v, i, j),
              f"apron_dfrq_1 typical internal_power RESET_B->Q fall_power at index_1[{i}] x index_2[{j}]:")):
-        _, b = _bench(cn, cell, (i, j))
-        bv = b[key]
+        if key.startswith("pin:"):
+            g = _cap_bench(cn, cell)[key.split(":")[1]]
+            bv, pt = (g["rise"] + g["fall"]) / 2, resim.PIN_CAP
+        else:
+            bv, pt = _bench(cn, cell, (i, j))[1][key], (i, j)
         for name, k, bad in (("up", 1.002, True), ("down", -1.002, True), ("up_in", 0.998, False),
                              ("down_in", -0.998, False)):
-            _, probs = _judged(f"past_{cell}_{key.replace(':', '_').replace('&', '_')}_{name}", cn, cell, (i, j),
+            _, probs = _judged(f"past_{cell}_{key.replace(':', '_').replace('&', '_')}_{name}", cn, cell, pt,
                                edit(bv * (1 + k * rel)))
             if bad:
                 assert len(probs) == 1 and want in probs[0], (cell, key, name, probs)
@@ -850,8 +893,9 @@ def test_flop_power_cannot_run_on_broken_entries():
     """A garbled capacitance, a garbled leakage value, a missing
     cell_leakage_power, a missing RESET_B internal_power group and a
     garbled internal_power table cannot be judged (GateError naming cell,
-    pin or state, and entry); so cannot a bench result without its
-    capacitance measurements."""
+    pin or state, and entry); so cannot a bench result without one of its
+    leakage measurements, nor a capacitance bench result without one of
+    its edges' measurements (naming cell, corner and pin)."""
     i, j = 1, 1
     r = _measured()[("typical", "apron_dfrq_1", (i, j))]
     cases = [("cap_garbled", _sub("apron_dfrq_1", "      capacitance : ", "      capacitance : x", "    pin (CLK) {"),
@@ -878,13 +922,23 @@ def test_flop_power_cannot_run_on_broken_entries():
             new = new[:k + 1] + "0.1, " + new[k + 1:]   # one number too many in the first row
         assert new != text, name
         p.write_text(new)
-        msg = expect_gate_error(flopbench.judge, p, "apron_dfrq_1", r, "typical")
+        if name == "cap_garbled":
+            msg = expect_gate_error(resim.judge, p, "apron_dfrq_1", _caps()[("typical", "apron_dfrq_1", resim.PIN_CAP)],
+                                    "typical")
+        else:
+            msg = expect_gate_error(flopbench.judge, p, "apron_dfrq_1", r, "typical")
         assert all(w in msg for w in wants), (name, msg)
     m = dict(r["m"])
-    del m["k_qc_r"]
+    del m["leak3"]
     msg = expect_gate_error(flopbench.judge, ROOT / ng.corner("typical").liberty, "apron_dfrq_1", dict(r, m=m),
                             "typical")
-    assert "apron_dfrq_1" in msg and "k_qc_r" in msg, msg
+    assert "apron_dfrq_1" in msg and "leak3" in msg, msg
+    rc = _caps()[("typical", "apron_dfrq_1", resim.PIN_CAP)]
+    pins = {p: dict(v) for p, v in rc["pins"].items()}
+    pins["CLK"]["m"] = {k: v for k, v in pins["CLK"]["m"].items() if k != "cp4"}
+    msg = expect_gate_error(resim.judge, ROOT / ng.corner("typical").liberty, "apron_dfrq_1", dict(rc, pins=pins),
+                            "typical")
+    assert "apron_dfrq_1 typical pin CLK" in msg and "cp4" in msg, msg
 
 
 def _synthetic(p0, p1, leaks):
@@ -892,9 +946,8 @@ def _synthetic(p0, p1, leaks):
     (CLK = 0) and p1 (CLK = 1) pJ and the given twelve leakage currents (A)."""
     e = flopbench.expected("apron_dfrq_1")
     v = 3.0
-    m = {k: 1e-15 for k in flopbench.CAP_MEAS}
-    m.update({"ck_qs_r": -1e-13, "ck_qs_f": -1e-13, "ck_vq_0": 0.0, "ck_vq_r": v, "ck_vq_fb": v, "ck_vq_f": 0.0,
-              "r0_qs": -p0 * 1e-12 / v, "r1_qs": -p1 * 1e-12 / v})
+    m = {"ck_qs_r": -1e-13, "ck_qs_f": -1e-13, "ck_vq_0": 0.0, "ck_vq_r": v, "ck_vq_fb": v, "ck_vq_f": 0.0,
+         "r0_qs": -p0 * 1e-12 / v, "r1_qs": -p1 * 1e-12 / v}
     for k, x in enumerate(leaks):
         m[f"leak{k}"] = x
     return dict(e, m=m, vdd=v, slew=0.2, cl=0.01, point=(1, 1), cell="apron_dfrq_1", corner="typical")
@@ -916,13 +969,14 @@ def test_flop_power_greatest_and_mean_on_unequal_inputs_both_orders():
     assert "flows back into VDD" in msg, msg
 
 
-@known_miss("U19", "the flip-flops' rise_capacitance and fall_capacitance differ by at most 4.3 % on every pin "
-            "(apron_dice_dfrq_1 CLK, slow), inside the specification's resim_rel (5 %), so a swap of the two "
-            "stays within tolerance",
+@known_miss("U19", "the greatest rise_capacitance and fall_capacitance of apron_dfrq_1's pins (and of "
+            "apron_dice_dfrq_1's CLK and RESET_B) differ by less than the specification's resim_rel (5 %) over "
+            "the twelve states, so a swap of the two stays within tolerance",
             r"^apron_dfrq_1 typical pin D: rise_capacitance and fall_capacitance swapped, the judge finds nothing$")
 def test_flop_swap_rise_fall_capacitance_known_miss():
     """rise_capacitance and fall_capacitance swapped on each input pin of
-    each flip-flop, per corner: the judge must name the pin's entry."""
+    each flip-flop, per corner: the capacitance bench's judge must name the
+    pin's entry."""
     import liberty as lb
     for cn in ("typical", "slow"):
         for cell in _flops():
@@ -934,8 +988,7 @@ def test_flop_swap_rise_fall_capacitance_known_miss():
                 rc, fc = float(pa["rise_capacitance"]), float(pa["fall_capacitance"])
                 text = _pin_attr(cell, pin, "rise_capacitance", lambda _: fc)(p.read_text())
                 p.write_text(_pin_attr(cell, pin, "fall_capacitance", lambda _: rc)(text))
-                r = _measured()[(cn, cell, resim.POINTS[cn][0])]
-                probs, _ = flopbench.judge(p, cell, r, cn)
+                probs, _ = resim.judge(p, cell, _caps()[(cn, cell, resim.PIN_CAP)], cn)
                 assert any(f"{cell} {cn} pin {pin} " in x for x in probs), (
                     f"{cell} {cn} pin {pin}: rise_capacitance and fall_capacitance swapped, the judge "
                     + ("finds nothing" if not probs else "names other entries: " + "; ".join(probs)))
@@ -945,7 +998,7 @@ def test_flop_power_bench_reads_no_liberty():
     """The capacitance and leakage decks and the bench's power figures read
     no Liberty file: their sources hold no Liberty reader call."""
     import inspect
-    src = "".join(inspect.getsource(f) for f in (flopbench.cap_deck, flopbench.leak_deck, flopbench.corner_runs,
-                                                  flopbench.power_figures, flopbench.leak_states,
+    src = "".join(inspect.getsource(f) for f in (capbench.deck, capbench.plan, flopbench.leak_deck,
+                                                  flopbench.corner_runs, flopbench.power_figures, flopbench.leak_states,
                                                   flopbench.stage_nets, flopbench.stage_values))
     assert "lb." not in src and "parse" not in src and "liberty_" not in src, src

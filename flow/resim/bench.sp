@@ -11,7 +11,8 @@
 * specification's function of the cell gives).
 * Each window's energy: VDD times the charge from VSUP over the window, less
 * VDD * (mean supply current over the window's last ${STATIC} ns) * window,
-* less C_load * VDD^2 when the output rises.
+* less C_load * VDD^2 when the output rises. The input pin's capacitance is
+* judged by the capacitance bench (flow/resim/pin_cap.sp), in every state.
 *
 * cell:   ${CELL}, input ${IN_PIN}, output ${OUT_PIN}
 * corner: ${CORNER}, cornerMOShv.lib ${MODEL}, VDD ${VDD} V, ${TEMP} C
@@ -32,20 +33,16 @@ XDUT ${PORTS} tb_${CELL}
 .meas tran slw_a TRIG v(out) VAL=${VFIRST_A} ${DIR_A}=1 TARG v(out) VAL=${VSECOND_A} ${DIR_A}=1
 .meas tran qs_a INTEG i(VSUP) FROM=${TA}n TO=${TA_W}n
 .meas tran is_a AVG i(VSUP) FROM=${TA_WS}n TO=${TA_W}n
-.meas tran qi_a INTEG i(VIN) FROM=${TA}n TO=${TA_W}n
 .meas tran vout_a FIND v(out) AT=${TA_W}n
 .meas tran e_a PARAM='-${VDD}*qs_a + ${VDD}*is_a*${W}e-9 - ${LOADE_A}'
-.meas tran cin_a PARAM='-qi_a/${VDD}'
 
 * ---- edge B (input falling) ----
 .meas tran dly_b TRIG v(in) VAL=${VMID} FALL=1 TARG v(out) VAL=${VMID} TD=${TB}n ${DIR_B}=1
 .meas tran slw_b TRIG v(out) VAL=${VFIRST_B} TD=${TB}n ${DIR_B}=1 TARG v(out) VAL=${VSECOND_B} TD=${TB}n ${DIR_B}=1
 .meas tran qs_b INTEG i(VSUP) FROM=${TB}n TO=${TB_W}n
 .meas tran is_b AVG i(VSUP) FROM=${TB_WS}n TO=${TB_W}n
-.meas tran qi_b INTEG i(VIN) FROM=${TB}n TO=${TB_W}n
 .meas tran vout_b FIND v(out) AT=${TB_W}n
 .meas tran e_b PARAM='-${VDD}*qs_b + ${VDD}*is_b*${W}e-9 - ${LOADE_B}'
-.meas tran cin_b PARAM='qi_b/${VDD}'
 
 * Leakage of each input state: is_a (input high) and is_b (input low), the
 * mean supply current over the last ${STATIC} ns of each window.

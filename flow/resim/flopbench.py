@@ -44,23 +44,15 @@ CLK->Q cell_rise, cell_fall, rise_transition and fall_transition tables
 and of the clear arc's cell_fall and fall_transition (the greater of the
 two clock levels, as above), and Q's levels as levels() checks them.
 
-Capacitance, leakage and internal power (power_figures, judged by
-judge_power; the definitions the library header and the characteriser's
-docstring give):
-  capacitance bench (flow/resim/flop_cap.sp, cap_deck; one deck per
-    flip-flop and corner at the table's least input transition and load,
-    run once per process by corner_runs): a pin's rise_capacitance
-    (fall_capacitance) is the charge its source delivers over its rising
-    (falling) edge's window divided by VDD, capacitance their mean.
-    Instance k, from reset with CLK = 1, D = 0: D rises while CLK = 1 (the
-    master holds: D's own capacitance), CLK falls (the master takes D = 1),
-    CLK rises (Q rises), D falls while CLK = 1: D's and CLK's figures.
-    Instance r, 1 clocked in and CLK = 0: RESET_B falls (Q falls), then
-    rises (Q stays 0): RESET_B's figures.
-  leakage bench (flow/resim/flop_leak.sp, leak_deck): the twelve (CLK, D,
-    RESET_B, Q) states of the specification's flip-flop (leak_states:
-    every combination but RESET_B = 0 with Q = 1, since the reset forces Q
-    to 0), one instance each with its own supply, the storage nodes of
+Leakage and internal power (power_figures, judged by judge_power; the
+definitions the library header and the characteriser's docstring give;
+the input pins' capacitances are judged by the capacitance bench,
+flow/resim/capbench.py, in each of the twelve states below):
+  leakage bench (flow/resim/flop_leak.sp, leak_deck; one deck per
+    flip-flop and corner, run once per process by corner_runs): the
+    twelve (CLK, D, RESET_B, Q) states of the specification's flip-flop
+    (leak_states: every combination but RESET_B = 0 with Q = 1, since the
+    reset forces Q to 0), one instance each with its own supply, the storage nodes of
     spec [flop.nodes.<cell>] given a .nodeset at the value the state fixes
     (stage_values), one operating point; leakage_power is VDD times the
     current drawn (a current below spec [tolerance] leakage_floor_a is 0,
@@ -138,20 +130,10 @@ import gridbench  # noqa: E402  (the grid benches' template, verdict and names)
 from common import GateError, fill_template, spec  # noqa: E402
 
 DELAY_BENCH = HERE / "flop.sp"
-CAP_BENCH = HERE / "flop_cap.sp"
 LEAK_BENCH = HERE / "flop_leak.sp"
-CAP_SETTLE_NS = 1.0     # capacitance bench: window of an edge that moves no output = full ramp + this
-CAP_GAP_NS = 1.0        # ... and the gap after a window
-MASTER_SETTLE_NS = 3.0  # ... and after CLK falls, before it rises again (the master takes D)
-# The capacitance deck's largest time step. On 2026-12-17 apron_dice_dfrq_1's
-# deck at slow gave every charge within 0.2 % of the same deck at 5 ps (the
-# delay bench's step), in a third of the time.
-CAP_TMAX_PS = 20.0
 # Newton iterations of the leakage operating point (ngspice's default 100);
 # a fallback to gmin or source stepping drops the .nodeset and fails.
 LEAK_ITL1 = 500
-CAP_MEAS = ["k_qd_r", "k_qc_f", "k_qc_r", "k_qd_f", "k_vq_0", "k_vq_1", "k_vq_2", "r_qr_f", "r_qr_r", "r_vq_0",
-            "r_vq_1", "r_vq_2"]
 RELEASE_NS = 0.5     # RESET_B released (every instance but recovery and removal)
 # The old value clocked in: CLK rises here (3.4 ns after RESET_B's release
 # ends: apron_dice_dfrq_1's master takes D only once its NOR2 clock gate
@@ -601,7 +583,7 @@ def judge(lib_path, cell, r, corner_name, margin=None):
     return probs, notes + pnotes
 
 
-# ---- capacitance, leakage and internal power ----------------------------------------
+# ---- leakage and internal power ------------------------------------------------------
 
 def leak_states(e):
     """The (clock, data, reset_b, output) states the specification's
@@ -686,63 +668,15 @@ def leak_deck(cell, c, netlist, ports, e, nets, states):
     return fill_template(LEAK_BENCH, "flip-flop leakage template", f)
 
 
-def cap_deck(cell, c, netlist, ports, e, L):
-    """The capacitance deck (CAP_BENCH) of one flip-flop at corner c: every
-    edge at the table's least input transition, the table's least load."""
-    d, ck, rb, q = e["d"], e["ck"], e["rb"], e["q"]
-    if set(ports) != {d, ck, rb, q, "VDD", "VSS"}:
-        raise GateError(f"tb_{cell}: extracted ports {ports}, the bench connects "
-                        f"{sorted([d, ck, rb, q, 'VDD', 'VSS'])}")
-    v = c.vdd
-    slew, cl = L["slew_index_ns"][0], L["load_index_pf"][0]
-    r = full_ramp(slew, L)
-    wd = r + CAP_SETTLE_NS          # an edge that moves no output
-    wq = r + DELAY_SETTLE_NS        # an edge that moves Q
-    # instance k: reset with CLK = 1, D = 0; released; D rises, CLK falls, CLK rises (Q rises), D falls
-    t_dr = RELEASE_NS + r + SETTLE_BEFORE_NS
-    t_cf = t_dr + wd + CAP_GAP_NS
-    t_cr = t_cf + wd + MASTER_SETTLE_NS
-    t_df = t_cr + wq + CAP_GAP_NS
-    # instance r: reset with CLK = 0, D = 1; released; CLK rises and falls (1 clocked in); RESET_B falls, rises
-    t_rck = PRIOR_NS
-    t_rf = t_rck + r + SETTLE_BEFORE_NS + r + DELAY_SETTLE_NS
-    t_rr = t_rf + wq + CAP_GAP_NS
-    tstop = max(t_df + wd, t_rr + wd) + CAP_GAP_NS
-    ck_k = [(0, v), (t_cf, v), (t_cf + r, 0), (t_cr, 0), (t_cr + r, v), (tstop, v)]
-    d_k = [(0, 0), (t_dr, 0), (t_dr + r, v), (t_df, v), (t_df + r, 0), (tstop, 0)]
-    rb_k = [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + r, v), (tstop, v)]
-    ck_r = [(0, 0), (t_rck, 0), (t_rck + r, v), (t_rck + r + DELAY_SETTLE_NS, v),
-            (t_rck + 2 * r + DELAY_SETTLE_NS, 0), (tstop, 0)]
-    rb_r = [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + r, v), (t_rf, v), (t_rf + r, 0), (t_rr, 0), (t_rr + r, v),
-            (tstop, v)]
-    inst = []
-    for name, ckp, dp, rbp in (("k", ck_k, d_k, rb_k), ("r", ck_r, [(0, v)], rb_r)):
-        nodes = {d: f"d_{name}", ck: f"ck_{name}", rb: f"rb_{name}", q: f"q_{name}", "VDD": "vdd", "VSS": "0"}
-        dsrc = f"DC {v:g}" if len(dp) == 1 else pwl(dp)
-        inst += [f"VCK_{name} ck_{name} 0 {pwl(ckp)}", f"VD_{name} d_{name} 0 {dsrc}",
-                 f"VRB_{name} rb_{name} 0 {pwl(rbp)}", f"CL_{name} q_{name} 0 {cl:g}p",
-                 f"X_{name} " + " ".join(nodes[p] for p in ports) + f" tb_{cell}"]
-    lo, hi = L["slew_lower_pct"], L["slew_upper_pct"]
-    f = dict(CELL=cell, CORNER=c.name, MODEL=c.model, TEMP=f"{c.temp_c:g}", VDD=f"{v:g}", NETLIST=str(netlist),
-             D_PIN=d, CK_PIN=ck, RB_PIN=rb, Q_PIN=q, SLEW=f"{slew:g}", CL=f"{cl:g}", RAMP=n6(r),
-             SLEW_LO_PCT=f"{lo:g}", SLEW_HI_PCT=f"{hi:g}", INSTANCES="\n".join(inst), W_D=n6(wd), W_Q=n6(wq),
-             T_REL=n6(RELEASE_NS), T_DR=n6(t_dr), T_DR_W=n6(t_dr + wd), T_CF=n6(t_cf), T_CF_W=n6(t_cf + wd),
-             T_CR=n6(t_cr), T_CR_W=n6(t_cr + wq), T_DF=n6(t_df), T_DF_W=n6(t_df + wd), T_RCK=n6(t_rck),
-             T_RF=n6(t_rf), T_RF_W=n6(t_rf + wq), T_RR=n6(t_rr), T_RR_W=n6(t_rr + wd), TSTOP=n6(tstop),
-             T_END=n6(tstop - CAP_GAP_NS / 2),
-             TMAX=f"{CAP_TMAX_PS:g}")
-    return fill_template(CAP_BENCH, "flip-flop capacitance template", f)
-
-
 _corner_runs = {}
 _corner_lock = threading.Lock()
 
 
 def corner_runs(cell, c, netlist, ports, e, L, rdir):
-    """{meas: value} of the capacitance and leakage decks of one flip-flop
-    at corner c (they do not depend on the delay bench's table point), run
-    once per process for the same netlist (path, time and size), corner and
-    table indices; the points of a corner share them."""
+    """{meas: value} of the leakage deck of one flip-flop at corner c (it
+    does not depend on the delay bench's table point), run once per process
+    for the same netlist (path, time and size), corner and table indices;
+    the points of a corner share it."""
     st = Path(netlist).stat()
     key = (cell, str(netlist), st.st_mtime_ns, st.st_size, c.name, c.model, c.vdd, c.temp_c,
            tuple(L["slew_index_ns"]), tuple(L["load_index_pf"]), L["slew_lower_pct"], L["slew_upper_pct"])
@@ -754,10 +688,6 @@ def corner_runs(cell, c, netlist, ports, e, L, rdir):
             return dict(got["m"])
         nets = stage_nets(cell, netlist)
         states = leak_states(e)
-        res = ng.simulate(cap_deck(cell, c, netlist, ports, e, L), Path(rdir), name="cap", raw=False)
-        miss = [k for k in CAP_MEAS if k not in res.meas]
-        if miss:
-            raise GateError(f"{cell} {c.name}: ngspice printed no result for {miss} in {rdir}")
         lk = ng.simulate(leak_deck(cell, c, netlist, ports, e, nets, states), Path(rdir), name="leak", raw=False)
         bad = [x.strip() for x in lk.log.splitlines() if "stepping" in x.lower()]
         if bad:
@@ -768,17 +698,16 @@ def corner_runs(cell, c, netlist, ports, e, L, rdir):
         miss = [k for k in want if k not in lk.meas]
         if miss:
             raise GateError(f"{cell} {c.name}: ngspice printed no result for {miss[:4]} in {rdir}")
-        m = {k: res.meas[k] for k in CAP_MEAS}
-        m.update({k: lk.meas[k] for k in want})
+        m = {k: lk.meas[k] for k in want}
         m["leak_nets"] = [(n, stage, inv) for n, stage, inv in nets]
         got["m"] = m
         return dict(m)
 
 
 def power_figures(r, floor):
-    """Bench figures of capacitance (pF), leakage (pW) and internal energy
-    (pJ), in Liberty units: "pin:<pin>:<entry>", "leakage:<state>",
-    "cell_leakage_power" (the mean of the states), "<related>-><q>:<power>"
+    """Bench figures of leakage (pW) and internal energy (pJ), in Liberty
+    units: "leakage:<state>", "cell_leakage_power" (the mean of the
+    states), "<related>-><q>:<power>"
     (the clear arc's fall_power the greater of the clock levels) and each
     clock level's as "pclock<level>:fall_power". A measurement the figures
     need that is missing cannot be judged."""
@@ -786,17 +715,12 @@ def power_figures(r, floor):
     d, ck, rb, q = r["d"], r["ck"], r["rb"], r["q"]
     where = f"{r.get('cell', '')} {r.get('corner', '')}".strip()
     states = leak_states(r)
-    need = CAP_MEAS + ["ck_qs_r", "ck_qs_f", "ck_vq_0", "ck_vq_r", "ck_vq_fb", "ck_vq_f", "r0_qs", "r1_qs"] + \
+    need = ["ck_qs_r", "ck_qs_f", "ck_vq_0", "ck_vq_r", "ck_vq_fb", "ck_vq_f", "r0_qs", "r1_qs"] + \
         [f"leak{k}" for k in range(len(states))]
     miss = [k for k in need if k not in m]
     if miss or "slew" not in r or "cl" not in r:
         raise GateError(f"{where}: the flip-flop bench has no result for {miss or ['slew', 'cl']}")
     f = {}
-    for pin, rise, fall in ((d, -m["k_qd_r"], m["k_qd_f"]), (ck, -m["k_qc_r"], m["k_qc_f"]),
-                            (rb, -m["r_qr_r"], m["r_qr_f"])):
-        f[f"pin:{pin}:rise_capacitance"] = rise / v * 1e12
-        f[f"pin:{pin}:fall_capacitance"] = fall / v * 1e12
-        f[f"pin:{pin}:capacitance"] = (rise + fall) / 2 / v * 1e12
     watts = {}
     for k, st in enumerate(states):
         i = m[f"leak{k}"]
@@ -827,22 +751,13 @@ def power_figures(r, floor):
 
 
 def power_levels(r, margin):
-    """Problems of the capacitance and leakage benches' own levels against
-    the specification's flip-flop: Q in each cap-bench phase, and Q and every
-    storage node a leakage state fixes at its operating point."""
+    """Problems of the leakage bench's own levels against the
+    specification's flip-flop: Q and every storage node a leakage state
+    fixes at its operating point."""
     m, v = r["m"], r["vdd"]
     where = f"{r['cell']} {r['corner']}"
-    ck, d, rb, q = r["ck"], r["d"], r["rb"], r["q"]
+    q = r["q"]
     probs = []
-    for key, want, what in (("k_vq_0", 0.0, f"reset released with {ck} = 1, {d} = 0, before {ck} rises"),
-                            ("k_vq_1", v, f"{ck} rising with {d} = 1"),
-                            ("k_vq_2", v, f"{d} falling while {ck} = 1"),
-                            ("r_vq_0", v, f"1 clocked in, {ck} low, before {rb} falls"),
-                            ("r_vq_1", 0.0, f"{rb} falling with {ck} low"),
-                            ("r_vq_2", 0.0, f"{rb} rising again with {ck} low")):
-        if abs(m[key] - want) > margin:
-            probs.append(f"{where}: capacitance bench: after {what} the bench's {q} is {m[key]:.3f} V, the "
-                         f"specification's flip-flop gives {want:g} V")
     nets = m.get("leak_nets", [])
     for k, st in enumerate(leak_states(r)):
         if abs(m[f"lvq{k}"] - st[q] * v) > margin:
@@ -868,23 +783,18 @@ def _num(g, name, where):
 
 def liberty_power_figures(lib_path, cell, r, L):
     """(figures keyed as power_figures(), problems) of a flip-flop in a
-    Liberty file: the input pins' capacitances, the leakage_power of each
-    `when` (each must select one state of leak_states(); the sets are
+    Liberty file: the leakage_power of each `when` (each must select one
+    state of leak_states(); the sets are
     compared), cell_leakage_power, and Q's internal_power related to the
     clock (rise_power, fall_power) and to reset_b (fall_power) at the
     bench's table point. A missing or unreadable entry cannot be judged
     (GateError naming cell, pin or state, and entry)."""
     name = Path(lib_path).name
     cg = _cell_group(lib_path, cell)
-    d, ck, rb, q = r["d"], r["ck"], r["rb"], r["q"]
+    ck, rb, q = r["ck"], r["rb"], r["q"]
     where = f"{cell} {r['corner']}"
     pins = lb.pins(cg)
     f, probs = {}, []
-    for p in (d, ck, rb):
-        if p not in pins:
-            raise GateError(f"{name} {cell}: pin {p} missing")
-        for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            f[f"pin:{p}:{k}"] = _num(pins[p], k, f"{name} {cell} pin {p}")
     states = leak_states(r)
     got = {}
     for g in cg.groups("leakage_power"):
@@ -955,9 +865,8 @@ def figure_name(key, arc_word="internal_power"):
 
 
 def judge_power(lib_path, cell, r, corner_name, rel, margin):
-    """(problems, notes) of one flip-flop's capacitances, leakage and
-    internal power at one corner and point; each figure within rel of the
-    bench's."""
+    """(problems, notes) of one flip-flop's leakage and internal power at
+    one corner and point; each figure within rel of the bench's."""
     floor = float(spec()["tolerance"]["leakage_floor_a"])
     r = dict(r, cell=cell, corner=corner_name)
     b = power_figures(r, floor)
@@ -972,10 +881,6 @@ def judge_power(lib_path, cell, r, corner_name, rel, margin):
             where = f" at {at}" if "->" in k else ""   # an internal_power table: its point
             probs.append(f"{cell} {corner_name} {figure_name(k)}{where}: Liberty {lf[k]:.6g}, bench {bv:.6g}")
     notes = []
-    for p in (r["d"], r["ck"], r["rb"]):
-        ka, kc = f"pin:{p}:rise_capacitance", f"pin:{p}:fall_capacitance"
-        if ok_figure(lf[kc], b[ka], rel, 0.0) and ok_figure(lf[ka], b[kc], rel, 0.0):
-            notes.append(f"{cell} {corner_name}: a swap of pin {p} rise_capacitance/fall_capacitance would pass")
     arc = f"{r['ck']}->{r['q']}"
     if ok_figure(lf[f"{arc}:fall_power"], b[f"{arc}:rise_power"], rel, 0.0) and \
             ok_figure(lf[f"{arc}:rise_power"], b[f"{arc}:fall_power"], rel, 0.0):

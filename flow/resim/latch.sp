@@ -16,7 +16,9 @@
 * Load ${CL} pF on each ${Q_PIN}. Each window lasts ${W} ns from its edge's start.
 * Energy of a window: VDD times the charge from the instance's supply over
 * the window, less VDD * (mean supply current over the window's last
-* ${STATIC} ns) * window, less C_load * VDD^2 when Q rises.
+* ${STATIC} ns) * window, less C_load * VDD^2 when Q rises. The input pins'
+* capacitances are judged by the capacitance bench (flow/resim/pin_cap.sp),
+* in every state.
 *
 * cell:   ${CELL}
 * corner: ${CORNER}, cornerMOShv.lib ${MODEL}, VDD ${VDD} V, ${TEMP} C
@@ -44,37 +46,23 @@ XE ${PORTS_E} tb_${CELL}
 .meas tran dq_slw_a TRIG v(qt) VAL=${VLO} RISE=1 TARG v(qt) VAL=${VHI} RISE=1
 .meas tran dq_qs_a INTEG i(VSUPT) FROM=${TA}n TO=${TA_W}n
 .meas tran dq_is_a AVG i(VSUPT) FROM=${TA_WS}n TO=${TA_W}n
-.meas tran dq_qi_a INTEG i(VDT) FROM=${TA}n TO=${TA_W}n
 .meas tran dq_vq_a FIND v(qt) AT=${TA_W}n
 .meas tran dq_e_a PARAM='-${VDD}*dq_qs_a + ${VDD}*dq_is_a*${W}e-9 - ${LOADE}'
-.meas tran dq_cin_a PARAM='-dq_qi_a/${VDD}'
 * ---- edge B (D falling, Q falling) ----
 .meas tran dq_dly_b TRIG v(dt) VAL=${VMID} FALL=1 TARG v(qt) VAL=${VMID} TD=${TB}n FALL=1
 .meas tran dq_slw_b TRIG v(qt) VAL=${VHI} TD=${TB}n FALL=1 TARG v(qt) VAL=${VLO} TD=${TB}n FALL=1
 .meas tran dq_qs_b INTEG i(VSUPT) FROM=${TB}n TO=${TB_W}n
 .meas tran dq_is_b AVG i(VSUPT) FROM=${TB_WS}n TO=${TB_W}n
-.meas tran dq_qi_b INTEG i(VDT) FROM=${TB}n TO=${TB_W}n
 .meas tran dq_vq_b FIND v(qt) AT=${TB_W}n
 .meas tran dq_e_b PARAM='-${VDD}*dq_qs_b + ${VDD}*dq_is_b*${W}e-9'
-.meas tran dq_cin_b PARAM='dq_qi_b/${VDD}'
 
 * ---- G rising to Q: edge A (Q rising) ----
 .meas tran gq_dly_a TRIG v(ge) VAL=${VMID} TD=${EA}n RISE=1 TARG v(qe) VAL=${VMID} TD=${EA}n RISE=1
 .meas tran gq_slw_a TRIG v(qe) VAL=${VLO} TD=${EA}n RISE=1 TARG v(qe) VAL=${VHI} TD=${EA}n RISE=1
 .meas tran gq_qs_a INTEG i(VSUPE) FROM=${EA}n TO=${EA_W}n
 .meas tran gq_is_a AVG i(VSUPE) FROM=${EA_WS}n TO=${EA_W}n
-.meas tran gq_qi_a INTEG i(VGE) FROM=${EA}n TO=${EA_W}n
 .meas tran gq_vq_a FIND v(qe) AT=${EA_W}n
 .meas tran gq_e_a PARAM='-${VDD}*gq_qs_a + ${VDD}*gq_is_a*${W}e-9 - ${LOADE}'
-.meas tran gq_cin_a PARAM='-gq_qi_a/${VDD}'
-* G's first falling edge (Q holds 0): G's fall capacitance
-.meas tran gq_qi_f INTEG i(VGE) FROM=${EF1}n TO=${EF1_W}n
-.meas tran gq_cin_f PARAM='gq_qi_f/${VDD}'
-* D's own capacitance: its edges during hold (G = 0), rising at ED1, falling at ED2
-.meas tran gq_qd_r INTEG i(VDE) FROM=${ED1}n TO=${ED1_W}n
-.meas tran gq_cd_r PARAM='-gq_qd_r/${VDD}'
-.meas tran gq_qd_f INTEG i(VDE) FROM=${ED2}n TO=${ED2_W}n
-.meas tran gq_cd_f PARAM='gq_qd_f/${VDD}'
 * Q before each G rising edge: D's change during hold is not followed
 .meas tran gq_vq_ha FIND v(qe) AT=${EA}n
 .meas tran gq_vq_hb FIND v(qe) AT=${EB}n

@@ -1,6 +1,6 @@
 """The re-simulation bench of the D latches (spec [library] latch_cells),
 used by flow/resim/resim.py: the deck templates flow/resim/latch.sp (delay
-arcs, input capacitance, internal energy; ngspice .meas) and
+arcs, internal energy; ngspice .meas) and
 flow/resim/latch_leak.sp (leakage per state; one operating point each),
 written as source. It shares no measurement code with flow/char/.
 
@@ -26,15 +26,15 @@ fall_transition tables, and Q's levels as levels() checks them.
 Judged per latch, corner and point (judge): the Q timing groups related to
 D and to G (timing_type, timing_sense for D, cell_rise, cell_fall,
 rise_transition, fall_transition), the internal_power groups related to D
-and G (rise_power, fall_power), each input pin's capacitance,
-rise_capacitance and fall_capacitance (D's from its edges during hold, G
-= 0, as the characteriser defines it), the leakage_power of each of the six
+and G (rise_power, fall_power), the leakage_power of each of the six
 states and cell_leakage_power (their mean), within spec [tolerance]
 resim_rel (time figures: or resim_abs_ns); and against the specification:
 the pins and directions, the latch group (enable, data_in), Q's function
 (the latch group's first variable), the leakage `when` states and the table
 indices. The bench's own levels are checked too: Q at each window's end,
-and Q kept through a change of D during hold.
+and Q kept through a change of D during hold. The input pins' capacitances
+are judged by the capacitance bench (flow/resim/capbench.py), in every
+state.
 """
 import sys
 from itertools import product
@@ -55,9 +55,8 @@ SETTLE_NS = 15.0     # window = full ramp + this
 STATIC_NS = 3.0
 GAP_NS = 2.0
 TMAX_PS = 2.0
-MEAS = ["dq_dly_a", "dq_slw_a", "dq_e_a", "dq_cin_a", "dq_vq_a", "dq_dly_b", "dq_slw_b", "dq_e_b", "dq_cin_b",
-        "dq_vq_b", "gq_dly_a", "gq_slw_a", "gq_e_a", "gq_cin_a", "gq_vq_a", "gq_cin_f", "gq_vq_ha", "gq_vq_hb",
-        "gq_dly_b", "gq_slw_b", "gq_e_b", "gq_vq_b", "gq_cd_r", "gq_cd_f"]
+MEAS = ["dq_dly_a", "dq_slw_a", "dq_e_a", "dq_vq_a", "dq_dly_b", "dq_slw_b", "dq_e_b", "dq_vq_b", "gq_dly_a",
+        "gq_slw_a", "gq_e_a", "gq_vq_a", "gq_vq_ha", "gq_vq_hb", "gq_dly_b", "gq_slw_b", "gq_e_b", "gq_vq_b"]
 TIME_KEYS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
 
 
@@ -131,10 +130,9 @@ def fill_bench(cell, c, netlist, ports, e, slew, cl, L):
              RAMP=n6(r), DRAMP=n6(rd), CL=f"{cl:g}", W=n6(w), STATIC=f"{STATIC_NS:g}", TMAX=f"{TMAX_PS:g}",
              TA=n6(ta), TA_END=n6(ta + r), TA_W=n6(ta + w), TA_WS=n6(ta + w - STATIC_NS),
              TB=n6(tb), TB_END=n6(tb + r), TB_W=n6(tb + w), TB_WS=n6(tb + w - STATIC_NS),
-             EF1=n6(ef1), EF1_END=n6(ef1 + r), EF1_W=n6(ef1 + r + 1.0), ED1=n6(ed1), ED1_END=n6(ed1 + rd),
+             EF1=n6(ef1), EF1_END=n6(ef1 + r), ED1=n6(ed1), ED1_END=n6(ed1 + rd),
              EA=n6(ea), EA_END=n6(ea + r), EA_W=n6(ea + w), EA_WS=n6(ea + w - STATIC_NS),
              EF2=n6(ef2), EF2_END=n6(ef2 + r), ED2=n6(ed2), ED2_END=n6(ed2 + rd),
-             ED1_W=n6(ed1 + rd + 0.9), ED2_W=n6(ed2 + rd + 0.9),
              EB=n6(eb), EB_END=n6(eb + r), EB_W=n6(eb + w), EB_WS=n6(eb + w - STATIC_NS),
              TSTOP=n6(tstop), VMID=n6(v * mid / 100.0), VLO=n6(v * lo / 100.0), VHI=n6(v * hi / 100.0),
              LOADE=n6(cl * 1e-12 * v * v),
@@ -257,9 +255,8 @@ def node_nets(cell, netlist, e):
 
 
 def figures(r, floor):
-    """Bench figures in Liberty units (ns, pF, pJ, pW): keys "D->Q:<entry>",
-    "G->Q:<entry>", "pin:<pin>:<entry>", "leakage:<state>",
-    "cell_leakage_power", and the bench's own levels "level:<name>"."""
+    """Bench figures in Liberty units (ns, pJ, pW): keys "D->Q:<entry>",
+    "G->Q:<entry>", "leakage:<state>" and "cell_leakage_power"."""
     m, v = r["m"], r["vdd"]
     d, g = r["d"], r["g"]
     f = {}
@@ -270,11 +267,6 @@ def figures(r, floor):
         f[f"{arc}:fall_transition"] = m[f"{pre}_slw_b"] * 1e9
         f[f"{arc}:rise_power"] = m[f"{pre}_e_a"] * 1e12
         f[f"{arc}:fall_power"] = m[f"{pre}_e_b"] * 1e12
-    # D: its own capacitance, from its edges during hold (G = 0)
-    for pin, a, b in ((d, "gq_cd_r", "gq_cd_f"), (g, "gq_cin_a", "gq_cin_f")):
-        f[f"pin:{pin}:rise_capacitance"] = m[a] * 1e12
-        f[f"pin:{pin}:fall_capacitance"] = m[b] * 1e12
-        f[f"pin:{pin}:capacitance"] = (m[a] + m[b]) / 2 * 1e12
     vals = []
     for k, st in enumerate(r["states"]):
         i = m[f"leak{k}"]
@@ -367,10 +359,6 @@ def liberty_figures(lib_path, cell, r, L):
         for k in ("rise_power", "fall_power"):
             t = lb.table(pg.group(k))
             f[f"{arc}:{k}"] = t.at(i, j)
-    for p in (d, g):
-        pa = pins[p]
-        for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            f[f"pin:{p}:{k}"] = float(_num_attr(pa, k, f"{name} {cell} pin {p}"))
     got = {}
     for lgp in cg.groups("leakage_power"):
         a = lgp.attrs()

@@ -2,9 +2,10 @@
 Liberty entry type with them: every point of every delay and transition
 table (cell_rise, cell_fall, rise_transition, fall_transition) of every
 cell with timing arcs at every characterised corner (the grid benches,
-flow/resim/gridbench.py), the other entries of the logic cells, latches and
-flip-flops at the table points POINTS (the point benches), and every tie
-cell in its one steady state.
+flow/resim/gridbench.py), every input pin's capacitance in every state the
+cell can hold (the capacitance benches, flow/resim/capbench.py), the other
+entries of the logic cells, latches and flip-flops at the table points
+POINTS (the point benches), and every tie cell in its one steady state.
 
 usage: resim.py [--lib DIR] [--pex DIR] [--corners a,b] [--cells a,b]
   --lib  folder of the Liberty files to judge (default: the committed files
@@ -39,10 +40,26 @@ load_index_pf, one ngspice run per table row (and group of loads), and
 judge every point of every delay and transition table of each arc
 (judge_grid()); their grid is the specification's, never the file's.
 
+The capacitance benches (capbench.py: the deck templates
+flow/resim/pin_cap.sp and flow/resim/pin_cap_edge.sp, written as source;
+one ngspice run per cell, corner and input pin, one instance per edge)
+judge the input pins of every logic cell, latch and flip-flop: in every
+state the specification's cell can hold (a logic cell: every combination
+of its inputs; a latch: every (D, G, Q) but G = 1 with Q != D; a
+flip-flop: every (CLK, D, RESET_B, Q) but RESET_B = 0 with Q = 1), each
+input pin moves to its other level with the table's least input
+transition, every output loaded by the least load; the figure is the
+charge the pin's source delivers over the edge's window divided by VDD.
+A pin's rise_capacitance must equal the greatest of its rising edges'
+figures, fall_capacitance the greatest of its falling edges', each within
+resim_rel on both sides, and capacitance the mean of the two; a verdict
+names cell, corner, pin, entry and the state of the greatest. Every pin
+capacitance is judged there alone (capbench.judge()), once per cell and
+corner (the bench key PIN_CAP).
+
 Entries judged, per logic cell and corner, at each of the corner's points:
   cell_rise, cell_fall, rise_transition, fall_transition  (time)
   rise_power, fall_power                                  (energy)
-  rise_capacitance, fall_capacitance, capacitance          (input)
   leakage_power of each input state, cell_leakage_power    (leakage: the
       settled supply current at the end of each window, where the
       characteriser uses a DC operating point)
@@ -58,10 +75,9 @@ specification's function (the layout against the intended logic).
 
 Latch cells (spec latch_cells) get their own benches, flow/resim/latch.sp
 and flow/resim/latch_leak.sp, filled and judged by flow/resim/latchbench.py
-(its docstring: the D->Q and G rising->Q arcs, input capacitance, internal
-energy and leakage per state, at the same table points, and the grid of
-both arcs' delay and transition tables; expectations from spec
-[library.latches]). Their setup, hold and pulse width are checked by
+(its docstring: the D->Q and G rising->Q arcs, internal energy and
+leakage per state, at the same table points, and the grid of both arcs'
+delay and transition tables; expectations from spec [library.latches]). Their setup, hold and pulse width are checked by
 the separate gate flow/resim/constraints.py.
 
 Flip-flop cells (spec flop_cells) get their own bench, flow/resim/flop.sp,
@@ -69,9 +85,9 @@ filled and judged by flow/resim/flopbench.py (its docstring: CLK rising->Q
 rise and fall, and RESET_B falling->Q fall, the clear arc, at the same
 table points, with their internal energy, and the grid of both arcs' delay
 and transition tables; expectations from spec
-[library.flops] and [flop]), and per corner the benches
-flow/resim/flop_cap.sp (input capacitances) and flow/resim/flop_leak.sp
-(leakage of the twelve states the specification's flip-flop can hold). Their
+[library.flops] and [flop]), and per corner the bench
+flow/resim/flop_leak.sp (leakage of the twelve states the specification's
+flip-flop can hold). Their
 setup, hold, recovery, removal and pulse widths are checked by
 flow/resim/constraints.py.
 
@@ -92,9 +108,10 @@ Verdict: a time figure passes when |liberty - bench| <= max(resim_rel *
 |bench|, resim_abs_ns); every other figure when |liberty - bench| <=
 resim_rel * |bench| (spec [tolerance]). The report also says, for each
 rise/fall (or state) pair, whether the bench would catch the two Liberty
-values being swapped at this point. A run that judged no bench at all, or
-fewer than the selected corners, logic cells and tie cells ask for, cannot
-decide and fails.
+values being swapped at this point (the capacitance bench: whether a swap
+of a pin's rise_capacitance and fall_capacitance would pass). A run that
+judged no bench at all, or lacks a bench (point, grid or capacitance) of a
+selected corner and cell, cannot decide and fails.
 """
 import argparse
 import sys
@@ -112,6 +129,7 @@ import ngspice as ng  # noqa: E402  (runner only)
 import latchbench as latch  # noqa: E402  (the latches' bench, flow/resim/latchbench.py)
 import flopbench as flop  # noqa: E402  (the flip-flops' bench, flow/resim/flopbench.py)
 import gridbench  # noqa: E402  (every point of the delay and transition tables, flow/resim/gridbench.py)
+import capbench  # noqa: E402  (every input pin's capacitance in every state, flow/resim/capbench.py)
 from flopbench import direction_problems  # noqa: E402  (pins and directions against the CDL's)
 from common import GateError, ROOT, fill_template, main_wrapper, require_file, run_dir, spec  # noqa: E402
 
@@ -119,6 +137,7 @@ BENCH = HERE / "bench.sp"
 TIE_BENCH = HERE / "tie.sp"
 TIE_POINT = "steady"      # the key of a tie cell's one bench (it has no table point)
 GRID = gridbench.GRID     # the key of a cell's grid bench (every point of its delay and transition tables)
+PIN_CAP = capbench.PIN_CAP  # the key of a cell's capacitance bench (every input pin in every state)
 TIE_TSTOP_NS = 20.0       # the tie bench's length
 TIE_TMAX_PS = 100.0
 # Table points (index_1 position, index_2 position) per corner. The first of
@@ -367,17 +386,18 @@ def bench_cells(s=None):
 
 
 def points_of(corner_name, cell, s=None):
-    """The bench points of a cell at a corner: POINTS and GRID (every point
-    of the delay and transition tables) for a logic, latch or flip-flop
-    cell, the one TIE_POINT for a tie cell."""
+    """The bench points of a cell at a corner: POINTS, GRID (every point
+    of the delay and transition tables) and PIN_CAP (every input pin in
+    every state) for a logic, latch or flip-flop cell, the one TIE_POINT
+    for a tie cell."""
     s = spec() if s is None else s
     if cell in s["library"].get("tie_cells", []):
         return [TIE_POINT]
-    return POINTS.get(corner_name, []) + [GRID]
+    return POINTS.get(corner_name, []) + [GRID, PIN_CAP]
 
 
-MEAS = {"logic": ["dly_a", "slw_a", "qs_a", "is_a", "qi_a", "vout_a", "e_a", "cin_a",
-                  "dly_b", "slw_b", "qs_b", "is_b", "qi_b", "vout_b", "e_b", "cin_b"],
+MEAS = {"logic": ["dly_a", "slw_a", "qs_a", "is_a", "vout_a", "e_a",
+                  "dly_b", "slw_b", "qs_b", "is_b", "vout_b", "e_b"],
         "tie": ["is_t", "vout_t"],
         "latch": latch.MEAS,
         "flop": flop.DELAY_MEAS + ["ck_qs_r", "ck_qs_f", "ck_vq_fb", "r0_qs", "r1_qs"]}
@@ -387,7 +407,9 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=Non
     """Run the benches of every cell and characterised corner: the point
     benches (POINTS; a tie cell's one steady state) and, for every cell
     with timing arcs, the grid benches (flow/resim/gridbench.py: one run
-    per table row with every load). Reads no Liberty file: pins, function
+    per table row with every load) and the capacitance benches
+    (flow/resim/capbench.py: one run per input pin, an instance per state
+    and edge). Reads no Liberty file: pins, function
     and sense from expected() (latchbench.expected(), flopbench.expected()),
     input transitions and loads from the specification's table indices.
     cells: only these cells (default: bench_cells()). jobs_n: parallel
@@ -396,12 +418,15 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=Non
     Returns {(corner, cell, (i, j)): {"point": (i, j), "m": {meas: value},
     "in", "out", "function", "sense", "states", "vdd"}} for the point
     benches, and {(corner, cell, GRID): {"bench": "grid", "point": GRID,
-    "rows": {i: {meas: value}}, ...}} for the grid benches."""
+    "rows": {i: {meas: value}}, ...}} for the grid benches, and
+    {(corner, cell, PIN_CAP): {"bench": "pincap", "point": PIN_CAP, "cap":
+    capbench.expected(), "pins": {pin: {"edges", "m"}}, ...}} for the
+    capacitance benches."""
     s = spec()
     L = s["liberty"]
     rroot = Path(rundir) if rundir else run_dir("resim")
     import pex
-    out, jobs, nets, devices, grids = {}, [], {}, {}, []
+    out, jobs, nets, devices, grids, caps = {}, [], {}, {}, [], []
     fns = cellinfo.functions()
     for c in ng.corners(characterised=True, names=corner_names):
         if c.name not in POINTS:
@@ -420,6 +445,7 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=Non
             ports = pex.subckt_ports(netlist, f"tb_{cell}")
             if e["kind"] != "tie":
                 grids.append((c, cell, netlist, ports, e))
+                caps.append((c, cell, netlist, ports, e))
             if e["kind"] == "tie":
                 deck = fill_tie_bench(cell, c, netlist, ports, e["out"], e["function"], e["level"])
                 jobs.append(((c.name, cell, TIE_POINT), deck, rroot / c.name / cell / "tie",
@@ -431,7 +457,7 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=Non
                         raise GateError(f"resim point ({i}, {j}) of {c.name} is outside the specification's table")
                     slew, cl = L["slew_index_ns"][i], L["load_index_pf"][j]
                     deck = flop.delay_deck(cell, c, netlist, ports, e, slew, cl, L)
-                    # the capacitance and leakage decks: once per flip-flop and corner (flop.corner_runs)
+                    # the leakage deck: once per flip-flop and corner (flop.corner_runs)
                     per_corner = (cell, c, netlist, ports, e, L, rroot / c.name / cell / "corner")
                     jobs.append(((c.name, cell, (i, j)), (deck, per_corner), rroot / c.name / cell / f"p{i}{j}",
                                  dict(e, point=(i, j), vdd=c.vdd, slew=slew, cl=cl)))
@@ -464,6 +490,14 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=Non
                              rroot / c.name / cell / f"grid{i}_{loads[0]}",
                              dict(e, bench="grid", row=i, loads=loads, vdd=c.vdd, grid_meas=mod.GRID_MEAS)))
 
+    # the capacitance benches of every cell with inputs: one run per input pin
+    for c, cell, netlist, ports, e in caps:
+        ce = capbench.expected(cell, s, fns)
+        for pin in ce["inputs"]:
+            deck, eds = capbench.deck(cell, c, netlist, ports, ce, pin, L)
+            jobs.append(((c.name, cell, (PIN_CAP, pin)), deck, rroot / c.name / cell / f"pincap_{pin}",
+                         dict(e, bench=PIN_CAP, cap=ce, pin=pin, edges=eds, vdd=c.vdd)))
+
     def one(job):
         key, deck, rd, r = job
         if r.get("bench") == "grid":
@@ -474,6 +508,9 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=Non
                 raise GateError(f"{key[1]} {key[0]} grid row {r['row']} loads {r['loads']}: ngspice printed no result "
                                 f"for {miss[:4]}")
             return key, dict(r, m={k: res.meas[k] for k in want})
+        if r.get("bench") == PIN_CAP:
+            got = capbench.simulate(deck, r["edges"], rd, f"{key[1]} {key[0]} pin {r['pin']}")
+            return key, dict(r, m=got["m"])
         if r["kind"] == "latch":
             res = ng.simulate(deck[0], rd, name="bench", raw=False)
             lk = ng.simulate(deck[1], rd, name="leak", raw=False)
@@ -482,7 +519,7 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=Non
         elif r["kind"] == "flop":
             res = ng.simulate(deck[0], rd, name="bench", raw=False)
             res.meas.update(flop.corner_runs(*deck[1]))
-            want = MEAS["flop"] + flop.CAP_MEAS
+            want = MEAS["flop"]
         else:
             res = ng.simulate(deck, rd, name="bench", raw=False)
             want = MEAS[r["kind"]]
@@ -511,6 +548,12 @@ def measure(pex_dir=None, corner_names=None, rundir=None, jobs_n=None, cells=Non
                                dict({k: v for k, v in r.items() if k not in ("m", "row", "loads", "grid_meas")},
                                     point=GRID, rows={}))
             g["rows"].setdefault(r["row"], {}).update(r["m"])
+        elif isinstance(key[2], tuple) and key[2][0] == PIN_CAP:
+            # the pins of one capacitance bench: one entry
+            g = out.setdefault((key[0], key[1], PIN_CAP),
+                               dict({k: v for k, v in r.items() if k not in ("m", "pin", "edges")},
+                                    point=PIN_CAP, pins={}))
+            g["pins"][r["pin"]] = {"edges": r["edges"], "m": r["m"]}
         else:
             out[key] = r
     return out
@@ -520,11 +563,14 @@ def run_cost(job, devices):
     """A run's relative cost for the order in which measure() starts them:
     the devices of the cell's extracted netlist (devices: {cell: count})
     times the instances of its deck (a grid deck: those of each of its
-    loads; a latch's or flip-flop's point deck counted twice, for its
-    leakage deck or its corner's capacitance and leakage decks)."""
+    loads; a capacitance deck: one per edge; a latch's or flip-flop's point
+    deck counted twice, for its leakage deck or its corner's leakage
+    deck)."""
     key, deck, rd, r = job
     inst = {"logic": 1, "tie": 0.2, "latch": 2, "flop": 3}[r["kind"]]
-    if r.get("bench") == "grid":
+    if r.get("bench") == PIN_CAP:
+        inst = len(r["edges"])
+    elif r.get("bench") == "grid":
         inst *= len(r["loads"])
     elif r["kind"] in ("latch", "flop"):
         inst *= 2
@@ -570,9 +616,6 @@ def figures(r):
     f[f"{kb}_transition"] = m["slw_b"] * 1e9
     f[f"{ka}_power"] = m["e_a"] * 1e12
     f[f"{kb}_power"] = m["e_b"] * 1e12
-    f["rise_capacitance"] = m["cin_a"] * 1e12
-    f["fall_capacitance"] = m["cin_b"] * 1e12
-    f["capacitance"] = (f["rise_capacitance"] + f["fall_capacitance"]) / 2
     inp = r["in"]
     # edge A ends with the input high, edge B with it low
     where = f"{r.get('cell', '')} {r.get('corner', '')}".strip()
@@ -586,9 +629,7 @@ def figures(r):
 
 TIME_KEYS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
 ARC_KEYS = sorted(TIME_KEYS) + ["rise_power", "fall_power"]
-PIN_KEYS = ["rise_capacitance", "fall_capacitance", "capacitance"]
-PAIRS = [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
-         ("rise_power", "fall_power"), ("rise_capacitance", "fall_capacitance")]
+PAIRS = [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("rise_power", "fall_power")]
 
 
 def _tables(g, keys, where=""):
@@ -656,12 +697,6 @@ def liberty_figures(lib_path, cell, r, L=None):
             probs.append(f"{arc} {k}: table indices {t.index_1} x {t.index_2} differ from the "
                          f"specification's {L['slew_index_ns']} x {L['load_index_pf']}")
     f = {k: t.at(i, j) for k, t in tabs.items()}
-    # input pin entries
-    pin = pins[inp].attrs()
-    for k in PIN_KEYS:
-        if k not in pin:
-            raise GateError(f"{Path(lib_path).name} {cell}: pin {inp} has no {k}")
-        f[k] = float(pin[k])
     # leakage: each `when` must select exactly one input state
     leak = []
     for g in cg.groups("leakage_power"):
@@ -705,12 +740,10 @@ def ok_figure(key, lib_v, bench_v, rel, abs_ns):
 
 
 def entry_name(key, r):
-    """How a figure is named in a verdict: the arc, the pin or the state."""
+    """How a figure is named in a verdict: the arc or the state."""
     cell, corner = r["cell"], r["corner"]
     if key in ARC_KEYS:
         return f"{cell} {corner} arc {r['in']}->{r['out']} {key}"
-    if key in PIN_KEYS:
-        return f"{cell} {corner} pin {r['in']} {key}"
     if key.startswith("leakage:"):
         return f"{cell} {corner} leakage_power when {key[len('leakage:'):]}"
     return f"{cell} {corner} {key}"
@@ -804,6 +837,8 @@ def judge(lib_path, cell, r, corner_name, margin=None):
     """(problems, notes) of one cell at one corner against a Liberty file."""
     if r.get("bench") == "grid":
         return judge_grid(lib_path, cell, r, corner_name, margin)
+    if r.get("bench") == PIN_CAP:
+        return capbench.judge(lib_path, cell, r, corner_name, margin)
     if r.get("kind") == "latch":
         return latch.judge(lib_path, cell, r, corner_name, margin)
     if r.get("kind") == "flop":
@@ -826,7 +861,7 @@ def judge(lib_path, cell, r, corner_name, margin=None):
         if abs(b[key] - want) > margin:
             probs.append(f"{cell} {corner_name}: with {inp}={level} the bench output is {b[key]:.3f} V, "
                          f"the specification's function {r['function']!r} says {want:g} V")
-    keys = ARC_KEYS + PIN_KEYS + [f"leakage:{st}" for st in r["states"]] + ["cell_leakage_power"]
+    keys = ARC_KEYS + [f"leakage:{st}" for st in r["states"]] + ["cell_leakage_power"]
     for k in keys:
         if k not in lf:
             continue  # a leakage state the file lacks: reported above
@@ -849,7 +884,7 @@ def check(lib_dir=None, pex_dir=None, corner_names=None, rundir=None, measured=N
     """(ok, detail) of the gate. measured: the result of measure() (default:
     run it). cells: judge only these cells (default: bench_cells()).
     Judging no bench, or missing a bench of a selected corner, cell and
-    point (GRID included), cannot decide and raises GateError."""
+    point (GRID and PIN_CAP included), cannot decide and raises GateError."""
     if measured is None:
         measured = measure(pex_dir, corner_names, rundir, cells=cells)
     s = spec()
@@ -884,7 +919,9 @@ def check(lib_dir=None, pex_dir=None, corner_names=None, rundir=None, measured=N
     L = s["liberty"]
     pts = (f"every cell with timing arcs: every point of its cell_rise, cell_fall, rise_transition and "
            f"fall_transition tables ({len(L['slew_index_ns'])} x {len(L['load_index_pf'])}, the specification's "
-           f"[liberty] grid); power, input capacitance and leakage at ")
+           f"[liberty] grid); every input pin's rise_capacitance, fall_capacitance and capacitance against "
+           f"the greatest of its edges over every state the cell can hold (each kind's states, the table's least "
+           f"input transition and load); power and leakage at ")
     pts += ", ".join(f"{k} index_1[{i}] x index_2[{j}]" for k, v in POINTS.items() for (i, j) in v)
     if s["library"].get("tie_cells"):
         pts += f"; tie cells {', '.join(s['library']['tie_cells'])}: one steady-state bench"
@@ -893,9 +930,9 @@ def check(lib_dir=None, pex_dir=None, corner_names=None, rundir=None, measured=N
                 "leakage per state")
     if s["library"].get("flop_cells"):
         pts += (f"; flip-flop cells {', '.join(s['library']['flop_cells'])}: CLK rising->Q rise and fall, RESET_B "
-                "falling->Q (clear), with their internal power; input capacitances, leakage per state")
+                "falling->Q (clear), with their internal power; leakage per state")
     which = "" if cells is None else f" of cells {', '.join(sel)}"
-    return True, f"{n} benches{which} (cell, corner, table point or grid) agree with Liberty and the " \
+    return True, f"{n} benches{which} (cell, corner, table point, grid or capacitance) agree with Liberty and the " \
         f"specification ({pts})" + (f"; note: {'; '.join(notes)}" if notes else "")
 
 
