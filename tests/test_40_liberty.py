@@ -351,7 +351,8 @@ def _synthetic_latch(cell, cap, leak, mpw=(0.2, 0.3)):
     cons["mpw"] = {(i, v): mpw[1 - v] for i in range(n) for v in (1, 0)}
     pins = latch.pins_of(cell, s)
     return {"kind": "latch", "pins": cellinfo.signal_ports(cell), "latch_pins": pins, "dq": tabs, "gq": tabs,
-            "cap": {pins[0]: cap, pins[1]: cap}, "leakage": [(st, leak[0]) for st in latch.states()],
+            "cap_states": {pins[0]: _cap_states(cap), pins[1]: _cap_states(cap)},
+            "leakage": [(st, leak[0]) for st in latch.states()],
             "constraints": cons}
 
 
@@ -368,10 +369,8 @@ def _synthetic_flop(cell, cap, leak, mpw=(0.2, 0.3), clear=(1e-10, 1e-10)):
     ckq = {k: [[1e-10] * n2 for _ in range(n1)] for k in
            ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     ckq.update({k: [[1e-13] * n2 for _ in range(n1)] for k in ("rise_power", "fall_power")})
-    pt = flop.worst_phase([{"cell_fall": clear[0], "fall_transition": 1e-10, "fall_power": 1e-13,
-                            "rb_fall_capacitance": cap[1], "rb_rise_capacitance": cap[0]},
-                           {"cell_fall": clear[1], "fall_transition": 1e-10, "fall_power": 1e-13,
-                            "rb_fall_capacitance": 0.0, "rb_rise_capacitance": 0.0}])
+    pt = flop.worst_phase([{"cell_fall": clear[0], "fall_transition": 1e-10, "fall_power": 1e-13},
+                           {"cell_fall": clear[1], "fall_transition": 1e-10, "fall_power": 1e-13}])
     clr = {k: [[pt[k]] * n2 for _ in range(n1)] for k in pt}
     p = flop.params(s)
     n = len(p["constraint_slew_index_ns"])
@@ -379,13 +378,22 @@ def _synthetic_flop(cell, cap, leak, mpw=(0.2, 0.3), clear=(1e-10, 1e-10)):
                 else {(i, j): 0.1 for i in range(n) for j in range(n)}) for k in flop.KINDS}
     pins = flop.pins_of(cell, s)
     return {"kind": "flop", "pins": cellinfo.signal_ports(cell), "flop_pins": pins, "ckq": ckq, "clear": clr,
-            "cap": {pins[0]: cap, pins[1]: cap, pins[2]: cap}, "leakage": [(st, leak[0]) for st in flop.states()],
+            "cap_states": {p_: _cap_states(cap) for p_ in pins[:3]},
+            "leakage": [(st, leak[0]) for st in flop.states()],
             "constraints": cons}
+
+
+def _cap_states(cap):
+    """Made-up pin-capacitance figures of two states per edge whose
+    greatest is cap (rise, fall) (F): the greatest last for the rising edge,
+    first for the falling one (flow/char/pincap.py collect())."""
+    return {"rise": [("!S", cap[0] / 2), ("S", cap[0])], "fall": [("S", cap[1]), ("!S", cap[1] / 2)]}
 
 
 def _synthetic_data(cs, cap, leak):
     """Characterisation data for write_liberty with made-up figures: every
-    table entry 0.1 ns or 0.1 pJ, pin A's (rise, fall) capacitance `cap` (F)
+    table entry 0.1 ns or 0.1 pJ, pin A's (rise, fall) capacitance `cap` (F,
+    the greater of two states, _cap_states)
     and the leakage of states A=0, A=1 `leak` (W); the latches as
     _synthetic_latch, the flip-flops as _synthetic_flop."""
     import cellinfo
@@ -401,7 +409,7 @@ def _synthetic_data(cs, cap, leak):
             data.setdefault(cell, {})[c.name] = {
                 "pins": cellinfo.signal_ports(cell), "functions": fns[cell],
                 "arcs": [(a, tabs) for a in characterise.arcs(cell, ["A"], fns[cell])],
-                "cap": {"A": cap}, "leakage": [({"A": 0}, leak[0]), ({"A": 1}, leak[1])]}
+                "cap_states": {"A": _cap_states(cap)}, "leakage": [({"A": 0}, leak[0]), ({"A": 1}, leak[1])]}
     for cell in _spec()["library"]["tie_cells"]:
         for c in cs:
             data.setdefault(cell, {})[c.name] = {"pins": cellinfo.signal_ports(cell), "functions": fns[cell],

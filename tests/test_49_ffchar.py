@@ -570,13 +570,10 @@ def test_flop_pickers_greatest_both_orders():
             cons = {kind: {(i, v): (a if v == 1 else b) for i in range(n) for v in (1, 0)}}
             assert flop.mpw_values(cons, kind, n) == [0.3] * n, (kind, a, b)
         assert common.greatest([a, b]) == 0.3
-        ph = [{"cell_fall": a, "fall_transition": b, "fall_power": a, "rb_fall_capacitance": 1.0,
-               "rb_rise_capacitance": 2.0},
-              {"cell_fall": b, "fall_transition": a, "fall_power": b, "rb_fall_capacitance": 3.0,
-               "rb_rise_capacitance": 4.0}]
+        ph = [{"cell_fall": a, "fall_transition": b, "fall_power": a},
+              {"cell_fall": b, "fall_transition": a, "fall_power": b}]
         w = flop.worst_phase(ph)
         assert (w["cell_fall"], w["fall_transition"], w["fall_power"]) == (0.3, 0.3, 0.3), w
-        assert (w["rb_fall_capacitance"], w["rb_rise_capacitance"]) == (1.0, 2.0)
     expect_gate_error(common.greatest, [])
     s = _spec()
     c = ng.corner("typical")

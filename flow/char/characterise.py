@@ -38,10 +38,11 @@ tap | cell | tap, flat, with the model default pre_layout=1):
     charge). Fast input edges can make a figure negative: the input's edge
     pushes charge through the PMOS gate capacitance back into VDD (that
     charge is the driver's, on the input net).
-  * rise_capacitance / fall_capacitance of an input: the charge that input's
-    source delivers over the window of its rising / falling edge divided by
-    VDD, at table point index_1[CAP_POINT[0]] x index_2[CAP_POINT[1]];
-    capacitance is the mean of the two (the kit's Liberty convention).
+  * rise_capacitance / fall_capacitance of an input: flow/char/pincap.py
+    (its docstring): the pin's edge from every state the cell can hold, at
+    the least input transition and load; each the greatest over the states
+    in which the pin rises / falls, capacitance the mean of the two (the
+    kit's Liberty convention). Each pin group lists every state's figure.
   * leakage_power per input state: VDD times the DC current drawn from the
     VDD source (operating point, VSS at 0 V), in leakage_power_unit; a
     current whose magnitude is below spec [tolerance] leakage_floor_a is
@@ -104,13 +105,13 @@ import latch  # noqa: E402
 import liberty as lb  # noqa: E402
 import measure as ms  # noqa: E402
 import ngspice as ng  # noqa: E402
+import pincap  # noqa: E402
 from common import ROOT, GateError, greatest, main_wrapper, require_tool, run_dir, spec  # noqa: E402
 
 T0_NS = 1.0          # the first input edge starts here
 SETTLE_NS = 20.0     # time after the full ramp within each window
 GAP_NS = 1.0         # from a window's end to the next edge
 STATIC_NS = 2.0      # the static current is the mean over a window's last STATIC_NS
-CAP_POINT = (0, 0)   # table point (index_1, index_2) of the input capacitance
 TMAX_PS = 2.0        # largest transient step (1 ps and reltol 1e-5 moved no figure by more than 0.3 %)
 RELTOL = 1e-4
 
@@ -207,7 +208,7 @@ def tran_deck(cell, c, netlist, ports, inputs, outputs, arc, slew_ns, loads_pf, 
             nodes[q] = f"out{j}" if q == o else f"o{j}_{q}"
         lines.append(f"Cl{j} out{j} 0 {cl:g}p")
         lines.append(instance(cell, ports, j, nodes))
-        saves += [f"v(in{j})", f"v(out{j})", f"i(Vdd{j})", f"i(Vin{j})"]
+        saves += [f"v(in{j})", f"v(out{j})", f"i(Vdd{j})"]
     lines += [f".option reltol={RELTOL:g} method=gear",
               f".tran 10p {tstop:.6g}n 0 {tmax_ps:g}p",
               ".save " + " ".join(saves), ".end", ""]
@@ -253,7 +254,6 @@ def run_tran(job):
         vin = ng.vec(raw, f"v(in{j})")
         vout = ng.vec(raw, f"v(out{j})")
         isup = -ng.vec(raw, f"i(vdd{j})")
-        iin = -ng.vec(raw, f"i(vin{j})")
         point = {}
         for edge, ts in (("in_rise", t1), ("in_fall", t2)):
             in_rising = edge == "in_rise"
@@ -269,13 +269,10 @@ def run_tran(job):
             q_sup = ms.integral(t, isup, ts, te)
             i_end = ms.integral(t, isup, te - STATIC_NS * 1e-9, te) / (STATIC_NS * 1e-9)
             e = v * q_sup - v * i_end * w - (cl * 1e-12 * v * v if out_rising else 0.0)
-            q_in = ms.integral(t, iin, ts, te)
-            cin = (q_in if in_rising else -q_in) / v
             key = "rise" if out_rising else "fall"
             point[f"cell_{key}"] = d
             point[f"{key}_transition"] = tt
             point[f"{key}_power"] = e
-            point["rise_capacitance" if in_rising else "fall_capacitance"] = cin
         out.append(point)
     return (cell, c.name, arc[:2], si), out
 
@@ -431,6 +428,7 @@ def write_liberty(path, c, s, data, sizes, ver):
           " * cell_leakage_power only). With the output unloaded their devices sit at zero",
           " * bias, and a supply current below the specification's leakage_floor_a is",
           " * written as 0.",
+          *pincap.header_lines(L),
           *latch.header_text(latch.params(s), s["tolerance"]["output_level_margin_v"]),
           *(flop.header_text(flop.params(s), s["tolerance"]["output_level_margin_v"])
             if lib.get("flop_cells") else []),
@@ -533,11 +531,7 @@ def write_liberty(path, c, s, data, sizes, ver):
             o.append(f"      direction : {dirn};")
             o += ['      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
             if dirn == "input":
-                cr, cf = d["cap"][pin]
-                o += [f"      capacitance : {fmt((cr + cf) / 2 / u['cap'])};",
-                      f"      rise_capacitance : {fmt(cr / u['cap'])};",
-                      f"      fall_capacitance : {fmt(cf / u['cap'])};",
-                      f"      max_transition : {fmt(max_tran)};"]
+                o += latch.input_cap_text(pin, d["cap_states"][pin], u, max_tran)
             else:
                 o += [f'      function : "{d["functions"][pin]}";',
                       f"      max_capacitance : {fmt(max_cap)};"]
@@ -571,6 +565,16 @@ def write_liberty(path, c, s, data, sizes, ver):
 
 
 # ---- main ------------------------------------------------------------------------
+
+def pin_roles(mod, cell, s):
+    """(kind, pins) of a latch (mod latch) or flip-flop (mod flop) for
+    flow/char/pincap.py: {"d", "g", "q"} or {"d", "ck", "rb", "q"}."""
+    if mod is latch:
+        d, g, q = latch.pins_of(cell, s)
+        return "latch", {"d": d, "g": g, "q": q}
+    d, ck, rb, q = flop.pins_of(cell, s)
+    return "flop", {"d": d, "ck": ck, "rb": rb, "q": q}
+
 
 def netlists(cells, pex_dir, rroot):
     import pex
@@ -606,7 +610,7 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
     flops = list(lib.get("flop_cells", []))
     nets = netlists(list(lib["logic_cells"]) + ties + latches + flops, pex_dir, rroot)
     import pex
-    tjobs, ljobs, info = [], [], {}
+    tjobs, ljobs, info, cjobs, ckinds = [], [], {}, [], {}
     long_jobs, short_jobs = [], []
     flop_long, flop_short = [], []
     for mod, cells_, lj_all, sj_all in ((latch, latches, long_jobs, short_jobs), (flop, flops, flop_long, flop_short)):
@@ -621,6 +625,10 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
                                   rroot / mod.__name__, s)
                 lj_all += lj
                 sj_all += sj
+            kind, pp = pin_roles(mod, cell, s)
+            ckinds[cell] = (kind, pp)
+            for c in cs:
+                cjobs += pincap.jobs(cell, c, nets[cell], ports, kind, pp, [pp["q"]], L, margin, rroot / "pincap")
     for cell in ties:
         sp = cellinfo.signal_ports(cell)
         inputs = [p for p, d in sp if d == "input"]
@@ -653,6 +661,10 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
             raise GateError(f"tb_{cell}: extracted ports {ports}, expected {sorted(want)}")
         ar = arcs(cell, inputs, fns[cell])
         info[cell] = (sp, inputs, outputs, ar)
+        ckinds[cell] = ("logic", {"inputs": inputs})
+        for c in cs:
+            cjobs += pincap.jobs(cell, c, nets[cell], ports, "logic", {"inputs": inputs}, outputs, L, margin,
+                                 rroot / "pincap")
         for c in cs:
             for a in ar:
                 for si, slew in enumerate(L["slew_index_ns"]):
@@ -664,23 +676,23 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         # the bisections first (the longest jobs), then everything else
         lfut = [ex.submit(fn, arg) for fn, arg in flop_long + long_jobs + flop_short + short_jobs]
+        cfut = [ex.submit(pincap.run, j) for j in cjobs]
         tres = list(ex.map(run_tran, tjobs))
         lres = list(ex.map(run_leak, ljobs))
         latch_res = dict(f.result() for f in lfut)
+        cap_res = dict(f.result() for f in cfut)
     data = {}
     for cell, (sp, inputs, outputs, ar) in info.items():
         for c in cs:
-            d = {"pins": sp, "functions": fns[cell], "arcs": [], "cap": {}}
+            d = {"pins": sp, "functions": fns[cell], "arcs": []}
             for a in ar:
                 rows = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                         "rise_power", "fall_power", "rise_capacitance", "fall_capacitance")}
+                                         "rise_power", "fall_power")}
                 for si in range(len(L["slew_index_ns"])):
                     pts = next(v for k, v in tres if k == (cell, c.name, a[:2], si))
                     for k in rows:
                         rows[k].append([pt[k] for pt in pts])
                 d["arcs"].append((a, rows))
-                ci, cj = CAP_POINT
-                d["cap"].setdefault(a[1], (rows["rise_capacitance"][ci][cj], rows["fall_capacitance"][ci][cj]))
             d["leakage"] = next(v for k, v in lres if k == (cell, c.name))
             data.setdefault(cell, {})[c.name] = d
     for cell in ties:
@@ -690,10 +702,13 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
                 "leakage": next(v for k, v in lres if k == (cell, c.name))}
     for cell in latches:
         for c in cs:
-            data.setdefault(cell, {})[c.name] = latch.collect(cell, c, latch_res, L, CAP_POINT, s)
+            data.setdefault(cell, {})[c.name] = latch.collect(cell, c, latch_res, L, s)
     for cell in flops:
         for c in cs:
-            data.setdefault(cell, {})[c.name] = flop.collect(cell, c, latch_res, L, CAP_POINT, s)
+            data.setdefault(cell, {})[c.name] = flop.collect(cell, c, latch_res, L, s)
+    for cell, (kind, pp) in ckinds.items():
+        for c in cs:
+            data[cell][c.name]["cap_states"] = pincap.collect(cap_res, cell, c.name, kind, pp)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     ver = ngspice_version()
@@ -707,11 +722,12 @@ def characterise(out_dir, jobs, corner_names=None, pex_dir=None, log=print, rund
     nlatch = sum(1 + int(latch.params(s)["bisection_steps"]) for _ in long_jobs) + len(short_jobs)
     nflop = (sum(flop.bisection_runs(flop.params(s)) for _ in flop_long) + len(flop_short)) if flops else 0
     log(f"characterised {len(lib['logic_cells']) + len(ties) + len(latches) + len(flops)} cells x {len(cs)} corners: "
-        f"{len(tjobs)} transient and {len(ljobs)} operating-point runs, {nlatch} latch runs "
+        f"{len(tjobs)} transient and {len(ljobs)} operating-point runs, {len(cjobs)} pin-capacitance runs, "
+        f"{nlatch} latch runs "
         f"({len(long_jobs)} bisections) and {nflop} flip-flop runs ({len(flop_long)} bisections), on {jobs} "
         f"workers in {dt:.1f} s")
     return {"files": written, "data": data, "seconds": dt, "corners": cs, "sizes": sizes, "ngspice": ver,
-            "runs": len(tjobs) + len(ljobs) + nlatch + nflop}
+            "runs": len(tjobs) + len(ljobs) + len(cjobs) + nlatch + nflop}
 
 
 def jsonable(x):

@@ -21,8 +21,8 @@ Benches (every deck from this module; waveforms measured with
 flow/char/measure.py; RESET_B = 1 unless said):
   * CLK rising to Q (ckq_deck): one instance per load, CLK at the table's
     input transition, D with the least index_1 transition. From the state
-    CLK = 1, D = 0, Q = 0: D rises (CLK = 1: the master holds, so this is
-    D's own capacitance), CLK falls (the master takes D), CLK rises: Q
+    CLK = 1, D = 0, Q = 0: D rises (CLK = 1: the master holds), CLK falls
+    (the master takes D), CLK rises: Q
     rises (cell_rise, rise_transition, rise_power); D falls, CLK falls,
     CLK rises: Q falls (cell_fall, fall_transition, fall_power). Each CLK
     edge owns a window of full ramp + CKQ_SETTLE_NS. Energy: VDD times the
@@ -32,19 +32,14 @@ flow/char/measure.py; RESET_B = 1 unless said):
     the window: these windows are shorter than the logic cells', and at
     the greatest load Q's tail still draws current at their end (13 uA in
     apron_dfrq_1, slow, 0.2 pF), so the static current is not read there.
-    CLK's rise_capacitance is the charge of its source
-    over the first rising window / VDD, its fall_capacitance the charge
-    over the first falling edge (one full ramp + 1 ns); D's are the charge
-    of D's source over its edges (one full ramp + 1 ns), at CAP_POINT.
   * RESET_B falling to Q (clear_deck): Q = 1 (D = 1) with CLK = 0 and,
     in a second instance, with CLK = 1, one pair per load; RESET_B falls at
     the table's transition: Q falls (cell_fall, fall_transition,
     fall_power of the clear arc, energy as above with the final state's
     static power); then RESET_B rises (Q stays 0). Each figure written is the greater of the two clock phases
     (greatest()).
-    RESET_B's fall_capacitance is the charge of its source over its falling
-    window, its rise_capacitance over its rising edge (one full ramp +
-    1 ns), in the CLK = 0 instance at CAP_POINT.
+  * Input capacitance: flow/char/pincap.py (every pin's edges from every
+    state the cell can hold), not these benches.
   * Leakage per state (leak_deck): the twelve states (CLK, D, RESET_B, Q)
     of the kit's sg13g2_dfrbpq_1 (RESET_B = 0 forces Q = 0), one
     operating point each with the .nodeset above; Q, and every storage
@@ -293,19 +288,13 @@ def run_ckq(job):
     out = []
     for j, cl in enumerate(loads):
         vc, vq = ng.vec(raw, f"v(ck{j})"), ng.vec(raw, f"v(q{j})")
-        isup, ic, idd = -ng.vec(raw, f"i(vdd{j})"), -ng.vec(raw, f"i(vck{j})"), -ng.vec(raw, f"i(vd{j})")
+        isup = -ng.vec(raw, f"i(vdd{j})")
         point = {}
         for key, ts, up in (("rise", t["t_crise1"] * 1e-9, True), ("fall", t["t_crise2"] * 1e-9, False)):
             dl, tr, e = latch.window_figures(tt, vc, vq, isup, v, ts, w, up, cl, L, static_ns, True,
                                              f"{cell} {c.name} CLK slew {slew} load {cl}", margin, settled=False)
             point[f"cell_{key}"], point[f"{key}_transition"], point[f"{key}_power"] = dl, tr, e
         point["window_s"] = w
-        ts = t["t_crise1"] * 1e-9
-        point["ck_rise_capacitance"] = ms.integral(tt, ic, ts, ts + w) / v
-        tf = t["t_cfall1"] * 1e-9
-        point["ck_fall_capacitance"] = -ms.integral(tt, ic, tf, tf + (t["rc"] + GAP_NS) * 1e-9) / v
-        for key, t0, sign in (("d_rise_capacitance", t["t_drise"], 1), ("d_fall_capacitance", t["t_dfall"], -1)):
-            point[key] = sign * ms.integral(tt, idd, t0 * 1e-9, (t0 + t["rd"] + GAP_NS) * 1e-9) / v
         out.append(point)
     return (cell, c.name, "ckq", si), out
 
@@ -367,21 +356,15 @@ def run_clear(job):
             if abs(qe) > margin:
                 raise GateError(f"{cell} {c.name} clear bench CLK={ph} load {cl}: Q at {qe:.3f} V after RESET_B "
                                 "rises, not 0")
-            per.append({"cell_fall": dl, "fall_transition": tr, "fall_power": e, "window_s": w,
-                        "rb_fall_capacitance": -ms.integral(tt, ir, ts, ts + w) / v,
-                        "rb_rise_capacitance": ms.integral(tt, ir, t2, t2 + (t["r"] + GAP_NS) * 1e-9) / v})
+            per.append({"cell_fall": dl, "fall_transition": tr, "fall_power": e, "window_s": w})
         out.append(per)
     return (cell, c.name, "clear", si), out
 
 
 def worst_phase(per):
     """One clear-bench point from its two clock phases [CLK = 0, CLK = 1]:
-    delay, transition and energy the greater of the two (greatest()); the
-    capacitances those of CLK = 0."""
-    out = {k: greatest([x[k] for x in per]) for k in ("cell_fall", "fall_transition", "fall_power")}
-    out["rb_fall_capacitance"] = per[0]["rb_fall_capacitance"]
-    out["rb_rise_capacitance"] = per[0]["rb_rise_capacitance"]
-    return out
+    delay, transition and energy the greater of the two (greatest())."""
+    return {k: greatest([x[k] for x in per]) for k in ("cell_fall", "fall_transition", "fall_power")}
 
 
 # ---- leakage per state ----------------------------------------------------------------
@@ -588,11 +571,12 @@ def jobs(cell, c, netlist, ports, L, margin, static_ns, floor_fn, rroot, s=None)
     return long_jobs, short
 
 
-def collect(cell, c, results, L, cap_point, s=None):
+def collect(cell, c, results, L, s=None):
     """The data of one flip-flop at one corner: {"kind": "flop", "pins"
     (CDL order), "flop_pins" (D, CLK, RESET_B, Q), "ckq" and "clear"
-    (tables by entry, rows by index_1), "cap" {pin: (rise, fall)},
-    "leakage" [(state, W)], "constraints" {kind: {point: ns}}}."""
+    (tables by entry, rows by index_1), "leakage" [(state, W)],
+    "constraints" {kind: {point: ns}}}; the input capacitances come from
+    flow/char/pincap.py."""
     import cellinfo
     s = spec() if s is None else s
     pins = pins_of(cell, s)
@@ -606,10 +590,6 @@ def collect(cell, c, results, L, cap_point, s=None):
             for k in pts[0]:
                 rows.setdefault(k, []).append([pt[k] for pt in pts])
         out[key] = rows
-    ci, cj = cap_point
-    out["cap"] = {d: (out["ckq"]["d_rise_capacitance"][ci][cj], out["ckq"]["d_fall_capacitance"][ci][cj]),
-                  ck: (out["ckq"]["ck_rise_capacitance"][ci][cj], out["ckq"]["ck_fall_capacitance"][ci][cj]),
-                  rb: (out["clear"]["rb_rise_capacitance"][ci][cj], out["clear"]["rb_fall_capacitance"][ci][cj])}
     out["leakage"] = results[(cell, c.name, "leak")]
     out["constraints"] = results[(cell, c.name, "constraints")]
     return out
@@ -661,7 +641,7 @@ def header_text(p, margin):
             " * specification's [library.flops]); Q = IQ. CLK rising to Q (rising_edge) and RESET_B",
             " * to Q (clear, positive_unate, Q falling: the greater of CLK = 0 and CLK = 1), each on",
             " * the slew x load grid; leakage_power per (CLK, D, RESET_B, Q) state; internal_power",
-            " * of both arcs. D's capacitance is measured while CLK = 1 (the master holds).",
+            " * of both arcs. Input capacitance: as below, from every (CLK, D, RESET_B, Q) state.",
             " * Constraint criterion (capture, spec [flop]): Q holds a value when it lies within",
             f" * {margin:g} V of it at every sample from {p['capture_settle_ns']:g} ns to "
             f"{p['capture_settle_ns'] + p['capture_window_ns']:g} ns after the judged",
@@ -707,7 +687,7 @@ def cell_text(cell, d, u, L, p, max_tran, max_cap):
             o += latch.power_text(ckp, d["ckq"], ("rise_power", "fall_power"), L, escale)
             o += latch.power_text(rbp, d["clear"], ("fall_power",), L, escale)
         else:
-            o += latch.input_cap_text(d["cap"][pin], u, max_tran)
+            o += latch.input_cap_text(pin, d["cap_states"][pin], u, max_tran)
             if pin == ckp:
                 o.insert(len(o) - 4, "      clock : true;")
                 o += latch.mpw_group(ckp, [("rise_constraint", mpw_values(cons, "mpw_high", n)),

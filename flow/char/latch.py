@@ -13,19 +13,9 @@ flow/char/measure.py):
     written 0 (G = 1, D = 0 at the operating point) G falls, D rises, then
     G rises: Q rises (cell_rise, rise_transition, rise_power). G falls, D
     falls, G rises: Q falls (cell_fall, fall_transition, fall_power). Each
-    G rising edge owns a window of full ramp + GQ_SETTLE_NS. G's
-    rise_capacitance is the charge of G's source over the first rising
-    window / VDD, its fall_capacitance the charge over the first falling
-    edge (from its start to one full ramp + 1 ns later) / VDD, at
-    CAP_POINT; capacitance is their mean. D's rise_capacitance and
-    fall_capacitance are the charge of D's source over D's rising and
-    falling edge during hold (G = 0; from the edge's start to one full
-    ramp + 1 ns later) / VDD, in the same bench at CAP_POINT: the pin's
-    own capacitance. While the latch is transparent the D driver also
-    charges the storage nodes through the pass devices and meets the loop's
-    contention: that charge depends on D's transition (the DICE latch drew
-    107 fF at 0.2 ns and 92 fF at 0.05 ns, typical) and is not written
-    (UNMET.md).
+    G rising edge owns a window of full ramp + GQ_SETTLE_NS.
+  * Input capacitance: flow/char/pincap.py (every pin's edges from every
+    state the latch can hold, transparent included), not these benches.
   * Leakage per state (leak_deck): the six states (D, G, Q) a positive
     latch can be in (G = 1 forces Q = D), one operating point each, with a
     .nodeset of the storage nodes at the state's stored value (a hold
@@ -241,8 +231,6 @@ def run_gq(job):
         vg = ng.vec(raw, f"v(g{j})")
         vq = ng.vec(raw, f"v(q{j})")
         isup = -ng.vec(raw, f"i(vdd{j})")
-        ig = -ng.vec(raw, f"i(vg{j})")
-        idd = -ng.vec(raw, f"i(vd{j})")
         point = {}
         for key, ts, up in (("rise", t["t_grise1"] * 1e-9, True), ("fall", t["t_grise2"] * 1e-9, False)):
             dl, tr, e = window_figures(tt, vg, vq, isup, v, ts, w, up, cl, L, static_ns, True,
@@ -250,12 +238,6 @@ def run_gq(job):
             point[f"cell_{key}"] = dl
             point[f"{key}_transition"] = tr
             point[f"{key}_power"] = e
-        ts = t["t_grise1"] * 1e-9
-        point["rise_capacitance"] = ms.integral(tt, ig, ts, ts + w) / v
-        tf = t["t_gfall1"] * 1e-9
-        point["fall_capacitance"] = -ms.integral(tt, ig, tf, tf + (t["rg"] + GAP_NS) * 1e-9) / v
-        for key, t0, sign in (("d_rise_capacitance", t["t_drise"], 1), ("d_fall_capacitance", t["t_dfall"], -1)):
-            point[key] = sign * ms.integral(tt, idd, t0 * 1e-9, (t0 + t["rd"] + GAP_NS) * 1e-9) / v
         out.append(point)
     return (cell, c.name, "gq", si), out
 
@@ -495,28 +477,24 @@ def ch_signal_ports(cell):
     return cellinfo.signal_ports(cell)
 
 
-def collect(cell, c, results, L, cap_point, s=None):
+def collect(cell, c, results, L, s=None):
     """The data of one latch at one corner from the jobs' results
     {key: value}: {"kind": "latch", "pins" (CDL order), "latch_pins" (D, G,
-    Q), "dq" and "gq" (tables by entry, rows by index_1), "cap" {pin: (rise,
-    fall)}, "leakage" [(state, W)], "constraints" {kind: {point: ns}}}."""
+    Q), "dq" and "gq" (tables by entry, rows by index_1), "leakage"
+    [(state, W)], "constraints" {kind: {point: ns}}}; the input capacitances
+    come from flow/char/pincap.py."""
     s = spec() if s is None else s
     pins = pins_of(cell, s)
     d, g, q = pins
-    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
-            "rise_capacitance", "fall_capacitance")
+    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
     out = {"kind": "latch", "pins": ch_signal_ports(cell), "latch_pins": pins}
     for name, key in (("dq", (q, d)), ("gq", "gq")):
-        keys_ = keys + (("d_rise_capacitance", "d_fall_capacitance") if name == "gq" else ())
-        rows = {k: [] for k in keys_}
+        rows = {k: [] for k in keys}
         for si in range(len(L["slew_index_ns"])):
             pts = results[(cell, c.name, key, si)]
-            for k in keys_:
+            for k in keys:
                 rows[k].append([pt[k] for pt in pts])
         out[name] = rows
-    ci, cj = cap_point
-    out["cap"] = {d: (out["gq"]["d_rise_capacitance"][ci][cj], out["gq"]["d_fall_capacitance"][ci][cj]),
-                  g: (out["gq"]["rise_capacitance"][ci][cj], out["gq"]["fall_capacitance"][ci][cj])}
     out["leakage"] = results[(cell, c.name, "leak")]
     out["constraints"] = {k: results[(cell, c.name, k)] for k in KINDS}
     return out
@@ -566,9 +544,8 @@ def header_text(p, margin):
     return [" * Latch cells: a latch group (IQ, IQN; enable and data_in from the specification's",
             " * [library.latches]); Q = IQ. D to Q while transparent (combinational,",
             " * positive_unate) and G rising to Q (rising_edge), each on the slew x load grid;",
-            " * leakage_power per (D, G, Q) state; internal_power of both arcs. D's capacitance is",
-            " * the pin's own, measured during hold (G = 0): while transparent D also charges the",
-            " * storage nodes through the pass devices, which is not in this file.",
+            " * leakage_power per (D, G, Q) state; internal_power of both arcs. Input capacitance:",
+            " * as below, from every (D, G, Q) state, transparent included.",
             " * Constraint criterion (capture, spec [latch]): D's new value is captured when Q lies",
             f" * within {margin:g} V of it at every sample from {p['capture_settle_ns']:g} ns to "
             f"{p['capture_settle_ns'] + p['capture_window_ns']:g} ns after G's",
@@ -602,12 +579,16 @@ def pin_head(pin, dirn):
             '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
 
 
-def input_cap_text(cap, u, max_tran):
-    """capacitance (mean of rise and fall), rise_capacitance,
-    fall_capacitance and max_transition of an input pin; cap (rise, fall) F."""
+def input_cap_text(pin, figures, u, max_tran):
+    """A comment listing every state's figure (pincap.comment_lines()),
+    then capacitance (mean of rise and fall), rise_capacitance,
+    fall_capacitance (each the greatest over the states, pincap.caps()) and
+    max_transition of an input pin; figures {"rise": [(state, F)], "fall":
+    [...]} (pincap.collect()). The four entries are the last four lines."""
     import characterise as ch
-    cr, cf = cap
-    return [f"      capacitance : {ch.fmt((cr + cf) / 2 / u['cap'])};",
+    import pincap
+    cr, cf = pincap.caps({pin: figures})[pin]
+    return pincap.comment_lines(pin, figures, u) + [f"      capacitance : {ch.fmt((cr + cf) / 2 / u['cap'])};",
             f"      rise_capacitance : {ch.fmt(cr / u['cap'])};",
             f"      fall_capacitance : {ch.fmt(cf / u['cap'])};",
             f"      max_transition : {ch.fmt(max_tran)};"]
@@ -687,7 +668,7 @@ def cell_text(cell, d, u, L, p, max_tran, max_cap):
             for rel, key in ((dp, "dq"), (gp, "gq")):
                 o += power_text(rel, d[key], ("rise_power", "fall_power"), L, escale)
         else:
-            o += input_cap_text(d["cap"][pin], u, max_tran)
+            o += input_cap_text(pin, d["cap_states"][pin], u, max_tran)
             if pin == gp:
                 o.insert(len(o) - 4, "      clock : true;")
                 o += mpw_group(gp, [("rise_constraint", mpw_values(cons, n))], MPW_TEMPLATE.format(n=n), idx, ns)

@@ -216,7 +216,21 @@ must fail the run (`tests/test_90_runner.py`).
   hold of D to G falling, the minimum pulse width of G high, leakage per
   (D, G, Q) state and internal power (`flow/char/latch.py`; the constraint
   criterion is the specification's `[latch]`, stated in the Liberty
-  header); committed vs
+  header). Every input pin's capacitance (`flow/char/pincap.py`, stated in
+  the Liberty header) is measured on the pin's edge from every state the
+  cell can hold: every input combination and, in a latch or flip-flop, the
+  stored Q (a latch with G = 1 holds Q = D, a flip-flop with RESET_B = 0
+  holds Q = 0), at the least input transition (0.05 ns) with the least
+  load; `rise_capacitance` and `fall_capacitance` are each the greatest
+  over the states in which the pin rises or falls, `capacitance` their
+  mean, and each pin group lists every state's figure in a comment. The
+  state moves some pins by far more than 5 %: apron_latq_1's G rises from
+  14.84 fF (passing D = 1) to 20.55 fF (D = 0, Q = 1: passing 0), a D
+  edge while transparent draws the storage nodes' charge as well. In the
+  DICE cells that charge grows with D's input transition (the loop is
+  written against its own contention): the file gives its figure at
+  0.05 ns, and a slower D edge draws more (`reports/pincap.md`, unmet
+  list U28); committed vs
   regenerated within 1 % or 0.5 ps; OpenSTA reads each file with no warning;
   the limits (`max_transition`, `max_capacitance` and their library defaults)
   equal the specification's. Separate ngspice `.meas` benches
@@ -419,7 +433,10 @@ Sizes from the committed LEF (`lef/apron.lef`, written by `apron build`);
 delays and input capacitance from the committed Liberty files, made by
 `make views` on 2026-12-17 (commit abafd8b; apron_dice_dfrq_1's entries
 remade by `make lib` after its CKB became NOR2(CLK, !RESET_B), every other
-cell's entries unchanged by that run). `reports/cells.md` holds the
+cell's entries unchanged by that run); every input capacitance remade on
+2026-12-18 by `$PYTHON_EXE flow/char/characterise.py --out build/lib --pex
+run/pex` with the pin-capacitance benches of every state
+(`flow/char/pincap.py`; no other entry moved). `reports/cells.md` holds the
 full table beside the kit's cells and is remade on every CI run;
 `tests/test_85_docs.py` compares every figure below with the committed LEF
 and Liberty files that hold it.
@@ -443,8 +460,8 @@ At 0.2 ns input transition and 0.01 pF load (Liberty index_1[1] × index_2[1]):
 
 | cell | corner | cell_rise ps | cell_fall ps | input capacitance fF |
 |---|---|---|---|---|
-| apron_inv_1 | typical (mos_tt, 3.3 V, 25 °C) | 128.9 | 93.2 | 8.12 |
-| apron_inv_1 | slow (mos_ss, 3.0 V, 125 °C) | 165.8 | 131.1 | 7.80 |
+| apron_inv_1 | typical (mos_tt, 3.3 V, 25 °C) | 128.9 | 93.2 | 8.07 |
+| apron_inv_1 | slow (mos_ss, 3.0 V, 125 °C) | 165.8 | 131.1 | 7.77 |
 
 The hardening figures (each ring's width and contacts, each sensitive
 pair's measured spacing): `reports/hardening.md`; the sensitive pairs and

@@ -24,7 +24,7 @@ backquotes, `gate <name>` (the name the gate prints in "GATE <name>:");
 | U10 | drives (toward 12-20 cells in all) | twelve cells: inv_1, buf_1, tiehi, tielo, latq_1, dice_latq_1, dfrq_1, dice_dfrq_1, tap, fill_1/2/4; one drive each | later issues |
 | U16 | fault: a patch cutting one DICE feedback link must bring the cell's least critical charge into the specification's band around the unhardened latch's (spec [strike] link_cut_band, 0.5 to 1.5 times) | the link-cut copy (tests/damage/dice_link_cut.patch, MN0's gate moved from X1 to X3) loses the hardening (X3 upsets at 133.06 fC at typical and 104.98 fC at slow, reports/qcrit.md) but lands at 1.68 and 1.71 times the baseline, the unhardened latch's least over every net (79.10 and 61.28 fC, on its stack node NF), above the band: `gate qcrit` fails there; the listed misses test_link_cut_least_within_band_known_miss and test_gate_qcrit_passes_known_miss run on every CI run and show it | the copy's struck node X3 is held at 0 by one NMOS (MN3), the unhardened latch's X0 at 1 by a stack of two PMOS through the enable (MPF1, MPF2), and the copy's X3 carries more extracted wiring capacitance than the latch's X0; the band may not be widened past 1.5 (spec [strike] link_cut_band is already the widest the specification allows); the other single-gate cuts, struck once on extracted copies in a study outside the gate (its script not kept), came near or above the band's upper edge, and none replaces this case: a failing case is not swapped for one that passes |
 | U19 | re-simulation power to tell the flip-flops' rise_capacitance from fall_capacitance | flow/resim/flopbench.py judges every input capacitance, leakage_power state, cell_leakage_power and internal_power entry of apron_dfrq_1 and apron_dice_dfrq_1 within resim_rel, but a swap of a pin's rise_capacitance and fall_capacitance passes it; the listed miss test_flop_swap_rise_fall_capacitance_known_miss runs on every CI run and shows it | on the bench the two values of each pin differ by at most 4.3 % (apron_dice_dfrq_1 CLK, slow; the others 0.1 to 2.1 %), inside the specification's resim_rel of 5 %, which is not narrowed for this; CLK->Q rise/fall power and the clear arc's clock levels are separated |
-| U29 | flip-flop Liberty entries not written | internal_power of the CLK edges that do not move Q (CLK falling; CLK rising with D = Q) and of D and RESET_B edges (the kit's pin-level passive power tables of sg13g2_dfrbp_1); D's load while CLK = 0 (the master transparent: D also charges the master's storage node; lib/*.lib gives D's own capacitance, measured while CLK = 1); the clear arc's figures are the greater of CLK = 0 and CLK = 1, with no `when` per clock phase | not characterised in this release, as for the latches (U27, U28) |
+| U29 | flip-flop Liberty entries not written | internal_power of the CLK edges that do not move Q (CLK falling; CLK rising with D = Q) and of D and RESET_B edges (the kit's pin-level passive power tables of sg13g2_dfrbp_1); the clear arc's figures are the greater of CLK = 0 and CLK = 1, with no `when` per clock phase | not characterised in this release, as for the latches (U27) |
 | U31 | two-junction critical charges of the DICE flip-flop's sensitive pairs | not bisected: flow/harden/pairs.py (schematic) and flow/harden/qcrit.py (extracted netlist) strike every pair of apron_dice_dfrq_1 at the cap only, which decides the set of sensitive pairs that the gates judge; reports/sensitive.md and reports/qcrit.md say "not bisected" for the 16 pairs that upset | CI time: the bisection would add 12 runs for each of the 32 pair, value and corner cases that upset on the extracted netlist (384 runs, against 920 for the flip-flops' whole part of `make qcrit`), past that part's share of the CI budget (about 6 minutes on 2 cores); the DICE latch's pairs (the same loop) are bisected |
 | U32 | apron_dice_dfrq_1 width | 153 sites (73.44 um; 150 before its CKB became NOR2(CLK, R), whose two more devices did not fit in the 0.41 um left at the right edge): the generator places the N and P devices of its two DICE loops in separate x ranges so that no Metal1 stubs of different nets meet, and the loop groups at the least x that keeps every sensitive pair 5.1 um apart; the area against apron_dfrq_1 is not yet set beside a tighter floorplan | a floorplan that shares x ranges needs a router that resolves Metal1 stub conflicts, not built in this release |
 | U20 | fast corner (mos_ff, 3.6 V, -40 C) | named in spec/apron.toml, not characterised | typical and slow only in this release |
@@ -32,7 +32,7 @@ backquotes, `gate <name>` (the name the gate prints in "GATE <name>:");
 | U22 | re-simulation power to tell rise_capacitance from fall_capacitance, and buf_1's two leakage states apart | a swap of either pair passes flow/resim/resim.py; the listed misses test_resim_swap_rise_fall_capacitance_known_miss and test_resim_swap_buf_leakage_states_known_miss run on every CI run and show it | the two values of each pair are equal within 0.03 % by the physics of these cells, so no bench can separate them; rise/fall delays and transitions, sense and min/max are separated |
 | U23 | block LVS in deep (hierarchical) mode | the block is compared flat (every device and net; labels inside the cells removed from a copy of the merged GDS, top-level labels kept) | the logic cells carry no ties, so in deep mode their bulks become extra pins that the CDL (bulks on VDD/VSS) cannot match; flat mode merges the cells' pin labels into the block's net names, which the kit's strict port check rejects |
 | U27 | latch internal power of input edges without an output change (the kit's pin-level `internal_power` of D and GATE, e.g. G falling, D changing during hold) | lib/*.lib gives the latches' internal_power only on Q's two arcs (D->Q while transparent, G rising->Q), which include the input's own energy in those windows | not characterised in this release |
-| U28 | latch D load while transparent | the latches' D capacitance in lib/*.lib is the pin's own, measured during hold (G = 0); while G = 1 the D driver also charges the storage nodes through the pass devices against the loop (apron_dice_latq_1, typical: 92 fF at 0.05 ns, 107 fF at 0.2 ns input transition), which no Liberty entry gives | a charge that depends on the input transition has no place in a single pin capacitance; an input-transition-dependent model was not built in this release |
+| U28 | the DICE cells' D load while transparent at input transitions above the table's least | lib/*.lib gives each input pin's rise_capacitance and fall_capacitance as the greatest over every state the cell can hold (flow/char/pincap.py), D while transparent included, at the least input transition (0.05 ns). In the DICE cells a D edge while transparent drives the storage nodes against the loop, and the charge grows with the input transition: apron_dice_latq_1 D rise 106.20 fF at 0.05 ns, 130.96 fF at 0.2 ns, 492.28 fF at 2 ns; apron_dice_dfrq_1 D rise (CLK = 0) 144.69 fF, 166.86 fF, 519.41 fF (typical, reports/pincap.md). A slower D edge than 0.05 ns draws more than the file says. The other pins, and D of apron_latq_1 and apron_dfrq_1, move by less than 1 % from 0.05 to 2 ns | a charge that grows with the input transition is a current through the contention, which no single pin capacitance can hold; written at 2 ns it would exceed the specification's max_capacitance (0.2 pF) of any driver; an input-transition-dependent model or a buffered D was not built in this release |
 | U34 | the DICE flip-flop's sensitive pairs on its schematic equal the specification's list (`gate sensitive`, flow/harden/pairs.py) | at typical the schematic study finds a 17th pair, X1:P + Y1:N (the slave holding value 0, the master's X1 driven through its open pass devices), which upsets at the cap (reports/sensitive.md); it holds at the cap on the schematic at slow and on the extracted netlist at typical and slow (reports/qcrit.md), and spec [storage.apron_dice_dfrq_1] sensitive leaves it out: `gate sensitive` fails at typical naming it; the listed miss test_flop_schematic_pairs_equal_spec_list_known_miss runs on every CI run and shows it | one list is compared with both studies and cannot equal both; it follows the extracted netlist, which carries the wiring capacitance that the schematic lacks and which the issue's done-when names; the pair's two-junction critical charge is not bisected (U31) and no mechanism has been traced; X1 and Y1 lie in different loop groups of the layout (master and slave in separate x ranges, U32), but the hardening deck spaces only listed pairs |
 | U35 | timing checks in the block's gate-level simulation | Icarus (13.0) applies the SDF's cell and interconnect delays but ignores its TIMINGCHECK entries (SETUP, HOLD, RECOVERY, REMOVAL, WIDTH: "TIMINGCHECK not supported", once per flip-flop and latch instance) and the cell models' $setup, $hold, $recovery, $removal and $width ("Timing checks are not supported"): flow/block/gatesim.py checks the counters' function with the routed delays; setup, hold, recovery, removal and pulse widths of the routed block are judged by OpenSTA alone (flow/block/sta.tcl) | not supported by the simulator; reports/block.md lists the warnings |
 | U37 | the DICE flip-flop holds at the cap on every net (spec [strike] flop_hardened) | one strike upsets apron_dice_dfrq_1 on its clock gate CKB = NOR2(CLK, R) in the master's hold state (stored 1 / 0: 219.73 / 253.42 fC at typical, 176.03 / 265.87 fC at slow) and on its reset net R = !RESET_B with stored value 1 (master hold 324.46 / 266.36 fC, slave hold 298.58 / 242.92 fC, typical / slow), reports/qcrit.md; its least critical charge is 219.73 fC at typical and 176.03 fC at slow (on CKB), 2.75 and 2.76 times the unhardened flip-flop's, not "> 1000"; `gate qcrit` fails there; the listed misses test_dice_flop_holds_every_net_at_cap_known_miss and test_case_c02_dice_flop_holds_known_miss (the case c-02-dice-ff-every-net) run on every CI run and show it | CKB gates all four master pass transistors: a strike that lifts it opens them together and D, already the other value, rewrites the whole master loop, which the transparent slave passes to Q; R gates the reset NMOS of X0 and X2 (and Y0, Y2) together, a pair of one loop that holds the same value. A mend needs a clock gate of its own for each master pass transistor (two gates of two each still write a pair of neighbouring nodes, sensitive at one of the two stored values, reports/qcrit.md's pair tables) and a reset net of its own for each of X0/Y0 and X2/Y2, with the junction pairs of the new nets found by the pair study and spaced as the storage pairs are: a new layout, characterisation and block for the cell, not made in this release |

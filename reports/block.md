@@ -23,56 +23,56 @@ farthest rail point from a tie: 18.24 um (limit 19)
 placement status (routed DEF): added 15 PLACED, filler 259 PLACED, netlist 86 PLACED, tapcell 34 FIXED
 clock tree (apron_buf_1): 15 buffers: clkbuf_0_ck_g clkbuf_0_clk clkbuf_1_0__f_ck_g clkbuf_1_1__f_ck_g clkbuf_4_0_0_clk clkbuf_4_10_0_clk clkbuf_4_12_0_clk clkbuf_4_14_0_clk clkbuf_4_1_0_clk clkbuf_4_2_0_clk clkbuf_4_4_0_clk clkbuf_4_6_0_clk clkbuf_4_8_0_clk delaybuf_0_clk delaybuf_1_clk
 hold repair: 0 buffers
-clock skew after CTS (typical, estimated wires): setup 0.0444 ns, hold -0.2131 ns
-clock skew after CTS (slow, estimated wires): setup 0.0691 ns, hold -0.3258 ns
+clock skew after CTS (typical, estimated wires): setup 0.0446 ns, hold -0.2131 ns
+clock skew after CTS (slow, estimated wires): setup 0.0695 ns, hold -0.3261 ns
 constant outputs (tie cell through logic cells): const_hi 1, const_lo 0
 detailed routing violations: 0
 router Via1 on cell pins: 218 (of 234 Via1), 218 wholly inside the pin; Metal1 patches on pins: 0
-STA typical: worst setup 5.6004 ns, worst hold 0.3183 ns, max transition 0.5060 ns (u0/RESET_B), max net cap 0.0850 pF (rst_u)
-STA typical: register pin h0/D: setup 18.6486 ns, hold 0.8159 ns
-STA typical: register pin h0/RESET_B: setup 17.2961 ns, hold 2.5173 ns
-STA typical: register pin h1/D: setup 18.7327 ns, hold 0.7657 ns
-STA typical: register pin h1/RESET_B: setup 17.2871 ns, hold 2.5260 ns
-STA typical: register pin h2/D: setup 18.6796 ns, hold 0.8054 ns
-STA typical: register pin h2/RESET_B: setup 17.2933 ns, hold 2.5204 ns
-STA typical: register pin h3/D: setup 18.6864 ns, hold 0.8016 ns
-STA typical: register pin h3/RESET_B: setup 17.2870 ns, hold 2.5268 ns
-STA typical: register pin l2/D: setup 7.8421 ns, hold 2.0237 ns
-STA typical: register pin l3/D: setup 7.8021 ns, hold 2.2405 ns
-STA typical: register pin u0/D: setup 19.3143 ns, hold 0.3665 ns
-STA typical: register pin u0/RESET_B: setup 18.1689 ns, hold 1.6390 ns
-STA typical: register pin u1/D: setup 19.4448 ns, hold 0.3480 ns
-STA typical: register pin u1/RESET_B: setup 18.1711 ns, hold 1.6367 ns
-STA typical: register pin u2/D: setup 19.4506 ns, hold 0.3464 ns
-STA typical: register pin u2/RESET_B: setup 18.1683 ns, hold 1.6397 ns
-STA typical: register pin u3/D: setup 19.4844 ns, hold 0.3183 ns
-STA typical: register pin u3/RESET_B: setup 18.1788 ns, hold 1.6282 ns
+STA typical: worst setup 5.6026 ns, worst hold 0.3911 ns, max transition 1.0140 ns (h2/D), max net cap 0.1719 pF (cnt_h1)
+STA typical: register pin h0/D: setup 17.7588 ns, hold 1.3564 ns
+STA typical: register pin h0/RESET_B: setup 17.2553 ns, hold 2.5549 ns
+STA typical: register pin h1/D: setup 17.8392 ns, hold 1.3117 ns
+STA typical: register pin h1/RESET_B: setup 17.2463 ns, hold 2.5636 ns
+STA typical: register pin h2/D: setup 17.7861 ns, hold 1.3520 ns
+STA typical: register pin h2/RESET_B: setup 17.2525 ns, hold 2.5580 ns
+STA typical: register pin h3/D: setup 17.7897 ns, hold 1.3499 ns
+STA typical: register pin h3/RESET_B: setup 17.2462 ns, hold 2.5644 ns
+STA typical: register pin l2/D: setup 7.7946 ns, hold 2.0996 ns
+STA typical: register pin l3/D: setup 7.4118 ns, hold 2.5782 ns
+STA typical: register pin u0/D: setup 19.2146 ns, hold 0.4308 ns
+STA typical: register pin u0/RESET_B: setup 18.1706 ns, hold 1.6375 ns
+STA typical: register pin u1/D: setup 19.3351 ns, hold 0.4152 ns
+STA typical: register pin u1/RESET_B: setup 18.1728 ns, hold 1.6351 ns
+STA typical: register pin u2/D: setup 19.3399 ns, hold 0.4150 ns
+STA typical: register pin u2/RESET_B: setup 18.1701 ns, hold 1.6382 ns
+STA typical: register pin u3/D: setup 19.3703 ns, hold 0.3911 ns
+STA typical: register pin u3/RESET_B: setup 18.1806 ns, hold 1.6266 ns
 STA typical: greatest time borrowed at a latch: 0.0000 ns
-STA typical: worst min pulse width slack 9.0493 ns (h0/CLK (low))
-STA typical: clock skew (routed, OpenRCX): setup 0.0407 ns, hold -0.2033 ns
+STA typical: worst min pulse width slack 9.0523 ns (h0/CLK (low))
+STA typical: clock skew (routed, OpenRCX): setup 0.0410 ns, hold -0.2033 ns
 STA typical: constant outputs as OpenSTA propagates them: const_hi 1, const_lo 0
-STA slow: worst setup 4.3487 ns, worst hold 0.4927 ns, max transition 0.7695 ns (u0/RESET_B), max net cap 0.0825 pF (rst_u)
-STA slow: register pin h0/D: setup 17.9167 ns, hold 1.2330 ns
-STA slow: register pin h0/RESET_B: setup 16.9046 ns, hold 2.8217 ns
-STA slow: register pin h1/D: setup 18.0370 ns, hold 1.1505 ns
-STA slow: register pin h1/RESET_B: setup 16.8895 ns, hold 2.8364 ns
-STA slow: register pin h2/D: setup 17.9556 ns, hold 1.2064 ns
-STA slow: register pin h2/RESET_B: setup 16.9005 ns, hold 2.8264 ns
-STA slow: register pin h3/D: setup 17.9655 ns, hold 1.2021 ns
-STA slow: register pin h3/RESET_B: setup 16.8895 ns, hold 2.8376 ns
-STA slow: register pin l2/D: setup 7.7557 ns, hold 2.0430 ns
-STA slow: register pin l3/D: setup 7.6942 ns, hold 2.3386 ns
-STA slow: register pin u0/D: setup 18.9430 ns, hold 0.5602 ns
-STA slow: register pin u0/RESET_B: setup 18.2605 ns, hold 1.4594 ns
-STA slow: register pin u1/D: setup 19.1332 ns, hold 0.5396 ns
-STA slow: register pin u1/RESET_B: setup 18.2644 ns, hold 1.4552 ns
-STA slow: register pin u2/D: setup 19.1422 ns, hold 0.5381 ns
-STA slow: register pin u2/RESET_B: setup 18.2598 ns, hold 1.4602 ns
-STA slow: register pin u3/D: setup 19.1981 ns, hold 0.4927 ns
-STA slow: register pin u3/RESET_B: setup 18.2770 ns, hold 1.4412 ns
+STA slow: worst setup 4.3499 ns, worst hold 0.6040 ns, max transition 1.5215 ns (h2/D), max net cap 0.1638 pF (cnt_h1)
+STA slow: register pin h0/D: setup 16.6317 ns, hold 1.9817 ns
+STA slow: register pin h0/RESET_B: setup 16.8838 ns, hold 2.8406 ns
+STA slow: register pin h1/D: setup 16.7479 ns, hold 1.9046 ns
+STA slow: register pin h1/RESET_B: setup 16.8686 ns, hold 2.8553 ns
+STA slow: register pin h2/D: setup 16.6666 ns, hold 1.9610 ns
+STA slow: register pin h2/RESET_B: setup 16.8796 ns, hold 2.8452 ns
+STA slow: register pin h3/D: setup 16.6749 ns, hold 1.9583 ns
+STA slow: register pin h3/RESET_B: setup 16.8686 ns, hold 2.8565 ns
+STA slow: register pin l2/D: setup 7.6819 ns, hold 2.1690 ns
+STA slow: register pin l3/D: setup 7.1262 ns, hold 2.7921 ns
+STA slow: register pin u0/D: setup 18.7845 ns, hold 0.6553 ns
+STA slow: register pin u0/RESET_B: setup 18.2624 ns, hold 1.4574 ns
+STA slow: register pin u1/D: setup 18.9568 ns, hold 0.6420 ns
+STA slow: register pin u1/RESET_B: setup 18.2663 ns, hold 1.4531 ns
+STA slow: register pin u2/D: setup 18.9639 ns, hold 0.6430 ns
+STA slow: register pin u2/RESET_B: setup 18.2617 ns, hold 1.4582 ns
+STA slow: register pin u3/D: setup 19.0141 ns, hold 0.6040 ns
+STA slow: register pin u3/RESET_B: setup 18.2789 ns, hold 1.4391 ns
 STA slow: greatest time borrowed at a latch: 0.0000 ns
-STA slow: worst min pulse width slack 8.5947 ns (h0/CLK (low))
-STA slow: clock skew (routed, OpenRCX): setup 0.0635 ns, hold -0.3105 ns
+STA slow: worst min pulse width slack 8.5958 ns (h0/CLK (low))
+STA slow: clock skew (routed, OpenRCX): setup 0.0639 ns, hold -0.3107 ns
 STA slow: constant outputs as OpenSTA propagates them: const_hi 1, const_lo 0
 DRC markers (merged GDS): 0
 LVS: match, 606 devices in the layout
