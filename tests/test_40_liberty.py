@@ -1365,7 +1365,7 @@ def _swap_pin_attrs(path, cell, pin, a, b):
     _edit_attr(path, cell, b, lambda x: va, pin=pin)
 
 
-@known_miss("U22", "rise_capacitance and fall_capacitance are equal within 0.3 % by the physics of these cells, "
+@known_miss("U22", "rise_capacitance and fall_capacitance are equal within 0.03 % by the physics of these cells, "
             "so the bench cannot tell a swap of the two",
             r"^apron_inv_1 typical pin A: rise_capacitance and fall_capacitance swapped, the gate passes: .*"
             r"apron_inv_1 typical pin A: a swap of rise_capacitance/fall_capacitance would pass \(values equal "
