@@ -47,7 +47,7 @@ import measure as ms  # noqa: E402
 import ngspice as ng  # noqa: E402
 from common import GateError, greatest  # noqa: E402
 
-SETTLE_NS = 2.0        # window = full ramp + this (on 2026-12-18 4 ns moved no figure by more than 0.05 %; 1 ns cut two of apron_dice_dfrq_1's switching edges short by up to 14 %)
+SETTLE_NS = 4.0        # window = full ramp + this: apron_dice_dfrq_1's RESET_B rising edge at slow (!CLK&D&!Q) writes the master until about 2.5 ns after its ramp; on 2026-12-18 3 ns and 6 ns moved no figure of the storage cells by more than 0.06 % at slow, 2 ns cut that edge short by 10 %
 T0_NS = 1.0            # the first written edge of a setup
 HOLD_NS = 2.0          # from a written edge's end to the next edge
 TMAX_PS = 20.0         # largest transient step (2 ps moved no figure by more than 0.5 % on 2026-12-18)

@@ -245,9 +245,23 @@ must fail the run (`tests/test_90_runner.py`).
   loads, the time step set by ngspice's truncation-error control; the
   study `flow/resim/gridstep.py` compares it with a fine step). Each point
   must lie within 5 % or 2 ps; a FAIL names the cell, corner, arc, table
-  and every point that differs, with its input transition and load. The
-  other entries (internal power, input capacitance, leakage) are
-  re-simulated at the re-simulation points (typical index_1[0] ×
+  and every point that differs, with its input transition and load. Every
+  input pin's capacitance is re-simulated by its own benches
+  (`flow/resim/capbench.py`, templates `flow/resim/pin_cap.sp` and
+  `flow/resim/pin_cap_edge.sp`, written apart from the characteriser's):
+  the pin's edge from every state the specification's cell can hold, each
+  state reached by the bench's own stimulus and Q checked before and
+  after the edge, at the least input transition and load, the charge over
+  the full ramp and 3 ns; `rise_capacitance` and `fall_capacitance` must
+  each lie within 5 % of the greatest over the states, `capacitance`
+  within 5 % of their mean, and a FAIL names cell, corner, pin, entry and
+  the state of the greatest (`flow/resim/capstep.py` compares the bench's
+  time step with a fine one). Planted copies fail that way: the
+  case c-05 figure (apron_latq_1's G written as the edge that passes a
+  new D, 14.87 fF) at both corners, one pin of one cell at one corner just
+  past 5 % on each side while the rest pass, and the lesser of two
+  states written, in both orders. The other entries (internal power,
+  leakage) are re-simulated at the re-simulation points (typical index_1[0] ×
   index_2[4] and index_1[1] × index_2[1], slow index_1[1] × index_2[4] and
   index_1[1] × index_2[1]) within 5 %, as are the delays there once more;
   the internal_power tables' other points are not re-simulated (unmet
@@ -291,15 +305,16 @@ must fail the run (`tests/test_90_runner.py`).
   `constraint_tol_ns`; planted copies (a factor of 2, setup and hold,
   rise and fall, recovery and removal swapped, the pulse width of the
   smaller written value, one point just past each side) fail naming the
-  cell and table. The same bench judges their input capacitances (D's
-  while CLK = 1), the leakage of the twelve (CLK, D, RESET_B, Q) states of
-  the specification's flip-flop, cell_leakage_power (the mean) and the
-  internal power of CLK->Q and of the clear arc (`flow/resim/flop_cap.sp`,
-  `flow/resim/flop_leak.sp`) within 5 %; planted copies (a capacitance or
-  a state's leakage doubled, two states swapped, the greatest state for
-  the mean, internal power doubled or rise and fall swapped, the clear
-  arc's lesser clock level) fail naming cell, pin or state, and entry. A
-  swap of rise and fall capacitance stays within 5 % (unmet list).
+  cell and table. The same bench judges the leakage of the twelve (CLK, D,
+  RESET_B, Q) states of the specification's flip-flop, cell_leakage_power
+  (the mean) and the internal power of CLK->Q and of the clear arc
+  (`flow/resim/flop_leak.sp`) within 5 %, and the capacitance benches above
+  their input capacitances; planted copies (a capacitance or a state's
+  leakage doubled, two states swapped, the greatest state for the mean,
+  internal power doubled or rise and fall swapped, the clear arc's lesser
+  clock level) fail naming cell, pin or state, and entry. A swap of rise
+  and fall capacitance stays within 5 % on most flip-flop pins (unmet
+  list).
 - **Verilog** (`make verilog`): the specify delays come from the Liberty file
   and a test compares them; the tie and latch models come from the
   specification's functions, the latches with (D => Q) and (posedge G => Q)

@@ -23,7 +23,7 @@ backquotes, `gate <name>` (the name the gate prints in "GATE <name>:");
 | U09 | cell: SRPL cross-coupled restore stage | not built | later issue |
 | U10 | drives (toward 12-20 cells in all) | twelve cells: inv_1, buf_1, tiehi, tielo, latq_1, dice_latq_1, dfrq_1, dice_dfrq_1, tap, fill_1/2/4; one drive each | later issues |
 | U16 | fault: a patch cutting one DICE feedback link must bring the cell's least critical charge into the specification's band around the unhardened latch's (spec [strike] link_cut_band, 0.5 to 1.5 times) | the link-cut copy (tests/damage/dice_link_cut.patch, MN0's gate moved from X1 to X3) loses the hardening (X3 upsets at 133.06 fC at typical and 104.98 fC at slow, reports/qcrit.md) but lands at 1.68 and 1.71 times the baseline, the unhardened latch's least over every net (79.10 and 61.28 fC, on its stack node NF), above the band: `gate qcrit` fails there; the listed misses test_link_cut_least_within_band_known_miss and test_gate_qcrit_passes_known_miss run on every CI run and show it | the copy's struck node X3 is held at 0 by one NMOS (MN3), the unhardened latch's X0 at 1 by a stack of two PMOS through the enable (MPF1, MPF2), and the copy's X3 carries more extracted wiring capacitance than the latch's X0; the band may not be widened past 1.5 (spec [strike] link_cut_band is already the widest the specification allows); the other single-gate cuts, struck once on extracted copies in a study outside the gate (its script not kept), came near or above the band's upper edge, and none replaces this case: a failing case is not swapped for one that passes |
-| U19 | re-simulation power to tell the flip-flops' rise_capacitance from fall_capacitance | flow/resim/flopbench.py judges every input capacitance, leakage_power state, cell_leakage_power and internal_power entry of apron_dfrq_1 and apron_dice_dfrq_1 within resim_rel, but a swap of a pin's rise_capacitance and fall_capacitance passes it; the listed miss test_flop_swap_rise_fall_capacitance_known_miss runs on every CI run and shows it | on the bench the two values of each pin differ by at most 4.3 % (apron_dice_dfrq_1 CLK, slow; the others 0.1 to 2.1 %), inside the specification's resim_rel of 5 %, which is not narrowed for this; CLK->Q rise/fall power and the clear arc's clock levels are separated |
+| U19 | re-simulation power to tell the flip-flops' rise_capacitance from fall_capacitance | the capacitance benches (flow/resim/capbench.py) judge every input pin of apron_dfrq_1 and apron_dice_dfrq_1 against the greatest over the twelve states, and flow/resim/flopbench.py every leakage_power state, cell_leakage_power and internal_power entry, within resim_rel; a swap of a pin's rise_capacitance and fall_capacitance is caught on apron_dice_dfrq_1's D (144.69 against 122.10 fF at typical, 136.60 against 118.07 fF at slow) but passes on the other five pins; the listed miss test_flop_swap_rise_fall_capacitance_known_miss runs on every CI run and shows it | on those pins the greatest rise and fall figures differ by at most 0.5 % (apron_dice_dfrq_1 CLK, typical; lib/*.lib), inside the specification's resim_rel of 5 %, which is not narrowed for this; CLK->Q rise/fall power and the clear arc's clock levels are separated |
 | U29 | flip-flop Liberty entries not written | internal_power of the CLK edges that do not move Q (CLK falling; CLK rising with D = Q) and of D and RESET_B edges (the kit's pin-level passive power tables of sg13g2_dfrbp_1); the clear arc's figures are the greater of CLK = 0 and CLK = 1, with no `when` per clock phase | not characterised in this release, as for the latches (U27) |
 | U31 | two-junction critical charges of the DICE flip-flop's sensitive pairs | not bisected: flow/harden/pairs.py (schematic) and flow/harden/qcrit.py (extracted netlist) strike every pair of apron_dice_dfrq_1 at the cap only, which decides the set of sensitive pairs that the gates judge; reports/sensitive.md and reports/qcrit.md say "not bisected" for the 16 pairs that upset | CI time: the bisection would add 12 runs for each of the 32 pair, value and corner cases that upset on the extracted netlist (384 runs, against 920 for the flip-flops' whole part of `make qcrit`), past that part's share of the CI budget (about 6 minutes on 2 cores); the DICE latch's pairs (the same loop) are bisected |
 | U32 | apron_dice_dfrq_1 width | 153 sites (73.44 um; 150 before its CKB became NOR2(CLK, R), whose two more devices did not fit in the 0.41 um left at the right edge): the generator places the N and P devices of its two DICE loops in separate x ranges so that no Metal1 stubs of different nets meet, and the loop groups at the least x that keeps every sensitive pair 5.1 um apart; the area against apron_dfrq_1 is not yet set beside a tighter floorplan | a floorplan that shares x ranges needs a router that resolves Metal1 stub conflicts, not built in this release |

@@ -37,41 +37,41 @@ STA typical: register pin h2/D: setup 17.7861 ns, hold 1.3520 ns
 STA typical: register pin h2/RESET_B: setup 17.2525 ns, hold 2.5580 ns
 STA typical: register pin h3/D: setup 17.7897 ns, hold 1.3499 ns
 STA typical: register pin h3/RESET_B: setup 17.2462 ns, hold 2.5644 ns
-STA typical: register pin l2/D: setup 7.7946 ns, hold 2.0996 ns
+STA typical: register pin l2/D: setup 7.7945 ns, hold 2.0996 ns
 STA typical: register pin l3/D: setup 7.4118 ns, hold 2.5782 ns
 STA typical: register pin u0/D: setup 19.2146 ns, hold 0.4308 ns
 STA typical: register pin u0/RESET_B: setup 18.1706 ns, hold 1.6375 ns
 STA typical: register pin u1/D: setup 19.3351 ns, hold 0.4152 ns
 STA typical: register pin u1/RESET_B: setup 18.1728 ns, hold 1.6351 ns
 STA typical: register pin u2/D: setup 19.3399 ns, hold 0.4150 ns
-STA typical: register pin u2/RESET_B: setup 18.1701 ns, hold 1.6382 ns
+STA typical: register pin u2/RESET_B: setup 18.1701 ns, hold 1.6381 ns
 STA typical: register pin u3/D: setup 19.3703 ns, hold 0.3911 ns
 STA typical: register pin u3/RESET_B: setup 18.1806 ns, hold 1.6266 ns
 STA typical: greatest time borrowed at a latch: 0.0000 ns
 STA typical: worst min pulse width slack 9.0523 ns (h0/CLK (low))
 STA typical: clock skew (routed, OpenRCX): setup 0.0410 ns, hold -0.2033 ns
 STA typical: constant outputs as OpenSTA propagates them: const_hi 1, const_lo 0
-STA slow: worst setup 4.3499 ns, worst hold 0.6040 ns, max transition 1.5215 ns (h2/D), max net cap 0.1638 pF (cnt_h1)
-STA slow: register pin h0/D: setup 16.6317 ns, hold 1.9817 ns
-STA slow: register pin h0/RESET_B: setup 16.8838 ns, hold 2.8406 ns
-STA slow: register pin h1/D: setup 16.7479 ns, hold 1.9046 ns
-STA slow: register pin h1/RESET_B: setup 16.8686 ns, hold 2.8553 ns
-STA slow: register pin h2/D: setup 16.6666 ns, hold 1.9610 ns
-STA slow: register pin h2/RESET_B: setup 16.8796 ns, hold 2.8452 ns
-STA slow: register pin h3/D: setup 16.6749 ns, hold 1.9583 ns
-STA slow: register pin h3/RESET_B: setup 16.8686 ns, hold 2.8565 ns
-STA slow: register pin l2/D: setup 7.6819 ns, hold 2.1690 ns
+STA slow: worst setup 4.3499 ns, worst hold 0.6041 ns, max transition 1.5214 ns (h2/D), max net cap 0.1638 pF (cnt_h1)
+STA slow: register pin h0/D: setup 16.6318 ns, hold 1.9817 ns
+STA slow: register pin h0/RESET_B: setup 16.8345 ns, hold 2.8863 ns
+STA slow: register pin h1/D: setup 16.7480 ns, hold 1.9045 ns
+STA slow: register pin h1/RESET_B: setup 16.8194 ns, hold 2.9010 ns
+STA slow: register pin h2/D: setup 16.6667 ns, hold 1.9610 ns
+STA slow: register pin h2/RESET_B: setup 16.8303 ns, hold 2.8909 ns
+STA slow: register pin h3/D: setup 16.6750 ns, hold 1.9583 ns
+STA slow: register pin h3/RESET_B: setup 16.8193 ns, hold 2.9022 ns
+STA slow: register pin l2/D: setup 7.6818 ns, hold 2.1690 ns
 STA slow: register pin l3/D: setup 7.1262 ns, hold 2.7921 ns
-STA slow: register pin u0/D: setup 18.7845 ns, hold 0.6553 ns
+STA slow: register pin u0/D: setup 18.7844 ns, hold 0.6553 ns
 STA slow: register pin u0/RESET_B: setup 18.2624 ns, hold 1.4574 ns
-STA slow: register pin u1/D: setup 18.9568 ns, hold 0.6420 ns
+STA slow: register pin u1/D: setup 18.9568 ns, hold 0.6421 ns
 STA slow: register pin u1/RESET_B: setup 18.2663 ns, hold 1.4531 ns
-STA slow: register pin u2/D: setup 18.9639 ns, hold 0.6430 ns
+STA slow: register pin u2/D: setup 18.9638 ns, hold 0.6430 ns
 STA slow: register pin u2/RESET_B: setup 18.2617 ns, hold 1.4582 ns
-STA slow: register pin u3/D: setup 19.0141 ns, hold 0.6040 ns
+STA slow: register pin u3/D: setup 19.0140 ns, hold 0.6041 ns
 STA slow: register pin u3/RESET_B: setup 18.2789 ns, hold 1.4391 ns
 STA slow: greatest time borrowed at a latch: 0.0000 ns
-STA slow: worst min pulse width slack 8.5958 ns (h0/CLK (low))
+STA slow: worst min pulse width slack 8.5960 ns (h0/CLK (low))
 STA slow: clock skew (routed, OpenRCX): setup 0.0639 ns, hold -0.3107 ns
 STA slow: constant outputs as OpenSTA propagates them: const_hi 1, const_lo 0
 DRC markers (merged GDS): 0

@@ -14,7 +14,7 @@ interpolated bilinearly to it. APRON rows are 6.72 µm tall and run at 3.3 V
 | apron_buf_1 | 16.1280 | 163.4 / 190.1 | 236.3 / 254.7 | 8.27 | 1.865 | sg13g2_buf_1 | 7.2576 | 135.8 / 133.6 | 2.26 | 110.317 |
 | apron_tiehi | 9.6768 | – (no arc) | – (no arc) | – (no input) | 0.000 | sg13g2_tiehi | 7.2576 | – (no arc) | – (no input) | 58.066 |
 | apron_tielo | 9.6768 | – (no arc) | – (no arc) | – (no input) | 0.000 | sg13g2_tielo | 7.2576 | – (no arc) | – (no input) | 57.848 |
-| apron_latq_1 | 41.9328 | G→Q 337.7 / 279.2; D→Q 263.5 / 273.2 | G→Q 485.7 / 413.9; D→Q 382.1 / 386.5 | D 18.97, G 19.44 | 3.911 | sg13g2_dlhq_1 | 30.8448 | GATE→Q 238.2 / 244.8; D→Q 263.6 / 237.9 | D 2.28, GATE 2.28 | 368.537 |
+| apron_latq_1 | 41.9328 | G→Q 337.7 / 279.2; D→Q 263.5 / 273.2 | G→Q 485.7 / 413.9; D→Q 382.1 / 386.5 | D 18.98, G 19.44 | 3.911 | sg13g2_dlhq_1 | 30.8448 | GATE→Q 238.2 / 244.8; D→Q 263.6 / 237.9 | D 2.28, GATE 2.28 | 368.537 |
 | apron_dice_latq_1 | 90.3168 | G→Q 629.4 / 365.3; D→Q 644.9 / 405.1 | G→Q 934.6 / 497.9; D→Q 970.0 / 545.5 | D 91.87, G 11.15 | 5.981 | sg13g2_dlhq_1 | 30.8448 | GATE→Q 238.2 / 244.8; D→Q 263.6 / 237.9 | D 2.28, GATE 2.28 | 368.537 |
 | apron_dfrq_1 | 87.0912 | CLK→Q 289.9 / 348.6 | CLK→Q 421.8 / 517.8 | D 20.38, CLK 31.27, RESET_B 19.05 | 7.562 | sg13g2_dfrbp_1 | 52.6176 | CLK→Q 283.7 / 262.4 | D 1.55, CLK 2.80, RESET_B 5.13 | 567.010 |
 | apron_dice_dfrq_1 | 493.5168 | CLK→Q 314.1 / 324.6 | CLK→Q 447.2 / 472.5 | D 133.39, CLK 52.06, RESET_B 58.53 | 18.712 | sg13g2_dfrbp_1 | 52.6176 | CLK→Q 283.7 / 262.4 | D 1.55, CLK 2.80, RESET_B 5.13 | 567.010 |
