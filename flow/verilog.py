@@ -52,7 +52,16 @@ cdl/apron.cdl (output first, as in the kit); power is implicit.
     fill cells.
 
 --check gives a judged FAIL, naming the module and the port, path, vector
-or sample, when: a cell module is missing or extra; a module's port order or
+or sample, when: the models' time unit is not the Liberty file's
+(time_unit_problems(): not exactly one `timescale before the first module,
+its unit not the Liberty time_unit, or its precision coarser than the
+delays' last printed digit; the specify numbers are the Liberty's, read in
+the `timescale unit, IEEE 1364 19.8); the timed testbench
+(timed_testbench(), Icarus with -gspecify, the testbench in its own
+`timescale 1ns/1fs) finds an output edge whose delay after its input edge
+differs from the Liberty's (unrounded, times time_unit) by more than
+DELAY_TOL_NS, or an output that does not reach the edge's level; a cell
+module is missing or extra; a module's port order or
 a port's direction differs from cdl/apron.cdl; a Liberty arc has no specify
 path, or a path has no Liberty arc; a specify delay is not the Liberty
 value printed with 3 decimals; a latch's timing check is missing, extra or
@@ -91,6 +100,7 @@ from common import ROOT, GateError, greatest, main_wrapper, require_file, requir
 VERILOG = ROOT / "verilog" / "apron.v"
 POINT = (1, 1)      # (index_1 position, index_2 position) of the specify delays
 DECIMALS = 3
+DELAY_TOL_NS = 0.0011   # timed testbench: the printed delay rounds by <= 0.5 ps, Icarus to the 1 ps precision by <= 0.5 ps
 
 # The function testbench's latch sequence: (enable, data) per step of
 # LATCH_STEP_NS, one input changing per step. It covers transparency (the
@@ -584,10 +594,200 @@ def read_models(path):
     return out
 
 
+# ---- the time unit -------------------------------------------------------------------
+
+_SI = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+_TIMESCALE = re.compile(r"`timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s*/\s*(\d+)\s*(s|ms|us|ns|ps|fs)\b")
+
+
+def time_text(x):
+    """A time in seconds as the shortest Verilog text (1e-9 -> 1ns)."""
+    for u in ("s", "ms", "us", "ns", "ps", "fs"):
+        v = x / _SI[u]
+        if v >= 1 - 1e-9 and abs(v - round(v)) < 1e-6:
+            return f"{round(v)}{u}"
+    return f"{x:g}s"
+
+
+def liberty_time_unit(lib, name):
+    """The library's time_unit in seconds ("1ns" -> 1e-9); a missing or
+    unreadable one cannot be judged (GateError naming the file)."""
+    v = lib.attrs().get("time_unit")
+    if v is None:
+        raise GateError(f"{name}: no time_unit, the models' delays cannot be read in any unit")
+    m = re.fullmatch(r'\s*"?\s*(\d+)\s*(s|ms|us|ns|ps|fs)\s*"?\s*', str(v))
+    if not m:
+        raise GateError(f"{name}: time_unit {v!r} cannot be read")
+    return int(m.group(1)) * _SI[m.group(2)]
+
+
+def timescales(path):
+    """[(unit s, precision s, text, offset)] of every `timescale directive
+    of a model file, comments removed; a `timescale the reader cannot
+    read raises GateError naming it."""
+    text = re.sub(r"//[^\n]*", "", Path(path).read_text())
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    out = []
+    for m in re.finditer(r"`timescale[^\n]*", text):
+        tm = _TIMESCALE.match(m.group(0))
+        if not tm:
+            raise GateError(f"{Path(path).name}: `timescale not understood: {m.group(0).strip()[:80]!r}")
+        out.append((int(tm.group(1)) * _SI[tm.group(2)], int(tm.group(3)) * _SI[tm.group(4)],
+                    " ".join(m.group(0).split()), m.start()))
+    first = re.search(r"^\s*module\b", text, re.M)
+    return out, (first.start() if first else None)
+
+
+def time_unit_problems(vfile, lib, lib_name):
+    """Problems of the models' time unit against the Liberty file's: the
+    specify delays and timing-check limits are the Liberty's numbers, so the
+    file must hold exactly one `timescale, before its first module, whose
+    unit is the Liberty time_unit, and whose precision is no coarser than
+    the last printed digit of a delay (10^-DECIMALS of the unit; coarser
+    rounds every delay). A model without `timescale is read in the
+    simulator's default unit (1 s in Icarus, IEEE 1364 19.8) or in the
+    unit of whatever file was read before it."""
+    unit = liberty_time_unit(lib, lib_name)
+    want = f"`timescale {time_text(unit)}/{time_text(unit * 10 ** -DECIMALS)}"
+    ts, first = timescales(vfile)
+    name = Path(vfile).name
+    if not ts:
+        return [f"time unit: {name} has no `timescale: its delays and limits are read in the simulator's default "
+                f"unit, not the Liberty time_unit {time_text(unit)} of {lib_name} (expected {want})"]
+    probs = []
+    if len(ts) > 1:
+        probs.append(f"time unit: {name} has {len(ts)} `timescale lines ({', '.join(x[2] for x in ts)}); one, "
+                     f"before the first module, is expected ({want})")
+    u, prec, text, off = ts[0]
+    if first is not None and off > first:
+        probs.append(f"time unit: {name}'s `timescale comes after its first module, which is read in another unit")
+    if abs(u - unit) > 1e-6 * unit:
+        probs.append(f"time unit: {name} states {text}, its delays and limits are read in {time_text(u)}; they are "
+                     f"the numbers of {lib_name}, whose time_unit is {time_text(unit)}: every delay and limit "
+                     f"would be read {unit / u:g} times {'short' if u < unit else 'long'} (expected {want})")
+    elif prec > unit * 10 ** -DECIMALS * (1 + 1e-6):
+        probs.append(f"time unit: {name} states {text}: a precision of {time_text(prec)} rounds the delays' last "
+                     f"printed digit ({time_text(unit * 10 ** -DECIMALS)}) (expected {want})")
+    return probs
+
+
+def delay_probes(cell, kind, m, want, e=None, fn=None):
+    """Stimulus of one model for the timed testbench: [(statements before
+    the edge, the edge's statement, output, path label, "rise"/"fall",
+    Liberty delay)] of every specify path in want {(in, out): (rise, fall)}
+    (the Liberty's delays at POINT, in its time_unit, unrounded). Logic cells: the input moves
+    with the other inputs where the output follows it (function fn);
+    latches: D while G = 1, G rising after Q was written the other way;
+    flip-flops: CLK rising after reset, RESET_B falling with Q = 1."""
+    out = []
+    if kind == "logic":
+        for (a, o), (r, f) in want.items():
+            ins = [x for x in m["inputs"]]
+            others = [x for x in ins if x != a]
+            for vec in product((0, 1), repeat=len(others)):
+                side = dict(zip(others, vec))
+                y0, y1 = lb.eval_function(fn[o], {**side, a: 0}), lb.eval_function(fn[o], {**side, a: 1})
+                if y0 != y1:
+                    break
+            else:
+                raise GateError(f"{cell}: output {o} does not follow {a} (Liberty function {fn[o]!r})")
+            pre = [(x, v) for x, v in side.items()]
+            for lvl in (1, 0):
+                y = y1 if lvl else y0
+                out.append((pre + [(a, 1 - lvl)], (a, lvl), o, f"({a} => {o})", "rise" if y else "fall",
+                            r if y else f))
+    elif kind == "latch":
+        en, d, q = e["enable"], e["data"], e["output"]
+        for (a, o), (r, f) in want.items():
+            if a == d:
+                for v in (1, 0):
+                    out.append(([(en, 1), (d, 1 - v)], (d, v), q, f"({d} => {q})", "rise" if v else "fall",
+                                r if v else f))
+            elif a == f"posedge {en}":
+                for v in (1, 0):
+                    out.append(([(en, 1), (d, 1 - v), (en, 0), (d, v)], (en, 1), q, f"(posedge {en} => {q})",
+                                "rise" if v else "fall", r if v else f))
+            else:
+                raise GateError(f"{cell}: no timed stimulus for the path ({a} => {o})")
+    elif kind == "flop":
+        ck, d, rb, q = e["clock"], e["data"], e["reset_b"], e["output"]
+        for (a, o), (r, f) in want.items():
+            if a == f"posedge {ck}":
+                for v in (1, 0):
+                    out.append(([(ck, 0), (rb, 0), (rb, 1), (d, 1 - v), (ck, 1), (ck, 0), (d, v)], (ck, 1), q,
+                                f"(posedge {ck} => {q})", "rise" if v else "fall", r if v else f))
+            elif a == f"negedge {rb}":
+                out.append(([(ck, 0), (rb, 0), (rb, 1), (d, 1), (ck, 1), (ck, 0)], (rb, 0), q,
+                            f"(negedge {rb} => {q})", "fall", f))
+            else:
+                raise GateError(f"{cell}: no timed stimulus for the path ({a} => {o})")
+    return out
+
+
+def timed_testbench(cells, unit):
+    """The timed testbench, in its own `timescale 1ns/1fs: one instance per
+    probe (cells: [(cell, m, probes)]); each probe's earlier statements 10
+    ns apart, then its edge, and after 10 ns the time from the edge to the
+    output's last change, printed in ns. The expected delays (Liberty
+    numbers times time_unit) are not in the testbench. Returns (text,
+    [(cell, label, edge, Liberty ns)])."""
+    lines = ["`timescale 1ns/1fs", "module apron_delay_tb;"]
+    body, meta = [], []
+    k = 0
+    for cell, m, probes in cells:
+        for pre, (p, lvl), o, label, edge, val in probes:
+            for x in m["inputs"]:
+                lines.append(f"  reg d{k}_{x};")
+            for x in m["outputs"]:
+                lines.append(f"  wire d{k}w_{x};")
+            lines.append(f"  realtime d{k}_t, d{k}_e;")
+            conn = ", ".join(f".{x}({f'd{k}_' if x in m['inputs'] else f'd{k}w_'}{x})" for x in m["ports"])
+            lines.append(f"  {cell} dut{k} ({conn});")
+            lines.append(f"  always @(d{k}w_{o}) d{k}_t = $realtime;")
+            st = [f"    d{k}_{x} = 1'b0;" for x in m["inputs"]] + ["    #10;"]
+            for x, v in pre:
+                st += [f"    d{k}_{x} = 1'b{v};", "    #10;"]
+            st += [f"    d{k}_e = $realtime; d{k}_{p} = 1'b{lvl};", "    #10;",
+                   f'    $display("APRON_DELAY {k} %0.6f %b", d{k}_t - d{k}_e, d{k}w_{o});']
+            body += st
+            meta.append((cell, label, edge, val * unit / 1e-9, k))
+            k += 1
+    lines += ["  initial begin"] + body + ["    $finish;", "  end", "endmodule", ""]
+    return "\n".join(lines), meta
+
+
+def timed_problems(vfile, tb, meta, rundir):
+    """Run the timed testbench on the models (iverilog -gspecify) and
+    compare each printed delay with the Liberty's in ns within
+    DELAY_TOL_NS (the delays are printed to 10^-DECIMALS of the unit and
+    the simulator rounds to the models' precision); an output that does not
+    reach the edge's level is a problem too. A probe without a printed
+    line cannot be judged."""
+    out = iverilog_run(vfile, tb, rundir, "delay_tb", specify=True)
+    got = {}
+    for line in out.splitlines():
+        mm = re.fullmatch(r"APRON_DELAY (\d+) (-?[\d.]+) ([01xz])", line.strip())
+        if mm:
+            got[int(mm.group(1))] = (float(mm.group(2)), mm.group(3))
+    probs = []
+    for cell, label, edge, want_ns, k in meta:
+        if k not in got:
+            raise GateError(f"timed testbench: no delay printed for {cell} {label} {edge}: {out.strip()[:200]!r}")
+        d, lvl = got[k]
+        if lvl != ("1" if edge == "rise" else "0"):
+            probs.append(f"timed testbench: {cell} {label} {edge}: the output is {lvl} after the edge, not the "
+                         f"{edge}'s level")
+        elif abs(d - want_ns) > DELAY_TOL_NS:
+            probs.append(f"timed testbench: {cell} {label} {edge}: Icarus delays the output {d:.4f} ns, the Liberty "
+                         f"gives {want_ns:.4f} ns")
+    return probs, len(meta)
+
+
 # ---- iverilog --------------------------------------------------------------------
 
-def iverilog_run(vfile, tb_text, rundir, name="tb"):
-    """Compile vfile with a testbench and run it; returns vvp output text."""
+def iverilog_run(vfile, tb_text, rundir, name="tb", specify=False):
+    """Compile vfile with a testbench and run it; returns vvp output text.
+    specify: compile with -gspecify (the specify delays apply)."""
     require_tool("iverilog")
     require_tool("vvp")
     rundir = Path(rundir).resolve()
@@ -597,11 +797,17 @@ def iverilog_run(vfile, tb_text, rundir, name="tb"):
     exe = rundir / f"{name}.vvp"
     if exe.exists():
         exe.unlink()
-    p = run(["iverilog", "-g2005", "-o", str(exe), str(Path(vfile).resolve()), str(tb)], cwd=rundir)
+    p = run(["iverilog", "-g2005"] + (["-gspecify"] if specify else []) + ["-o", str(exe), str(Path(vfile).resolve()),
+            str(tb)], cwd=rundir)
     if p.returncode != 0 or not exe.is_file():
         raise GateError(f"iverilog cannot compile {Path(vfile).name}: {(p.stdout + p.stderr).strip()[:300]}")
-    if (p.stdout + p.stderr).strip():
-        raise GateError(f"iverilog reported: {(p.stdout + p.stderr).strip()[:300]}")
+    said = [x for x in (p.stdout + p.stderr).splitlines() if x.strip()]
+    if specify:
+        # Icarus ignores the models' $setup, $hold, ... and says so once per check
+        # (UNMET.md U35); every other line still stops the run
+        said = [x for x in said if not re.fullmatch(r"\S+:\d+: warning: Timing checks are not supported\.", x.strip())]
+    if said:
+        raise GateError(f"iverilog reported: {' '.join(said)[:300]}")
     p = run(["vvp", "-n", str(exe)], cwd=rundir)
     if p.returncode != 0:
         raise GateError(f"vvp exit {p.returncode}: {(p.stdout + p.stderr).strip()[:300]}")
@@ -746,7 +952,10 @@ def check(lib_path=None, vfile=None, rundir=None):
     cells = lb.cells(lib)
     mods = read_models(vfile)
     s = spec()
-    probs = []
+    unit_probs = time_unit_problems(vfile, lib, lib_path.name)
+    probs = list(unit_probs)
+    unit = liberty_time_unit(lib, lib_path.name)
+    timed = []
     want_cells = s["library"]["cells"]
     if not want_cells or not s["library"]["logic_cells"]:
         raise GateError("nothing judged: the specification names no library cell or no logic cell")
@@ -797,7 +1006,7 @@ def check(lib_path=None, vfile=None, rundir=None):
                              f"and {flop_statement(e)!r} (spec [library.flops])")
         elif m["flops"]:
             probs.append(f"{cell}: flip-flop statements {m['flops']} in a cell that is not a flip-flop")
-        want = {}
+        want, raw = {}, {}
         if cell in cells:
             for pn, pg in lb.pins(cells[cell]).items():
                 for t in pg.groups("timing"):
@@ -805,15 +1014,16 @@ def check(lib_path=None, vfile=None, rundir=None):
                     rel = t.attr("related_pin")
                     if t.attrs().get("timing_type") == "clear" and t.groups("cell_fall"):
                         # Q only falls on a clear path: its cell_fall as both delays
-                        f = fmt_delay(lb.table(t.group("cell_fall")).at(i, j))
-                        want[(f"negedge {rel}", pn)] = (f, f)
+                        x = lb.table(t.group("cell_fall")).at(i, j)
+                        want[(f"negedge {rel}", pn)] = (fmt_delay(x), fmt_delay(x))
+                        raw[(f"negedge {rel}", pn)] = (x, x)
                         continue
                     if not t.groups("cell_rise"):
                         continue  # a constraint (setup, hold, recovery, removal, pulse width): judged below
                     if t.attrs().get("timing_type") == "rising_edge":
                         rel = f"posedge {rel}"
-                    want[(rel, pn)] = (fmt_delay(lb.table(t.group("cell_rise")).at(i, j)),
-                                       fmt_delay(lb.table(t.group("cell_fall")).at(i, j)))
+                    raw[(rel, pn)] = (lb.table(t.group("cell_rise")).at(i, j), lb.table(t.group("cell_fall")).at(i, j))
+                    want[(rel, pn)] = tuple(fmt_delay(x) for x in raw[(rel, pn)])
         if kinds[cell] in ("latch", "flop") and cell in cells:
             wc = (latch_checks(cells[cell], latch_entry(cell, s)) if kinds[cell] == "latch"
                   else flop_checks(cells[cell], flop_entry(cell, s)))
@@ -842,6 +1052,11 @@ def check(lib_path=None, vfile=None, rundir=None):
         for k in got:
             if k not in want:
                 probs.append(f"{cell}: specify path ({k[0]} => {k[1]}) has no Liberty arc")
+        if want and kinds[cell] in ("logic", "latch", "flop") and all(k in got for k in want):
+            e = (latch_entry(cell, s) if kinds[cell] == "latch" else flop_entry(cell, s) if kinds[cell] == "flop"
+                 else None)
+            fn = {pn: pg.attr("function") for pn, pg in lb.pins(cells[cell]).items() if pn in m["outputs"]}
+            timed.append((cell, m, delay_probes(cell, kinds[cell], m, raw, e, fn)))
     regen = generate(lib_path).splitlines()
     have = vfile.read_text().splitlines()
     if regen != have:
@@ -910,19 +1125,43 @@ def check(lib_path=None, vfile=None, rundir=None):
         tb += inst + ["  initial begin", "    errors = 0;"] + stim + [
             '    if (errors == 0) $display("APRON_FN_PASS"); else $display("APRON_FN_FAIL");',
             "    $finish;", "  end", "endmodule", ""]
-        out = iverilog_run(vfile, "\n".join(tb), rundir, "fn_tb")
+        try:
+            out = iverilog_run(vfile, "\n".join(tb), rundir, "fn_tb")
+        except GateError as ex:
+            if not unit_probs:
+                raise
+            # the models' time unit is already judged wrong: that is the verdict
+            return False, f"{len(probs)} problems: " + "; ".join(probs[:6]) + f"; the testbenches could not run: {ex}"
         mism = [l for l in out.splitlines() if l.startswith("APRON_MISMATCH ")]
         if ("APRON_FN_PASS" in out) == ("APRON_FN_FAIL" in out) or ("APRON_FN_PASS" in out) == bool(mism):
             raise GateError(f"function testbench: output cannot be read: {out.strip()[:300]!r}")
         if mism:
             probs.append("function testbench: " + " | ".join(l[len("APRON_MISMATCH "):] for l in mism)[:400])
+    # the delays as a simulator reads them: Icarus with the specify blocks
+    # (-gspecify), a testbench in its own time unit, against the Liberty's
+    # numbers in its time_unit (catches a wrong `timescale by what it does)
+    if not timed:
+        raise GateError("timed testbench: nothing judged (no specify path of a logic cell, latch or flip-flop)")
+    tb_text, meta = timed_testbench(timed, unit)
+    try:
+        tp, n_timed = timed_problems(vfile, tb_text, meta, rundir)
+    except GateError as ex:
+        if not probs:
+            raise
+        # a fault already judged (a specify path without its Liberty arc
+        # cannot even be compiled with -gspecify): the verdict is that fault
+        return False, f"{len(probs)} problems: " + "; ".join(probs[:6]) + f"; the timed testbench could not run: {ex}"
+    probs += tp
     if probs:
         return False, f"{len(probs)} problems: " + "; ".join(probs[:6])
     n = sum(len(m["paths"]) for m in mods.values())
     nc = sum(len(m.get("checks", [])) for m in mods.values())
+    ts = timescales(vfile)[0][0][2]
     return True, (f"{len(mods)} modules, {n} specify paths equal to {lib_path.name} at index_1[{POINT[0]}] x "
                   f"index_2[{POINT[1]}]; {nc} latch and flip-flop timing checks equal to their constraint tables' "
-                  f"limits; iverilog compiles, functions match ({judged} checks)")
+                  f"limits; {ts} reads them in the Liberty time_unit ({time_text(unit)}); Icarus (-gspecify) "
+                  f"delays every output by its Liberty delay within {DELAY_TOL_NS * 1000:g} ps ({n_timed} edges); "
+                  f"iverilog compiles, functions match ({judged} checks)")
 
 
 def main():

@@ -14,7 +14,7 @@ import sys
 
 import common
 import verilog
-from helpers import CASES, ROOT, env_var, expect_gate_error, expect_judged_fail, path_without, sh, test_dir
+from helpers import CASES, ROOT, case_dir, env_var, expect_gate_error, expect_judged_fail, path_without, sh, test_dir
 
 sys.path.insert(0, str(CASES / "sim"))
 sys.path.insert(0, str(ROOT / "tests" / "damage"))
@@ -410,3 +410,117 @@ def test_latch_run_follows_the_specification():
         assert got[0][1] is None and [q for _, q in got] != want, got
     expect_gate_error(verilog.latch_run, "apron_latq_1", [], vfile=V, rundir=d / "empty")
     expect_gate_error(verilog.latch_run, "apron_latq_1", vfile=d / "none.v", rundir=d / "none")
+
+
+# ---- the models' time unit (`timescale against the Liberty time_unit) -----------------------
+
+_TS = "`timescale 1ns/1ps"
+
+
+def test_timescale_equals_the_liberty_time_unit():
+    """The committed models state one `timescale, before the first module,
+    whose unit is the typical Liberty file's time_unit and whose precision
+    is the delays' last printed digit; the gate says so."""
+    ts, first = verilog.timescales(V)
+    lib = lb.parse(_lib())
+    assert len(ts) == 1 and ts[0][3] < first, ts
+    assert ts[0][0] == verilog.liberty_time_unit(lib, "typ") == 1e-9, ts
+    assert abs(ts[0][1] - 1e-9 * 10 ** -verilog.DECIMALS) < 1e-21, ts
+    ok, detail = verilog.check(rundir=test_dir("verilog", "ts_real"))
+    assert ok and "`timescale 1ns/1ps reads them in the Liberty time_unit (1ns)" in detail, detail
+    m = re.search(r"Icarus \(-gspecify\) delays every output by its Liberty delay within ([\d.]+) ps \((\d+) edges\)",
+                  detail)
+    assert m, detail
+    readme = " ".join((ROOT / "README.md").read_text().split())
+    assert f"output edge ({m.group(2)} edges) to come after the Liberty's delay at the same table point within " \
+        f"{m.group(1)} ps" in readme, (m.groups(), "README's Verilog account")
+
+
+def test_timescale_faults_fail_naming_the_time_unit():
+    """Copies of the models whose `timescale is wrong on either side of the
+    Liberty's 1 ns unit (1 ps, 100 ps, 10 ns), whose precision is coarser
+    than the delays' last printed digit (10 ps), that have none, two, or
+    one after the first module: each a judged FAIL naming the time unit.
+    A unit that is not the Liberty's also moves every delay the timed
+    testbench measures, which names the cell and path."""
+    cases = [("ts_1ps", "`timescale 1ps/1ps", ["time unit: apron.v states `timescale 1ps/1ps",
+                                                "1000 times short", "timed testbench: apron_inv_1 (A => Y)"]),
+             ("ts_100ps", "`timescale 100ps/1ps", ["time unit: apron.v states `timescale 100ps/1ps", "10 times short"]),
+             ("ts_10ns", "`timescale 10ns/1ps", ["time unit: apron.v states `timescale 10ns/1ps", "0.1 times long",
+                                                 "timed testbench: apron_buf_1 (A => Y)"]),
+             ("ts_prec", "`timescale 1ns/10ps", ["time unit: apron.v states `timescale 1ns/10ps: a precision of 10ps"]),
+             ("ts_none", "", ["time unit: apron.v has no `timescale"]),
+             ("ts_two", _TS + "\n" + _TS, ["time unit: apron.v has 2 `timescale lines"])]
+    for name, line, names in cases:
+        d, p = _copy(name, lambda t, line=line: t.replace(_TS, line, 1))
+        detail = expect_judged_fail(verilog.check, _lib(), p, rundir=d / "run", names=names)
+        print(f"    {name}: {detail[:160]}")
+    d, p = _copy("ts_after", lambda t: t.replace(_TS + "\n", "", 1).replace("endmodule\n", "endmodule\n" + _TS + "\n", 1))
+    expect_judged_fail(verilog.check, _lib(), p, rundir=d / "run", names=["`timescale comes after its first module"])
+    d, p = _copy("ts_garbled", lambda t: t.replace(_TS, "`timescale 1 furlong", 1))
+    expect_gate_error(verilog.check, _lib(), p, rundir=d / "run")
+
+
+def test_liberty_time_unit_differs_or_missing():
+    """A Liberty copy whose time_unit is 1ps (the models unchanged): a
+    judged FAIL naming the time unit; one without time_unit cannot run
+    (the models' delays have no unit to be read in)."""
+    d = test_dir("verilog", "ts_lib")
+    text = _lib().read_text()
+    assert 'time_unit : "1ns";' in text
+    lp = d / "ps.lib"
+    lp.write_text(text.replace('time_unit : "1ns";', 'time_unit : "1ps";', 1))
+    expect_judged_fail(verilog.check, lp, V, rundir=d / "run", names=["time unit: apron.v states `timescale 1ns/1ps",
+                                                                      "whose time_unit is 1ps"])
+    ln = d / "none.lib"
+    ln.write_text(text.replace('  time_unit : "1ns";\n', "", 1))
+    expect_gate_error(verilog.check, ln, V, rundir=d / "run")
+
+
+def test_timed_testbench_judges_each_path_on_both_sides():
+    """The timed testbench (Icarus with -gspecify) against the Liberty's
+    unrounded delays: apron_inv_1's fall delay (93.2 ps in the committed
+    typical file) printed 1 ps longer (0.094: 0.8 ps off) or 1 ps shorter
+    (0.092: 1.2 ps off) in a model copy. The text comparison names both;
+    the timed testbench only the second, just past its 1.1 ps; 0.095
+    (1.8 ps off) is past it on the other side."""
+    lib = lb.cells(lb.parse(_lib()))
+    t = lb.timing_of(lib["apron_inv_1"], "Y", "A")
+    fall = lb.table(t.group("cell_fall")).at(*verilog.POINT)
+    assert abs(fall - 0.0932) < 5e-5, fall
+    for name, new, timed in (("tt_094", "0.094", False), ("tt_092", "0.092", True), ("tt_095", "0.095", True)):
+        d, p = _copy(name, lambda x, new=new: re.sub(r"(module apron_inv_1.*?\(A => Y\) = \(\d\.\d{3}, )(\d\.\d{3})",
+                                                     lambda m: m.group(1) + new, x, count=1, flags=re.S))
+        detail = expect_judged_fail(verilog.check, _lib(), p, rundir=d / "run",
+                                    names=["apron_inv_1: (A => Y) = (0.129, " + new + ")"])
+        assert ("timed testbench: apron_inv_1 (A => Y) fall" in detail) == timed, (name, detail)
+
+
+def test_case_c04_writer_timescale():
+    """Case c-04 (read-only, helpers.case_dir): its patch (a deliberate
+    test bug: the writer states `timescale 1ps/1ps) applied to a copy of
+    the project's flow, specification, CDL, Liberty and models; the
+    README's model command run in the copy, then the gate: a judged FAIL
+    (exit 1) naming the models' time unit against the Liberty time_unit,
+    and the timed testbench's delays."""
+    case = case_dir("c-04-verilog-timescale")
+    patch = case / "writer_timescale_1ps.patch"
+    assert patch.is_file(), patch
+    d = test_dir("verilog", "c04")
+    for sub in ("flow", "spec", "lib", "cdl", "verilog"):
+        shutil.copytree(ROOT / sub, d / sub, ignore=shutil.ignore_patterns("__pycache__"))
+    with open(patch) as f:
+        p = sh(["patch", "-p1", "--no-backup-if-mismatch"], cwd=d, stdin=f, check=False)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "`timescale 1ps/1ps" in (d / "flow" / "verilog.py").read_text()
+    py = common.python_exe()
+    p = sh([py, "flow/verilog.py", "--lib", "lib/apron_typ_3p30V_25C.lib", "--verilog", "verilog/apron.v"], cwd=d,
+           check=False)
+    assert p.returncode == 0 and "`timescale 1ps/1ps" in (d / "verilog" / "apron.v").read_text(), p.stdout + p.stderr
+    p = sh([py, "flow/verilog.py", "--check"], cwd=d, check=False)
+    print("    " + p.stdout.strip()[:400])
+    assert p.returncode == 1, p.stdout + p.stderr
+    for n in ("GATE verilog: FAIL", "time unit: apron.v states `timescale 1ps/1ps",
+              "whose time_unit is 1ns: every delay and limit would be read 1000 times short",
+              "timed testbench: apron_inv_1 (A => Y)"):
+        assert n in p.stdout, (n, p.stdout)

@@ -308,7 +308,20 @@ must fail the run (`tests/test_90_runner.py`).
   `[library.flops]`, with (posedge CLK => (Q +: D)) and (negedge RESET_B =>
   (Q +: 1'b0)) delays (the paths OpenSTA's `write_sdf` names IOPATH CLK Q
   and IOPATH RESET_B Q) and $setup, $hold, $recovery, $removal and $width
-  limits from their Liberty.
+  limits from their Liberty. The numbers are the Liberty's, so the gate
+  also judges the unit they are read in: the model file must hold one
+  `` `timescale ``, before its first module, whose unit is the Liberty
+  `time_unit` (1 ns) and whose precision is the delays' last printed digit
+  (1 ps); and a timed testbench (its own `` `timescale 1ns/1fs ``) runs the
+  models in Icarus with `-gspecify` and requires every specify path's
+  output edge (18 edges) to come after the Liberty's delay at the same
+  table point within 1.1 ps. Copies of the models with `` `timescale ``
+  1ps, 100ps or 10ns, a 10ps precision, none, two, or one after the first
+  module, and a Liberty copy whose `time_unit` is 1ps, fail naming the
+  time unit; a delay 1.2 ps or 1.8 ps off fails the timed testbench
+  naming the cell and path. Case c-04 (the model writer patched to state
+  `` `timescale 1ps/1ps ``, the models remade by the README's command)
+  fails naming the models' time unit against the Liberty's 1 ns.
 - **Not a kit cell** (`make notkit`): a KLayout XOR of Activ, GatPoly and
   Metal1 against every cell of the kit's `sg13g2_stdcell` GDS, read from
   `$PDK_ROOT` at run time, in all eight orientations; a kit cell compared with
