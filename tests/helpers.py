@@ -248,3 +248,49 @@ def case_dir(name):
         if d.is_dir():
             return d
     raise AssertionError(f"case {name} is neither in {SHARED_CASES} nor in {FIXTURES}")
+
+
+class no_liberty_reads:
+    """Context manager: inside it every open or read of a *.lib file and
+    every call of the Liberty reader (flow/char/liberty.py parse) fails with
+    an AssertionError naming `what` (a bench that must read no Liberty
+    file); everything is restored on exit."""
+    def __init__(self, what):
+        self.what = what
+
+    def __enter__(self):
+        import builtins
+        import pathlib
+        if str(ROOT / "flow" / "char") not in sys.path:
+            sys.path.insert(0, str(ROOT / "flow" / "char"))
+        import liberty
+        self.lb = liberty
+        self.real = (builtins.open, pathlib.Path.read_text, pathlib.Path.open, liberty.parse)
+        real, what = self.real, self.what
+
+        def refuse(name):
+            if str(name).endswith(".lib"):
+                raise AssertionError(f"{what} read a Liberty file: {name}")
+
+        def op(f, *a, **k):
+            refuse(f)
+            return real[0](f, *a, **k)
+
+        def rt(p, *a, **k):
+            refuse(p)
+            return real[1](p, *a, **k)
+
+        def po(p, *a, **k):
+            refuse(p)
+            return real[2](p, *a, **k)
+
+        def parse(*a, **k):
+            raise AssertionError(f"{what} called the Liberty reader")
+
+        builtins.open, pathlib.Path.read_text, pathlib.Path.open, liberty.parse = op, rt, po, parse
+        return self
+
+    def __exit__(self, *a):
+        import builtins
+        import pathlib
+        builtins.open, pathlib.Path.read_text, pathlib.Path.open, self.lb.parse = self.real

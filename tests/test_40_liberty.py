@@ -12,8 +12,8 @@ from pathlib import Path
 import common
 import libcheck
 import ngspice as ng
-from helpers import (CASES, ROOT, case_dir, env_var, expect_gate_error, main_build, path_without, put_table_rows,
-                     resim_measured, resim_pex, sh, table_rows, test_dir)
+from helpers import (CASES, ROOT, case_dir, env_var, expect_gate_error, main_build, no_liberty_reads, path_without,
+                     put_table_rows, resim_measured, resim_pex, sh, table_rows, test_dir)
 from run import known_miss
 
 import sys
@@ -1851,38 +1851,14 @@ def test_resim_grid_benches_read_no_liberty():
     with every read of a .lib file and the Liberty reader made to fail,
     succeeds; a specification with another load index changes the decks'
     loads."""
-    import builtins
     import copy
-    import pathlib
     import pex
     meas = _measured()
     L = _spec()["liberty"]
     margin = _spec()["tolerance"]["output_level_margin_v"]
     pexdir = resim_pex()
-    real = (builtins.open, pathlib.Path.read_text, pathlib.Path.open, lb.parse)
-
-    def refuse(name):
-        if str(name).endswith(".lib"):
-            raise AssertionError(f"a grid bench read a Liberty file: {name}")
-
-    def op(f, *a, **k):
-        refuse(f)
-        return real[0](f, *a, **k)
-
-    def rt(self, *a, **k):
-        refuse(self)
-        return real[1](self, *a, **k)
-
-    def po(self, *a, **k):
-        refuse(self)
-        return real[2](self, *a, **k)
-
-    def parse(*a, **k):
-        raise AssertionError("a grid bench called the Liberty reader")
-
     decks = {}
-    builtins.open, pathlib.Path.read_text, pathlib.Path.open, lb.parse = op, rt, po, parse
-    try:
+    with no_liberty_reads("a grid bench"):
         for c in _corners():
             for cell in _arc_cells():
                 net = pexdir / f"tb_{cell}" / f"tb_{cell}_pex.spice"
@@ -1893,8 +1869,6 @@ def test_resim_grid_benches_read_no_liberty():
                     decks[(c.name, cell, i)] = mod.grid_deck(cell, c, net, ports, e, i, L)
                 r = dict(meas[(c.name, cell, resim.GRID)], cell=cell, corner=c.name)
                 assert mod.grid_figures(r) and mod.grid_levels(r, margin, L) == []
-    finally:
-        builtins.open, pathlib.Path.read_text, pathlib.Path.open, lb.parse = real
     for (cn, cell, i), text in decks.items():
         assert f"slew_index_ns[{i}] = {L['slew_index_ns'][i]:g} ns" in text, (cn, cell, i)
     # the loads come from the specification

@@ -18,8 +18,8 @@ from pathlib import Path
 
 import common
 import ngspice as ng
-from helpers import (ROOT, case_dir, expect_gate_error, liberty_copies, liberty_file, resim_measured, resim_pex,
-                     test_dir)
+from helpers import (ROOT, case_dir, expect_gate_error, liberty_copies, liberty_file, no_liberty_reads, resim_measured,
+                     resim_pex, test_dir)
 
 sys.path.insert(0, str(ROOT / "flow" / "char"))
 sys.path.insert(0, str(ROOT / "flow" / "resim"))
@@ -369,37 +369,13 @@ def test_pincap_bench_reads_no_liberty():
     from this run's results, with every read of a .lib file and the
     Liberty reader made to fail, succeeds; a specification with another
     least input transition or least load changes the decks."""
-    import builtins
     import copy
-    import pathlib
     import pex
     meas = _measured()
     L = _spec()["liberty"]
     pexdir = resim_pex()
-    real = (builtins.open, pathlib.Path.read_text, pathlib.Path.open, lb.parse)
-
-    def refuse(name):
-        if str(name).endswith(".lib"):
-            raise AssertionError(f"a capacitance bench read a Liberty file: {name}")
-
-    def op(f, *a, **k):
-        refuse(f)
-        return real[0](f, *a, **k)
-
-    def rt(self, *a, **k):
-        refuse(self)
-        return real[1](self, *a, **k)
-
-    def po(self, *a, **k):
-        refuse(self)
-        return real[2](self, *a, **k)
-
-    def parse(*a, **k):
-        raise AssertionError("a capacitance bench called the Liberty reader")
-
     decks = {}
-    builtins.open, pathlib.Path.read_text, pathlib.Path.open, lb.parse = op, rt, po, parse
-    try:
+    with no_liberty_reads("a capacitance bench"):
         for c in _corners():
             for cell in _cap_cells():
                 net = pexdir / f"tb_{cell}" / f"tb_{cell}_pex.spice"
@@ -409,8 +385,6 @@ def test_pincap_bench_reads_no_liberty():
                     decks[(c.name, cell, pin)] = capbench.deck(cell, c, net, ports, e, pin, L)
                 figs, probs = _figs(c.name, cell, meas)
                 assert figs and probs == []
-    finally:
-        builtins.open, pathlib.Path.read_text, pathlib.Path.open, lb.parse = real
     ramp = capbench.full_ramp(L["slew_index_ns"][0], L)
     for (cn, cell, pin), (text, eds) in decks.items():
         assert f"lasts {L['slew_index_ns'][0]:g} ns" in text and f"ramp {ramp:.6g} ns" in text, (cn, cell, pin)
