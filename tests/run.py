@@ -136,8 +136,15 @@ def judge_miss(fn_name, miss, exc, rows):
 def load_modules():
     mods = []
     for p in sorted(TESTS.glob("test_*.py")):
+        if p.stem in sys.modules:
+            # imported already by a module loaded before it (test_41 and
+            # test_49 import test_40_liberty): the same module, so that its
+            # once-per-run work (the characterisation) is shared, not redone
+            mods.append(sys.modules[p.stem])
+            continue
         spec = importlib.util.spec_from_file_location(p.stem, p)
         m = importlib.util.module_from_spec(spec)
+        sys.modules[p.stem] = m
         spec.loader.exec_module(m)
         mods.append(m)
     return mods

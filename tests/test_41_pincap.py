@@ -241,3 +241,14 @@ def test_report_and_docs_figures():
     want = (f"apron_latq_1's G rises from {float(figs['D&!Q']) * 1e3:.2f} fF (passing D = 1) to "
             f"{float(figs['!D&Q']) * 1e3:.2f} fF (D = 0, Q = 1: passing 0)")
     assert want in readme, want
+
+
+def test_characterisation_shared_with_test_40():
+    """This module's test_40_liberty is the one the runner loaded (tests/run.py
+    load_modules registers each module before the next is read), so the
+    characterisation of the test run is made once, not once per importer."""
+    import run
+    mods = {m.__name__: m for m in run.load_modules()}
+    assert mods["test_40_liberty"] is t40 is sys.modules["test_40_liberty"]
+    assert mods["test_41_pincap"] is sys.modules["test_41_pincap"]
+    assert mods["test_41_pincap"].t40 is t40
