@@ -38,4 +38,4 @@ backquotes, `gate <name>` (the name the gate prints in "GATE <name>:");
 | U37 | the DICE flip-flop holds at the cap on every net (spec [strike] flop_hardened) | one strike upsets apron_dice_dfrq_1 on its clock gate CKB = NOR2(CLK, R) in the master's hold state (stored 1 / 0: 219.73 / 253.42 fC at typical, 176.03 / 265.87 fC at slow) and on its reset net R = !RESET_B with stored value 1 (master hold 324.46 / 266.36 fC, slave hold 298.58 / 242.92 fC, typical / slow), reports/qcrit.md; its least critical charge is 219.73 fC at typical and 176.03 fC at slow (on CKB), 2.75 and 2.76 times the unhardened flip-flop's, not "> 1000"; `gate qcrit` fails there; the listed misses test_dice_flop_holds_every_net_at_cap_known_miss and test_case_c02_dice_flop_holds_known_miss (the case c-02-dice-ff-every-net) run on every CI run and show it | CKB gates all four master pass transistors: a strike that lifts it opens them together and D, already the other value, rewrites the whole master loop, which the transparent slave passes to Q; R gates the reset NMOS of X0 and X2 (and Y0, Y2) together, a pair of one loop that holds the same value. A mend needs a clock gate of its own for each master pass transistor (two gates of two each still write a pair of neighbouring nodes, sensitive at one of the two stored values, reports/qcrit.md's pair tables) and a reset net of its own for each of X0/Y0 and X2/Y2, with the junction pairs of the new nets found by the pair study and spaced as the storage pairs are: a new layout, characterisation and block for the cell, not made in this release |
 | U38 | the specification's sensitive spacing (spec [hardening] min_spacing_um, 5 um) shown to be enough on SG13G2 | the hardening deck measures that every listed sensitive pair keeps 5 um (reports/hardening.md), but nothing in the project shows that one particle track cannot reach both junctions of a pair 5 um apart: the strike benches put ideal current pulses on one or two junctions, and their charges do not depend on the junctions' distance | charge collection against distance needs a device simulation of the kit's junctions (no such simulator on this machine) or measured data of the kit (none at hand): the figure is an assumption of the specification |
 | U39 | re-simulation of every point of the internal_power tables (rise_power, fall_power) of the logic cells, latches and flip-flops | flow/resim/resim.py re-simulates every point of every delay and transition table (the grid benches, flow/resim/gridbench.py), but internal power only at the re-simulation points (typical index_1[0] x index_2[4] and index_1[1] x index_2[1], slow index_1[1] x index_2[4] and index_1[1] x index_2[1]): a copy whose inverter's rise_power and fall_power tables have the load columns index_2[2] and index_2[3] swapped passes the gate; the listed miss test_resim_power_load_columns_swapped_known_miss runs on every CI run and shows it | a window's energy needs the supply charge over a window long enough to take off the static current, at the point benches' fixed 1 to 5 ps step; the grid benches measure delays and transitions only, with short windows and an error-controlled step; an energy grid was not built in this release |
-| U40 | CI near 30 minutes on 2 cores (the limit is 60), so that new cells fit | the clean-clone CI run of 7fadf58 took 2797 s on 2 cores (stage 1 1824 s, stage 2 973 s; reports/benchmark.md), within 60 minutes but far above 30; the largest parts: the characterisation of every cell at typical and slow (935 s, test_40_liberty::test_characterise_real_run), the qcrit gate's strikes of every net of the four storage cells (about 600 s of stage 2), the schematic pair study of the DICE flip-flop (104 s), DRC of every bench and the abutment array (84 s), the constraint benches (134 s) | each is run once per CI run and shared by the tests; cutting them further needs fewer characterised points or strike runs (a change to the specification's grids and bisection) or a faster simulator set-up, not made in this release |
+| U40 | CI within the specification's 60 minutes on 2 cores, and near 30 so that new cells fit | the clean-clone CI run of 0017ae8 took 3736 s on 2 cores (stage 1 2678 s, stage 2 1058 s; reports/benchmark.md; another clean-clone CI used the machine's other six cores during its first 40 minutes): above 60 minutes on this machine (bb22560 took 3262 s, 7fadf58 2797 s); the largest parts: the characterisation of every cell at typical and slow with every pin's capacitance from every state (1259 s, test_40_liberty::test_characterise_real_run), the qcrit gate's strikes of every net of the four storage cells (about 600 s of stage 2), the re-simulation benches (303 s, test_40_liberty::test_resim), the schematic pair study of the DICE flip-flop (149 s), DRC of every bench and the abutment array (101 s), the constraint benches (about 160 s) | each is run once per CI run and shared by the tests; cutting them further needs fewer characterised points or strike runs (a change to the specification's grids and bisection) or a faster simulator set-up, not made in this release |

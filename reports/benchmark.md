@@ -17,6 +17,7 @@ KLayout 0.30.8, Magic 8.3.629, ngspice 45, OpenROAD 26Q2).
 | 2026-12-17 | 86e5552 | `bash .ci/run` in a clean clone, empty HOME, `taskset -c 5,6` | 2 | 2 | 485 passed, 6 listed misses | 2013 s | the flip-flops' Liberty, its checks, critical charge and the clocked block (before the DICE flip-flop's NOR2 clock gate); stage 2 771 s, 2784 s in all, 2794 s with the cargo download and build; other jobs (a second clean-clone CI, test runs) used the machine's other cores throughout |
 | 2026-12-18 | 7fadf58 | `bash .ci/run` in a clean clone, empty HOME, `taskset -c 4,5` | 2 | 2 | 522 passed, 8 listed misses | 1824 s | every internal net struck by the qcrit gate (stage 2 973 s, against 714 s before), the block placed by OpenROAD's own steps, the listed misses judged by their named failure, `make signoff` to its end; before the grid benches of the re-simulation gate were merged; 2797 s in all; other jobs (a `make signoff` run, test runs) used the machine's other cores during part of the run |
 | 2026-12-18 | fcc2144 | `bash .ci/run` in a clean clone, empty HOME, `taskset -c 2-7` | 6 | 6 | 555 passed, 9 listed misses | 1360 s | every input pin's capacitance from every state in the characterisation and the re-simulation gate, the Verilog gate's time unit and timed testbench; stage 2 499 s, 1859 s in all; a 2-core clean-clone CI ran on cores 0 and 1 at the same time |
+| 2026-12-18 | 0017ae8 | `bash .ci/run` in a clean clone, empty HOME, `taskset -c 0,1` | 2 | 2 | 556 passed, 9 listed misses | 2678 s | the characterisation shared by test_40, test_41 and test_49 (at fcc2144 test_41 had made a second one); stage 2 1058 s, 3736 s in all: above the 60 minutes (UNMET.md U40); a 6-core clean-clone CI of the same commit ran on cores 2 to 7 during its first 35 minutes (2091 s, 556 passed) |
 
 The slowest tests of the first run: the M1.b damage copy with its first
 patched build (76 s, including the copy's dependency compile), the DRC of
